@@ -1,0 +1,159 @@
+Design review
+=============
+
+Two reviews of the plan found the faults below. Each row gives the case that fails, how much it
+matters, what we do about it, and the test or run that covers it. Most fixes sit in parts that are
+not built yet. Those rows say "not built yet" and name the part that brings the check, and the part
+stays on ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The phase margin by Eq. 7 leaves out the mirror pole and most of C_1. A first cut designed
+       to 65 degrees gave 53.7 degrees in ngspice at tt, 27 C and 1.62 V, and 48.7 degrees with
+       20 fF of wiring on the first-stage output.
+     - high
+     - The sizer's loop model is the full Eq. 1 plus the mirror pole and zero, with C_1 built
+       from characterised capacitances and a wiring estimate. We design to 58 degrees at the worst
+       grid point and keep R_Z at 1.41 um wide or narrower.
+     - Not built yet. The sizer's test of predicted against simulated phase margin (within
+       2 degrees at tt) comes with the loop model, and signoff's ``spec:phase_margin`` with the
+       extracted buffer.
+   * - R2
+     - The bandwidth was budgeted on Eq. 6, but above the doublet the crossover follows RB and
+       R_Z. At ss_hh, -40 C and 1.62 V the loop crosses at 8.7 to 9.7 MHz.
+     - high
+     - The sizer constrains the predicted crossover to 10 MHz at the slowest grid point, with RB's
+       corner and the model card's temperature coefficient, and holds the tail's V_DS at 0.2 V or
+       more at ss, -40 C and 1.62 V.
+     - Not built yet. The sizer's crossover test (within 10% of .ac) and the case at ss, -40 C,
+       1.62 V come with the sizer, and ``spec:ugf`` with the extracted buffer.
+   * - R3
+     - The simulated res_xhigh_po reads 2.58 kOhm per drawn square at 0.35 um, not 2 kOhm, and
+       its temperature coefficient is lost in ngspice.
+     - high
+     - Resistance per micrometre is characterised for each kit width and corner, and lengths are
+       sized from it. The card's coefficient is carried in the sizer's predictions and in a design
+       bench of our own. The datasheet states the gap.
+     - Not built yet. Characterisation and its test against a hand calculation come with the
+       sizer, the temperature-coefficient bench with the buffer schematic.
+   * - R4
+     - CI would take about 76 minutes on two cores with one ngspice process per
+       characterisation point and the class-AB grid.
+     - high
+     - One ngspice process per corner for characterisation, class-AB rows at the seven corner
+       points only, a bounded time step on transients, and a budget counted in ngspice runs.
+     - The two-core ``.ci/run`` time in each closing note.
+   * - R5
+     - ngspice's ``.pz`` gives up on the sky130 transistor netlist ("Pole-zero iteration limit
+       reached") and returns spurious zeros.
+     - high
+     - ``.pz`` runs on a linear small-signal netlist built from the ``.op`` values. An
+       iteration-limit message fails the test.
+     - Not built yet. The sizer's pole-zero test comes with the loop model.
+   * - R6
+     - Halving C_C in the netlist alone leaves the margin at 58.7 to 62.9 degrees, because the
+       crossover above the doublet does not depend on C_C.
+     - medium
+     - The fault cc_halved patches Eq. 6 ahead of Eq. 2, so R_Z follows the halved C_C. A test
+       holds that the sizing's R_Z equals Eq. 2 of its own C_C.
+     - Not built yet. The fault comes with the buffer schematic and its loop bench.
+   * - R7
+     - Eq. 14 assumes C_C much smaller than C_2. Solving Eq. 11 exactly gives 18% more current
+       for our block and no solution above about 740 MHz, where Eq. 14 still returns one.
+     - medium
+     - The sizer minimises the exact form and refuses a specification whose bracket is zero or
+       negative. Eq. 14 stays for the comparison with the paper.
+     - Not built yet. The tests of the exact form against Eq. 14 by hand, and of an infeasible
+       specification, come with the method.
+   * - R8
+     - BSIM4's cdd gives 7.8 aF on an input device whose drain carries 13.5 fF, so xi and C_1
+       would come out near zero.
+     - medium
+     - C_dd is taken from the overlap and junction terms (cgdo and capbd).
+     - Not built yet. The test against an ``.ac`` measurement of a drain node comes with
+       characterisation.
+   * - R9
+     - An offset budget of 1.2 mV cannot be met with a mirror that phase margin and headroom
+       allow. With 25 um2 per device sigma is 1.55 mV, and a 30-sample estimate reaches 1.88 mV
+       at its 95th percentile.
+     - medium
+     - The budget is 1.55 mV. The mirror keeps 25 um2 or more per device, and phase margin is
+       bought with g_m2 and C_C.
+     - Not built yet. The sizer's mirror-area constraint comes with the sizer, and
+       ``spec:offset_sigma`` with the extracted buffer.
+   * - R10
+     - The class-AB quiescent current and g_m follow the bias and the supply. A beta-multiplier
+       reference spans 0.68 to 1.57 times nominal, and g_m changes 2:1 across the common mode at
+       1.62 V, ss, -40 C.
+     - medium
+     - The class-AB loop takes its reference from a flatter branch, and g_m is measured by a
+       rail-to-rail common-mode sweep at each point. The current switch is revised by S2 below.
+     - Not built yet. The class-AB stretch rows come with the class-AB netlist and benches.
+   * - R11
+     - ``ondel:`` rows in our pending list would fail signoff's lock check unless the locked list
+       holds them.
+     - medium
+     - The locked list holds every ``ondel:`` row, and ``ondel:miss:NAME`` narrows its
+       ``ondel:miss`` row.
+     - ``signoff lock`` in every CI run.
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification. Each was checked as far as the
+parts built so far allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The sizer has no slew constraint. On a falling edge M6 turns off and M7 alone discharges
+       C_L and C_C, so the first cut (I_2 = 10 uA into 5 pF + 1.1 pF) slews at
+       10 uA / 6.1 pF = 1.6 V/us against the 5 V/us of the slew row. The case holds by this
+       calculation.
+     - high
+     - The sizer must require I_2 >= 5 V/us x (C_L + C_C) and I_tail >= 5 V/us x C_C at every
+       corner, which is at least 30.5 uA in M7 at the slowest one, and the step bench must run on
+       the schematic before layout.
+     - Not built yet. The constraint comes with the sizer and the step bench with the buffer
+       schematic, ahead of the layout.
+   * - S2
+     - A 1:3 current switch keeps the summed g_m of two input pairs flat only in strong
+       inversion. In weak inversion g_m follows the current, so a lone pair at 4 I gives about twice
+       the g_m of two pairs at I each, against the 15% row. The case holds: with one device of each
+       lvt pair (W = 20 um, L = 1 um, tt, 27 C) and I = 9 uA, the NMOS pair alone gives 319 uS
+       against 164 uS at mid common mode, a spread of 95%, while the PMOS pair alone gives 7%
+       (``benches/studies/classab_gm_switch.sp``). With one shared tail of 2 I and a 1:1 switch the
+       same deck gives +12% and -34%, so the two pairs' g_m/I_D must also be matched by their sizes.
+     - medium
+     - One constant tail current is shared between the two pairs through a single current switch
+       and a mirror near 1:1, adjusted for the two slope factors, with the pairs sized so that
+       each gives the same g_m at the same current.
+     - Not built yet. The rail-to-rail common-mode sweep of ``ab_gm`` comes with the class-AB
+       netlist and benches.
+   * - S3
+     - The port table says only "drives 5 pF", but R_Z is set for exactly 5 pF and the crossover
+       rises as 1/C_L. On the linear loop of the first cut the margin is 58.3 degrees at 5 pF,
+       30.0 degrees at 1 pF and 18.4 degrees at 0.2 pF (``benches/studies/light_load_linear.sp``).
+     - high
+     - The buffer gets a load range with a stated minimum, printed in the port table and the
+       datasheet, and the loop bench checks phase margin at that minimum as well as at 5 pF.
+     - Not built yet. The load range comes with the buffer schematic and its loop bench, and the
+       datasheet prints it.

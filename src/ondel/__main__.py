@@ -1,0 +1,5 @@
+import sys
+
+from ondel.cli import main
+
+sys.exit(main())

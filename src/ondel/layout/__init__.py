@@ -1,0 +1,1 @@
+"""GDS views drawn with klayout.db."""

@@ -1,0 +1,27 @@
+"""SPICE subcircuits from a typed block."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from ondel.description import Block
+
+_environment = jinja2.Environment(
+    loader=jinja2.PackageLoader("ondel", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+_environment.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def subckt(block: Block) -> str:
+    return _environment.get_template("subckt.spice.j2").render(block=block)
+
+
+def write(block: Block, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(subckt(block))
+    return path

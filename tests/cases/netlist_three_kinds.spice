@@ -1,0 +1,9 @@
+* three_kinds
+* Written by ondel.netlist from the block's typed description; do not edit.
+.subckt three_kinds inp out vss
+XM1 out inp vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=4
+XM2 out inp vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=4
+XRZ out mid vss sky130_fd_pr__res_xhigh_po_1p41 L=20
+XCC mid inp sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XMP out inp vss vss sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=2
+.ends three_kinds

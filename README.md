@@ -1,0 +1,79 @@
+# ondel-sizer
+
+ondel-sizer sizes two-stage Miller-compensated op amps on SKY130 by the minimum-power method of
+Meghdadi and Sharif Bakhtiar ("Minimum power Miller-compensated CMOS operational amplifiers",
+Scientia Iranica), and writes the SPICE netlist, GDS and LEF of the sized block from one typed
+description of its devices, nets and pins. The default block is `sensor_buffer`, a unity-gain
+buffer for a 5 pF sensor load.
+
+This release holds the typed description, the SPICE writer and our own drawings of the four kit
+devices that the buffer uses (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po), each signed
+off as a primitive cell in two sizes. The sizer, the buffer and its benches are still open. What is
+not met yet is listed in `signoff/pending`, which CI prints whole.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+```
+make          # builds every layout and netlist from source into build/
+make test     # pytest, then the whole sign-off
+```
+
+`make` creates a Python virtual environment in `build/venv` and installs the package with its
+dependencies (numpy, scipy, klayout, jinja2, and pytest for the tests) from PyPI. It needs Python
+3.11 or newer.
+
+The project also needs these tools on the path, as the machine provides them: `signoff`, ngspice,
+Magic, Netgen and KLayout, with the SkyWater sky130A kit under `$PDK_ROOT`.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, and the project needs it. `make test` ends with
+`signoff run signoff/sensor_buffer.toml`, which runs DRC (the kit's KLayout deck and Magic's full
+rules), LVS with device sizes, extraction, the specification's benches at every corner, the planted
+faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that every failure is on the pending list. CI (`.ci/run`) fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+The specification `signoff/sensor_buffer.limits.toml` is a locked copy and is never edited here.
+`signoff/pending` started from the locked list. Rows are dropped or narrowed as parts are built,
+and the only rows we may add are those whose reason starts with `tool:`.
+
+## Primitive cells
+
+| cell | device | size |
+|---|---|---|
+| nfet_w0p42_l0p15 | nfet_01v8 | W = 0.42 um, L = 0.15 um |
+| nfet_w10_l1_nf4 | nfet_01v8 | W = 10 um in 4 fingers, L = 1 um |
+| pfet_w0p42_l0p15 | pfet_01v8 | W = 0.42 um, L = 0.15 um |
+| pfet_w16_l1p6_nf4 | pfet_01v8 | W = 16 um in 4 fingers, L = 1.6 um |
+| mim_w2_l2 | cap_mim_m3_1 | 2 um by 2 um |
+| mim_w25_l25 | cap_mim_m3_1 | 25 um by 25 um |
+| rxh_w0p35_l0p51 | res_xhigh_po | 0.35 um wide, 0.51 um long |
+| rxh_w1p41_l20 | res_xhigh_po | 1.41 um wide, 20 um long |
+
+`ondel primitives --out build/primitives` (or `make primitives`) draws each cell and writes its
+schematic. The transistor cells have ports d, g, s and b, the MiM cells c0 (top plate, met4) and
+c1 (bottom plate, met3), and the resistor cells r0, r1 and b (substrate). The schematics are also
+committed in `designs/primitives/`, and signoff compares them with the rebuilt ones.
+
+The resistor drawer refuses a body shorter than 0.51 um, although the kit allows 0.5 um: Magic's
+DRC of our head geometry fails P+ poly.1a on a 0.5 um body. The near-minimum resistor cell is
+therefore 0.51 um long, and the case at 0.5 um stays in the tests as the listed miss
+`ondel:miss:rxh_minimum_length`.
+
+Transistors are drawn with one via per drain stripe, and the drain of a device with two or more
+fingers is reached on met2. Each device has its own tap ring. The lvt transistors of the class-AB
+variant are not drawn yet.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `src/ondel/` | the package: typed description, netlist writer, layout |
+| `designs/` | committed schematics and views, each naming its generator |
+| `benches/` | ngspice decks, with studies in `benches/studies/` |
+| `signoff/` | signoff configuration, the locked specification and the pending list |
+| `tests/` | pytest, with our inputs in `cases/`, outside files in `fixtures/` and planted faults in `faults/` |
+| `doc/` | design notes and the design review table |
