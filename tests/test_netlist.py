@@ -23,8 +23,14 @@ def three_kinds() -> Block:
     )
 
 
+def written_out(name: str) -> str:
+    """A netlist written out by hand, without its '**' preamble."""
+    lines = (CASES / name).read_text().splitlines(keepends=True)
+    return "".join(line for line in lines if not line.startswith("**"))
+
+
 def test_netlist_equals_the_one_written_out():
-    assert netlist.subckt(three_kinds()) == (CASES / "netlist_three_kinds.spice").read_text()
+    assert netlist.subckt(three_kinds()) == written_out("netlist_three_kinds.spice")
 
 
 def test_multiples_are_repeated_instances_without_m():

@@ -1,3 +1,6 @@
+** Expected output of ondel.netlist for the block three_kinds in tests/test_netlist.py, written out
+** by hand from the kit's device names and parameters. The test drops these '**' lines; the rest,
+** the writer's own header included, is what the writer must print.
 * three_kinds
 * Written by ondel.netlist from the block's typed description; do not edit.
 .subckt three_kinds inp out vss
