@@ -9,6 +9,11 @@ stays on ``signoff/pending`` until then.
 First review
 ------------
 
+The figures in these rows are the reviewers' own, from "Design review of the plan", its table of
+findings: hand calculations, Eq. 1 evaluated numerically, and small ngspice runs on the plan's
+first-cut sizes, schematic only. This project has not rerun them; each row's last column names the
+run of ours that will.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -111,8 +116,9 @@ First review
 Second review
 -------------
 
-These cases came from reading the plan and the specification. Each was checked as far as the
-parts built so far allow.
+These cases came from reading the plan and the specification. S1 was checked by calculation. S2
+and S3 were checked with the study decks named in their rows, each run as ``ngspice -b DECK`` with
+ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those runs' output.
 
 .. list-table::
    :header-rows: 1
