@@ -50,15 +50,19 @@ run of ours that will.
      - Resistance per micrometre is characterised for each kit width and corner, and lengths are
        sized from it. The card's coefficient is carried in the sizer's predictions and in a design
        bench of our own. The datasheet states the gap.
-     - Not built yet. Characterisation and its test against a hand calculation come with the
-       sizer, the temperature-coefficient bench with the buffer schematic.
+     - Characterisation gives resistance per micrometre for each kit width at the low, typical
+       and high corners. ``test_resistor_per_micrometre`` holds it against the card's 2000 Ohm
+       per square over w - 0.056 um and against a third length in ngspice, and
+       ``test_ngspice_drops_the_resistor_temperature_coefficient`` shows the flat table. The
+       temperature-coefficient bench is not built yet and comes with the buffer schematic.
    * - R4
      - CI would take about 76 minutes on two cores with one ngspice process per
        characterisation point and the class-AB grid.
      - high
      - One ngspice process per corner for characterisation, class-AB rows at the seven corner
        points only, a bounded time step on transients, and a budget counted in ngspice runs.
-     - The two-core ``.ci/run`` time in each closing note.
+     - ``ondel characterise`` runs one ngspice process per corner (seven, about 10 s on four
+       cores). The two-core ``.ci/run`` time is in each closing note.
    * - R5
      - ngspice's ``.pz`` gives up on the sky130 transistor netlist ("Pole-zero iteration limit
        reached") and returns spurious zeros.
@@ -79,15 +83,20 @@ run of ours that will.
      - medium
      - The sizer minimises the exact form and refuses a specification whose bracket is zero or
        negative. Eq. 14 stays for the comparison with the paper.
-     - Not built yet. The tests of the exact form against Eq. 14 by hand, and of an infeasible
-       specification, come with the method.
+     - ``test_exact_against_eq14_by_hand`` and ``test_exact_solves_eq11`` in
+       ``tests/test_method.py`` hold the exact form against a hand calculation and against a root
+       of Eq. 11. ``test_bracket_at_zero_is_infeasible``, ``test_unreachable_bandwidth_is_refused``
+       and ``test_an_unreachable_specification_is_refused`` (in ``tests/test_size.py``, 2 GHz into
+       5 pF through ``ondel size``) hold the refusal. The sizer's own run puts the exact form at
+       1.31 to 1.38 times Eq. 14 at the buffer's optimum (``designs/sensor_buffer/method.toml``).
    * - R8
      - BSIM4's cdd gives 7.8 aF on an input device whose drain carries 13.5 fF, so xi and C_1
        would come out near zero.
      - medium
      - C_dd is taken from the overlap and junction terms (cgdo and capbd).
-     - Not built yet. The test against an ``.ac`` measurement of a drain node comes with
-       characterisation.
+     - ``test_gate_and_drain_capacitance_against_ac`` in ``tests/test_characterise.py`` holds
+       C_dd (cgdo + capbd) within 3% and C_gg (cgg + cgso + cgdo) within 2% of an ``.ac``
+       measurement of the drain and the gate of the same device.
    * - R9
      - An offset budget of 1.2 mV cannot be met with a mirror that phase margin and headroom
        allow. With 25 um2 per device sigma is 1.55 mV, and a 30-sample estimate reaches 1.88 mV

@@ -23,6 +23,55 @@ def _primitives(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _count(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} must be at least 1")
+    return value
+
+
+def _characterise(arguments: argparse.Namespace) -> int:
+    from ondel import characterise
+
+    try:
+        characterise.characterise(arguments.out, arguments.corners or None, arguments.jobs)
+    except characterise.CharacteriseError as error:
+        print(f"ondel characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _size(arguments: argparse.Namespace) -> int:
+    from ondel import size, spec
+
+    try:
+        specification = spec.load(arguments.spec)
+        result = size.size(specification, arguments.tables)
+    except (spec.SpecError, size.SizeError) as error:
+        print(f"ondel size: {error}", file=sys.stderr)
+        return 1
+    out = arguments.out or Path("designs") / specification.block / "method.toml"
+    size.write(result, specification, str(arguments.spec), str(arguments.tables), out)
+    print(f"wrote {out}")
+    return 0
+
+
+def _plot(arguments: argparse.Namespace) -> int:
+    from ondel import plots
+    from ondel.characterise import CharacteriseError
+
+    try:
+        out = plots.method_figure(arguments.method, arguments.tables, arguments.out, arguments.corner)
+    except (plots.PlotError, CharacteriseError) as error:
+        print(f"ondel plot: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ondel", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -31,6 +80,25 @@ def main(argv: list[str] | None = None) -> int:
     primitives.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     primitives.add_argument("--out", type=Path, default=Path("build/primitives"))
     primitives.set_defaults(run=_primitives)
+
+    characterise = commands.add_parser("characterise", help="sweep the kit's devices in ngspice, one process per corner")
+    characterise.add_argument("--out", type=Path, default=Path("build/char"))
+    characterise.add_argument("--corners", nargs="*", help="corners to run (default: every corner)")
+    characterise.add_argument("--jobs", type=_count, help="ngspice processes at a time (default: the cores this process may use)")
+    characterise.set_defaults(run=_characterise)
+
+    size = commands.add_parser("size", help="the method's optimum at every corner of a specification")
+    size.add_argument("spec", type=Path)
+    size.add_argument("--tables", type=Path, default=Path("build/char"))
+    size.add_argument("--out", type=Path, help="default: designs/BLOCK/method.toml")
+    size.set_defaults(run=_size)
+
+    plot = commands.add_parser("plot", help="Gamma, omega_T and V-hat of both stages, with the optima of a method file")
+    plot.add_argument("method", type=Path)
+    plot.add_argument("--tables", type=Path, default=Path("build/char"))
+    plot.add_argument("--corner", default="tt_27")
+    plot.add_argument("--out", type=Path, default=Path("build/method.png"))
+    plot.set_defaults(run=_plot)
 
     arguments = parser.parse_args(argv)
     try:

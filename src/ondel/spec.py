@@ -1,0 +1,216 @@
+"""Specification of a block as the sizer reads it, in SI units."""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ondel.description import KIT, NAME_PATTERN
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TRANSISTORS = tuple(name for name, device in KIT.items() if device.family == "mos")
+
+
+class SpecError(ValueError):
+    """A specification file that the sizer cannot use."""
+
+
+@dataclass(frozen=True)
+class Limits:
+    dc_gain_db: float
+    ugf_hz: float
+    phase_margin_deg: float
+    supply_current_a: float
+    offset_sigma_v: float
+    area_um2: float
+    slew_v_per_s: float
+
+
+@dataclass(frozen=True)
+class Design:
+    gbw_hz: float
+    phase_margin_deg: float
+    dc_gain_margin_db: float
+    stage1: str
+    stage2: str
+    min_width_um: float
+    min_gate_area_um2: float
+    tail_vds_min_v: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    block: str
+    cload: float
+    cload_min: float
+    feedback: float
+    vdd_min: float
+    vdd_nominal: float
+    vdd_max: float
+    temperatures: tuple[float, float, float]
+    corners: tuple[str, ...]
+    limits: Limits
+    design: Design
+
+
+# Numeric kinds and the range each one accepts
+RANGES = {
+    "positive": (lambda value: value > 0, "must be positive and finite"),
+    "margin": (lambda value: value >= 0, "must be zero or more and finite"),
+    "phase": (lambda value: 0 < value < 90, "must be greater than 0 and below 90 degrees"),
+    "feedback": (lambda value: 0 < value <= 1, "must be greater than 0 and at most 1"),
+    "temperature": (lambda value: -55 <= value <= 175, "must lie within -55 to 175 C"),
+}
+
+SCHEMA = {
+    "load": {"cload_pf": "positive", "cload_min_pf": "positive", "feedback": "feedback"},
+    "supply": {"vdd_min": "positive", "vdd_nominal": "positive", "vdd_max": "positive"},
+    "temperature": {"min_c": "temperature", "nominal_c": "temperature", "max_c": "temperature"},
+    "process": {"corners": "corners"},
+    "limits": {
+        "dc_gain_db": "positive",
+        "ugf_mhz": "positive",
+        "phase_margin_deg": "phase",
+        "supply_current_ua": "positive",
+        "offset_sigma_mv": "positive",
+        "area_um2": "positive",
+        "slew_v_per_us": "positive",
+    },
+    "design": {
+        "gbw_mhz": "positive",
+        "phase_margin_deg": "phase",
+        "dc_gain_margin_db": "margin",
+        "stage1": "transistor",
+        "stage2": "transistor",
+        "min_width_um": "positive",
+        "min_gate_area_um2": "positive",
+        "tail_vds_min_v": "positive",
+    },
+}
+
+
+def _read(path: Path) -> dict:
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such file") from None
+    except OSError as error:
+        raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise SpecError(f"{path}: byte {error.start} is not UTF-8 text") from None
+
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        # tomllib gives no line number for an error at the very end, which is where a truncated file fails
+        end = f"(at the end of the file, line {max(1, len(text.splitlines()))})"
+        message = str(error).replace("(at end of document)", end)
+        raise SpecError(f"{path}: TOML syntax error: {message}") from None
+
+
+def _check_keys(path: Path, where: str, given: dict, known) -> None:
+    for key, value in given.items():
+        if key not in known:
+            what = "table" if isinstance(value, dict) else "key"
+            raise SpecError(f"{path}: {where}{key} is not a known {what} (expected {', '.join(known)})")
+    for key in known:
+        if key not in given:
+            what = "table" if not where and key in SCHEMA else "key"
+            raise SpecError(f"{path}: {what} {where}{key} is missing")
+
+
+def _value(path: Path, field: str, value: object, kind: str) -> object:
+    if kind == "transistor":
+        if not isinstance(value, str):
+            raise SpecError(f"{path}: {field} = {value!r} is not a string")
+        if value not in TRANSISTORS:
+            raise SpecError(f"{path}: {field} = {value!r} is not a kit transistor ({', '.join(TRANSISTORS)})")
+        return value
+
+    if kind == "corners":
+        if not isinstance(value, list):
+            raise SpecError(f"{path}: {field} = {value!r} is not a list of process corners")
+        if not value:
+            raise SpecError(f"{path}: {field} is empty")
+        for corner in value:
+            if not isinstance(corner, str) or corner not in PROCESSES:
+                raise SpecError(f"{path}: {field} holds {corner!r}, which is not one of {', '.join(PROCESSES)}")
+            if value.count(corner) > 1:
+                raise SpecError(f"{path}: {field} names {corner!r} more than once")
+        return tuple(value)
+
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{path}: {field} = {value!r} is not a number")
+    test, phrase = RANGES[kind]
+    if not math.isfinite(value) or not test(value):
+        raise SpecError(f"{path}: {field} = {value!r} {phrase}")
+    return float(value)
+
+
+def load(path: str | Path) -> Spec:
+    path = Path(path)
+    document = _read(path)
+
+    _check_keys(path, "", document, ("block", *SCHEMA))
+    block = document["block"]
+    if not isinstance(block, str) or not NAME_PATTERN.match(block):
+        raise SpecError(f"{path}: block = {block!r} is not a SPICE identifier")
+
+    # Every table and value on its own
+    values: dict[str, object] = {}
+    for table, keys in SCHEMA.items():
+        given = document[table]
+        if not isinstance(given, dict):
+            raise SpecError(f"{path}: {table} = {given!r} is not a table")
+        _check_keys(path, f"{table}.", given, keys)
+        for key, kind in keys.items():
+            field = f"{table}.{key}"
+            values[field] = _value(path, field, given[key], kind)
+
+    # Values against each other
+    for field, relation, other in (
+        ("load.cload_min_pf", "at most", "load.cload_pf"),
+        ("supply.vdd_min", "at most", "supply.vdd_nominal"),
+        ("supply.vdd_max", "at least", "supply.vdd_nominal"),
+        ("temperature.min_c", "at most", "temperature.nominal_c"),
+        ("temperature.max_c", "at least", "temperature.nominal_c"),
+        ("design.gbw_mhz", "at least", "limits.ugf_mhz"),
+        ("design.phase_margin_deg", "at least", "limits.phase_margin_deg"),
+    ):
+        value, bound = values[field], values[other]
+        beyond = value > bound if relation == "at most" else value < bound
+        if beyond:
+            raise SpecError(f"{path}: {field} = {value:.12g} must be {relation} {other} = {bound:.12g}")
+
+    return Spec(
+        block=block,
+        cload=values["load.cload_pf"] / 1e12,
+        cload_min=values["load.cload_min_pf"] / 1e12,
+        feedback=values["load.feedback"],
+        vdd_min=values["supply.vdd_min"],
+        vdd_nominal=values["supply.vdd_nominal"],
+        vdd_max=values["supply.vdd_max"],
+        temperatures=(values["temperature.min_c"], values["temperature.nominal_c"], values["temperature.max_c"]),
+        corners=values["process.corners"],
+        limits=Limits(
+            dc_gain_db=values["limits.dc_gain_db"],
+            ugf_hz=values["limits.ugf_mhz"] * 1e6,
+            phase_margin_deg=values["limits.phase_margin_deg"],
+            supply_current_a=values["limits.supply_current_ua"] / 1e6,
+            offset_sigma_v=values["limits.offset_sigma_mv"] / 1e3,
+            area_um2=values["limits.area_um2"],
+            slew_v_per_s=values["limits.slew_v_per_us"] * 1e6,
+        ),
+        design=Design(
+            gbw_hz=values["design.gbw_mhz"] * 1e6,
+            phase_margin_deg=values["design.phase_margin_deg"],
+            dc_gain_margin_db=values["design.dc_gain_margin_db"],
+            stage1=values["design.stage1"],
+            stage2=values["design.stage2"],
+            min_width_um=values["design.min_width_um"],
+            min_gate_area_um2=values["design.min_gate_area_um2"],
+            tail_vds_min_v=values["design.tail_vds_min_v"],
+        ),
+    )

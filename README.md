@@ -6,10 +6,12 @@ Scientia Iranica), and writes the SPICE netlist, GDS and LEF of the sized block 
 description of its devices, nets and pins. The default block is `sensor_buffer`, a unity-gain
 buffer for a 5 pF sensor load.
 
-This release holds the typed description, the SPICE writer and our own drawings of the four kit
+This release holds the typed description, the SPICE writer, our own drawings of the four kit
 devices that the buffer uses (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po), each signed
-off as a primitive cell in two sizes. The sizer, the buffer and its benches are still open. What is
-not met yet is listed in `signoff/pending`, which CI prints whole.
+off as a primitive cell in two sizes, and the first half of the sizer: the device tables from
+ngspice and the method's optimum at every corner. Turning the optimum into devices, the buffer and
+its benches are still open. What is not met yet is listed in `signoff/pending`, which CI prints
+whole.
 
 ## Set-up
 
@@ -21,8 +23,8 @@ make test     # pytest, then the whole sign-off
 ```
 
 `make` creates a Python virtual environment in `build/venv` and installs the package with its
-dependencies (numpy, scipy, klayout, jinja2, and pytest for the tests) from PyPI. It needs Python
-3.11 or newer.
+dependencies (numpy, scipy, klayout, jinja2, matplotlib, and pytest for the tests) from PyPI. It
+needs Python 3.11 or newer.
 
 The project also needs these tools on the path, as the machine provides them: `signoff`, ngspice,
 Magic, Netgen and KLayout, with the SkyWater sky130A kit under `$PDK_ROOT`.
@@ -39,6 +41,31 @@ line of `SIGNOFF OPEN` means that every failure is on the pending list. CI (`.ci
 The specification `signoff/sensor_buffer.limits.toml` is a locked copy and is never edited here.
 `signoff/pending` started from the locked list. Rows are dropped or narrowed as parts are built,
 and the only rows we may add are those whose reason starts with `tool:`.
+
+## Sizing
+
+The sizer reads the specification `specs/sensor_buffer.toml` and device tables that it makes
+itself in ngspice:
+
+```
+ondel characterise            # build/char/*.npz, one ngspice process per corner
+ondel size specs/sensor_buffer.toml
+ondel plot designs/sensor_buffer/method.toml --out doc/method_tt_27.png
+```
+
+`ondel characterise` sweeps V_GS for nfet_01v8, pfet_01v8 and their lvt versions at four lengths,
+three temperatures and two drain voltages, at tt, ss, ff, sf and fs, and measures res_xhigh_po and
+cap_mim_m3_1 at their low, typical and high corners. It runs the corners in parallel, one ngspice
+thread each, and prints a line as each corner ends. `ondel size` finds the method's optimum at every
+process corner and temperature of the specification, compares it with Eq. 21 and with the
+conventional split I_2 = 5*I_1, names the constraints that bind, and writes
+`designs/sensor_buffer/method.toml` (signoff compares the committed file with the one that `make`
+rebuilds). A specification that no current can meet is refused with the constraint that fails.
+`doc/method.rst` explains the method as we apply it, with a worked example. `make figures` redraws
+its figure.
+
+The planted fault gamma_swap exchanges Gamma1 and Gamma2 in Eq. 14. signoff runs the method's
+long-channel acceptance tests (`make check-method`) on the patched copy, and they must fail.
 
 ## Primitive cells
 
@@ -71,9 +98,10 @@ variant are not drawn yet.
 
 | path | holds |
 |---|---|
-| `src/ondel/` | the package: typed description, netlist writer, layout |
-| `designs/` | committed schematics and views, each naming its generator |
+| `src/ondel/` | the package: typed description, netlist writer, layout, characterisation, method, sizer |
+| `specs/` | the sizer's input specifications |
+| `designs/` | committed schematics, views and the method's results, each naming its generator |
 | `benches/` | ngspice decks, with studies in `benches/studies/` |
 | `signoff/` | signoff configuration, the locked specification and the pending list |
 | `tests/` | pytest, with our inputs in `cases/`, outside files in `fixtures/` and planted faults in `faults/` |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the method and the design review table |
