@@ -126,3 +126,11 @@ def test_jobs_must_be_a_count(capsys):
     with pytest.raises(SystemExit):
         cli.main(["characterise", "--jobs", "0"])
     assert "must be at least 1" in capsys.readouterr().err
+
+
+def test_eq21_of_the_worked_example():
+    # doc/method.rst, tt and 27 C: 4*sqrt(0.1339)*3.006*(2*pi*15 MHz)^2*5 pF / sqrt(6.647e10*8.515e10)
+    t = method.tan_margin(71.6)
+    assert t == pytest.approx(3.006, rel=1e-3)
+    current = method.eq21_current(6.647e10, 8.515e10, 0.1339, 2 * math.pi * 15e6, 5e-12, t)
+    assert current == pytest.approx(2.598e-6, rel=2e-3)

@@ -21,7 +21,6 @@ from ondel.description import RESISTOR_WIDTHS
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 TRANSISTORS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 RAW = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "capbd")
-DERIVED = ("gamma", "omega_t", "xi", "gain", "id_w", "cgg_total", "cdd")
 
 
 class CharacteriseError(RuntimeError):
@@ -292,6 +291,8 @@ def _write_transistors(corner: Corner, sweep: Sweep, folder: Path, out: Path) ->
                 }
                 vgs = data[temp, sweep.vds[0]]["scale"]
                 path = out / mos_table_name(device, length, corner.name, temp)
+                # The derived figures are stored for readers of the file; load_mos derives its own from the raw ones
+                derived = _derive(raw, sweep.width)
                 np.savez(
                     path,
                     vgs=vgs,
@@ -302,6 +303,7 @@ def _write_transistors(corner: Corner, sweep: Sweep, folder: Path, out: Path) ->
                     device=np.array(device),
                     corner=np.array(corner.name),
                     **raw,
+                    **derived,
                 )
                 written.append(path)
     return written
@@ -435,18 +437,7 @@ class MosTable:
         """A raw or derived figure against V_GS at one of the table's V_DS."""
         row = self._row(vds)
         raw = {key: value[row] for key, value in self.raw.items()}
-        cgg_total = raw["cgg"] + raw["cgso"] + raw["cgdo"]
-        cdd = raw["cgdo"] + raw["capbd"]
-        with np.errstate(divide="ignore", invalid="ignore"):
-            derived = {
-                "gamma": raw["gm"] / raw["id"],
-                "omega_t": raw["gm"] / cgg_total,
-                "xi": cdd / cgg_total,
-                "gain": raw["gm"] / raw["gds"],
-                "id_w": raw["id"] / self.width,
-                "cgg_total": cgg_total,
-                "cdd": cdd,
-            }
+        derived = _derive(raw, self.width)
         if name in raw:
             return raw[name]
         if name in derived:
@@ -489,6 +480,22 @@ class MosTable:
             current_density=lambda v: float(np.exp(id_w(v))),
             length=self.length,
         )
+
+
+def _derive(raw: dict[str, np.ndarray], width: float) -> dict[str, np.ndarray]:
+    """The method's figures from BSIM4's outputs, with the overlaps in C_gg and C_dd."""
+    cgg_total = raw["cgg"] + raw["cgso"] + raw["cgdo"]
+    cdd = raw["cgdo"] + raw["capbd"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return {
+            "gamma": raw["gm"] / raw["id"],
+            "omega_t": raw["gm"] / cgg_total,
+            "xi": cdd / cgg_total,
+            "gain": raw["gm"] / raw["gds"],
+            "id_w": raw["id"] / width,
+            "cgg_total": cgg_total,
+            "cdd": cdd,
+        }
 
 
 def load_mos(directory: Path, device: str, length: float, corner: str, temp: float) -> MosTable:

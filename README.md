@@ -18,7 +18,7 @@ whole.
 On a fresh machine, from the repository's root:
 
 ```
-make          # builds every layout and netlist from source into build/
+make          # builds the device tables, the method file, every layout and netlist into build/
 make test     # pytest, then the whole sign-off
 ```
 
