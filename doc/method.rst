@@ -20,7 +20,8 @@ drain voltages: |V_DS| = 0.9 V (half the supply, as the paper biases its devices
 drain areas of our drawn transistor (0.285 um of diffusion past the gate). Source and bulk are
 grounded, so the tables hold no body effect. One ngspice process serves each corner (tt, ss, ff,
 sf, fs, and ll and hh for the passives) and loops over everything in its control block, because
-loading the kit's models costs about 4 s a process. Seven corners take about 10 s on four cores.
+loading the kit's models costs about 4 s a process. In the runs of 2026-12-25 the seven corners
+took about 10 s with ``--jobs 4`` and each corner 3.4 to 3.9 s in the two-core CI run.
 The tables go to ``build/char/`` as one ``.npz`` file per device, length, corner and temperature.
 
 The figures come from BSIM4's operating-point outputs:
@@ -42,7 +43,7 @@ The figures come from BSIM4's operating-point outputs:
      - id / W
 
 BSIM4's cgg leaves out the overlaps, which are about 15% of C_gg on a 5 um by 0.5 um nfet near
-V-hat, so we add cgso and cgdo. Its cdd is the intrinsic part alone (a few attofarads in saturation), so C_dd is
+V-hat in the tt tables of 2026-12-25, so we add cgso and cgdo. Its cdd is the intrinsic part alone (a few attofarads in saturation), so C_dd is
 built from the overlap and the junction (cgdo and capbd). The tests hold both against an ``.ac``
 measurement of the gate and the drain of the same device.
 

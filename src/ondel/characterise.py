@@ -12,10 +12,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-import jinja2
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from ondel import netlist
 from ondel.description import RESISTOR_WIDTHS
 
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
@@ -145,14 +145,6 @@ def _capacitors(sweep: Sweep) -> list[dict]:
     return [{"name": f"c{label(side)}", "side": side} for side in sweep.mim_sides]
 
 
-_environment = jinja2.Environment(
-    loader=jinja2.PackageLoader("ondel", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
-_environment.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
-
-
 def deck(corner: Corner, sweep: Sweep, library: Path) -> str:
     transistors = []
     transistor_vectors = []
@@ -174,7 +166,7 @@ def deck(corner: Corner, sweep: Sweep, library: Path) -> str:
     capacitors = _capacitors(sweep) if corner.passives else []
     resistor_vectors = [f"v{resistor['name']}#branch" for resistor in resistors]
     mim_vectors = [f"v{capacitor['name']}#branch" for capacitor in capacitors]
-    return _environment.get_template("characterise.spice.j2").render(
+    return netlist.templates.get_template("characterise.spice.j2").render(
         corner=corner,
         library=library,
         sweep=sweep,

@@ -8,16 +8,17 @@ import jinja2
 
 from ondel.description import Block
 
-_environment = jinja2.Environment(
+# Shared by every writer of SPICE from the package templates
+templates = jinja2.Environment(
     loader=jinja2.PackageLoader("ondel", "templates"),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
-_environment.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
+templates.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
 
 
 def subckt(block: Block) -> str:
-    return _environment.get_template("subckt.spice.j2").render(block=block)
+    return templates.get_template("subckt.spice.j2").render(block=block)
 
 
 def write(block: Block, path: Path) -> Path:
