@@ -1,0 +1,127 @@
+"""Plain ngspice runs of the project's benches and design decks, outside signoff."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ondel.characterise import library_path
+
+PASSIVES = ("typical", "low", "high")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURES = (
+    re.compile(r"^\s*Error\b", re.IGNORECASE),
+    re.compile(r"\bfailed\b", re.IGNORECASE),
+    re.compile(r"\bno such vector\b", re.IGNORECASE),
+    re.compile(r"\btimestep too small\b", re.IGNORECASE),
+    re.compile(r"\bsingular matrix\b", re.IGNORECASE),
+    re.compile(r"\biteration limit reached\b", re.IGNORECASE),
+)
+
+
+class BenchError(RuntimeError):
+    """A deck that could not be rendered, run or read."""
+
+
+def header(process: str = "tt", passives: str = "typical", mismatch: bool = False) -> str:
+    """The kit's models at one transistor corner with one resistor and capacitor corner.
+
+    The combined library ties the passive corners to the typical transistors (ll, hh), so we
+    include its parameter and model files ourselves, as its sections do.
+    """
+    if process not in PROCESSES:
+        raise BenchError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if passives not in PASSIVES:
+        raise BenchError(f"passive corner {passives!r} is not one of {', '.join(PASSIVES)}")
+    root = library_path().parent
+    res_cap = {"typical": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}[passives]
+    switch = 1 if mismatch else 0
+    lines = [
+        f".param MC_MM_SWITCH={switch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {root}/continuous/parameters_fet_{process}.spice",
+        f".include {root}/continuous/parameters_res_{res_cap[0]}.spice",
+        f".include {root}/continuous/parameters_cap_{res_cap[0]}.spice",
+    ]
+    lines += [f".include {root}/continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [
+        f".include {root}/corners/{process}.spice",
+        f".include {root}/corners/{process}/specialized_cells.spice",
+        f".include {root}/rescap/res_{res_cap[1]}__cap_{res_cap[1]}.spice",
+        f".include {root}/rescap/res_{res_cap[1]}__cap_{res_cap[1]}__lin.spice",
+    ]
+    return "\n".join(lines)
+
+
+def render(deck: str | Path, netlists: list[str | Path], *, process: str = "tt", passives: str = "typical",
+           vdd: float = 1.8, temp: float = 27, params: dict[str, str] | None = None, mismatch: bool = False) -> str:
+    """A bench deck with its placeholders filled and the models and netlists after its title line."""
+    path = Path(deck)
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
+    text = path.read_text()
+    values = {"vdd": f"{vdd:g}", **(params or {})}
+
+    def fill(match: re.Match) -> str:
+        name = match.group(1)
+        if name not in values:
+            raise BenchError(f"{path}: no value for {{{name}}}")
+        return str(values[name])
+
+    body = PLACEHOLDER.sub(fill, text)
+    lines = body.splitlines()
+    if not lines or not lines[0].strip():
+        raise BenchError(f"{path}: the first line must be the deck's title")
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise BenchError(f"no netlist {netlist}")
+    inserted = [header(process, passives, mismatch), *(f".include {Path(n).resolve()}" for n in netlists), f".temp {temp:g}"]
+    return "\n".join([lines[0], *inserted, *lines[1:]]) + "\n"
+
+
+def figures(log: str) -> dict[str, float]:
+    """name = number lines of a run's output; a name printed twice keeps its last value."""
+    found: dict[str, float] = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def failure(log: str) -> str | None:
+    for line in log.splitlines():
+        if any(pattern.search(line) for pattern in FAILURES):
+            return line.strip()
+    return None
+
+
+def run(text: str, folder: str | Path, name: str = "bench") -> dict[str, float]:
+    """Run one rendered deck in its own folder and return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited {done.returncode}: {failure(log) or log.strip()[-300:]}")
+    said = failure(log)
+    if said:
+        raise BenchError(f"{deck}: {said}")
+    found = figures(log)
+    if not found:
+        raise BenchError(f"{deck}: printed no figures")
+    return found
