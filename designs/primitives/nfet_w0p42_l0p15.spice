@@ -1,5 +1,5 @@
 * nfet_w0p42_l0p15
 * Written by ondel.netlist from the block's typed description; do not edit.
 .subckt nfet_w0p42_l0p15 d g s b
-XD1 d g s b sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XD1 d g s b sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends nfet_w0p42_l0p15

@@ -72,6 +72,44 @@ def _plot(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _shown(path: Path) -> str:
+    """The path as the netlist header gives it, relative to here when it lies below."""
+    if path.is_absolute():
+        try:
+            return path.relative_to(Path.cwd()).as_posix()
+        except ValueError:
+            pass
+    return path.as_posix()
+
+
+def _build(arguments: argparse.Namespace) -> int:
+    from ondel import netlist, topologies
+
+    design = arguments.design
+    sizing = design / "sizing.toml"
+    try:
+        topology = topologies.topology(sizing)
+        sized = topology.load_sizing(sizing)
+    except topologies.SizingError as error:
+        print(f"ondel build: {error}", file=sys.stderr)
+        return 1
+    try:
+        block = topology.build(sized)
+    except (topologies.SizingError, DescriptionError) as error:
+        print(f"ondel build: {sizing}: {error}", file=sys.stderr)
+        return 1
+
+    out = arguments.out or Path("build") / block.name
+    origin = f"ondel build {_shown(design)} from its sizing.toml"
+    try:
+        path = netlist.write(block, out / f"{block.name}.spice", origin)
+    except OSError as error:
+        print(f"ondel build: cannot write into {out} ({error.strerror})", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ondel", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,6 +137,11 @@ def main(argv: list[str] | None = None) -> int:
     plot.add_argument("--corner", default="tt_27")
     plot.add_argument("--out", type=Path, default=Path("build/method.png"))
     plot.set_defaults(run=_plot)
+
+    build = commands.add_parser("build", help="a design's views from its sizing.toml")
+    build.add_argument("design", type=Path, help="design folder holding sizing.toml, as designs/sensor_buffer")
+    build.add_argument("--out", type=Path, help="default: build/BLOCK")
+    build.set_defaults(run=_build)
 
     arguments = parser.parse_args(argv)
     try:

@@ -175,6 +175,26 @@ class Device:
     def finger_width(self) -> float:
         return self.w / self.nf
 
+    @property
+    def junctions(self) -> dict[str, float]:
+        """ad, as, pd and ps of a transistor, every strip counted whole as the kit's symbols count them."""
+        if self.kit.family != "mos":
+            raise DescriptionError(f"device {self.name}: a {self.kind} has no source or drain")
+
+        # Imported here because ondel.characterise imports this module through ondel.netlist
+        from ondel.characterise import Sweep
+
+        reach = Sweep.diffusion
+        finger = self.finger_width
+        drains = (self.nf + 1) // 2
+        sources = (self.nf + 2) // 2
+        return {
+            "ad": drains * finger * reach,
+            "as": sources * finger * reach,
+            "pd": 2 * drains * (finger + reach),
+            "ps": 2 * sources * (finger + reach),
+        }
+
 
 @dataclass
 class Block:

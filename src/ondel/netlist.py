@@ -17,12 +17,16 @@ templates = jinja2.Environment(
 templates.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-def subckt(block: Block) -> str:
-    return templates.get_template("subckt.spice.j2").render(block=block)
+ORIGIN = "ondel.netlist from the block's typed description"
 
 
-def write(block: Block, path: Path) -> Path:
+def subckt(block: Block, origin: str = ORIGIN) -> str:
+    """The block's subcircuit; origin names the writer on the second line."""
+    return templates.get_template("subckt.spice.j2").render(block=block, origin=origin)
+
+
+def write(block: Block, path: Path, origin: str = ORIGIN) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subckt(block))
+    path.write_text(subckt(block, origin))
     return path

@@ -1,0 +1,130 @@
+"""Topologies, each building a block's devices and nets from the sizer's sizing.toml."""
+
+from __future__ import annotations
+
+import importlib
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from types import ModuleType
+from typing import Mapping
+
+from ondel.description import KIT
+
+# Topology module of each block that a sizing.toml may name
+BLOCKS = {"sensor_buffer": "ondel.topologies.miller"}
+
+DEVICE_HEADER = re.compile(r"^\s*\[\s*devices\s*\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\]")
+ERROR_LINE = re.compile(r"\(at line (\d+), column \d+\)")
+
+
+class SizingError(ValueError):
+    """A sizing file that cannot be read, or that does not fit its topology."""
+
+
+@dataclass(frozen=True)
+class Part:
+    """A device as its topology places it: kit kind, nets in the kit's terminal order, matching group."""
+
+    kind: str
+    nets: tuple[str, ...]
+    group: str | None = None
+
+    @property
+    def transistor(self) -> bool:
+        return KIT[self.kind].family == "mos"
+
+
+def read(path: Path) -> dict:
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such file") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise SizingError(f"{path}: byte {error.start} is not UTF-8 text") from None
+
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        lines = text.splitlines()
+        found = ERROR_LINE.search(str(error))
+        line = int(found.group(1)) if found else max(1, len(lines))
+        message = ERROR_LINE.sub("", str(error)).replace("(at end of document)", "").strip()
+        where = f"line {line}"
+        for previous in reversed(lines[:line]):
+            header = DEVICE_HEADER.match(previous)
+            if header:
+                where += f", in device {header.group(1)}"
+                break
+        raise SizingError(f"{path}: TOML syntax error at {where}: {message}") from None
+
+
+def topology(path: Path) -> ModuleType:
+    """The topology module for the block that a sizing file names."""
+    block = read(path).get("block")
+    if block not in BLOCKS:
+        known = ", ".join(BLOCKS)
+        raise SizingError(f"{path}: block = {block!r} has no topology (known blocks: {known})")
+    return importlib.import_module(BLOCKS[block])
+
+
+def _number(where: str, key: str, value: object) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def _whole(where: str, key: str, value: object) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizingError(f"{where}: {key} = {value!r} is not a whole number")
+    if value < 1:
+        raise SizingError(f"{where}: {key} = {value} must be at least 1")
+    return value
+
+
+def devices(path: Path, table: dict, parts: Mapping[str, Part]) -> dict[str, dict]:
+    """The [devices] tables of a sizing, checked against the topology's parts and in its order."""
+    given = table.get("devices")
+    if not isinstance(given, dict):
+        raise SizingError(f"{path}: has no [devices] tables")
+    for name in given:
+        if name not in parts:
+            raise SizingError(f"{path}: device {name} is not in the {table.get('block')} topology")
+
+    checked: dict[str, dict] = {}
+    for name, part in parts.items():
+        where = f"{path}: device {name}"
+        if name not in given:
+            raise SizingError(f"{where} is missing")
+        fields = given[name]
+        if not isinstance(fields, dict):
+            raise SizingError(f"{where} is {fields!r}, not a table")
+
+        required = ("kind", "w", "l", "nf") if part.transistor else ("kind", "w", "l")
+        known = (*required, "group") if part.transistor else (*required, "count", "group")
+        for key in fields:
+            if key not in known:
+                raise SizingError(f"{where}: {key} is not a known key (expected {', '.join(known)})")
+        for key in required:
+            if key not in fields:
+                raise SizingError(f"{where}: {key} is missing")
+
+        if fields["kind"] != part.kind:
+            raise SizingError(f"{where}: kind = {fields['kind']!r}, but the topology places a {part.kind}")
+        group = fields.get("group", part.group)
+        if group != part.group:
+            placed = f"in group {part.group}" if part.group else "in no group"
+            raise SizingError(f"{where}: group = {group!r}, but the topology places it {placed}")
+
+        device = {"kind": part.kind, "w": _number(where, "w", fields["w"]), "l": _number(where, "l", fields["l"])}
+        if part.transistor:
+            device["nf"] = _whole(where, "nf", fields["nf"])
+        else:
+            device["count"] = _whole(where, "count", fields.get("count", 1))
+        device["group"] = part.group
+        checked[name] = device
+    return checked

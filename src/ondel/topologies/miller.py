@@ -1,0 +1,108 @@
+"""The two-stage Miller buffer, sensor_buffer, with its beta-multiplier bias and start-up."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from ondel.description import KIT, Block, Device, Net, Pin
+from ondel.topologies import Part, SizingError, devices, read
+
+BLOCK = "sensor_buffer"
+
+PINS = (
+    ("inp", "input", "left"),
+    ("inn", "input", "left"),
+    ("out", "output", "right"),
+    ("vdd", "supply", "top"),
+    ("vss", "ground", "bottom"),
+)
+
+# Nets in the kit's terminal order: d g s b, c0 c1, r0 r1 b
+PARTS = {
+    "M1": Part("nfet_01v8", ("mirror", "inn", "tail", "vss"), "input"),
+    "M2": Part("nfet_01v8", ("first", "inp", "tail", "vss"), "input"),
+    "M3": Part("pfet_01v8", ("mirror", "mirror", "vdd", "vdd"), "mirror"),
+    "M4": Part("pfet_01v8", ("first", "mirror", "vdd", "vdd"), "mirror"),
+    "M5": Part("nfet_01v8", ("tail", "nbias", "vss", "vss"), "sink"),
+    "M6": Part("pfet_01v8", ("out", "first", "vdd", "vdd")),
+    "M7": Part("nfet_01v8", ("out", "nbias", "vss", "vss"), "sink"),
+    "CC": Part("cap_mim_m3_1", ("comp", "out")),
+    "RZ": Part("res_xhigh_po", ("first", "comp", "vss")),
+    "MB1": Part("nfet_01v8", ("nbias", "nbias", "vss", "vss"), "sink"),
+    "MB2": Part("nfet_01v8", ("pbias", "nbias", "nsrc", "vss"), "sink"),
+    "RB": Part("res_xhigh_po", ("nsrc", "vss", "vss")),
+    "MB3": Part("pfet_01v8", ("nbias", "pbias", "vdd", "vdd"), "core"),
+    "MB4": Part("pfet_01v8", ("pbias", "pbias", "vdd", "vdd"), "core"),
+    "MS1": Part("pfet_01v8", ("start", "vss", "vdd", "vdd")),
+    "MS2": Part("nfet_01v8", ("start", "nbias", "vss", "vss")),
+    "MS3": Part("nfet_01v8", ("pbias", "start", "nbias", "vss")),
+}
+
+# Two dummies of each matched group, after the group's first device
+DUMMIES = {"input": "MDI", "mirror": "MDM", "sink": "MDS", "core": "MDC"}
+TIES = {"nfet_01v8": "vss", "pfet_01v8": "vdd"}
+
+
+def load_sizing(path: Path) -> dict:
+    path = Path(path)
+    table = read(path)
+    if table.get("block") != BLOCK:
+        raise SizingError(f"{path}: block = {table.get('block')!r}, but this topology builds {BLOCK}")
+    return {"block": BLOCK, "devices": devices(path, table, PARTS)}
+
+
+def _check_matching(placed: list[Device]) -> None:
+    """Matched devices share length and finger width, and RB is drawn as RZ is."""
+    firsts: dict[str, Device] = {}
+    for device in placed:
+        if device.group is None:
+            continue
+        first = firsts.setdefault(device.group, device)
+        if abs(device.l - first.l) > 1e-9 or abs(device.finger_width - first.finger_width) > 1e-9:
+            raise SizingError(
+                f"device {device.name}: l = {device.l:g} um and {device.finger_width:g} um fingers, but the"
+                f" {device.group} group has l = {first.l:g} um and {first.finger_width:g} um fingers from {first.name}"
+            )
+
+    widths = {device.name: device.w for device in placed if device.name in ("RZ", "RB")}
+    if abs(widths["RB"] - widths["RZ"]) > 1e-9:
+        raise SizingError(f"device RB: w = {widths['RB']:g} um, but RZ has w = {widths['RZ']:g} um; the bias tracks RZ only at the same width")
+
+
+def build(sizing: dict) -> Block:
+    sized = sizing["devices"]
+    for name in PARTS:
+        if name not in sized:
+            raise SizingError(f"device {name} is missing")
+
+    placed: list[Device] = []
+    firsts: dict[str, Device] = {}
+    for name, part in PARTS.items():
+        size = sized[name]
+        terminals = {terminal: Net(net) for terminal, net in zip(KIT[part.kind].terminals, part.nets)}
+        if part.transistor:
+            device = Device(name, part.kind, terminals, size["w"], size["l"], size["nf"], part.group)
+            placed.append(device)
+            if part.group:
+                firsts.setdefault(part.group, device)
+            continue
+
+        # Passives in parallel are repeated instances, CC, CC2, CC3 and on
+        for index in range(1, size["count"] + 1):
+            copy = name if index == 1 else f"{name}{index}"
+            placed.append(Device(copy, part.kind, terminals, size["w"], size["l"], group=part.group))
+
+    # Kit rules are checked first, as the devices are made, so that an off-grid size is not reported as a mismatch
+    _check_matching(placed)
+
+    # Dummies: one finger each, every terminal on vss (nfet) or vdd (pfet)
+    for group, prefix in DUMMIES.items():
+        first = firsts[group]
+        tie = Net(TIES[first.kind])
+        terminals = {terminal: tie for terminal in KIT[first.kind].terminals}
+        finger = round(first.finger_width, 6)
+        for index in (1, 2):
+            placed.append(Device(f"{prefix}{index}", first.kind, terminals, finger, first.l, 1, group))
+
+    pins = [Pin(Net(name), direction, side, "met1") for name, direction, side in PINS]
+    return Block(BLOCK, pins, placed)

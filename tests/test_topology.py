@@ -1,0 +1,331 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from ondel import cli, netlist
+from ondel.description import DescriptionError
+from ondel.topologies import SizingError, miller
+
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "sizing_small.toml"
+LISTED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "CC", "RZ", "MB1", "MB2", "RB", "MB3", "MB4", "MS1", "MS2", "MS3")
+DUMMIES = {"input": ("MDI1", "MDI2"), "mirror": ("MDM1", "MDM2"), "sink": ("MDS1", "MDS2"), "core": ("MDC1", "MDC2")}
+
+
+def parsed(text: str) -> tuple[str, list[tuple[str, tuple[str, ...], str, dict[str, float]]]]:
+    """The .subckt line and every instance as name, nets, model and parameters."""
+    header, devices = None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line.startswith(".subckt "):
+            header = line
+        elif line.startswith(".ends"):
+            continue
+        elif line.startswith("X"):
+            words = line.split()
+            models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+            assert len(models) == 1, f"line {number}: no kit model in {line!r}"
+            model = models[0]
+            parameters = {}
+            for word in words[model + 1:]:
+                key, equals, value = word.partition("=")
+                assert equals and value, f"line {number}: {word!r} is not key=value"
+                parameters[key] = float(value)
+            devices.append((words[0][1:], tuple(words[1:model]), words[model], parameters))
+        else:
+            raise AssertionError(f"line {number}: cannot parse {line!r}")
+    assert header is not None, "no .subckt line"
+    return header, devices
+
+
+def small_netlist() -> str:
+    return netlist.subckt(miller.build(miller.load_sizing(SMALL)))
+
+
+# The small sizing against its netlist written out by hand
+def test_small_netlist_matches_the_one_written_out():
+    header, devices = parsed(small_netlist())
+    expected_header, expected = parsed((CASES / "sensor_buffer_small.spice").read_text())
+    assert header == expected_header == ".subckt sensor_buffer inp inn out vdd vss"
+    assert len(devices) == len(expected) == 26
+    for (name, nets, model, parameters), (want_name, want_nets, want_model, want_parameters) in zip(devices, expected):
+        assert (name, nets, model) == (want_name, want_nets, want_model)
+        assert parameters.keys() == want_parameters.keys(), name
+        assert parameters == pytest.approx(want_parameters, abs=1e-9), name
+
+
+def test_parser_catches_a_changed_line():
+    text = (CASES / "sensor_buffer_small.spice").read_text().replace("XM6 out first", "XM6 first out")
+    assert parsed(text)[1] != parsed(small_netlist())[1]
+
+
+def test_no_line_carries_m():
+    text = small_netlist()
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("XCC")] == ["XCC", "XCC2"]
+
+
+def test_every_transistor_carries_junctions():
+    for name, _, model, parameters in parsed(small_netlist())[1]:
+        if "fet" in model:
+            assert {"W", "L", "nf", "ad", "as", "pd", "ps"} <= parameters.keys(), name
+
+
+# Matched groups and their dummies
+def test_every_group_shares_length_and_finger_width():
+    block = miller.build(miller.load_sizing(SMALL))
+    groups: dict[str, set] = {}
+    for device in block.devices:
+        if device.group:
+            groups.setdefault(device.group, set()).add((device.kind, device.l, round(device.finger_width, 6)))
+    assert groups == {
+        "input": {("nfet_01v8", 0.5, 2.0)},
+        "mirror": {("pfet_01v8", 0.5, 1.5)},
+        "sink": {("nfet_01v8", 1.0, 1.0)},
+        "core": {("pfet_01v8", 1.0, 1.0)},
+    }
+
+
+def test_dummies_carry_their_group_and_sit_on_the_rail():
+    devices = {device.name: device for device in miller.build(miller.load_sizing(SMALL)).devices}
+    for group, names in DUMMIES.items():
+        for name in names:
+            dummy = devices[name]
+            rail = "vss" if dummy.kind.startswith("n") else "vdd"
+            assert dummy.group == group
+            assert dummy.nf == 1
+            assert {net.name for net in dummy.terminals.values()} == {rail}
+
+
+def test_pins_and_their_sides():
+    block = miller.build(miller.load_sizing(SMALL))
+    assert [(pin.net.name, pin.direction, pin.side, pin.layer) for pin in block.pins] == [
+        ("inp", "input", "left", "met1"),
+        ("inn", "input", "left", "met1"),
+        ("out", "output", "right", "met1"),
+        ("vdd", "supply", "top", "met1"),
+        ("vss", "ground", "bottom", "met1"),
+    ]
+
+
+def test_loaded_sizing_holds_every_listed_device_in_order():
+    sizing = miller.load_sizing(SMALL)
+    assert sizing["block"] == "sensor_buffer"
+    assert tuple(sizing["devices"]) == LISTED
+    assert sizing["devices"]["M2"]["group"] == "input"
+    assert sizing["devices"]["M6"] == {"kind": "pfet_01v8", "w": 6.0, "l": 0.5, "nf": 3, "group": None}
+
+
+# Editing the small sizing, one table at a time
+def tables(text: str) -> list[str]:
+    return re.split(r"(?m)^(?=\[)", text)
+
+
+def with_key(device: str, key: str, value: str | None, text: str | None = None) -> str:
+    """The sizing with key set to a TOML value in one device's table, or taken out for None."""
+    text = SMALL.read_text() if text is None else text
+    edited = []
+    for table in tables(text):
+        if table.startswith(f"[devices.{device}]"):
+            lines = [line for line in table.splitlines() if not line.startswith(f"{key} =")]
+            if value is not None:
+                lines.insert(1, f"{key} = {value}")
+            table = "\n".join(lines) + "\n\n"
+        edited.append(table)
+    assert edited != tables(text), f"no table of {device}"
+    return "".join(edited)
+
+
+def without_device(device: str) -> str:
+    return "".join(table for table in tables(SMALL.read_text()) if not table.startswith(f"[devices.{device}]"))
+
+
+def load(tmp_path: Path, text: str):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return miller.build(miller.load_sizing(path))
+
+
+def test_editing_helpers_leave_the_rest_alone(tmp_path):
+    block = load(tmp_path, with_key("M1", "w", "4.0"))
+    assert len(block.devices) == 26
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(SizingError, match=r"nowhere[/\\]sizing\.toml: no such file"):
+        miller.load_sizing(tmp_path / "nowhere" / "sizing.toml")
+
+
+def test_truncated_file_names_the_device_it_stopped_in():
+    with pytest.raises(SizingError, match=r"sizing_truncated\.toml: TOML syntax error at line \d+, in device M7: "):
+        miller.load_sizing(CASES / "sizing_truncated.toml")
+
+
+def test_syntax_error_inside_a_table_names_that_device(tmp_path):
+    with pytest.raises(SizingError, match=r"sizing\.toml: TOML syntax error at line \d+, in device M3: "):
+        load(tmp_path, with_key("M3", "l", "0.5.0"))
+
+
+@pytest.mark.parametrize(
+    "device, key, value, says",
+    [
+        ("M2", "w", '"4u"', r"device M2: w = '4u' is not a number"),
+        ("M2", "l", "true", r"device M2: l = True is not a number"),
+        ("M5", "nf", "2.5", r"device M5: nf = 2\.5 is not a whole number"),
+        ("M5", "nf", "2.0", r"device M5: nf = 2\.0 is not a whole number"),
+        ("M5", "nf", "0", r"device M5: nf = 0 must be at least 1"),
+        ("CC", "count", "0", r"device CC: count = 0 must be at least 1"),
+        ("CC", "count", '"2"', r"device CC: count = '2' is not a whole number"),
+        ("M3", "mult", "2", r"device M3: mult is not a known key"),
+        ("M3", "m", "2", r"device M3: m is not a known key"),
+        ("M3", "count", "2", r"device M3: count is not a known key"),
+        ("RZ", "nf", "2", r"device RZ: nf is not a known key"),
+        ("M4", "kind", '"nfet_01v8"', r"device M4: kind = 'nfet_01v8', but the topology places a pfet_01v8"),
+        ("M6", "group", '"input"', r"device M6: group = 'input', but the topology places it in no group"),
+        ("M1", "group", '"sink"', r"device M1: group = 'sink', but the topology places it in group input"),
+        ("M1", "l", None, r"device M1: l is missing"),
+        ("M1", "nf", None, r"device M1: nf is missing"),
+        ("CC", "kind", None, r"device CC: kind is missing"),
+    ],
+)
+def test_bad_field_is_refused_with_file_and_device(tmp_path, device, key, value, says):
+    with pytest.raises(SizingError, match=r"sizing\.toml: " + says):
+        load(tmp_path, with_key(device, key, value))
+
+
+# Matching, checked as the block is built
+@pytest.mark.parametrize(
+    "device, key, value, says",
+    [
+        ("M7", "l", "2.0", r"device M7: l = 2 um and 1 um fingers, but the sink group has l = 1 um and 1 um fingers from M5"),
+        ("M5", "l", "2.0", r"device M7: l = 1 um and 1 um fingers, but the sink group has l = 2 um and 1 um fingers from M5"),
+        ("M4", "w", "4.0", r"device M4: l = 0\.5 um and 2 um fingers, but the mirror group has l = 0\.5 um and 1\.5 um fingers from M3"),
+        ("M3", "w", "4.0", r"device M4: l = 0\.5 um and 1\.5 um fingers, but the mirror group has l = 0\.5 um and 2 um fingers from M3"),
+        ("MB4", "nf", "1", r"device MB4: l = 1 um and 2 um fingers, but the core group has l = 1 um and 1 um fingers from MB3"),
+        ("RB", "w", "1.41", r"device RB: w = 1\.41 um, but RZ has w = 0\.69 um"),
+        ("RZ", "w", "1.41", r"device RB: w = 0\.69 um, but RZ has w = 1\.41 um"),
+    ],
+)
+def test_mismatch_is_refused_with_the_device(tmp_path, device, key, value, says):
+    with pytest.raises(SizingError, match=says):
+        load(tmp_path, with_key(device, key, value))
+
+
+def test_more_fingers_of_the_same_width_match():
+    sizing = miller.load_sizing(SMALL)
+    sizing["devices"]["M7"] = {**sizing["devices"]["M7"], "w": 4.0, "nf": 4}
+    assert next(device for device in miller.build(sizing).devices if device.name == "M7").finger_width == 1.0
+
+
+def test_build_refuses_a_sizing_without_a_device():
+    sizing = miller.load_sizing(SMALL)
+    del sizing["devices"]["MS3"]
+    with pytest.raises(SizingError, match=r"^device MS3 is missing"):
+        miller.build(sizing)
+
+
+def test_missing_device_is_refused(tmp_path):
+    with pytest.raises(SizingError, match=r"sizing\.toml: device M6 is missing"):
+        load(tmp_path, without_device("M6"))
+
+
+def test_unknown_device_is_refused(tmp_path):
+    text = SMALL.read_text() + '\n[devices.M99]\nkind = "nfet_01v8"\nw = 1.0\nl = 0.5\nnf = 1\n'
+    with pytest.raises(SizingError, match=r"sizing\.toml: device M99 is not in the sensor_buffer topology"):
+        load(tmp_path, text)
+
+
+def test_device_that_is_not_a_table_is_refused(tmp_path):
+    text = without_device("M1").replace('block = "sensor_buffer"\n', 'block = "sensor_buffer"\ndevices.M1 = 4\n')
+    with pytest.raises(SizingError, match=r"sizing\.toml: device M1 is 4, not a table"):
+        load(tmp_path, text)
+
+
+def test_other_block_is_refused(tmp_path):
+    with pytest.raises(SizingError, match=r"sizing\.toml: block = 'classab_buffer', but this topology builds sensor_buffer"):
+        load(tmp_path, SMALL.read_text().replace('block = "sensor_buffer"', 'block = "classab_buffer"'))
+
+
+def test_sizing_without_devices_is_refused(tmp_path):
+    with pytest.raises(SizingError, match=r"sizing\.toml: has no \[devices\] tables"):
+        load(tmp_path, 'block = "sensor_buffer"\n')
+
+
+# Kit rules come from the description itself
+@pytest.mark.parametrize(
+    "edits, says",
+    [
+        ((("RZ", "w", "1.0"), ("RB", "w", "1.0")), r"device RZ: w = 1 um is not a res_xhigh_po width"),
+        ((("M2", "w", "4.001"),), r"device M2: w = 4\.001 um over 2 fingers is off the 0\.005 um grid"),
+        ((("M4", "l", "0.502"),), r"device M4: l = 0\.502 um is off the 0\.005 um grid"),
+        ((("MS1", "w", "0.415"),), r"device MS1: w = 0\.415 um is below the pfet_01v8 minimum"),
+        ((("CC", "w", "30.005"),), r"device CC: w = 30\.005 um is above the cap_mim_m3_1 maximum"),
+    ],
+)
+def test_kit_rule_is_refused_with_the_device(tmp_path, edits, says):
+    text = SMALL.read_text()
+    for device, key, value in edits:
+        text = with_key(device, key, value, text)
+    with pytest.raises(DescriptionError, match=says):
+        load(tmp_path, text)
+
+
+# The build command
+@pytest.fixture
+def design(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "designs" / "sensor_buffer"
+    folder.mkdir(parents=True)
+    (folder / "sizing.toml").write_text(SMALL.read_text())
+    return folder
+
+
+def test_build_writes_the_same_netlist_twice(design, tmp_path):
+    assert cli.main(["build", "designs/sensor_buffer"]) == 0
+    path = tmp_path / "build" / "sensor_buffer" / "sensor_buffer.spice"
+    first = path.read_bytes()
+    path.unlink()
+    assert cli.main(["build", "designs/sensor_buffer/"]) == 0
+    assert path.read_bytes() == first
+
+    lines = first.decode().splitlines()
+    assert lines[1] == "* Written by ondel build designs/sensor_buffer from its sizing.toml; do not edit."
+    assert parsed(first.decode()) == parsed(small_netlist())
+
+
+def test_build_names_the_folder_relative_to_here(design, tmp_path):
+    assert cli.main(["build", str(design), "--out", "elsewhere"]) == 0
+    lines = (tmp_path / "elsewhere" / "sensor_buffer.spice").read_text().splitlines()
+    assert lines[1] == "* Written by ondel build designs/sensor_buffer from its sizing.toml; do not edit."
+
+
+def test_build_without_a_sizing_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["build", "nowhere"]) == 1
+    assert capsys.readouterr().err == "ondel build: nowhere/sizing.toml: no such file\n"
+    assert not (tmp_path / "build").exists()
+
+
+def test_build_reports_a_kit_rule_with_the_file(design, capsys):
+    sizing = design / "sizing.toml"
+    sizing.write_text(with_key("RB", "w", "1.0", with_key("RZ", "w", "1.0")))
+    assert cli.main(["build", "designs/sensor_buffer"]) == 1
+    said = capsys.readouterr().err
+    assert said.startswith("ondel build: designs/sensor_buffer/sizing.toml: device RZ: w = 1 um is not")
+
+
+def test_build_reports_a_mismatch_with_the_file(design, capsys):
+    sizing = design / "sizing.toml"
+    sizing.write_text(with_key("M2", "l", "1.0"))
+    assert cli.main(["build", "designs/sensor_buffer"]) == 1
+    said = capsys.readouterr().err
+    assert said.startswith("ondel build: designs/sensor_buffer/sizing.toml: device M2: l = 1 um and 2 um fingers")
+
+
+def test_build_refuses_a_block_without_topology(design, capsys):
+    sizing = design / "sizing.toml"
+    sizing.write_text(sizing.read_text().replace('block = "sensor_buffer"', 'block = "nokit_buffer"'))
+    assert cli.main(["build", "designs/sensor_buffer"]) == 1
+    assert "block = 'nokit_buffer' has no topology" in capsys.readouterr().err

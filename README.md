@@ -67,6 +67,37 @@ its figure.
 The planted fault gamma_swap exchanges Gamma1 and Gamma2 in Eq. 14. signoff runs the method's
 long-channel acceptance tests (`make check-method`) on the patched copy, and they must fail.
 
+## Building the buffer
+
+```
+ondel build designs/sensor_buffer      # build/sensor_buffer/sensor_buffer.spice
+```
+
+`ondel build` reads the sizer's `sizing.toml` in the design folder and writes the block's netlist,
+whose second line names the command. Only the `[devices.NAME]` tables are read, one for each of M1
+to M7, CC, RZ, RB, MB1 to MB4 and MS1 to MS3, with the fields below. Every other table is left to
+the sizer.
+
+| field | devices | meaning |
+|---|---|---|
+| kind | all | kit device, as the topology places it (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po) |
+| w, l | all | um. A transistor's w is the total over its fingers, and a resistor's w is a kit width |
+| nf | transistors | fingers, a whole number |
+| count | CC, RZ, RB | instances in parallel (CC, CC2, CC3 and on), 1 if left out |
+| group | optional | must be the topology's own group if given |
+
+The topology (`ondel.topologies.miller`) wires the devices, gives each its matching group (input,
+mirror, sink or core) and adds two one-finger dummies to every group, at the finger width and
+length of the group's first device, with all terminals on vss (nfet) or vdd (pfet). A sizing is
+refused, with the file and the device named, when a device or field is missing, unknown or of the
+wrong type. The block is refused when a device breaks a kit rule, when a transistor's length or
+finger width differs from its group's, or when RB is not as wide as RZ.
+
+Every transistor line carries ad, as, pd and ps from the drawn geometry. A device with nf fingers
+of width w_f has int((nf+1)/2) drain strips and int((nf+2)/2) source strips, each reaching 0.285 um
+past its gate, so for example ad = int((nf+1)/2)*w_f*0.285 and pd = 2*int((nf+1)/2)*(w_f + 0.285),
+as the kit's own symbols count them.
+
 ## Primitive cells
 
 | cell | device | size |
