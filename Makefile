@@ -6,9 +6,9 @@ VENV := build/venv
 ONDEL := PYTHONPATH=src $(VENV)/bin/python -m ondel
 PYTEST := PYTHONPATH=src $(VENV)/bin/python -m pytest -p no:cacheprovider
 
-.PHONY: all venv primitives characterise method designs figures test pytest check-method signoff clean
+.PHONY: all venv primitives characterise method sizing buffer designs figures test pytest check-method signoff clean
 
-all: primitives method
+all: primitives buffer
 
 venv: $(VENV)/.installed
 
@@ -27,14 +27,21 @@ build/char/.done: src/ondel/characterise.py src/ondel/templates/characterise.spi
 	$(ONDEL) characterise --out build/char
 	touch $@
 
-method: characterise
-	$(ONDEL) size specs/sensor_buffer.toml --tables build/char --out build/sensor_buffer/method.toml
+# The method's optimum at every corner, then the buffer's devices and predictions
+sizing: characterise
+	$(ONDEL) size specs/sensor_buffer.toml --tables build/char --out build/sensor_buffer
+
+method: sizing
+
+# The buffer's schematic, from the sizing just made
+buffer: sizing
+	$(ONDEL) build build/sensor_buffer --out build/sensor_buffer
 
 # Refresh the committed views after a change to their generators
-designs: primitives method
+designs: primitives buffer
 	mkdir -p designs/primitives designs/sensor_buffer
 	cp build/primitives/*.spice designs/primitives/
-	cp build/sensor_buffer/method.toml designs/sensor_buffer/
+	cp build/sensor_buffer/method.toml build/sensor_buffer/sizing.toml build/sensor_buffer/sensor_buffer.spice designs/sensor_buffer/
 
 # Figures of the design notes, from the committed method file
 figures: characterise
@@ -42,14 +49,14 @@ figures: characterise
 
 test: pytest signoff
 
-pytest: primitives method
+pytest: primitives buffer
 	$(PYTEST) -q
 
 # The method's acceptance tests alone, as the gamma_swap fault runs them
 check-method:
 	$(PYTEST) -q tests/test_method.py -k acceptance
 
-signoff: primitives method
+signoff: primitives buffer
 	signoff run signoff/sensor_buffer.toml
 
 clean:

@@ -69,7 +69,7 @@ def test_gate_and_drain_capacitance_against_ac(tables, tmp_path):
     table = characterise.load_mos(tables, "nfet_01v8", 1.0, "tt", 27)
     at = int(np.argmin(np.abs(table.vgs - 0.8)))
     assert table.figure("cgg_total", 0.9)[at] == pytest.approx(gate, rel=0.02)
-    assert table.figure("cdd", 0.9)[at] == pytest.approx(drain, rel=0.03)
+    assert table.figure("cdd_total", 0.9)[at] == pytest.approx(drain, rel=0.03)
     # BSIM4's own cdd is the intrinsic part, far below the drain's real load
     assert abs(table.figure("cgdo", 0.9)[at] + table.figure("capbd", 0.9)[at]) > 100 * 1e-18
 
@@ -153,7 +153,9 @@ def test_one_corner_runs_and_reports(tmp_path):
     assert [result.corner for result in results] == ["ss"]
     assert said[-1].startswith("characterise: ss done in")
     assert (tmp_path / "run" / "ss" / "deck.spice").read_text().count("set num_threads=1") == 1
-    assert characterise.load_mos(tmp_path, "nfet_01v8", 1.0, "ss", 27).vds.tolist() == [0.9]
+    table = characterise.load_mos(tmp_path, "nfet_01v8", 1.0, "ss", 27)
+    assert table.vds.tolist() == [0.9, 0.25]
+    assert table.vsb.tolist() == [0.0, 0.2]
 
 
 def test_wrdata_garbled_or_short(tmp_path):

@@ -74,10 +74,10 @@ def test_the_buffer_at_tt(tables, buffer):
     nominal = result["corners"][1]
     assert abs(nominal["eq21_over_eq14"] - 1) < 0.06
 
-    # The buffer sits in the physical-limit regime: gate areas and slew set its current, not Eq. 14
+    # The buffer sits in the physical-limit regime: the mirror's gate area and slew set its current, not Eq. 14
     block = nominal["block"]
-    assert {"area_input", "area_mirror", "slew"} <= set(block["binding"])
-    assert block["cost_ua"] > 10 * nominal["eq14"]["i_tot_ua"]
+    assert {"area_mirror", "slew"} <= set(block["binding"])
+    assert block["cost_ua"] > 5 * nominal["eq14"]["i_tot_ua"]
     assert block["w1_um"] * result["lengths"]["chosen"]["stage1_um"] >= 25 * (1 - 1e-6)
     # Slew of the second stage into C_L + C_C, and R_Z by Eq. 2 of its own C_C
     assert block["i2_ua"] * 1e-6 >= 5e6 * (5e-12 + block["cc_pf"] * 1e-12) * (1 - 1e-6)

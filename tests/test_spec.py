@@ -36,6 +36,13 @@ def locked_row(name):
     return rows[0]
 
 
+def process_table():
+    """The [process] table of the committed file, up to the blank line after it."""
+    text = COMMITTED.read_text()
+    start = text.index("[process]")
+    return text[start:text.index("\n\n", start) + 1]
+
+
 def picofarads(text):
     assert text.endswith("p"), text
     return float(text[:-1])
@@ -61,7 +68,7 @@ def test_committed_values_are_converted_to_si():
     assert spec.limits.offset_sigma_v == 2e-3
     assert spec.limits.slew_v_per_s == 5e6
     assert spec.design.gbw_hz == 1.5e7
-    assert spec.design.stage1 == "nfet_01v8"
+    assert spec.design.stage1 == "nfet_01v8_lvt"
     assert spec.design.stage2 == "pfet_01v8"
 
 
@@ -142,7 +149,7 @@ def test_file_truncated_between_rows_names_the_missing_table():
 
 def test_file_truncated_between_rows_names_the_missing_key(tmp_path):
     path = tmp_path / "spec.toml"
-    path.write_text((CASES / "spec_truncated_limits.toml").read_text() + "\n[design]\n")
+    path.write_text((CASES / "spec_truncated_limits.toml").read_text() + "\n[design]\n[bias]\n")
     refused(path, r"key limits\.ugf_mhz is missing")
 
 
@@ -160,7 +167,7 @@ def test_binary_file_is_refused(tmp_path):
 
 # Tables and keys
 def test_missing_table_is_refused(tmp_path):
-    path = variant(tmp_path, '[process]\ncorners = ["tt", "ss", "ff", "sf", "fs"]\n', "")
+    path = variant(tmp_path, process_table(), "")
     refused(path, r"table process is missing")
 
 
@@ -191,7 +198,7 @@ def test_extra_key_is_refused(tmp_path):
 
 
 def test_table_given_as_value_is_refused(tmp_path):
-    text = COMMITTED.read_text().replace('[process]\ncorners = ["tt", "ss", "ff", "sf", "fs"]\n', "")
+    text = COMMITTED.read_text().replace(process_table(), "")
     text = text.replace('block = "sensor_buffer"', 'block = "sensor_buffer"\nprocess = "tt"')
     path = tmp_path / "spec.toml"
     path.write_text(text)
@@ -207,7 +214,7 @@ def test_table_given_as_value_is_refused(tmp_path):
         ("min_c = -40", "min_c = [-40]", r"temperature\.min_c = \[-40\] is not a number"),
         ('corners = ["tt", "ss", "ff", "sf", "fs"]', "corners = 1.5", r"process\.corners = 1\.5 is not a list"),
         ('corners = ["tt", "ss", "ff", "sf", "fs"]', "corners = [1, 2]", r"process\.corners holds 1\b"),
-        ('stage1 = "nfet_01v8"', "stage1 = 1", r"design\.stage1 = 1 is not a string"),
+        ('stage1 = "nfet_01v8_lvt"', "stage1 = 1", r"design\.stage1 = 1 is not a string"),
         ('block = "sensor_buffer"', "block = 5", r"block = 5 is not a SPICE identifier"),
         ('block = "sensor_buffer"', 'block = "sensor buffer"', r"block = 'sensor buffer' is not a SPICE identifier"),
     ],
@@ -229,7 +236,7 @@ def test_wrong_type_is_refused(tmp_path, old, new, pattern):
         ("cload_min_pf = 1.0", "cload_min_pf = -1.0", r"load\.cload_min_pf = -1\.0"),
         ("supply_current_ua = 100", "supply_current_ua = 0", r"limits\.supply_current_ua = 0"),
         ("area_um2 = 15000", "area_um2 = -15000", r"limits\.area_um2 = -15000"),
-        ("min_gate_area_um2 = 25", "min_gate_area_um2 = 0", r"design\.min_gate_area_um2 = 0"),
+        ("min_mirror_area_um2 = 25", "min_mirror_area_um2 = 0", r"design\.min_mirror_area_um2 = 0"),
         ("vdd_min = 1.62", "vdd_min = 0", r"supply\.vdd_min = 0"),
         ("vdd_max = 1.98", "vdd_max = inf", r"supply\.vdd_max = inf"),
         ("offset_sigma_mv = 2", "offset_sigma_mv = 0", r"limits\.offset_sigma_mv = 0"),
@@ -372,7 +379,7 @@ def test_lvt_stages_are_accepted(tmp_path):
 
 
 def test_unknown_kit_name_is_refused_for_stage1(tmp_path):
-    path = variant(tmp_path, 'stage1 = "nfet_01v8"', 'stage1 = "nokit"')
+    path = variant(tmp_path, 'stage1 = "nfet_01v8_lvt"', 'stage1 = "nokit"')
     refused(path, r"design\.stage1 = 'nokit' is not a kit transistor \(nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt\)")
 
 

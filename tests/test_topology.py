@@ -9,8 +9,11 @@ from ondel.topologies import SizingError, miller
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "sizing_small.toml"
-LISTED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "CC", "RZ", "MB1", "MB2", "RB", "MB3", "MB4", "MS1", "MS2", "MS3")
-DUMMIES = {"input": ("MDI1", "MDI2"), "mirror": ("MDM1", "MDM2"), "sink": ("MDS1", "MDS2"), "core": ("MDC1", "MDC2")}
+LISTED = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "CC", "RZ", "MB1", "MB2", "RB", "MB3", "MB4", "MB5", "MB6", "MS1", "MS2", "MS3", "MS4", "MS5")
+DUMMIES = {
+    "input": ("MDI1", "MDI2"), "mirror": ("MDM1", "MDM2"), "sink": ("MDS1", "MDS2"),
+    "beta": ("MDB1", "MDB2"), "core": ("MDC1", "MDC2"),
+}
 
 
 def parsed(text: str) -> tuple[str, list[tuple[str, tuple[str, ...], str, dict[str, float]]]]:
@@ -49,7 +52,7 @@ def test_small_netlist_matches_the_one_written_out():
     header, devices = parsed(small_netlist())
     expected_header, expected = parsed((CASES / "sensor_buffer_small.spice").read_text())
     assert header == expected_header == ".subckt sensor_buffer inp inn out vdd vss"
-    assert len(devices) == len(expected) == 26
+    assert len(devices) == len(expected) == 32
     for (name, nets, model, parameters), (want_name, want_nets, want_model, want_parameters) in zip(devices, expected):
         assert (name, nets, model) == (want_name, want_nets, want_model)
         assert parameters.keys() == want_parameters.keys(), name
@@ -84,6 +87,7 @@ def test_every_group_shares_length_and_finger_width():
         "input": {("nfet_01v8", 0.5, 2.0)},
         "mirror": {("pfet_01v8", 0.5, 1.5)},
         "sink": {("nfet_01v8", 1.0, 1.0)},
+        "beta": {("nfet_01v8", 1.0, 1.0)},
         "core": {("pfet_01v8", 1.0, 1.0)},
     }
 
@@ -150,7 +154,7 @@ def load(tmp_path: Path, text: str):
 
 def test_editing_helpers_leave_the_rest_alone(tmp_path):
     block = load(tmp_path, with_key("M1", "w", "4.0"))
-    assert len(block.devices) == 26
+    assert len(block.devices) == 32
 
 
 def test_missing_file_is_refused(tmp_path):
@@ -291,14 +295,14 @@ def test_build_writes_the_same_netlist_twice(design, tmp_path):
     assert path.read_bytes() == first
 
     lines = first.decode().splitlines()
-    assert lines[1] == "* Written by ondel build designs/sensor_buffer from its sizing.toml; do not edit."
+    assert lines[1] == "* Written by ondel build from the sizing.toml of ondel size; do not edit."
     assert parsed(first.decode()) == parsed(small_netlist())
 
 
-def test_build_names_the_folder_relative_to_here(design, tmp_path):
+def test_build_says_the_same_wherever_the_sizing_sits(design, tmp_path):
     assert cli.main(["build", str(design), "--out", "elsewhere"]) == 0
     lines = (tmp_path / "elsewhere" / "sensor_buffer.spice").read_text().splitlines()
-    assert lines[1] == "* Written by ondel build designs/sensor_buffer from its sizing.toml; do not edit."
+    assert lines[1] == "* Written by ondel build from the sizing.toml of ondel size; do not edit."
 
 
 def test_build_without_a_sizing_fails(tmp_path, monkeypatch, capsys):

@@ -12,15 +12,26 @@ from ondel.characterise import library_path
 PASSIVES = ("typical", "low", "high")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
+DEFINED = re.compile(r"(?im)^\s*\.(?:cs)?param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURES = (
     re.compile(r"^\s*Error\b", re.IGNORECASE),
-    re.compile(r"\bfailed\b", re.IGNORECASE),
+    re.compile(r"\bmeas(?:ure)?\b.*\bfail", re.IGNORECASE),
+    re.compile(r"=\s*failed\b", re.IGNORECASE),
     re.compile(r"\bno such vector\b", re.IGNORECASE),
     re.compile(r"\btimestep too small\b", re.IGNORECASE),
-    re.compile(r"\bsingular matrix\b", re.IGNORECASE),
+    re.compile(r"^Warning from checkvalid\b"),
     re.compile(r"\biteration limit reached\b", re.IGNORECASE),
 )
+
+
+# signoff's own start-up file: ngbehavior=hsa changes how the kit's multi-finger devices are binned
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
 class BenchError(RuntimeError):
@@ -61,28 +72,36 @@ def header(process: str = "tt", passives: str = "typical", mismatch: bool = Fals
 
 
 def render(deck: str | Path, netlists: list[str | Path], *, process: str = "tt", passives: str = "typical",
-           vdd: float = 1.8, temp: float = 27, params: dict[str, str] | None = None, mismatch: bool = False) -> str:
-    """A bench deck with its placeholders filled and the models and netlists after its title line."""
+           vdd: float = 1.8, temp: float = 27, params: dict[str, str] | None = None, mismatch: bool = False,
+           seed: int = 1) -> str:
+    """A bench deck with the models, corner, parameters and netlists after its title line, as signoff runs it.
+
+    The deck's {vdd} and {cload} stay ngspice parameter expressions, set here by .param lines.
+    """
     path = Path(deck)
     if not path.is_file():
         raise BenchError(f"no deck {path}")
-    text = path.read_text()
-    values = {"vdd": f"{vdd:g}", **(params or {})}
-
-    def fill(match: re.Match) -> str:
-        name = match.group(1)
-        if name not in values:
-            raise BenchError(f"{path}: no value for {{{name}}}")
-        return str(values[name])
-
-    body = PLACEHOLDER.sub(fill, text)
-    lines = body.splitlines()
-    if not lines or not lines[0].strip():
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise BenchError(f"{path}: the first line must be the deck's title")
     for netlist in netlists:
         if not Path(netlist).is_file():
             raise BenchError(f"no netlist {netlist}")
-    inserted = [header(process, passives, mismatch), *(f".include {Path(n).resolve()}" for n in netlists), f".temp {temp:g}"]
+    values = {"vdd": f"{vdd:g}", **(params or {})}
+    for name, value in values.items():
+        if not PLACEHOLDER.fullmatch("{" + name + "}"):
+            raise BenchError(f"{path}: parameter name {name!r} is not an identifier")
+    defined = set(DEFINED.findall("\n".join(lines)))
+    for name in PLACEHOLDER.findall("\n".join(lines[1:])):
+        if name not in values and name not in defined:
+            raise BenchError(f"{path}: no value for {{{name}}}")
+    inserted = [
+        header(process, passives, mismatch),
+        f".option seed={seed}",
+        f".temp {temp:g}",
+        *(f".param {name}={value}" for name, value in values.items()),
+        *(f".include {Path(n).resolve()}" for n in netlists),
+    ]
     return "\n".join([lines[0], *inserted, *lines[1:]]) + "\n"
 
 
@@ -109,6 +128,7 @@ def run(text: str, folder: str | Path, name: str = "bench") -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
     deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)

@@ -20,7 +20,10 @@ from ondel.description import RESISTOR_WIDTHS
 
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 TRANSISTORS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
-RAW = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "capbd")
+RAW = (
+    "id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css",
+    "cgso", "cgdo", "capbd", "capbs",
+)
 
 
 class CharacteriseError(RuntimeError):
@@ -57,6 +60,9 @@ class Sweep:
     lengths: tuple[float, ...] = (0.5, 1.0, 2.0, 4.0)
     temperatures: tuple[int, ...] = (-40, 27, 125)
     vds: tuple[float, ...] = (0.9, 0.25)
+    # One more sweep at the input pair's V_DS with the source above the bulk, for the body effect
+    body_vds: float = 0.25
+    body_vsb: float = 0.2
     vgs_start: float = 0.0
     vgs_stop: float = 1.8
     vgs_step: float = 0.01
@@ -68,6 +74,11 @@ class Sweep:
     resistor_volts: float = 0.1
     mim_sides: tuple[float, ...] = (10.0, 20.0)
     mim_hertz: float = 1e6
+
+    @property
+    def rows(self) -> list[tuple[float, float]]:
+        """(V_DS, V_SB) of every sweep, the unbiased ones first."""
+        return [(vds, 0.0) for vds in self.vds] + [(self.body_vds, self.body_vsb)]
 
     @property
     def junction_area(self) -> float:
@@ -116,8 +127,9 @@ def _vectors(device: str, index: int) -> list[str]:
     return [f"@m.{_instance(device, index)}.msky130_fd_pr__{device}[{name}]" for name in RAW]
 
 
-def _mos_file(temp: float, vds: float) -> str:
-    return f"mos_t{label(temp)}_vds{label(vds)}.dat"
+def _mos_file(temp: float, vds: float, vsb: float = 0.0) -> str:
+    body = f"_vsb{label(vsb)}" if vsb else ""
+    return f"mos_t{label(temp)}_vds{label(vds)}{body}.dat"
 
 
 def _resistor_file(temp: float) -> str:
@@ -159,6 +171,7 @@ def deck(corner: Corner, sweep: Sweep, library: Path) -> str:
                         "length": length,
                         "gate": f"g{polarity}",
                         "drain": f"d{polarity}",
+                        "bulk": f"b{polarity}",
                     }
                 )
                 transistor_vectors += _vectors(device, index)
@@ -269,26 +282,27 @@ def run_corner(corner: Corner, sweep: Sweep, out: Path, library: Path | None = N
 def _write_transistors(corner: Corner, sweep: Sweep, folder: Path, out: Path) -> list[Path]:
     written = []
     data = {
-        (temp, vds): read_wrdata(folder / _mos_file(temp, vds), _all_vectors(sweep), sweep.points)
+        (temp, row): read_wrdata(folder / _mos_file(temp, *row), _all_vectors(sweep), sweep.points)
         for temp in sweep.temperatures
-        for vds in sweep.vds
+        for row in sweep.rows
     }
     for device in sweep.devices:
         for index, length in enumerate(sweep.lengths):
             names = _vectors(device, index)
             for temp in sweep.temperatures:
                 raw = {
-                    quantity: np.array([np.abs(data[temp, vds][name]) if quantity in ("id", "gm", "gds") else data[temp, vds][name] for vds in sweep.vds])
+                    quantity: np.array([np.abs(data[temp, row][name]) if quantity in ("id", "gm", "gds", "gmbs") else data[temp, row][name] for row in sweep.rows])
                     for quantity, name in zip(RAW, names)
                 }
-                vgs = data[temp, sweep.vds[0]]["scale"]
+                vgs = data[temp, sweep.rows[0]]["scale"]
                 path = out / mos_table_name(device, length, corner.name, temp)
                 # The derived figures are stored for readers of the file; load_mos derives its own from the raw ones
                 derived = _derive(raw, sweep.width)
                 np.savez(
                     path,
                     vgs=vgs,
-                    vds=np.array(sweep.vds),
+                    vds=np.array([vds for vds, _ in sweep.rows]),
+                    vsb=np.array([vsb for _, vsb in sweep.rows]),
                     width=np.array(sweep.width),
                     length=np.array(length),
                     temp=np.array(float(temp)),
@@ -424,10 +438,11 @@ class MosTable:
     vgs: np.ndarray
     vds: np.ndarray
     raw: dict[str, np.ndarray]
+    vsb: np.ndarray
 
-    def figure(self, name: str, vds: float) -> np.ndarray:
-        """A raw or derived figure against V_GS at one of the table's V_DS."""
-        row = self._row(vds)
+    def figure(self, name: str, vds: float, vsb: float = 0.0) -> np.ndarray:
+        """A raw or derived figure against V_GS at one of the table's V_DS (and V_SB)."""
+        row = self._row(vds, vsb)
         raw = {key: value[row] for key, value in self.raw.items()}
         derived = _derive(raw, self.width)
         if name in raw:
@@ -436,11 +451,11 @@ class MosTable:
             return derived[name]
         raise CharacteriseError(f"{self.path}: no figure {name}")
 
-    def _row(self, vds: float) -> int:
-        matches = np.flatnonzero(np.abs(self.vds - vds) < 1e-9)
+    def _row(self, vds: float, vsb: float = 0.0) -> int:
+        matches = np.flatnonzero((np.abs(self.vds - vds) < 1e-9) & (np.abs(self.vsb - vsb) < 1e-9))
         if matches.size == 0:
-            given = ", ".join(f"{value:g}" for value in self.vds)
-            raise CharacteriseError(f"{self.path}: no sweep at V_DS = {vds:g} V (the table has {given} V)")
+            given = ", ".join(f"{a:g}/{b:g}" for a, b in zip(self.vds, self.vsb))
+            raise CharacteriseError(f"{self.path}: no sweep at V_DS = {vds:g} V, V_SB = {vsb:g} V (the table has {given} V)")
         return int(matches[0])
 
     def curve(self, vds: float, floor: float = 1e-10):
@@ -486,18 +501,20 @@ def _derive(raw: dict[str, np.ndarray], width: float) -> dict[str, np.ndarray]:
             "gain": raw["gm"] / raw["gds"],
             "id_w": raw["id"] / width,
             "cgg_total": cgg_total,
-            "cdd": cdd,
+            "cdd_total": cdd,
         }
 
 
 def load_mos(directory: Path, device: str, length: float, corner: str, temp: float) -> MosTable:
     path = Path(directory) / mos_table_name(device, length, corner, temp)
-    data = _load(path, ("vgs", "vds", "width", "length", "temp", "device", "corner") + RAW)
-    vgs, vds = data["vgs"], data["vds"]
+    data = _load(path, ("vgs", "vds", "vsb", "width", "length", "temp", "device", "corner") + RAW)
+    vgs, vds, vsb = data["vgs"], data["vds"], data["vsb"]
     if vgs.ndim != 1 or vgs.size < 4 or not np.all(np.diff(vgs) > 0):
         raise CharacteriseError(f"{path}: V_GS is not an increasing sweep")
     if vds.ndim != 1 or vds.size == 0:
         raise CharacteriseError(f"{path}: no V_DS values")
+    if vsb.shape != vds.shape or not np.all(np.isfinite(vsb)):
+        raise CharacteriseError(f"{path}: V_SB does not give one value for each V_DS sweep")
     for key in RAW:
         if data[key].shape != (vds.size, vgs.size):
             raise CharacteriseError(f"{path}: {key} has shape {data[key].shape}, expected {(vds.size, vgs.size)}")
@@ -509,7 +526,7 @@ def load_mos(directory: Path, device: str, length: float, corner: str, temp: flo
     width = float(data["width"])
     if not width > 0:
         raise CharacteriseError(f"{path}: width {width:g} is not positive")
-    return MosTable(path, device, corner, float(temp), float(length), width, vgs, vds, {key: data[key] for key in RAW})
+    return MosTable(path, device, corner, float(temp), float(length), width, vgs, vds, {key: data[key] for key in RAW}, vsb)
 
 
 @dataclass(frozen=True)

@@ -45,17 +45,21 @@ def _characterise(arguments: argparse.Namespace) -> int:
 
 
 def _size(arguments: argparse.Namespace) -> int:
-    from ondel import size, spec
+    from ondel import size, sizing, spec
 
     try:
         specification = spec.load(arguments.spec)
         result = size.size(specification, arguments.tables)
-    except (spec.SpecError, size.SizeError) as error:
+        lengths = (result["lengths"]["chosen"]["stage1_um"], result["lengths"]["chosen"]["stage2_um"])
+        sized = sizing.size_block(specification, arguments.tables, lengths)
+    except (spec.SpecError, size.SizeError, sizing.SizingError) as error:
         print(f"ondel size: {error}", file=sys.stderr)
         return 1
-    out = arguments.out or Path("designs") / specification.block / "method.toml"
-    size.write(result, specification, str(arguments.spec), str(arguments.tables), out)
-    print(f"wrote {out}")
+    out = arguments.out or Path("designs") / specification.block
+    method_file = size.write(result, specification, str(arguments.spec), str(arguments.tables), out / "method.toml")
+    sizing_file = out / "sizing.toml"
+    sizing_file.write_text(sizing.render(sized, specification, str(arguments.spec), str(arguments.tables)))
+    print(f"wrote {method_file} and {sizing_file}")
     return 0
 
 
@@ -70,16 +74,6 @@ def _plot(arguments: argparse.Namespace) -> int:
         return 1
     print(f"wrote {out}")
     return 0
-
-
-def _shown(path: Path) -> str:
-    """The path as the netlist header gives it, relative to here when it lies below."""
-    if path.is_absolute():
-        try:
-            return path.relative_to(Path.cwd()).as_posix()
-        except ValueError:
-            pass
-    return path.as_posix()
 
 
 def _build(arguments: argparse.Namespace) -> int:
@@ -100,7 +94,8 @@ def _build(arguments: argparse.Namespace) -> int:
         return 1
 
     out = arguments.out or Path("build") / block.name
-    origin = f"ondel build {_shown(design)} from its sizing.toml"
+    # The same words wherever the sizing sits, so the committed netlist equals the one CI builds
+    origin = "ondel build from the sizing.toml of ondel size"
     try:
         path = netlist.write(block, out / f"{block.name}.spice", origin)
     except OSError as error:
@@ -125,10 +120,10 @@ def main(argv: list[str] | None = None) -> int:
     characterise.add_argument("--jobs", type=_count, help="ngspice processes at a time (default: the cores this process may use)")
     characterise.set_defaults(run=_characterise)
 
-    size = commands.add_parser("size", help="the method's optimum at every corner of a specification")
+    size = commands.add_parser("size", help="the method's optimum at every corner, and the buffer's devices and predictions")
     size.add_argument("spec", type=Path)
     size.add_argument("--tables", type=Path, default=Path("build/char"))
-    size.add_argument("--out", type=Path, help="default: designs/BLOCK/method.toml")
+    size.add_argument("--out", type=Path, help="folder of method.toml and sizing.toml (default: designs/BLOCK)")
     size.set_defaults(run=_size)
 
     plot = commands.add_parser("plot", help="Gamma, omega_T and V-hat of both stages, with the optima of a method file")

@@ -239,7 +239,7 @@ class Target:
 class Limits:           # a field left at None turns its constraint off
     min_width: float | None = None        # um, stage-1 and stage-2 devices, W = I/current_density
     min_area_input: float | None = None   # um2, W1*L1 of one input device, which carries I_1
-    min_area_mirror: float | None = None  # um2, one mirror device, which carries I_1 at stage 2's V_GS and length
+    min_area_mirror: float | None = None  # um2, one mirror device, which carries I_1 at stage 2's V_GS (and length, unless minimise has a mirror curve)
     vgs1_max: float | None = None         # V, stage-1 headroom
     vgs2_max: float | None = None         # V, stage-2 headroom
     slew_rate: float | None = None        # V/s, I_2 >= SR*(C_L + C_C) and I_tail = 2*I_1 >= SR*C_C with C_C of Eq. 6
@@ -293,6 +293,11 @@ class _Problem:
     objective: str
     weights: tuple[float, float]
     limits: Limits
+    mirror: Curve | None = None     # the mirror's own device, where its length differs from stage 2's
+
+    @property
+    def mirror_curve(self) -> Curve:
+        return self.mirror or self.stage2
 
     @property
     def vgs1_range(self) -> tuple[float, float]:
@@ -307,7 +312,10 @@ class _Problem:
         limits = self.limits
         if (limits.min_width, limits.min_area_input, limits.min_area_mirror) != (None, None, None):
             labels.append("current_density")
-        return _figures(curve, vgs, labels)
+        figures = _figures(curve, vgs, labels)
+        if curve is self.stage2 and self.mirror is not None and limits.min_area_mirror is not None:
+            figures["mirror_density"] = _figures(self.mirror, vgs, ("current_density",))["current_density"]
+        return figures
 
     def lower_bounds(self, one: dict, two: dict, x) -> dict[str, np.ndarray]:
         """Each constraint's least I_tot, infinite where no current meets it."""
@@ -331,7 +339,8 @@ class _Problem:
         if limits.min_area_input is not None:
             bounds["area_input"] = share1 * limits.min_area_input / self.stage1.length * one["current_density"]
         if limits.min_area_mirror is not None:
-            bounds["area_mirror"] = share1 * limits.min_area_mirror / self.stage2.length * two["current_density"]
+            density = two.get("mirror_density", two["current_density"])
+            bounds["area_mirror"] = share1 * limits.min_area_mirror / self.mirror_curve.length * density
         if limits.slew_rate is not None:
             excess = x - limits.slew_rate * one["gamma"] / target.gbw
             with np.errstate(divide="ignore", invalid="ignore"):
@@ -350,20 +359,20 @@ class _Problem:
         return (w1 + w2 * x) / (1 + x)
 
 
-def _check_limits_can_run(stage1: Curve, stage2: Curve, limits: Limits) -> None:
+def _check_limits_can_run(stage1: Curve, stage2: Curve, limits: Limits, mirror: Curve) -> None:
     needs = []
     if limits.min_width is not None:
         needs += [("min_width", stage1, "current_density"), ("min_width", stage2, "current_density")]
     if limits.min_area_input is not None:
         needs += [("min_area_input", stage1, "current_density"), ("min_area_input", stage1, "length")]
     if limits.min_area_mirror is not None:
-        needs += [("min_area_mirror", stage2, "current_density"), ("min_area_mirror", stage2, "length")]
+        needs += [("min_area_mirror", mirror, "current_density"), ("min_area_mirror", mirror, "length")]
     for limit, curve, label in needs:
         if getattr(curve, label) is None:
             raise ValueError(f"{limit} needs the {label} of {curve.name}, which is missing")
 
 
-def _problem(stage1, stage2, target, objective, weights, limits) -> _Problem:
+def _problem(stage1, stage2, target, objective, weights, limits, mirror=None) -> _Problem:
     for label, curve in (("stage1", stage1), ("stage2", stage2)):
         if not isinstance(curve, Curve):
             raise ValueError(f"{label} must be a Curve, not {type(curve).__name__}")
@@ -378,8 +387,10 @@ def _problem(stage1, stage2, target, objective, weights, limits) -> _Problem:
     except (TypeError, ValueError):
         raise ValueError(f"weights = {weights!r} must be a pair (w1, w2)") from None
     weights = (_positive("weights[0]", w1), _positive("weights[1]", w2))
-    _check_limits_can_run(stage1, stage2, limits)
-    problem = _Problem(stage1, stage2, target, objective, weights, limits)
+    if mirror is not None and not isinstance(mirror, Curve):
+        raise ValueError(f"mirror must be a Curve, not {type(mirror).__name__}")
+    _check_limits_can_run(stage1, stage2, limits, mirror or stage2)
+    problem = _Problem(stage1, stage2, target, objective, weights, limits, mirror)
     for label, (low, high), name in (("stage1", problem.vgs1_range, "vgs1_max"),
                                      ("stage2", problem.vgs2_range, "vgs2_max")):
         if high < low:
@@ -558,9 +569,10 @@ def _refine(problem: _Problem, start: tuple[float, float, float],
 
 
 def minimise(stage1: Curve, stage2: Curve, target: Target, *, objective: str = "exact",
-             weights=(1.0, 1.0), limits: Limits = Limits(), x: float | None = None) -> Optimum:
+             weights=(1.0, 1.0), limits: Limits = Limits(), x: float | None = None,
+             mirror: Curve | None = None) -> Optimum:
     """Least w1*I_1 + w2*I_2 over V_GS1, V_GS2 and x (or at a fixed x) under every limit."""
-    problem = _problem(stage1, stage2, target, objective, weights, limits)
+    problem = _problem(stage1, stage2, target, objective, weights, limits, mirror)
     if x is not None:
         x = _positive("x", x)
     free_x = x is None
@@ -584,7 +596,8 @@ def minimise(stage1: Curve, stage2: Curve, target: Target, *, objective: str = "
 
 
 def evaluate(stage1: Curve, stage2: Curve, target: Target, vgs1: float, vgs2: float, x: float, *,
-             objective: str = "exact", weights=(1.0, 1.0), limits: Limits = Limits()) -> Optimum:
+             objective: str = "exact", weights=(1.0, 1.0), limits: Limits = Limits(),
+             mirror: Curve | None = None) -> Optimum:
     """The least current and its figures at a given V_GS1, V_GS2 and x."""
-    problem = _problem(stage1, stage2, target, objective, weights, limits)
+    problem = _problem(stage1, stage2, target, objective, weights, limits, mirror)
     return _optimum(problem, vgs1, vgs2, x, free_x=False)

@@ -43,8 +43,8 @@ def limits(spec: Spec) -> method.Limits:
     common_mode = spec.vdd_min / 2
     return method.Limits(
         min_width=spec.design.min_width_um,
-        min_area_input=spec.design.min_gate_area_um2,
-        min_area_mirror=spec.design.min_gate_area_um2,
+        min_area_input=spec.design.min_input_area_um2,
+        min_area_mirror=spec.design.min_mirror_area_um2,
         vgs1_max=common_mode - spec.design.tail_vds_min_v,
         slew_rate=spec.limits.slew_v_per_s,
     )
@@ -59,6 +59,9 @@ class Stages:
             characterise.load_mos(tables, spec.design.stage2, lengths[1], point.process, point.temp),
         )
         self.curves = (self.tables[0].curve(STAGE1_VDS), self.tables[1].curve(STAGE2_VDS))
+        # The mirror load carries I_1 at stage 2's V_GS, at a length of its own
+        self.mirror = characterise.load_mos(tables, spec.design.stage2, spec.design.mirror_length_um, point.process,
+                                            point.temp).curve(STAGE2_VDS)
 
     def dc_gain_db(self, vgs1: float, vgs2: float) -> float:
         """Each stage's g_m/g_ds halved by a load of equal g_ds."""
@@ -70,7 +73,8 @@ class Stages:
 
 
 def block_optimum(stages: Stages, spec: Spec) -> method.Optimum:
-    return method.minimise(*stages.curves, target(spec), objective="exact", weights=(2.0, 1.0), limits=limits(spec))
+    return method.minimise(*stages.curves, target(spec), objective="exact", weights=(2.0, 1.0), limits=limits(spec),
+                           mirror=stages.mirror)
 
 
 def choose_lengths(spec: Spec, tables: Path, candidates: tuple[float, ...], report: Callable[[str], None]) -> dict:
@@ -168,7 +172,8 @@ def corner_row(spec: Spec, stages: Stages, point: Point) -> dict:
 
     block = block_optimum(stages, spec)
     conventional = method.evaluate(
-        *stages.curves, goal, block.vgs1, block.vgs2, CONVENTIONAL_X, objective="exact", weights=(2.0, 1.0), limits=limits(spec)
+        *stages.curves, goal, block.vgs1, block.vgs2, CONVENTIONAL_X, objective="exact", weights=(2.0, 1.0), limits=limits(spec),
+        mirror=stages.mirror,
     )
     row["block"] = _optimum_row(block)
     row["block"]["dc_gain_db"] = stages.dc_gain_db(block.vgs1, block.vgs2)

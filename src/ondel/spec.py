@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ondel.description import KIT, NAME_PATTERN
+from ondel.description import KIT, NAME_PATTERN, RESISTOR_WIDTHS
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TRANSISTORS = tuple(name for name, device in KIT.items() if device.family == "mos")
@@ -35,9 +35,34 @@ class Design:
     dc_gain_margin_db: float
     stage1: str
     stage2: str
+    mirror_length_um: float
     min_width_um: float
-    min_gate_area_um2: float
+    min_input_area_um2: float
+    min_mirror_area_um2: float
     tail_vds_min_v: float
+    phase_margin_worst_deg: float
+    wiring_ff: float
+    supply_reserve_pct: float
+    step_v: float
+    finger_max_um: float
+    resistor_width_um: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    nfet: str
+    pfet: str
+    ratio: float
+    beta_k: int
+    beta_fingers: int
+    beta_finger_um: float
+    beta_length_um: float
+    sink_diode_fingers: int
+    sink_finger_um: float
+    sink_length_um: float
+    core_fingers: int
+    core_finger_um: float
+    core_length_um: float
 
 
 @dataclass(frozen=True)
@@ -51,8 +76,10 @@ class Spec:
     vdd_max: float
     temperatures: tuple[float, float, float]
     corners: tuple[str, ...]
+    signoff_corners: dict[str, tuple[str, str]]
     limits: Limits
     design: Design
+    bias: Bias
 
 
 # Numeric kinds and the range each one accepts
@@ -62,13 +89,18 @@ RANGES = {
     "phase": (lambda value: 0 < value < 90, "must be greater than 0 and below 90 degrees"),
     "feedback": (lambda value: 0 < value <= 1, "must be greater than 0 and at most 1"),
     "temperature": (lambda value: -55 <= value <= 175, "must lie within -55 to 175 C"),
+    "count": (lambda value: value >= 1 and value == int(value), "must be a whole number of at least 1"),
+    "length": (lambda value: value in (0.5, 1.0, 2.0, 4.0), "must be a characterised length (0.5, 1, 2 or 4 um)"),
+    "percent": (lambda value: 0 <= value < 100, "must be at least 0 and below 100"),
+    "resistor_width": (lambda value: value in RESISTOR_WIDTHS, "must be a res_xhigh_po width (" + ", ".join(f"{w:g}" for w in RESISTOR_WIDTHS) + " um)"),
 }
+PASSIVE_CORNERS = ("typical", "low", "high")
 
 SCHEMA = {
     "load": {"cload_pf": "positive", "cload_min_pf": "positive", "feedback": "feedback"},
     "supply": {"vdd_min": "positive", "vdd_nominal": "positive", "vdd_max": "positive"},
     "temperature": {"min_c": "temperature", "nominal_c": "temperature", "max_c": "temperature"},
-    "process": {"corners": "corners"},
+    "process": {"corners": "corners", "signoff": "signoff_corners"},
     "limits": {
         "dc_gain_db": "positive",
         "ugf_mhz": "positive",
@@ -84,9 +116,32 @@ SCHEMA = {
         "dc_gain_margin_db": "margin",
         "stage1": "transistor",
         "stage2": "transistor",
+        "mirror_length_um": "length",
         "min_width_um": "positive",
-        "min_gate_area_um2": "positive",
+        "min_input_area_um2": "positive",
+        "min_mirror_area_um2": "positive",
         "tail_vds_min_v": "positive",
+        "phase_margin_worst_deg": "phase",
+        "wiring_ff": "margin",
+        "supply_reserve_pct": "percent",
+        "step_v": "positive",
+        "finger_max_um": "positive",
+        "resistor_width_um": "resistor_width",
+    },
+    "bias": {
+        "nfet": "transistor",
+        "pfet": "transistor",
+        "ratio": "positive",
+        "beta_k": "count",
+        "beta_fingers": "count",
+        "beta_finger_um": "positive",
+        "beta_length_um": "length",
+        "sink_diode_fingers": "count",
+        "sink_finger_um": "positive",
+        "sink_length_um": "length",
+        "core_fingers": "count",
+        "core_finger_um": "positive",
+        "core_length_um": "length",
     },
 }
 
@@ -141,6 +196,20 @@ def _value(path: Path, field: str, value: object, kind: str) -> object:
                 raise SpecError(f"{path}: {field} names {corner!r} more than once")
         return tuple(value)
 
+    if kind == "signoff_corners":
+        if not isinstance(value, dict) or not value:
+            raise SpecError(f"{path}: {field} = {value!r} is not a table of corners")
+        corners = {}
+        for name, pair in value.items():
+            if not NAME_PATTERN.match(name):
+                raise SpecError(f"{path}: {field}.{name} is not a corner name")
+            if (not isinstance(pair, list) or len(pair) != 2 or pair[0] not in PROCESSES
+                    or pair[1] not in PASSIVE_CORNERS):
+                raise SpecError(f"{path}: {field}.{name} = {pair!r} must be [process, passive corner], "
+                                f"with a process of {', '.join(PROCESSES)} and a passive corner of {', '.join(PASSIVE_CORNERS)}")
+            corners[name] = (pair[0], pair[1])
+        return corners
+
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(f"{path}: {field} = {value!r} is not a number")
     test, phrase = RANGES[kind]
@@ -194,6 +263,7 @@ def load(path: str | Path) -> Spec:
         vdd_max=values["supply.vdd_max"],
         temperatures=(values["temperature.min_c"], values["temperature.nominal_c"], values["temperature.max_c"]),
         corners=values["process.corners"],
+        signoff_corners=values["process.signoff"],
         limits=Limits(
             dc_gain_db=values["limits.dc_gain_db"],
             ugf_hz=values["limits.ugf_mhz"] * 1e6,
@@ -209,8 +279,20 @@ def load(path: str | Path) -> Spec:
             dc_gain_margin_db=values["design.dc_gain_margin_db"],
             stage1=values["design.stage1"],
             stage2=values["design.stage2"],
+            mirror_length_um=values["design.mirror_length_um"],
             min_width_um=values["design.min_width_um"],
-            min_gate_area_um2=values["design.min_gate_area_um2"],
+            min_input_area_um2=values["design.min_input_area_um2"],
+            min_mirror_area_um2=values["design.min_mirror_area_um2"],
             tail_vds_min_v=values["design.tail_vds_min_v"],
+            phase_margin_worst_deg=values["design.phase_margin_worst_deg"],
+            wiring_ff=values["design.wiring_ff"],
+            supply_reserve_pct=values["design.supply_reserve_pct"],
+            step_v=values["design.step_v"],
+            finger_max_um=values["design.finger_max_um"],
+            resistor_width_um=values["design.resistor_width_um"],
         ),
+        bias=Bias(**{
+            key: int(values[f"bias.{key}"]) if kind == "count" else values[f"bias.{key}"]
+            for key, kind in SCHEMA["bias"].items()
+        }),
     )

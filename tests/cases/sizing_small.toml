@@ -69,14 +69,14 @@ kind = "nfet_01v8"
 w = 1.0
 l = 1.0
 nf = 1
-group = "sink"
+group = "beta"
 
 [devices.MB2]
 kind = "nfet_01v8"
 w = 4.0
 l = 1.0
 nf = 4
-group = "sink"
+group = "beta"
 
 [devices.RB]
 kind = "res_xhigh_po"
@@ -98,6 +98,20 @@ l = 1.0
 nf = 2
 group = "core"
 
+[devices.MB5]
+kind = "pfet_01v8"
+w = 2.0
+l = 1.0
+nf = 2
+group = "core"
+
+[devices.MB6]
+kind = "nfet_01v8"
+w = 1.0
+l = 1.0
+nf = 1
+group = "sink"
+
 [devices.MS1]
 kind = "pfet_01v8"
 w = 0.42
@@ -105,12 +119,24 @@ l = 4.0
 nf = 1
 
 [devices.MS2]
+kind = "pfet_01v8"
+w = 0.42
+l = 4.0
+nf = 1
+
+[devices.MS3]
+kind = "pfet_01v8"
+w = 0.42
+l = 4.0
+nf = 1
+
+[devices.MS4]
 kind = "nfet_01v8"
 w = 1.0
 l = 0.5
 nf = 1
 
-[devices.MS3]
+[devices.MS5]
 kind = "nfet_01v8"
 w = 0.5
 l = 0.5

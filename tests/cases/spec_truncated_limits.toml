@@ -18,6 +18,8 @@ max_c = 125
 
 [process]
 corners = ["tt", "ss", "ff", "sf", "fs"]
+# Sign-off corners of the locked specification: transistor corner and resistor and capacitor corner
+signoff = { tt = ["tt", "typical"], ss_hh = ["ss", "high"], ff_ll = ["ff", "low"], ss_ll = ["ss", "low"], ff_hh = ["ff", "high"], sf = ["sf", "typical"], fs = ["fs", "typical"] }
 
 # Binding and stretch rows of the locked specification
 [limits]

@@ -8,8 +8,10 @@ vgs gn 0 0
 egp gp 0 gn 0 -1
 vds dn 0 {{ sweep.vds[0] }}
 edp dp 0 dn 0 -1
+vbs bn 0 0
+ebp bp 0 bn 0 -1
 {%- for instance in transistors %}
-{{ instance.name }} {{ instance.drain }} {{ instance.gate }} 0 0 {{ instance.model }} w={{ sweep.width | um }} l={{ instance.length | um }} nf=1 ad={{ sweep.junction_area | um }} as={{ sweep.junction_area | um }} pd={{ sweep.junction_perimeter | um }} ps={{ sweep.junction_perimeter | um }}
+{{ instance.name }} {{ instance.drain }} {{ instance.gate }} 0 {{ instance.bulk }} {{ instance.model }} w={{ sweep.width | um }} l={{ instance.length | um }} nf=1 ad={{ sweep.junction_area | um }} as={{ sweep.junction_area | um }} pd={{ sweep.junction_perimeter | um }} ps={{ sweep.junction_perimeter | um }}
 {%- endfor %}
 {%- endif %}
 {%- if corner.passives %}
@@ -33,10 +35,11 @@ save {{ saved | join(" ") }}
 {%- for temp in sweep.temperatures %}
 option temp={{ temp }}
 {%- if corner.transistors %}
-{%- for vds in sweep.vds %}
+{%- for vds, vsb in sweep.rows %}
 alter vds dc={{ vds }}
+alter vbs dc={{ -vsb }}
 dc vgs {{ sweep.vgs_start }} {{ sweep.vgs_stop }} {{ sweep.vgs_step }}
-wrdata {{ mos_file(temp, vds) }} {{ transistor_vectors | join(" ") }}
+wrdata {{ mos_file(temp, vds, vsb) }} {{ transistor_vectors | join(" ") }}
 {%- endfor %}
 {%- endif %}
 {%- if corner.passives %}

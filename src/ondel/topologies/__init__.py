@@ -30,6 +30,11 @@ class Part:
     kind: str
     nets: tuple[str, ...]
     group: str | None = None
+    alternatives: tuple[str, ...] = ()    # other kit kinds that may stand in this place
+
+    @property
+    def kinds(self) -> tuple[str, ...]:
+        return (self.kind, *self.alternatives)
 
     @property
     def transistor(self) -> bool:
@@ -113,14 +118,14 @@ def devices(path: Path, table: dict, parts: Mapping[str, Part]) -> dict[str, dic
             if key not in fields:
                 raise SizingError(f"{where}: {key} is missing")
 
-        if fields["kind"] != part.kind:
-            raise SizingError(f"{where}: kind = {fields['kind']!r}, but the topology places a {part.kind}")
+        if fields["kind"] not in part.kinds:
+            raise SizingError(f"{where}: kind = {fields['kind']!r}, but the topology places a {' or '.join(part.kinds)}")
         group = fields.get("group", part.group)
         if group != part.group:
             placed = f"in group {part.group}" if part.group else "in no group"
             raise SizingError(f"{where}: group = {group!r}, but the topology places it {placed}")
 
-        device = {"kind": part.kind, "w": _number(where, "w", fields["w"]), "l": _number(where, "l", fields["l"])}
+        device = {"kind": fields["kind"], "w": _number(where, "w", fields["w"]), "l": _number(where, "l", fields["l"])}
         if part.transistor:
             device["nf"] = _whole(where, "nf", fields["nf"])
         else:

@@ -19,8 +19,8 @@ PINS = (
 
 # Nets in the kit's terminal order: d g s b, c0 c1, r0 r1 b
 PARTS = {
-    "M1": Part("nfet_01v8", ("mirror", "inn", "tail", "vss"), "input"),
-    "M2": Part("nfet_01v8", ("first", "inp", "tail", "vss"), "input"),
+    "M1": Part("nfet_01v8", ("mirror", "inn", "tail", "vss"), "input", ("nfet_01v8_lvt",)),
+    "M2": Part("nfet_01v8", ("first", "inp", "tail", "vss"), "input", ("nfet_01v8_lvt",)),
     "M3": Part("pfet_01v8", ("mirror", "mirror", "vdd", "vdd"), "mirror"),
     "M4": Part("pfet_01v8", ("first", "mirror", "vdd", "vdd"), "mirror"),
     "M5": Part("nfet_01v8", ("tail", "nbias", "vss", "vss"), "sink"),
@@ -28,19 +28,23 @@ PARTS = {
     "M7": Part("nfet_01v8", ("out", "nbias", "vss", "vss"), "sink"),
     "CC": Part("cap_mim_m3_1", ("comp", "out")),
     "RZ": Part("res_xhigh_po", ("first", "comp", "vss")),
-    "MB1": Part("nfet_01v8", ("nbias", "nbias", "vss", "vss"), "sink"),
-    "MB2": Part("nfet_01v8", ("pbias", "nbias", "nsrc", "vss"), "sink"),
+    "MB1": Part("nfet_01v8", ("ncore", "ncore", "vss", "vss"), "beta"),
+    "MB2": Part("nfet_01v8", ("pbias", "ncore", "nsrc", "vss"), "beta"),
     "RB": Part("res_xhigh_po", ("nsrc", "vss", "vss")),
-    "MB3": Part("pfet_01v8", ("nbias", "pbias", "vdd", "vdd"), "core"),
+    "MB3": Part("pfet_01v8", ("ncore", "pbias", "vdd", "vdd"), "core"),
     "MB4": Part("pfet_01v8", ("pbias", "pbias", "vdd", "vdd"), "core"),
-    "MS1": Part("pfet_01v8", ("start", "vss", "vdd", "vdd")),
-    "MS2": Part("nfet_01v8", ("start", "nbias", "vss", "vss")),
-    "MS3": Part("nfet_01v8", ("pbias", "start", "nbias", "vss")),
+    "MB5": Part("pfet_01v8", ("nbias", "pbias", "vdd", "vdd"), "core"),
+    "MB6": Part("nfet_01v8", ("nbias", "nbias", "vss", "vss"), "sink"),
+    "MS1": Part("pfet_01v8", ("pull1", "vss", "vdd", "vdd")),
+    "MS2": Part("pfet_01v8", ("pull2", "vss", "pull1", "vdd")),
+    "MS3": Part("pfet_01v8", ("start", "vss", "pull2", "vdd")),
+    "MS4": Part("nfet_01v8", ("start", "nbias", "vss", "vss")),
+    "MS5": Part("nfet_01v8", ("pbias", "start", "vss", "vss")),
 }
 
 # Two dummies of each matched group, after the group's first device
-DUMMIES = {"input": "MDI", "mirror": "MDM", "sink": "MDS", "core": "MDC"}
-TIES = {"nfet_01v8": "vss", "pfet_01v8": "vdd"}
+DUMMIES = {"input": "MDI", "mirror": "MDM", "sink": "MDS", "beta": "MDB", "core": "MDC"}
+TIES = {"nfet_01v8": "vss", "nfet_01v8_lvt": "vss", "pfet_01v8": "vdd", "pfet_01v8_lvt": "vdd"}
 
 
 def load_sizing(path: Path) -> dict:
@@ -58,6 +62,8 @@ def _check_matching(placed: list[Device]) -> None:
         if device.group is None:
             continue
         first = firsts.setdefault(device.group, device)
+        if device.kind != first.kind:
+            raise SizingError(f"device {device.name}: a {device.kind}, but the {device.group} group has {first.kind} from {first.name}")
         if abs(device.l - first.l) > 1e-9 or abs(device.finger_width - first.finger_width) > 1e-9:
             raise SizingError(
                 f"device {device.name}: l = {device.l:g} um and {device.finger_width:g} um fingers, but the"
@@ -81,7 +87,7 @@ def build(sizing: dict) -> Block:
         size = sized[name]
         terminals = {terminal: Net(net) for terminal, net in zip(KIT[part.kind].terminals, part.nets)}
         if part.transistor:
-            device = Device(name, part.kind, terminals, size["w"], size["l"], size["nf"], part.group)
+            device = Device(name, size["kind"], terminals, size["w"], size["l"], size["nf"], part.group)
             placed.append(device)
             if part.group:
                 firsts.setdefault(part.group, device)
@@ -90,7 +96,7 @@ def build(sizing: dict) -> Block:
         # Passives in parallel are repeated instances, CC, CC2, CC3 and on
         for index in range(1, size["count"] + 1):
             copy = name if index == 1 else f"{name}{index}"
-            placed.append(Device(copy, part.kind, terminals, size["w"], size["l"], group=part.group))
+            placed.append(Device(copy, size["kind"], terminals, size["w"], size["l"], group=part.group))
 
     # Kit rules are checked first, as the devices are made, so that an off-grid size is not reported as a mismatch
     _check_matching(placed)
