@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan found the faults below. Each row gives the case that fails, how much it
+Three reviews of the plan found the faults below. Each row gives the case that fails, how much it
 matters, what we do about it, and the test or run that covers it. Most fixes sit in parts that are
 not built yet. Those rows say "not built yet" and name the part that brings the check, and the part
 stays on ``signoff/pending`` until then.
@@ -31,9 +31,13 @@ run of ours that will.
      - The sizer's loop model is the full Eq. 1 plus the mirror pole and zero, with C_1 built
        from characterised capacitances and a wiring estimate. We design to 58 degrees at the worst
        grid point and keep R_Z at 1.41 um wide or narrower.
-     - Not built yet. The sizer's test of predicted against simulated phase margin (within
-       2 degrees at tt) comes with the loop model, and signoff's ``spec:phase_margin`` with the
-       extracted buffer.
+     - The sizer's loop model (``ondel.sizing.loop_gain``) solves the mirror, first-stage output,
+       CC and RZ, output and tail nodes with every transistor's charges from the tables and 20 fF
+       of wiring, and holds 58 degrees at both loads at every grid point. Over the 42 points at
+       5 pF it was within 2.2 degrees of the loop bench (run of 2026-12-25, in
+       ``sensor_buffer.rst``), and a test holds it against the open-loop ``.ac`` at tt. On the
+       schematic ``spec:phase_margin/schematic`` is met at 63.6 degrees worst; after extraction
+       it is not run yet.
    * - R2
      - The bandwidth was budgeted on Eq. 6, but above the doublet the crossover follows RB and
        R_Z. At ss_hh, -40 C and 1.62 V the loop crosses at 8.7 to 9.7 MHz.
@@ -41,8 +45,10 @@ run of ours that will.
      - The sizer constrains the predicted crossover to 10 MHz at the slowest grid point, with RB's
        corner and the model card's temperature coefficient, and holds the tail's V_DS at 0.2 V or
        more at ss, -40 C and 1.62 V.
-     - Not built yet. The sizer's crossover test (within 10% of .ac) and the case at ss, -40 C,
-       1.62 V come with the sizer, and ``spec:ugf`` with the extracted buffer.
+     - The sizer's crossover constraint binds at 10.05 MHz predicted at ss_hh, -40 C, 1.62 V,
+       and its tail V_DS there is 0.242 V, with the body effect from a V_SB sweep. Tests hold the
+       prediction against the open-loop ``.ac`` at tt and the tail voltage against ngspice at
+       ss, -40 C, 1.62 V. ``spec:ugf/schematic`` is met at 10.81 MHz worst.
    * - R3
      - The simulated res_xhigh_po reads 2.58 kOhm per drawn square at 0.35 um, not 2 kOhm, and
        its temperature coefficient is lost in ngspice.
@@ -104,8 +110,9 @@ run of ours that will.
      - medium
      - The budget is 1.55 mV. The mirror keeps 25 um2 or more per device, and phase margin is
        bought with g_m2 and C_C.
-     - Not built yet. The sizer's mirror-area constraint comes with the sizer, and
-       ``spec:offset_sigma`` with the extracted buffer.
+     - The mirror keeps 25 um2 per device (the sizer's area_mirror constraint binds). The input
+       pair is nfet_01v8_lvt, whose mismatch is worse, so it gets 72 um2 per device.
+       ``spec:offset_sigma/schematic`` is met at 1.62 mV over 30 samples.
    * - R10
      - The class-AB quiescent current and g_m follow the bias and the supply. A beta-multiplier
        reference spans 0.68 to 1.57 times nominal, and g_m changes 2:1 across the common mode at
@@ -147,8 +154,10 @@ ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those r
      - The sizer must require I_2 >= 5 V/us x (C_L + C_C) and I_tail >= 5 V/us x C_C at every
        corner, which is at least 30.5 uA in M7 at the slowest one, and the step bench must run on
        the schematic before layout.
-     - Not built yet. The constraint comes with the sizer and the step bench with the buffer
-       schematic, ahead of the layout.
+     - The sizer takes both slew constraints at every grid point on the card's bias span, as far
+       as the supply row allows. They cannot both hold: the best is 2.76 V/us predicted at ss_hh,
+       -40 C, 1.62 V, and ``sizing.toml`` lists slew as missed. The step bench runs on the
+       schematic at the seven corners (stretch row).
    * - S2
      - A 1:3 current switch keeps the summed g_m of two input pairs flat only in strong
        inversion. In weak inversion g_m follows the current, so a lone pair at 4 I gives about twice
@@ -170,5 +179,55 @@ ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those r
      - high
      - The buffer gets a load range with a stated minimum, printed in the port table and the
        datasheet, and the loop bench checks phase margin at that minimum as well as at 5 pF.
-     - Not built yet. The load range comes with the buffer schematic and its loop bench, and the
-       datasheet prints it.
+     - The port table of ``sensor_buffer.rst`` states 1 pF to 5 pF, the sizer holds 58 degrees
+       predicted at 1 pF as well as at 5 pF, and ``spec:phase_margin_min_load/schematic`` is met
+       at 67.9 degrees worst. The 0.2 pF stretch row misses at 46.5 degrees (ss_hh). The datasheet
+       is not built yet.
+
+Third review
+------------
+
+A third review took the plan's load range and slew rate, with a linear loop checked against an
+ngspice linear deck and short sky130 runs on first-cut sizes. Its figures are the reviewer's own,
+from "Design review of the plan", its review of the load range and slew rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The two compensation faults planted inside the optimiser are either sized around or stop
+       the build. With Eq. 6 halved inside it, a reachable sizing doubles I_tail and gets 60.5 to
+       67.1 degrees back; with R_Z = 1/g_m2 inside it no sizing is feasible. Planted after it,
+       the same loop gives 41 to 47 and 46.5 to 53.7 degrees.
+     - high
+     - One step of its own turns the search's optimum into C_C, R_Z and the devices and writes
+       the sizing, and both patches go there.
+     - ``ondel.sizing.devices_from_optimum`` runs once, after the search, which predicts with its
+       own ``search_design``. A test holds that both give the same devices for the same optimum.
+       The faults themselves are not built yet (``ondel:fault:rz_uncancelled`` and
+       ``ondel:fault:cc_halved``).
+   * - T2
+     - The supply row is met only because ngspice drops RB's temperature coefficient: a nominal
+       58 uA is 91 uA on ngspice's span but 113 uA on the card's at 125 C, low R, 1.98 V.
+     - high
+     - Supply current and slew are evaluated on the card's span, as the crossover is.
+     - The sizer's predictions carry the card's coefficients (``ondel.operating.card_factor``,
+       held against the model card by a test). Its supply constraint binds at 94.7 uA predicted
+       at ff_ll, 125 C, 1.98 V, where ngspice gives 72.7 uA at most over the grid. The
+       temperature-coefficient bench is not built yet (``ondel:bench:resistor_tc``).
+   * - T3
+     - A 0.5 V step does not fit the input range at ss, -40 C, 1.62 V, and a 10 to 90% slew can
+       come from an output that does not follow.
+     - medium
+     - The step is centred on V_DD/2, its extremes belong to the headroom check, and the bench
+       prints no slew where the output does not settle within 1% of the step.
+     - ``benches/step.spice`` prints no slew for an output that does not settle, which its tests
+       hold on stand-ins that clip and stick. The sizer lists the 21 grid points at 1.62 V as
+       blocked at one step extreme or both. At ss_ll the step bench prints no slew on the
+       schematic, and a test holds the headroom case at ss, -40 C, 1.62 V.

@@ -16,12 +16,12 @@ Characterisation
 ``ondel characterise`` sweeps V_GS from 0 to 1.8 V in 10 mV steps for nfet_01v8, pfet_01v8,
 nfet_01v8_lvt and pfet_01v8_lvt at L = 0.5, 1, 2 and 4 um, at -40, 27 and 125 C, and at two
 drain voltages: |V_DS| = 0.9 V (half the supply, as the paper biases its devices) and 0.25 V
-(what the input pair sees under the mirror). Each device is one finger 5 um wide, with source and
-drain areas of our drawn transistor (0.285 um of diffusion past the gate). Source and bulk are
-grounded, so the tables hold no body effect. One ngspice process serves each corner (tt, ss, ff,
+(what the input pair sees under the mirror), and once more at 0.25 V with the source 0.2 V above
+the bulk, which gives the body effect. Each device is one finger 5 um wide, with source and drain
+areas of our drawn transistor (0.285 um of diffusion past the gate). One ngspice process serves each corner (tt, ss, ff,
 sf, fs, and ll and hh for the passives) and loops over everything in its control block, because
 loading the kit's models costs about 4 s a process. In the runs of 2026-12-25 the seven corners
-took about 10 s with ``--jobs 4`` and each corner 3.4 to 3.9 s in the two-core CI run.
+took about 12 s with ``--jobs 3``, each corner 3.4 to 3.9 s.
 The tables go to ``build/char/`` as one ``.npz`` file per device, length, corner and temperature.
 
 The figures come from BSIM4's operating-point outputs:
@@ -41,6 +41,9 @@ The figures come from BSIM4's operating-point outputs:
      - gm / gds
    * - I_D/W
      - id / W
+   * - the buffer's loop model
+     - gm, gmbs, gds, BSIM4's intrinsic charges (cgg, cgs, cgd, cdg, cdd, cds, csg, csd, css),
+       cgso, cgdo, capbd and capbs
 
 BSIM4's cgg leaves out the overlaps, which are about 15% of C_gg on a 5 um by 0.5 um nfet near
 V-hat in the tt tables of 2026-12-25, so we add cgso and cgdo. Its cdd is the intrinsic part alone (a few attofarads in saturation), so C_dd is
@@ -75,7 +78,7 @@ characterise``, ngspice 45):
 At 0.35 um the resistor reads 2.58 kOhm per drawn square rather than 2 kOhm, because of its
 effective width and the model's current-crowding term. Its temperature coefficient does not show
 in ngspice: the resistance per micrometre is flat within 0.001% from -40 to 125 C, while the
-model card gives about -2.5e-3/K. The sizer will carry the card's coefficient in its own predictions.
+model card gives about -2.5e-3/K. The sizer carries the card's coefficients in its own predictions.
 
 How we apply the equations
 --------------------------
@@ -91,9 +94,14 @@ reaches the margin. The sizer minimises this exact form and refuses such a speci
 the bracket. At 2 GHz into 5 pF, for example, Eq. 14 still returns a current, but the bracket
 never rises above -1.07. Eq. 14 stays for the comparison with the paper.
 
+The method sees the buffer through Eq. 7 only. The sizer (``sensor_buffer.rst``) therefore searches
+the targets that it gives the method, the GBW, the Eq. 7 margin and a floor under x, until its own
+loop model of the sized buffer meets the crossover and margins at every grid point.
+
 The paper's Eq. 14 counts I_1 + I_2 of a half circuit. Our buffer has a single-ended output, so
 its first stage draws 2*I_1 from the tail. The optimiser takes the stage weights as a parameter:
-(1, 1) for the paper's form and (2, 1) for the buffer. The bias branch is not counted yet.
+(1, 1) for the paper's form and (2, 1) for the buffer. The bias branch is left to the sizer,
+which counts it in its predicted supply current.
 
 Eq. 23 as printed puts V_T*GBW under the square root, which does not give a current. Deriving it
 from Eq. 11 with Gamma = 1/(eta*V_T) puts V_T*GBW outside the root, and that is the form we use.
@@ -116,13 +124,15 @@ The buffer adds the constraints of section 6 of the paper and of the specificati
      - W of each stage at least 0.42 um
      - design.min_width_um
    * - area_input
-     - W1*L1 of an input device at least 25 um2
-     - the offset budget
+     - W1*L1 of an input device at least 72 um2
+     - design.min_input_area_um2, for the offset row
    * - area_mirror
-     - W*L of a mirror device at least 25 um2; it carries I_1 at the second stage's V_GS and L
-     - the offset budget
+     - W*L of a mirror device at least 25 um2; it carries I_1 at the second stage's V_GS, at the
+       mirror's own length of 1 um
+     - design.min_mirror_area_um2, for the offset row
    * - vgs1_max
-     - V_GS1 at most V_DD,min/2 - 0.2 V, so the tail keeps 0.2 V at the input common mode
+     - V_GS1 at the nominal point at most V_DD,min/2 - 0.2 V, lowered by the sizer where the
+       tail would keep less than 0.2 V at ss, -40 C and 1.62 V
      - design.tail_vds_min_v
    * - slew
      - I_2 at least SR*(C_L + C_C), and the tail 2*I_1 at least SR*C_C
@@ -134,23 +144,25 @@ buffer's optimum at tt, 27 C and at ff, 125 C, estimates the DC gain at the hot 
 of the two stages' intrinsic gains (each stage loaded by an equal g_ds), and keeps the cheapest pair
 that reaches the row plus 6 dB.
 
-The sizer checks headroom only through vgs1_max so far. The input pair's saturation under the
-mirror, the step's extremes and the body effect come with the sized schematic.
+The headroom at the lowest supply, the step's extremes and the body effect are checked by the
+sizer on its predictions of the sized buffer (``sensor_buffer.rst``).
 
 Worked example
 --------------
 
-The figures below are from ``designs/sensor_buffer/method.toml``, written by ``make method``
+The figures below are from ``designs/sensor_buffer/method.toml``, written by ``make sizing``
 (``ondel size specs/sensor_buffer.toml``) on the tables of ``make characterise``, both run on
-2026-12-25. The target is 15 MHz into 5 pF with tan(PM) = 3.006 (71.6 degrees on Eq. 7), which
-leaves room for the mirror pole and wiring that Eq. 7 does not see.
+2026-12-25. The target is the specification's starting point, 15 MHz into 5 pF with tan(PM) =
+3.006 (71.6 degrees on Eq. 7). The sizer's search then moves these targets for the buffer itself
+(``designs/sensor_buffer/sizing.toml``), so the buffer row below is the method at the starting
+targets, not the built design.
 
-The lengths came out as 1 um for the input pair and 0.5 um for the second stage. At tt and 27 C
-the input device (nfet_01v8, L = 1 um, V_DS = 0.25 V) peaks at (Gamma*omega_T)max = 6.65e10 1/s at
-V-hat = 0.755 V, with xi = 0.134 there. The second stage (pfet_01v8, L = 0.5 um, V_DS = 0.9 V)
-peaks at 8.52e10 1/s at V-hat = 1.21 V. Eq. 21 then asks for
+The lengths came out as 2 um for the input pair and 0.5 um for the second stage. At tt and 27 C
+the input device (nfet_01v8_lvt, L = 2 um, V_DS = 0.25 V) peaks at (Gamma*omega_T)max = 1.81e10
+1/s at V-hat = 0.624 V, with xi = 0.0637 there. The second stage (pfet_01v8, L = 0.5 um, V_DS =
+0.9 V) peaks at 8.52e10 1/s at V-hat = 1.21 V. Eq. 21 then asks for
 
-    I_tot,min = 4*sqrt(0.134)*3.006*(2*pi*15 MHz)^2*5 pF / sqrt(6.65e10*8.52e10) = 2.60 uA
+    I_tot,min = 4*sqrt(0.0637)*3.006*(2*pi*15 MHz)^2*5 pF / sqrt(1.81e10*8.52e10) = 3.43 uA
 
 .. list-table::
    :header-rows: 1
@@ -162,45 +174,43 @@ peaks at 8.52e10 1/s at V-hat = 1.21 V. Eq. 21 then asks for
      - current
      - binds
    * - Eq. 21
-     - 0.755 V
+     - 0.624 V
      - 1.21 V
      - 1
-     - 2.60 uA
+     - 3.43 uA
      -
    * - Eq. 14, no limits
-     - 0.747 V
-     - 1.31 V
-     - 0.82
-     - 2.68 uA
+     - 0.627 V
+     - 1.26 V
+     - 0.88
+     - 3.46 uA
      - phase_margin
    * - exact form, no limits
-     - 0.752 V
-     - 1.32 V
-     - 0.85
-     - 2.77 uA
+     - 0.634 V
+     - 1.28 V
+     - 0.92
+     - 3.60 uA
      - phase_margin
    * - buffer, 2*I_1 + I_2 with its limits
-     - 0.596 V
-     - 0.940 V
-     - 4.45
-     - 48.2 uA
+     - 0.434 V
+     - 1.00 V
+     - 10.1
+     - 34.1 uA
      - phase_margin, area_input, area_mirror, slew
    * - conventional, x = 5 at the buffer's V_GS
-     - 0.596 V
-     - 0.940 V
+     - 0.434 V
+     - 1.00 V
      - 5
-     - 52.3 uA
+     - 46.6 uA
      -
 
-Eq. 21 is 3% below the numerical optimum of Eq. 14 here, and the exact form needs 3.5% more
-than Eq. 14. Both unconstrained optima are far from buildable. The second stage would be 0.15 um
-wide, below the kit's minimum, so the buffer sits in the physical-limit regime of section 6.1 of the
-paper. The gate areas that the offset budget needs and the 5 V/us slew row set its current: I_2 is
-33.2 uA, which slews 5 pF plus C_C = 1.65 pF at 5 V/us. I_1 is 7.47 uA with g_m1 = 155 uS, so both
-devices run well below V-hat, in moderate inversion, as the figure shows. At the buffer's own point
-the bracket of the exact form is 0.75, so the exact current is 1.33 times Eq. 14 there. That is more
-than the 18% that finding R7 of the design review estimated for a first cut, because M6 is wide
-and C_1 reaches 496 fF. R_Z by Eq. 2 is 7.12 kOhm.
+Eq. 21 is 0.9% below the numerical optimum of Eq. 14 here, and the exact form needs 4% more than
+Eq. 14. Both unconstrained optima are far from buildable: the second stage would carry 1.6 uA
+at 10 uS, and its device would be narrower than the kit allows. So the buffer sits in the
+physical-limit regime of section 6.1 of the paper. The gate areas that the offset row needs and
+the 5 V/us slew row set its current: I_2 is 28.5 uA, which slews 5 pF plus C_C = 0.70 pF at
+5 V/us, and I_1 is 2.81 uA in a 72 um2 input device, deep in weak inversion. At the buffer's point
+the exact current is 1.14 times Eq. 14.
 
 .. figure:: method_tt_27.png
 
@@ -208,8 +218,10 @@ and C_1 reaches 496 fF. R_Z by Eq. 2 is 7.12 kOhm.
    V-hat, the squares the optimum of Eq. 14 without limits and the dots the buffer's optimum.
    Written by ``make figures`` (``ondel plot designs/sensor_buffer/method.toml``).
 
-Over the grid of 5 process corners and 3 temperatures the buffer needs 45.7 to 51.0 uA, the most
-at fs, 125 C. Eq. 21 lies 1% to 6% below the optimum of Eq. 14 at every point.
+Over the grid of 5 process corners and 3 temperatures the buffer needs 32.9 to 35.5 uA at these
+targets, the most at ss, 125 C. Eq. 21 lies between 3.4% below and 0.4% above the optimum of
+Eq. 14. It is not a strict lower bound, because it takes xi at V-hat while the optimum sits
+elsewhere, and the optimiser's own result can lie a fraction of a percent above the true minimum.
 
 Comparison with the paper
 -------------------------
@@ -217,8 +229,8 @@ Comparison with the paper
 The paper reports that Eq. 21 lies 6% from the numerical optimum in its design example. On the
 sky130 tables at 200 MHz into 0.5 pF (tt, 27 C, both lengths 0.5 um), where only the phase margin
 binds, Eq. 21 is 7% below the optimum of Eq. 14. That case stays in the tests as the listed miss
-``ondel:miss:eq21_high_gbw``. Eq. 21 replaces Gamma*omega_T by its maximum, so it can only fall
-below the optimum. The paper's own Table 1 shows 742 uA against 791 uA, which is 6.2% below.
+``ondel:miss:eq21_high_gbw``. Eq. 21 replaces Gamma*omega_T by its maximum, so at a fixed xi it
+can only fall below the optimum. The paper's own Table 1 shows 742 uA against 791 uA, which is 6.2% below.
 
 With long-channel curves (Gamma = 2/V_OD, omega_T = 3*mu*V_OD/(2L^2), Eq. 15) the optimiser
 finds x = 1.000 and V_OD2/V_OD1 = 1.900 for mu1/(xi1*mu2) = 3.61, as Eq. 17 says. These are the
@@ -235,7 +247,9 @@ Commands
      - writes
    * - ``ondel characterise [--corners ...] [--jobs N]``
      - ``build/char/*.npz``, and each corner's deck and log in ``build/char/run/``
-   * - ``ondel size specs/sensor_buffer.toml``
-     - ``designs/sensor_buffer/method.toml``
+   * - ``ondel size specs/sensor_buffer.toml [--out DIR]``
+     - ``method.toml`` and ``sizing.toml`` in ``designs/sensor_buffer/`` or DIR
+   * - ``ondel build DIR [--out build/sensor_buffer]``
+     - ``sensor_buffer.spice`` from ``DIR/sizing.toml``
    * - ``ondel plot designs/sensor_buffer/method.toml --out doc/method_tt_27.png``
      - the figure above

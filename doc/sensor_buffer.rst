@@ -1,0 +1,290 @@
+The sensor buffer
+=================
+
+``sensor_buffer`` is a unity-gain buffer for a capacitive sensor load of 1 pF to 5 pF, built as the
+classic two-stage Miller amplifier with a constant-g_m bias. The first stage is an NMOS pair with a
+PMOS mirror load, the second a PMOS common source (M6) with an NMOS sink (M7), and a MiM capacitor
+CC in series with the nulling resistor RZ closes the Miller loop. Every size comes from
+``ondel size specs/sensor_buffer.toml``, which writes ``designs/sensor_buffer/sizing.toml``, and
+``ondel build`` turns that into ``designs/sensor_buffer/sensor_buffer.spice``. The block has no
+layout yet, so everything below is on the schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - inp
+     - input
+     - non-inverting input
+   * - inn
+     - input
+     - inverting input, tied to out in the application
+   * - out
+     - output
+     - output, stable from 1 pF to 5 pF of load
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+   * - vss
+     - ground
+     - substrate and ground
+
+The load range is part of the specification. R_Z is set by Eq. 2 of the paper for 5 pF, so a
+lighter load moves the output pole up while the zero stays put, and the crossover rises. The loop
+rows hold the margin at both ends of the range, and a stretch row checks 0.2 pF, a disconnected
+sensor.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kit device
+     - W / L (um), fingers
+     - role
+   * - M1, M2
+     - nfet_01v8_lvt
+     - 36.04 / 2, 8
+     - input pair, M1 on the mirror's diode side (inn)
+   * - M3, M4
+     - pfet_01v8
+     - 25.02 / 1, 6
+     - mirror load, M3 the diode
+   * - M5
+     - nfet_01v8
+     - 120 / 4, 24
+     - tail
+   * - M6
+     - pfet_01v8
+     - 39.08 / 0.5, 8
+     - second stage
+   * - M7
+     - nfet_01v8
+     - 315 / 4, 63
+     - second-stage sink
+   * - CC
+     - cap_mim_m3_1
+     - 25.265 x 25.265
+     - Miller capacitor, 1.29 pF, bottom plate (met3) on out
+   * - RZ
+     - res_xhigh_po
+     - 1.41 x 8.095
+     - nulling resistor, 12.0 kOhm, from the first-stage output to CC's top plate
+   * - MB1, MB2
+     - nfet_01v8
+     - 40 / 2, 8 and 320 / 2, 64
+     - beta multiplier, K = 8
+   * - RB
+     - res_xhigh_po
+     - 1.41 x 93.455
+     - beta multiplier resistor, 138 kOhm, RZ's width and orientation
+   * - MB3, MB4, MB5
+     - pfet_01v8
+     - 10 / 4, 2
+     - bias mirror; MB5 copies the core current into MB6
+   * - MB6
+     - nfet_01v8
+     - 5 / 4, 1
+     - diode of the sink group, which M5 and M7 mirror
+   * - MS1, MS2, MS3
+     - pfet_01v8
+     - 0.42 / 12
+     - start-up pull-up, three in series
+   * - MS4, MS5
+     - nfet_01v8
+     - 10 / 1 and 1 / 1
+     - start-up pull-down and injector
+   * - MDI1 to MDC2
+     - as their group
+     - one finger of the group
+     - dummies of the five matched groups, every terminal on the rail
+
+Matched devices carry a group in the typed description (input, mirror, sink, beta and core), and
+every device of a group has the same length and finger width, so the layout can interdigitate or
+centroid them. The dummies sit in the netlist already, so that LVS and the layout agree later.
+
+The input pair is nfet_01v8_lvt, not the nfet_01v8 of the plan. With nfet_01v8 the tail keeps its
+0.2 V at ss, -40 C and 1.62 V only with the pair deep in weak inversion, over 300 um wide at L =
+1 um. The sizer's loop model then showed, and ngspice confirmed (47.8 degrees against 70.8 degrees
+for a 40 um pair on the same netlist), that such a pair's own charges feed the output back into the
+mirror and the first-stage output and cost 12 to 26 degrees of margin. The low-threshold pair keeps
+the tail at 0.24 V there with 72 um2 of gate. Its mismatch is worse than nfet_01v8's, so the input
+area is 72 um2 per device against the mirror's 25 um2 (the offset run below gives 1.62 mV). The
+mirror is 1 um long while M6 is 0.5 um, so that M6, sized to the mirror's V_GS, is a quarter of
+the gate area that a shared length would give it, which keeps C_1 small.
+
+Bias and start-up
+-----------------
+
+MB1 to MB4 and RB form a beta multiplier with K = 8 in weak inversion. MB2's source sits I_B*RB
+above the bulk, so its V_GS includes the body effect, and the sizer solves V_GS(MB1) - V_GS(MB2) =
+I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V. I_B is 0.49 uA at tt,
+27 C. MB5 copies it into MB6, the diode of the sink group, and M5 and M7 mirror MB6 at 24 and 63
+fingers for 11.8 uA in the tail and 31.0 uA in M7. The core and its copy are 4 um long, because a
+shorter mirror lets the bias follow the supply and the supply row is the one that binds.
+
+The bias follows T/RB, so every g_m that it feeds scales with 1/RB and R_Z*g_m2 stays between 4.7 and 5.8 over
+the grid. GBW still moves with RB*C_C, so the nominal crossover sits near 15 MHz to keep 10 MHz at
+the slowest point. With the model card's temperature coefficient for RB the bias spans 0.57 to
+2.11 times its tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer
+evaluates crossover, supply current and slew on the card's span itself.
+
+The beta multiplier also rests at zero current. MS1 to MS3 pull the start node up weakly (0.19 uA
+at tt and 1.62 V in ngspice), and while it is high MS5 pulls the mirror gate pbias down, which turns
+on MB3, MB4 and MB5 at once, so the core and the sink diode both get current. Once nbias rises, MS4
+pulls the start node to vss and MS5 turns off. An earlier version injected into the core's diode
+instead of pulling pbias to ground, and at ss_hh, -40 C and 1.62 V it took 21.3 us after the ramp
+to charge the 12 pF of gate on nbias, past the 20 us row.
+
+Headroom at 1.62 V
+------------------
+
+With the input at V_DD/2 = 0.81 V, the sizer predicts 0.242 V on the tail at ss_ll, -40 C and
+1.62 V, the worst of the ss points, against the 0.2 V it must keep. The prediction includes the
+pair's body effect from the V_SB sweep. The step bench's extremes are another matter. At V_DD/2 -
+0.25 V the tail falls under its saturation voltage, and at V_DD/2 + 0.25 V the pair's drains
+(held near V_DD - V_SG of the mirror) leave it too little V_DS. The sizer lists 21 of the 42 grid
+points as blocked at one extreme or both, every point at 1.62 V among them. Such points are listed,
+not bought with current. An lvt mirror and M6 would lift the mirror node by about 0.5 V, which
+needs an lvt pfet primitive.
+
+Sizing
+------
+
+``ondel size`` first finds the method's optimum (see ``method.rst``), then searches the targets that
+it gives the method: the GBW, the Eq. 7 margin, the floor under x = I_2/I_1 and the limit on
+V_GS1. At each step it turns the optimum into devices and predicts the loop at all 42 points of the
+grid (7 corners, -40, 27 and 125 C, 1.62 and 1.98 V) and at 5 pF and 1 pF. The loop model is the
+full nodal solve of the mirror, first-stage output, CC and RZ, output and tail nodes, with every
+transistor's g_m, g_mbs, g_ds and BSIM4's non-reciprocal charges from the tables, and 20 fF of
+wiring on the first-stage output. Once the least-current sizing meets every constraint, the slew
+that the method is given is raised as far as the supply row allows, less 5% for extraction.
+A separate step then writes C_C by Eq. 6, R_Z by Eq. 2 at 5 pF and the devices, and predicts the
+written sizing once more.
+
+The constraints of ``make sizing`` of 2026-12-25, from ``designs/sensor_buffer/sizing.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - limit
+     - worst predicted
+     - at
+     - binds
+   * - crossover
+     - at least 10 MHz
+     - 10.05 MHz
+     - ss_hh, -40 C, 1.62 V
+     - yes
+   * - phase margin, 5 pF
+     - at least 58 degrees
+     - 61.9 degrees
+     - ss_ll, 125 C, 1.62 V
+     -
+   * - phase margin, 1 pF
+     - at least 58 degrees
+     - 59.0 degrees
+     - ff_hh, 125 C, 1.98 V
+     -
+   * - supply current
+     - at most 95 uA
+     - 94.7 uA
+     - ff_ll, 125 C, 1.98 V
+     - yes
+   * - tail V_DS
+     - at least 0.2 V
+     - 0.242 V
+     - ss_ll, -40 C, 1.62 V
+     -
+   * - DC gain at ff, 125 C
+     - at least 66 dB
+     - 72.0 dB
+     - ff_ll, 125 C, 1.62 V
+     -
+   * - input and mirror area
+     - 72 and 25 um2
+     - 72.08 and 25.02 um2
+     -
+     - yes
+   * - slew
+     - at least 5 V/us
+     - 2.76 V/us
+     - ss_hh, -40 C, 1.62 V
+     - missed
+
+The slew cannot hold together with the supply row. The bias is at its lowest at the cold, high-R
+point and at its highest at the hot, low-R one, 3.7 times apart on the card's span, so 5 V/us at
+the one would take far more than 95 uA at the other. The sizer sizes to the supply row and prints
+the best slew, which is the 2.76 V/us above. The slew row is a stretch row.
+
+Schematic figures
+-----------------
+
+``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 held the schematic to every row
+(``spec/table.md``), with ngspice 45, the loop rows at all 7 corners and the 6 grid points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst on the schematic
+     - at
+   * - dc_gain
+     - at least 60 dB
+     - 72.6 dB
+     - sf, -40 C, 1.62 V
+   * - ugf, 5 pF
+     - at least 10 MHz
+     - 10.81 MHz
+     - ff_hh, -40 C, 1.62 V
+   * - phase_margin, 5 pF
+     - at least 55 degrees
+     - 63.6 degrees
+     - ss_ll, -40 C, 1.62 V
+   * - phase_margin_min_load, 1 pF
+     - at least 55 degrees
+     - 67.9 degrees
+     - fs, 125 C, 1.98 V
+   * - supply_current
+     - at most 100 uA
+     - 72.7 uA
+     - ss_ll, 125 C, 1.98 V
+   * - startup
+     - at most 20 us
+     - 0 us (settled by the end of the ramp)
+     - every point
+   * - offset_sigma
+     - at most 2 mV
+     - 1.62 mV
+     - tt, 30 samples
+   * - phase_margin_no_load, 0.2 pF (stretch)
+     - at least 55 degrees
+     - 46.5 degrees, missed
+     - ss_hh
+   * - slew (stretch)
+     - at least 5 V/us
+     - no figure at ss_ll, where the step does not settle
+     - ss_ll
+
+The supply current in ngspice peaks at 72.7 uA, well under the sizer's 94.7 uA, because ngspice
+leaves RB at its 27 C value: on silicon RB falls by about 22% at 125 C and the current rises with
+it. The loop at 0.2 pF misses its stretch row at two of the seven corners.
+
+Prediction against ngspice
+--------------------------
+
+Over the 42 grid points at 5 pF, with the card's coefficient left out so that both see the same
+resistor, the sizer's predictions of the written design differed from the loop bench by at most
+2.5 uA of supply current, 1.4 MHz of crossover and 2.2 degrees of margin, and by at most 3.9 dB of
+DC gain (run of 2026-12-25, ``ondel.bench`` on ``benches/loop.spice``). At 1 pF the prediction is
+pessimistic by up to 17.5 degrees, because the light load's crossover sits where the loop gain
+flattens between the zero and the output pole, and small errors in g_m2 move it a long way.

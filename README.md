@@ -8,21 +8,24 @@ buffer for a 5 pF sensor load.
 
 This release holds the typed description, the SPICE writer, our own drawings of the four kit
 devices that the buffer uses (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po), each signed
-off as a primitive cell in two sizes, and the first half of the sizer: the device tables from
-ngspice and the method's optimum at every corner. Turning the optimum into devices, the buffer and
-its benches are still open. What is not met yet is listed in `signoff/pending`, which CI prints
-whole.
+off as a primitive cell in two sizes, the sizer (device tables from ngspice, the method's optimum
+at every corner, and the buffer's devices with their predicted loop at every grid point), the
+sized `sensor_buffer` schematic and its benches. signoff holds the schematic to every row of the
+specification. The buffer's layout is still open, and so is every row after extraction. What is not
+met yet is listed in `signoff/pending`, which CI prints whole. `doc/sensor_buffer.rst` describes
+the buffer and its figures.
 
 ## Set-up
 
 On a fresh machine, from the repository's root:
 
 ```
-make          # builds the device tables, the method file, every layout and netlist into build/
+make          # builds the device tables, the sizing, every layout and netlist into build/
 make test     # pytest, then the whole sign-off
 ```
 
-`make` creates a Python virtual environment in `build/venv` and installs the package with its
+`make` runs the chain from source: `make characterise`, `make sizing` (about two minutes) and
+`make buffer`, and `make designs` copies the results over the committed files. It creates a Python virtual environment in `build/venv` and installs the package with its
 dependencies (numpy, scipy, klayout, jinja2, matplotlib, and pytest for the tests) from PyPI. It
 needs Python 3.11 or newer.
 
@@ -49,7 +52,7 @@ itself in ngspice:
 
 ```
 ondel characterise            # build/char/*.npz, one ngspice process per corner
-ondel size specs/sensor_buffer.toml
+ondel size specs/sensor_buffer.toml     # designs/sensor_buffer/method.toml and sizing.toml
 ondel plot designs/sensor_buffer/method.toml --out doc/method_tt_27.png
 ```
 
@@ -59,10 +62,16 @@ cap_mim_m3_1 at their low, typical and high corners. It runs the corners in para
 thread each, and prints a line as each corner ends. `ondel size` finds the method's optimum at every
 process corner and temperature of the specification, compares it with Eq. 21 and with the
 conventional split I_2 = 5*I_1, names the constraints that bind, and writes
-`designs/sensor_buffer/method.toml` (signoff compares the committed file with the one that `make`
-rebuilds). A specification that no current can meet is refused with the constraint that fails.
-`doc/method.rst` explains the method as we apply it, with a worked example. `make figures` redraws
-its figure.
+`designs/sensor_buffer/method.toml`. It then searches the targets that it gives the method until
+its own loop model of the sized buffer meets every constraint at the 42 points of the grid (seven
+corners, three temperatures, two supplies) and at both ends of the load range, raises the slew as
+far as the supply row allows, and writes the devices, C_C by Eq. 6, R_Z by Eq. 2, RB, the operating
+point and the predicted figures to `designs/sensor_buffer/sizing.toml`. Each constraint is printed
+with its worst value, where it falls and whether it binds, as the search goes. A specification that
+no sizing meets is refused with the constraint that fails. signoff compares both committed files
+with the ones that `make` rebuilds. `doc/method.rst` explains the method as we apply it, with a
+worked example, and `doc/sensor_buffer.rst` the sizing of the buffer. `make figures` redraws the
+method's figure.
 
 The planted fault gamma_swap exchanges Gamma1 and Gamma2 in Eq. 14. signoff runs the method's
 long-channel acceptance tests (`make check-method`) on the patched copy, and they must fail.
@@ -71,27 +80,37 @@ long-channel acceptance tests (`make check-method`) on the patched copy, and the
 
 ```
 ondel build designs/sensor_buffer      # build/sensor_buffer/sensor_buffer.spice
+make buffer                            # the same from the sizing that make sizing just wrote
 ```
 
 `ondel build` reads the sizer's `sizing.toml` in the design folder and writes the block's netlist,
 whose second line names the command. Only the `[devices.NAME]` tables are read, one for each of M1
-to M7, CC, RZ, RB, MB1 to MB4 and MS1 to MS3, with the fields below. Every other table is left to
+to M7, CC, RZ, RB, MB1 to MB6 and MS1 to MS5, with the fields below. Every other table is left to
 the sizer.
 
 | field | devices | meaning |
 |---|---|---|
-| kind | all | kit device, as the topology places it (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po) |
+| kind | all | kit device, as the topology places it (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po; the input pair may be nfet_01v8_lvt) |
 | w, l | all | um. A transistor's w is the total over its fingers, and a resistor's w is a kit width |
 | nf | transistors | fingers, a whole number |
 | count | CC, RZ, RB | instances in parallel (CC, CC2, CC3 and on), 1 if left out |
 | group | optional | must be the topology's own group if given |
 
 The topology (`ondel.topologies.miller`) wires the devices, gives each its matching group (input,
-mirror, sink or core) and adds two one-finger dummies to every group, at the finger width and
+mirror, sink, beta or core) and adds two one-finger dummies to every group, at the finger width and
 length of the group's first device, with all terminals on vss (nfet) or vdd (pfet). A sizing is
 refused, with the file and the device named, when a device or field is missing, unknown or of the
 wrong type. The block is refused when a device breaks a kit rule, when a transistor's length or
-finger width differs from its group's, or when RB is not as wide as RZ.
+finger width differs from its group's, when a group mixes kinds, or when RB is not as wide as RZ.
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks that signoff runs at every corner: `loop` (loop
+gain by Tian's probe, load `{cload}` from the row), `startup` (supply ramp from 0 V in 10 us),
+`offset` (unity gain, 30 mismatch samples) and `step` (a 0.5 V step around V_DD/2, no slew figure
+where the output does not settle). `benches/loop_open.spice` is a design deck of our own, the
+open-loop `.ac` that the tests hold the probe and the sizer's prediction against.
+`ondel.bench` runs any deck outside signoff with the same models and start-up file.
 
 Every transistor line carries ad, as, pd and ps from the drawn geometry. A device with nf fingers
 of width w_f has int((nf+1)/2) drain strips and int((nf+2)/2) source strips, each reaching 0.285 um
@@ -122,8 +141,8 @@ therefore 0.51 um long, and the case at 0.5 um stays in the tests as the listed 
 `ondel:miss:rxh_minimum_length`.
 
 Transistors are drawn with one via per drain stripe, and the drain of a device with two or more
-fingers is reached on met2. Each device has its own tap ring. The lvt transistors of the class-AB
-variant are not drawn yet.
+fingers is reached on met2. Each device has its own tap ring. The lvt transistors are not drawn
+yet: the buffer's input pair (nfet_01v8_lvt) and the class-AB variant need them for their layouts.
 
 ## Layout of the repository
 
