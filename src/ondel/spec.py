@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ondel.description import KIT, NAME_PATTERN, RESISTOR_WIDTHS
+from ondel.files import read_text
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TRANSISTORS = tuple(name for name, device in KIT.items() if device.family == "mos")
@@ -147,14 +148,7 @@ SCHEMA = {
 
 
 def _read(path: Path) -> dict:
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except OSError as error:
-        raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise SpecError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    text = read_text(path, SpecError)
 
     try:
         return tomllib.loads(text)

@@ -11,6 +11,7 @@ from types import ModuleType
 from typing import Mapping
 
 from ondel.description import KIT
+from ondel.files import read_text
 
 # Topology module of each block that a sizing.toml may name
 BLOCKS = {"sensor_buffer": "ondel.topologies.miller"}
@@ -43,14 +44,7 @@ class Part:
 
 def read(path: Path) -> dict:
     path = Path(path)
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such file") from None
-    except OSError as error:
-        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise SizingError(f"{path}: byte {error.start} is not UTF-8 text") from None
+    text = read_text(path, SizingError)
 
     try:
         return tomllib.loads(text)
