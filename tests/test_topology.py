@@ -333,3 +333,76 @@ def test_build_refuses_a_block_without_topology(design, capsys):
     sizing.write_text(sizing.read_text().replace('block = "sensor_buffer"', 'block = "nokit_buffer"'))
     assert cli.main(["build", "designs/sensor_buffer"]) == 1
     assert "block = 'nokit_buffer' has no topology" in capsys.readouterr().err
+
+
+# Kinds of the input pair
+COMMITTED = Path(__file__).parents[1] / "designs" / "sensor_buffer" / "sizing.toml"
+
+
+def lvt_pair() -> str:
+    return with_key("M2", "kind", '"nfet_01v8_lvt"', with_key("M1", "kind", '"nfet_01v8_lvt"'))
+
+
+def test_input_pair_may_be_lvt(tmp_path):
+    devices = {device.name: device for device in load(tmp_path, lvt_pair()).devices}
+    assert devices["M1"].kind == devices["M2"].kind == "nfet_01v8_lvt"
+    assert devices["M5"].kind == devices["MB1"].kind == "nfet_01v8"
+
+
+def test_committed_design_has_an_lvt_input_pair():
+    block = miller.build(miller.load_sizing(COMMITTED))
+    kinds = {device.name: device.kind for device in block.devices}
+    assert kinds["M1"] == kinds["M2"] == kinds["MDI1"] == kinds["MDI2"] == "nfet_01v8_lvt"
+    assert {kind for name, kind in kinds.items() if name not in ("M1", "M2", "MDI1", "MDI2")} == {
+        "nfet_01v8", "pfet_01v8", "cap_mim_m3_1", "res_xhigh_po"}
+    models = {name: model for name, _, model, _ in parsed(netlist.subckt(block))[1]}
+    assert models["M1"] == models["M2"] == models["MDI1"] == "sky130_fd_pr__nfet_01v8_lvt"
+
+
+@pytest.mark.parametrize("device", ["M1", "M2"])
+@pytest.mark.parametrize("kind", ["pfet_01v8", "pfet_01v8_lvt"])
+def test_pfet_input_is_refused_with_the_device(tmp_path, device, kind):
+    says = rf"sizing\.toml: device {device}: kind = '{kind}', but the topology places a nfet_01v8 or nfet_01v8_lvt"
+    with pytest.raises(SizingError, match=says):
+        load(tmp_path, with_key(device, "kind", f'"{kind}"'))
+
+
+def test_pfet_pair_is_refused_at_its_first_device(tmp_path):
+    text = with_key("M2", "kind", '"pfet_01v8"', with_key("M1", "kind", '"pfet_01v8"'))
+    with pytest.raises(SizingError, match=r"device M1: kind = 'pfet_01v8'"):
+        load(tmp_path, text)
+
+
+def test_lvt_outside_the_input_pair_is_refused(tmp_path):
+    with pytest.raises(SizingError, match=r"device M5: kind = 'nfet_01v8_lvt', but the topology places a nfet_01v8$"):
+        load(tmp_path, with_key("M5", "kind", '"nfet_01v8_lvt"'))
+
+
+@pytest.mark.parametrize("changed, says", [
+    ("M2", r"device M2: a nfet_01v8_lvt, but the input group has nfet_01v8 from M1"),
+    ("M1", r"device M2: a nfet_01v8, but the input group has nfet_01v8_lvt from M1"),
+])
+def test_mixed_input_group_is_refused_with_both_devices(tmp_path, changed, says):
+    with pytest.raises(SizingError, match=says):
+        load(tmp_path, with_key(changed, "kind", '"nfet_01v8_lvt"'))
+
+
+def test_build_reports_a_mixed_input_group_with_the_file(design, capsys):
+    (design / "sizing.toml").write_text(with_key("M2", "kind", '"nfet_01v8_lvt"'))
+    assert cli.main(["build", "designs/sensor_buffer"]) == 1
+    said = capsys.readouterr().err
+    assert said.startswith("ondel build: designs/sensor_buffer/sizing.toml: device M2: a nfet_01v8_lvt, but the input group")
+
+
+@pytest.mark.parametrize("lvt", [False, True], ids=["nfet", "lvt"])
+def test_dummies_of_the_input_group_carry_the_pair_kind(tmp_path, lvt):
+    kind = "nfet_01v8_lvt" if lvt else "nfet_01v8"
+    block = load(tmp_path, lvt_pair() if lvt else SMALL.read_text())
+    devices = {device.name: device for device in block.devices}
+    pair = devices["M1"]
+    for name in DUMMIES["input"]:
+        dummy = devices[name]
+        assert (dummy.kind, dummy.group, dummy.l, dummy.w, dummy.nf) == (kind, "input", pair.l, pair.finger_width, 1)
+        assert {net.name for net in dummy.terminals.values()} == {"vss"}
+    lines = [line for line in netlist.subckt(block).splitlines() if line.startswith("XMDI")]
+    assert len(lines) == 2 and all(line.split()[1:6] == ["vss"] * 4 + [f"sky130_fd_pr__{kind}"] for line in lines)
