@@ -405,3 +405,177 @@ def test_phase_margin_target_at_the_limit_is_accepted(tmp_path):
 def test_phase_margin_target_below_the_limit_is_refused(tmp_path):
     path = variant(tmp_path, "phase_margin_deg = 71.6", "phase_margin_deg = 54.9")
     refused(path, r"design\.phase_margin_deg = 54\.9 must be at least limits\.phase_margin_deg = 55\b")
+
+
+# Keys of the sizer's design and bias tables
+def table_text(table):
+    """The [table] section of the committed file, up to the next table."""
+    text = COMMITTED.read_text()
+    start = text.index(f"[{table}]")
+    following = text.find("\n[", start + 1)
+    return text, start, len(text) if following < 0 else following + 1
+
+
+def with_key(tmp_path, table, key, value):
+    """The committed file with table.key set to a TOML value, or taken out for None."""
+    text, start, end = table_text(table)
+    section = text[start:end]
+    line = re.compile(rf"(?m)^{key} = .*\n")
+    assert len(line.findall(section)) == 1, f"{table}.{key}"
+    section = line.sub("" if value is None else f"{key} = {value}\n", section)
+    path = tmp_path / "spec.toml"
+    path.write_text(text[:start] + section + text[end:])
+    return path
+
+
+NEW_KEYS = {
+    "design": {
+        "mirror_length_um": "length",
+        "min_input_area_um2": "positive",
+        "min_mirror_area_um2": "positive",
+        "phase_margin_worst_deg": "phase",
+        "wiring_ff": "margin",
+        "supply_reserve_pct": "percent",
+        "step_v": "positive",
+        "finger_max_um": "positive",
+        "resistor_width_um": "resistor_width",
+    },
+    "bias": {
+        "nfet": "transistor",
+        "pfet": "transistor",
+        "ratio": "positive",
+        "beta_k": "count",
+        "beta_fingers": "count",
+        "beta_finger_um": "positive",
+        "beta_length_um": "length",
+        "sink_diode_fingers": "count",
+        "sink_finger_um": "positive",
+        "sink_length_um": "length",
+        "core_fingers": "count",
+        "core_finger_um": "positive",
+        "core_length_um": "length",
+    },
+}
+KEYS = [(table, key, kind) for table, keys in NEW_KEYS.items() for key, kind in keys.items()]
+
+# Values just outside each kind's range, and the phrase that refuses them
+OUT_OF_RANGE = {
+    "positive": [("0", "must be positive and finite"), ("-1.0", "must be positive and finite"), ("inf", "must be positive and finite")],
+    "margin": [("-0.001", "must be zero or more and finite"), ("nan", "must be zero or more and finite")],
+    "phase": [("0", "must be greater than 0 and below 90 degrees"), ("90", "must be greater than 0 and below 90 degrees")],
+    "percent": [("100", "must be at least 0 and below 100"), ("-1", "must be at least 0 and below 100")],
+    "length": [("0.7", r"must be a characterised length \(0\.5, 1, 2 or 4 um\)"), ("3", "must be a characterised length"),
+               ("8", "must be a characterised length")],
+    "resistor_width": [("1.0", r"must be a res_xhigh_po width \(0\.35, 0\.69, 1\.41, 2\.85, 5\.73 um\)"),
+                       ("1.4", "must be a res_xhigh_po width")],
+    "count": [("0", "must be a whole number of at least 1"), ("2.5", "must be a whole number of at least 1")],
+    "transistor": [('"nokit"', r"is not a kit transistor \(nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt\)"),
+                   ('"res_xhigh_po"', "is not a kit transistor")],
+}
+WRONG_TYPE = {"transistor": ("5", "is not a string")}
+
+
+@pytest.mark.parametrize("table, key, kind", KEYS, ids=[f"{table}.{key}" for table, key, _ in KEYS])
+def test_new_key_missing_is_refused(tmp_path, table, key, kind):
+    refused(with_key(tmp_path, table, key, None), rf"key {table}\.{key} is missing")
+
+
+@pytest.mark.parametrize("table, key, kind", KEYS, ids=[f"{table}.{key}" for table, key, _ in KEYS])
+def test_new_key_of_the_wrong_type_is_refused(tmp_path, table, key, kind):
+    value, phrase = WRONG_TYPE.get(kind, ('"1"', "is not a number"))
+    refused(with_key(tmp_path, table, key, value), rf"{table}\.{key} = .* {phrase}")
+    if kind != "transistor":
+        refused(with_key(tmp_path, table, key, "true"), rf"{table}\.{key} = True is not a number")
+
+
+CASES_OUT = [(table, key, value, phrase) for table, key, kind in KEYS for value, phrase in OUT_OF_RANGE[kind]]
+
+
+@pytest.mark.parametrize("table, key, value, phrase", CASES_OUT,
+                         ids=[f"{table}.{key}={value}" for table, key, value, _ in CASES_OUT])
+def test_new_key_out_of_range_is_refused(tmp_path, table, key, value, phrase):
+    shown = re.escape(value.strip('"'))
+    refused(with_key(tmp_path, table, key, value), rf"{table}\.{key} = '?{shown}'? {phrase}")
+
+
+@pytest.mark.parametrize("table, key, value, read", [
+    ("design", "supply_reserve_pct", "0", 0.0),
+    ("design", "supply_reserve_pct", "99.9", 99.9),
+    ("design", "wiring_ff", "0", 0.0),
+    ("design", "phase_margin_worst_deg", "89.9", 89.9),
+    ("design", "mirror_length_um", "0.5", 0.5),
+    ("design", "mirror_length_um", "4", 4.0),
+    ("design", "resistor_width_um", "0.35", 0.35),
+    ("design", "resistor_width_um", "5.73", 5.73),
+    ("bias", "beta_k", "1", 1),
+    ("bias", "beta_k", "2.0", 2),
+    ("bias", "nfet", '"nfet_01v8_lvt"', "nfet_01v8_lvt"),
+])
+def test_new_key_at_the_edge_of_its_range_is_accepted(tmp_path, table, key, value, read):
+    loaded = load(with_key(tmp_path, table, key, value))
+    found = getattr(loaded.design if table == "design" else loaded.bias, key)
+    assert found == read and type(found) is type(read)
+
+
+def test_committed_design_and_bias_values():
+    loaded = load(COMMITTED)
+    design, bias = loaded.design, loaded.bias
+    assert (design.mirror_length_um, design.min_input_area_um2, design.min_mirror_area_um2) == (1.0, 72.0, 25.0)
+    assert (design.phase_margin_worst_deg, design.wiring_ff, design.supply_reserve_pct) == (58.0, 20.0, 5.0)
+    assert (design.step_v, design.finger_max_um, design.resistor_width_um) == (0.5, 5.0, 1.41)
+    assert (bias.nfet, bias.pfet, bias.ratio, bias.beta_k) == ("nfet_01v8", "pfet_01v8", 24.0, 8)
+    assert all(type(getattr(bias, key)) is int for key, kind in NEW_KEYS["bias"].items() if kind == "count")
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:margin_floor_below_row: design.phase_margin_worst_deg is not held at "
+                                       "or above limits.phase_margin_deg, as design.phase_margin_deg is")
+def test_margin_floor_below_the_locked_row_is_refused(tmp_path):
+    path = with_key(tmp_path, "design", "phase_margin_worst_deg", "54.9")
+    refused(path, r"design\.phase_margin_worst_deg = 54\.9 must be at least limits\.phase_margin_deg = 55\b")
+
+
+# Sign-off corners
+SIGNOFF = re.compile(r"(?m)^signoff = .*$")
+
+
+def with_signoff(tmp_path, value):
+    text = COMMITTED.read_text()
+    assert len(SIGNOFF.findall(text)) == 1
+    path = tmp_path / "spec.toml"
+    path.write_text(SIGNOFF.sub(f"signoff = {value}" if value is not None else "", text))
+    return path
+
+
+def test_signoff_corners_equal_the_locked_corners():
+    locked = tomllib.loads(LOCKED.read_text())["corner"]
+    for corner in locked:
+        # One passive corner serves both the resistor and the capacitor
+        assert corner.get("res", "typical") == corner.get("cap", "typical"), corner["name"]
+    wanted = {corner["name"]: (corner["process"], corner.get("res", "typical")) for corner in locked}
+    assert load(COMMITTED).signoff_corners == wanted
+    assert list(load(COMMITTED).signoff_corners) == [corner["name"] for corner in locked]
+
+
+def test_signoff_missing_is_refused(tmp_path):
+    refused(with_signoff(tmp_path, None), r"key process\.signoff is missing")
+
+
+@pytest.mark.parametrize("value, pattern", [
+    ('"tt"', r"process\.signoff = 'tt' is not a table of corners"),
+    ("{}", r"process\.signoff = \{\} is not a table of corners"),
+    ('["tt", "typical"]', r"process\.signoff = \['tt', 'typical'\] is not a table of corners"),
+    ('{ tt = ["tt", "nominal"] }', r"process\.signoff\.tt = \['tt', 'nominal'\] must be \[process, passive corner\]"),
+    ('{ tt = ["tt", "ll"] }', r"process\.signoff\.tt = \['tt', 'll'\] must be \[process, passive corner\].* typical, low, high"),
+    ('{ tt = ["xx", "typical"] }', r"process\.signoff\.tt = \['xx', 'typical'\] must be"),
+    ('{ tt = ["tt"] }', r"process\.signoff\.tt = \['tt'\] must be"),
+    ('{ tt = ["tt", "typical", "typical"] }', r"process\.signoff\.tt = .* must be"),
+    ('{ tt = "tt" }', r"process\.signoff\.tt = 'tt' must be"),
+    ('{ tt = [1, 2] }', r"process\.signoff\.tt = \[1, 2\] must be"),
+    ('{ "1tt" = ["tt", "typical"] }', r"process\.signoff\.1tt is not a corner name"),
+])
+def test_bad_signoff_corners_are_refused(tmp_path, value, pattern):
+    refused(with_signoff(tmp_path, value), pattern)
+
+
+def test_single_signoff_corner_is_accepted(tmp_path):
+    assert load(with_signoff(tmp_path, '{ ss_hh = ["ss", "high"] }')).signoff_corners == {"ss_hh": ("ss", "high")}

@@ -333,3 +333,70 @@ def test_build_refuses_a_block_without_topology(design, capsys):
     sizing.write_text(sizing.read_text().replace('block = "sensor_buffer"', 'block = "nokit_buffer"'))
     assert cli.main(["build", "designs/sensor_buffer"]) == 1
     assert "block = 'nokit_buffer' has no topology" in capsys.readouterr().err
+
+
+# The committed sizing, cut short or garbled
+COMMITTED = Path(__file__).parents[1] / "designs" / "sensor_buffer" / "sizing.toml"
+
+
+def build_text(tmp_path: Path, text: str):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return miller.build(miller.load_sizing(path))
+
+
+def last_device_line(lines: list[str]) -> int:
+    """Index of the last line of the last [devices] table."""
+    start = max(number for number, line in enumerate(lines) if line.startswith("[devices."))
+    end = start
+    while end + 1 < len(lines) and lines[end + 1].strip():
+        end += 1
+    return end
+
+
+def test_committed_sizing_builds(tmp_path):
+    assert len(build_text(tmp_path, COMMITTED.read_text()).devices) == 31
+
+
+def test_committed_sizing_cut_at_any_line_before_its_last_size_is_refused(tmp_path):
+    lines = COMMITTED.read_text().splitlines()
+    last = last_device_line(lines)
+    assert lines[last].startswith("l = ") and lines[last - 3] == "[devices.RB]"
+    for cut in range(last):
+        with pytest.raises(SizingError):
+            build_text(tmp_path, "\n".join(lines[:cut]) + "\n")
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:truncated_sizing_builds: a sizing.toml cut inside or after its last "
+                                       "device table loads and builds, with a shortened RB or without its constraints and points")
+@pytest.mark.parametrize("where", ["inside_the_last_size", "after_the_devices"])
+def test_committed_sizing_cut_after_its_devices_is_refused(tmp_path, where):
+    text = COMMITTED.read_text()
+    lines = text.splitlines()
+    last = last_device_line(lines)
+    if where == "inside_the_last_size":
+        cut = "\n".join(lines[:last]) + "\n" + lines[last][:-2]
+    else:
+        cut = "\n".join(lines[:last + 1]) + "\n"
+    assert cut != text
+    with pytest.raises(SizingError):
+        build_text(tmp_path, cut)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[[constraint]]\n", "[[constraint]\n", r"TOML syntax error at line \d+"),
+    ('at = "every point"', 'at = "every point', r"TOML syntax error at line \d+"),
+    ("blocked = []", "blocked = [", r"TOML syntax error at line \d+"),
+])
+def test_committed_sizing_garbled_past_its_devices_is_refused(tmp_path, old, new, says):
+    text = COMMITTED.read_text()
+    assert old in text
+    with pytest.raises(SizingError, match=says):
+        build_text(tmp_path, text.replace(old, new, 1))
+
+
+def test_committed_sizing_with_a_byte_that_is_not_text_is_refused(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_bytes(COMMITTED.read_bytes().replace(b"[[point]]", b"[[point]]\xff", 1))
+    with pytest.raises(SizingError, match="is not UTF-8 text"):
+        miller.load_sizing(path)
