@@ -14,6 +14,10 @@ vcommon inp 0 dc {supply/2}
 Xdut inp inn out vdd vss sensor_buffer
 cload out 0 {cload}
 
+* A starting guess for the operating point: without it ngspice's gmin stepping can drive RZ's
+* voltage-dependent body out of range on some mismatch samples and report an error before it recovers
+.nodeset v(out)={supply/2}
+
 * DC feedback and AC stimulus
 lfeedback out inn 1g
 cstimulus stimulus inn 1

@@ -6,6 +6,10 @@ Vinp inp 0 {supply/2}
 Xdut inp out out vdd 0 sensor_buffer
 Cload out 0 5p
 
+* A starting guess for the operating point: without it ngspice's gmin stepping can drive RZ's
+* voltage-dependent body out of range on some mismatch samples and report an error before it recovers
+.nodeset v(out)={supply/2}
+
 .control
 set num_threads=1
 op

@@ -9,6 +9,10 @@ Vinp inp 0 pwl(0 {supply/2-0.25} 1u {supply/2-0.25} 1.001u {supply/2+0.25} 5u {s
 Xdut inp out out vdd 0 sensor_buffer
 Cload out 0 5p
 
+* A starting guess for the operating point: without it ngspice's gmin stepping can drive RZ's
+* voltage-dependent body out of range on some mismatch samples and report an error before it recovers
+.nodeset v(out)={supply/2-0.25}
+
 .control
 set num_threads=1
 tran 1n 9u 0 1n

@@ -34,9 +34,9 @@ run of ours that will.
      - The sizer's loop model (``ondel.sizing.loop_gain``) solves the mirror, first-stage output,
        CC and RZ, output and tail nodes with every transistor's charges from the tables and 20 fF
        of wiring, and holds 58 degrees at both loads at every grid point. Over the 42 points at
-       5 pF it was within 2.2 degrees of the loop bench (run of 2026-12-25, in
+       5 pF it was within 1.4 degrees of the loop bench (run of 2026-12-25, in
        ``sensor_buffer.rst``), and a test holds it against the open-loop ``.ac`` at tt. On the
-       schematic ``spec:phase_margin/schematic`` is met at 63.6 degrees worst; after extraction
+       schematic ``spec:phase_margin/schematic`` is met at 60.5 degrees worst; after extraction
        it is not run yet.
    * - R2
      - The bandwidth was budgeted on Eq. 6, but above the doublet the crossover follows RB and
@@ -45,10 +45,10 @@ run of ours that will.
      - The sizer constrains the predicted crossover to 10 MHz at the slowest grid point, with RB's
        corner and the model card's temperature coefficient, and holds the tail's V_DS at 0.2 V or
        more at ss, -40 C and 1.62 V.
-     - The sizer's crossover constraint binds at 10.05 MHz predicted at ss_hh, -40 C, 1.62 V,
-       and its tail V_DS there is 0.242 V, with the body effect from a V_SB sweep. Tests hold the
+     - The sizer's crossover constraint binds at 10.03 MHz predicted at ss_hh, -40 C, 1.62 V,
+       and its tail V_DS there is 0.238 V, with the body effect from a V_SB sweep. Tests hold the
        prediction against the open-loop ``.ac`` at tt and the tail voltage against ngspice at
-       ss, -40 C, 1.62 V. ``spec:ugf/schematic`` is met at 10.81 MHz worst.
+       ss, -40 C, 1.62 V. ``spec:ugf/schematic`` is met at 10.91 MHz worst.
    * - R3
      - The simulated res_xhigh_po reads 2.58 kOhm per drawn square at 0.35 um, not 2 kOhm, and
        its temperature coefficient is lost in ngspice.
@@ -111,8 +111,8 @@ run of ours that will.
      - The budget is 1.55 mV. The mirror keeps 25 um2 or more per device, and phase margin is
        bought with g_m2 and C_C.
      - The mirror keeps 25 um2 per device (the sizer's area_mirror constraint binds). The input
-       pair is nfet_01v8_lvt, whose mismatch is worse, so it gets 72 um2 per device.
-       ``spec:offset_sigma/schematic`` is met at 1.62 mV over 30 samples.
+       pair is nfet_01v8_lvt, whose mismatch is worse, so it gets 64 um2 per device.
+       ``spec:offset_sigma/schematic`` is met at 1.69 mV over 30 samples.
    * - R10
      - The class-AB quiescent current and g_m follow the bias and the supply. A beta-multiplier
        reference spans 0.68 to 1.57 times nominal, and g_m changes 2:1 across the common mode at
@@ -155,7 +155,7 @@ ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those r
        corner, which is at least 30.5 uA in M7 at the slowest one, and the step bench must run on
        the schematic before layout.
      - The sizer takes both slew constraints at every grid point on the card's bias span, as far
-       as the supply row allows. They cannot both hold: the best is 2.76 V/us predicted at ss_hh,
+       as the supply row allows. They cannot both hold: the best is 3.09 V/us predicted at ss_hh,
        -40 C, 1.62 V, and ``sizing.toml`` lists slew as missed. The step bench runs on the
        schematic at the seven corners (stretch row).
    * - S2
@@ -181,7 +181,7 @@ ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those r
        datasheet, and the loop bench checks phase margin at that minimum as well as at 5 pF.
      - The port table of ``sensor_buffer.rst`` states 1 pF to 5 pF, the sizer holds 58 degrees
        predicted at 1 pF as well as at 5 pF, and ``spec:phase_margin_min_load/schematic`` is met
-       at 67.9 degrees worst. The 0.2 pF stretch row misses at 46.5 degrees (ss_hh). The datasheet
+       at 67.8 degrees worst. The 0.2 pF stretch row misses at 53.0 degrees (ss_hh). The datasheet
        is not built yet.
 
 Third review
@@ -218,8 +218,8 @@ from "Design review of the plan", its review of the load range and slew rate.
      - high
      - Supply current and slew are evaluated on the card's span, as the crossover is.
      - The sizer's predictions carry the card's coefficients (``ondel.operating.card_factor``,
-       held against the model card by a test). Its supply constraint binds at 94.7 uA predicted
-       at ff_ll, 125 C, 1.98 V, where ngspice gives 72.7 uA at most over the grid. The
+       held against the model card by a test). Its supply constraint binds at 94.3 uA predicted
+       at ff_ll, 125 C, 1.98 V, where ngspice gives 73.8 uA at most over the grid. The
        temperature-coefficient bench is not built yet (``ondel:bench:resistor_tc``).
    * - T3
      - A 0.5 V step does not fit the input range at ss, -40 C, 1.62 V, and a 10 to 90% slew can

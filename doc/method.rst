@@ -124,7 +124,7 @@ The buffer adds the constraints of section 6 of the paper and of the specificati
      - W of each stage at least 0.42 um
      - design.min_width_um
    * - area_input
-     - W1*L1 of an input device at least 72 um2
+     - W1*L1 of an input device at least 64 um2
      - design.min_input_area_um2, for the offset row
    * - area_mirror
      - W*L of a mirror device at least 25 um2; it carries I_1 at the second stage's V_GS, at the
@@ -192,24 +192,24 @@ the input device (nfet_01v8_lvt, L = 2 um, V_DS = 0.25 V) peaks at (Gamma*omega_
      - 3.60 uA
      - phase_margin
    * - buffer, 2*I_1 + I_2 with its limits
-     - 0.434 V
+     - 0.439 V
      - 1.00 V
-     - 10.1
+     - 10.2
      - 34.1 uA
      - phase_margin, area_input, area_mirror, slew
    * - conventional, x = 5 at the buffer's V_GS
-     - 0.434 V
+     - 0.439 V
      - 1.00 V
      - 5
-     - 46.6 uA
+     - 46.5 uA
      -
 
 Eq. 21 is 0.9% below the numerical optimum of Eq. 14 here, and the exact form needs 4% more than
 Eq. 14. Both unconstrained optima are far from buildable: the second stage would carry 1.6 uA
 at 10 uS, and its device would be narrower than the kit allows. So the buffer sits in the
 physical-limit regime of section 6.1 of the paper. The gate areas that the offset row needs and
-the 5 V/us slew row set its current: I_2 is 28.5 uA, which slews 5 pF plus C_C = 0.70 pF at
-5 V/us, and I_1 is 2.81 uA in a 72 um2 input device, deep in weak inversion. At the buffer's point
+the 5 V/us slew row set its current: I_2 is 28.5 uA, which slews 5 pF plus C_C = 0.69 pF at
+5 V/us, and I_1 is 2.80 uA in a 64 um2 input device, deep in weak inversion. At the buffer's point
 the exact current is 1.14 times Eq. 14.
 
 .. figure:: method_tt_27.png
@@ -218,7 +218,7 @@ the exact current is 1.14 times Eq. 14.
    V-hat, the squares the optimum of Eq. 14 without limits and the dots the buffer's optimum.
    Written by ``make figures`` (``ondel plot designs/sensor_buffer/method.toml``).
 
-Over the grid of 5 process corners and 3 temperatures the buffer needs 32.9 to 35.5 uA at these
+Over the grid of 5 process corners and 3 temperatures the buffer needs 32.8 to 35.3 uA at these
 targets, the most at ss, 125 C. Eq. 21 lies between 3.4% below and 0.4% above the optimum of
 Eq. 14. It is not a strict lower bound, because it takes xi at V-hat while the optimum sits
 elsewhere, and the optimiser's own result can lie a fraction of a percent above the true minimum.

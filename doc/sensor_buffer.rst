@@ -51,7 +51,7 @@ Circuit
      - role
    * - M1, M2
      - nfet_01v8_lvt
-     - 36.04 / 2, 8
+     - 32 / 2, 8
      - input pair, M1 on the mirror's diode side (inn)
    * - M3, M4
      - pfet_01v8
@@ -63,28 +63,28 @@ Circuit
      - tail
    * - M6
      - pfet_01v8
-     - 39.08 / 0.5, 8
+     - 49.4 / 0.5, 10
      - second stage
    * - M7
      - nfet_01v8
-     - 315 / 4, 63
+     - 405 / 4, 81
      - second-stage sink
    * - CC
      - cap_mim_m3_1
-     - 25.265 x 25.265
-     - Miller capacitor, 1.29 pF, bottom plate (met3) on out
+     - 22.94 x 22.94
+     - Miller capacitor, 1.07 pF, bottom plate (met3) on out
    * - RZ
      - res_xhigh_po
-     - 1.41 x 8.095
-     - nulling resistor, 12.0 kOhm, from the first-stage output to CC's top plate
+     - 1.41 x 8.47
+     - nulling resistor, 12.6 kOhm, from the first-stage output to CC's top plate
    * - MB1, MB2
      - nfet_01v8
      - 40 / 2, 8 and 320 / 2, 64
      - beta multiplier, K = 8
    * - RB
      - res_xhigh_po
-     - 1.41 x 93.455
-     - beta multiplier resistor, 138 kOhm, RZ's width and orientation
+     - 1.41 x 110.43
+     - beta multiplier resistor, 163 kOhm, RZ's width and orientation
    * - MB3, MB4, MB5
      - pfet_01v8
      - 10 / 4, 2
@@ -115,8 +115,8 @@ The input pair is nfet_01v8_lvt, not the nfet_01v8 of the plan. With nfet_01v8 t
 1 um. The sizer's loop model then showed, and ngspice confirmed (47.8 degrees against 70.8 degrees
 for a 40 um pair on the same netlist), that such a pair's own charges feed the output back into the
 mirror and the first-stage output and cost 12 to 26 degrees of margin. The low-threshold pair keeps
-the tail at 0.24 V there with 72 um2 of gate. Its mismatch is worse than nfet_01v8's, so the input
-area is 72 um2 per device against the mirror's 25 um2 (the offset run below gives 1.62 mV). The
+the tail at 0.24 V there. Its mismatch is worse than nfet_01v8's, so the input area is 64 um2 per
+device against the mirror's 25 um2 (the offset run below gives 1.69 mV). The
 mirror is 1 um long while M6 is 0.5 um, so that M6, sized to the mirror's V_GS, is a quarter of
 the gate area that a shared length would give it, which keeps C_1 small.
 
@@ -125,16 +125,20 @@ Bias and start-up
 
 MB1 to MB4 and RB form a beta multiplier with K = 8 in weak inversion. MB2's source sits I_B*RB
 above the bulk, so its V_GS includes the body effect, and the sizer solves V_GS(MB1) - V_GS(MB2) =
-I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V. I_B is 0.49 uA at tt,
-27 C. MB5 copies it into MB6, the diode of the sink group, and M5 and M7 mirror MB6 at 24 and 63
-fingers for 11.8 uA in the tail and 31.0 uA in M7. The core and its copy are 4 um long, because a
+I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V. I_B is 0.42 uA at tt,
+27 C. MB5 copies it into MB6, the diode of the sink group, and M5 and M7 mirror MB6 at 24 and 81
+fingers for 10.0 uA in the tail and 33.6 uA in M7. The core and its copy are 4 um long, because a
 shorter mirror lets the bias follow the supply and the supply row is the one that binds.
 
-The bias follows T/RB, so every g_m that it feeds scales with 1/RB and R_Z*g_m2 stays between 4.7 and 5.8 over
+The bias follows T/RB, so every g_m that it feeds scales with 1/RB and R_Z*g_m2 stays between 5.7 and 6.8 over
 the grid. GBW still moves with RB*C_C, so the nominal crossover sits near 15 MHz to keep 10 MHz at
-the slowest point. With the model card's temperature coefficient for RB the bias spans 0.57 to
-2.11 times its tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer
-evaluates crossover, supply current and slew on the card's span itself.
+the slowest point. With the model card's temperature coefficient for RB the bias spans 0.56 to
+2.07 times its tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer
+evaluates crossover, supply current and slew on the card's span itself. The body's tc1 is
+-1.47e-3 - 5e-7*R_s per kelvin with the corner's sheet resistance (1700, 2000 or 2300 Ohm), as the
+combined library that the benches load writes it. The kit's reference model file writes the same
+term with a factor that is zero at the typical corner, which would give -1.47e-3; we follow the
+library that ngspice reads.
 
 The beta multiplier also rests at zero current. MS1 to MS3 pull the start node up weakly (0.19 uA
 at tt and 1.62 V in ngspice), and while it is high MS5 pulls the mirror gate pbias down, which turns
@@ -146,9 +150,10 @@ to charge the 12 pF of gate on nbias, past the 20 us row.
 Headroom at 1.62 V
 ------------------
 
-With the input at V_DD/2 = 0.81 V, the sizer predicts 0.242 V on the tail at ss_ll, -40 C and
+With the input at V_DD/2 = 0.81 V, the sizer predicts 0.238 V on the tail at ss_ll, -40 C and
 1.62 V, the worst of the ss points, against the 0.2 V it must keep. The prediction includes the
-pair's body effect from the V_SB sweep. The step bench's extremes are another matter. At V_DD/2 -
+pair's body effect from the V_SB sweep, and takes the lower of the two values with and without the
+resistor card's temperature coefficient, because less bias at the cold point leaves more V_DS. The step bench's extremes are another matter. At V_DD/2 -
 0.25 V the tail falls under its saturation voltage, and at V_DD/2 + 0.25 V the pair's drains
 (held near V_DD - V_SG of the mirror) leave it too little V_DS. The sizer lists 21 of the 42 grid
 points as blocked at one extreme or both, every point at 1.62 V among them. Such points are listed,
@@ -181,49 +186,49 @@ The constraints of ``make sizing`` of 2026-12-25, from ``designs/sensor_buffer/s
      - binds
    * - crossover
      - at least 10 MHz
-     - 10.05 MHz
+     - 10.03 MHz
      - ss_hh, -40 C, 1.62 V
      - yes
    * - phase margin, 5 pF
      - at least 58 degrees
-     - 61.9 degrees
+     - 58.8 degrees
      - ss_ll, 125 C, 1.62 V
-     -
+     - yes
    * - phase margin, 1 pF
      - at least 58 degrees
-     - 59.0 degrees
+     - 61.6 degrees
      - ff_hh, 125 C, 1.98 V
      -
    * - supply current
      - at most 95 uA
-     - 94.7 uA
+     - 94.3 uA
      - ff_ll, 125 C, 1.98 V
      - yes
    * - tail V_DS
      - at least 0.2 V
-     - 0.242 V
+     - 0.238 V
      - ss_ll, -40 C, 1.62 V
      -
    * - DC gain at ff, 125 C
      - at least 66 dB
-     - 72.0 dB
+     - 72.5 dB
      - ff_ll, 125 C, 1.62 V
      -
    * - input and mirror area
-     - 72 and 25 um2
-     - 72.08 and 25.02 um2
+     - 64 and 25 um2
+     - 64.0 and 25.02 um2
      -
      - yes
    * - slew
      - at least 5 V/us
-     - 2.76 V/us
+     - 3.09 V/us
      - ss_hh, -40 C, 1.62 V
      - missed
 
 The slew cannot hold together with the supply row. The bias is at its lowest at the cold, high-R
 point and at its highest at the hot, low-R one, 3.7 times apart on the card's span, so 5 V/us at
 the one would take far more than 95 uA at the other. The sizer sizes to the supply row and prints
-the best slew, which is the 2.76 V/us above. The slew row is a stretch row.
+the best slew, which is the 3.09 V/us above. The slew row is a stretch row.
 
 Schematic figures
 -----------------
@@ -240,23 +245,23 @@ Schematic figures
      - at
    * - dc_gain
      - at least 60 dB
-     - 72.6 dB
+     - 73.1 dB
      - sf, -40 C, 1.62 V
    * - ugf, 5 pF
      - at least 10 MHz
-     - 10.81 MHz
+     - 10.91 MHz
      - ff_hh, -40 C, 1.62 V
    * - phase_margin, 5 pF
      - at least 55 degrees
-     - 63.6 degrees
+     - 60.5 degrees
      - ss_ll, -40 C, 1.62 V
    * - phase_margin_min_load, 1 pF
      - at least 55 degrees
-     - 67.9 degrees
+     - 67.8 degrees
      - fs, 125 C, 1.98 V
    * - supply_current
      - at most 100 uA
-     - 72.7 uA
+     - 73.8 uA
      - ss_ll, 125 C, 1.98 V
    * - startup
      - at most 20 us
@@ -264,27 +269,27 @@ Schematic figures
      - every point
    * - offset_sigma
      - at most 2 mV
-     - 1.62 mV
+     - 1.69 mV
      - tt, 30 samples
    * - phase_margin_no_load, 0.2 pF (stretch)
      - at least 55 degrees
-     - 46.5 degrees, missed
+     - 53.0 degrees, missed
      - ss_hh
    * - slew (stretch)
      - at least 5 V/us
      - no figure at ss_ll, where the step does not settle
      - ss_ll
 
-The supply current in ngspice peaks at 72.7 uA, well under the sizer's 94.7 uA, because ngspice
+The supply current in ngspice peaks at 73.8 uA, well under the sizer's 94.3 uA, because ngspice
 leaves RB at its 27 C value: on silicon RB falls by about 22% at 125 C and the current rises with
-it. The loop at 0.2 pF misses its stretch row at two of the seven corners.
+it. The loop at 0.2 pF misses its stretch row at one of the seven corners.
 
 Prediction against ngspice
 --------------------------
 
 Over the 42 grid points at 5 pF, with the card's coefficient left out so that both see the same
 resistor, the sizer's predictions of the written design differed from the loop bench by at most
-2.5 uA of supply current, 1.4 MHz of crossover and 2.2 degrees of margin, and by at most 3.9 dB of
+2.5 uA of supply current, 1.5 MHz of crossover and 1.4 degrees of margin, and by at most 3.3 dB of
 DC gain (run of 2026-12-25, ``ondel.bench`` on ``benches/loop.spice``). At 1 pF the prediction is
-pessimistic by up to 17.5 degrees, because the light load's crossover sits where the loop gain
+pessimistic by up to 16.6 degrees, because the light load's crossover sits where the loop gain
 flattens between the zero and the output pole, and small errors in g_m2 move it a long way.

@@ -298,8 +298,6 @@ def test_card_factor_at_125_c_by_hand(tables):
     assert hot.resistance(1.41, 93.455, card=True) == pytest.approx(0.827 * heads + 0.780 * per_um * 93.455, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:card_tc1_corner: operating.py applies the typical corner's body tc1 "
-                                       "(2000 Ohm sheet) at the high and low resistor corners as well")
 @pytest.mark.parametrize("passives, temp", [("high", -40), ("low", 125)])
 def test_card_factor_follows_the_corner_sheet_resistance(tables, passives, temp):
     found = card()

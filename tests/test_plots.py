@@ -48,8 +48,6 @@ def test_method_file_cut_inside_the_plotted_corner_is_refused(tmp_path, capsys):
     assert not (tmp_path / "method.png").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:plot_garbled_value: a value of the wrong type in method.toml "
-                                       "escapes plots.method_figure as a ValueError")
 def test_method_file_with_a_value_of_the_wrong_type_is_refused(tmp_path, capsys):
     garbled = tmp_path / "method.toml"
     garbled.write_text(METHOD.read_text().replace("temp_c = 27.0", 'temp_c = "27"', 1))

@@ -112,7 +112,7 @@ def test_constraint_limits_are_the_specification(buffer):
         ("supply_current", "max", pytest.approx(95.0)),
         ("tail_vds", "min", pytest.approx(0.2)),
         ("dc_gain", "min", pytest.approx(66.0)),
-        ("area_input", "min", pytest.approx(72.0)),
+        ("area_input", "min", pytest.approx(64.0)),
         ("area_mirror", "min", pytest.approx(25.0)),
         ("slew", "min", pytest.approx(5.0)),
     ]
@@ -162,10 +162,10 @@ def test_constraint_at_its_limit(buffer, name, label, figure, value, met, bindin
 
 
 @pytest.mark.parametrize("name, area, met, binding", [
-    ("area_input", 71.99, False, False),
-    ("area_input", 72.01, True, True),
-    ("area_input", 72.71, True, True),
-    ("area_input", 72.73, True, False),
+    ("area_input", 63.99, False, False),
+    ("area_input", 64.01, True, True),
+    ("area_input", 64.63, True, True),
+    ("area_input", 64.65, True, False),
     ("area_mirror", 24.99, False, False),
     ("area_mirror", 25.01, True, True),
     ("area_mirror", 25.24, True, True),
@@ -280,8 +280,6 @@ def test_loop_that_never_falls_through_1_has_no_crossover(gain, pole):
     assert math.isnan(found["phase_margin_deg"])
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:first_crossing: loop_figures judges the first fall through 0 dB, "
-                                       "the loop bench the last")
 def test_loop_that_crosses_three_times_is_judged_at_its_last_fall():
     # A resonance at 30 MHz with Q = 10 lifts the loop above 1 again after its first crossing
     frequency = sizing.FREQUENCIES
@@ -291,8 +289,6 @@ def test_loop_that_crosses_three_times_is_judged_at_its_last_fall():
     assert found["phase_margin_deg"] < 0
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:positive_feedback: a loop gain that is negative at DC gets a "
-                                       "margin near 270 degrees, where the loop bench refuses it")
 def test_positive_feedback_has_no_margin():
     found = sizing.loop_figures(sizing.FREQUENCIES, -one_pole(1000.0, 1e4, sizing.FREQUENCIES))
     assert math.isnan(found["phase_margin_deg"])

@@ -270,7 +270,8 @@ def test_design_phase_margin_outside_0_to_90_is_refused(tmp_path, value):
 def test_limit_phase_margin_just_below_90_is_accepted(tmp_path):
     text = COMMITTED.read_text().replace("phase_margin_deg = 55", "phase_margin_deg = 89.9")
     path = tmp_path / "spec.toml"
-    path.write_text(text.replace("phase_margin_deg = 71.6", "phase_margin_deg = 89.9"))
+    text = text.replace("phase_margin_deg = 71.6", "phase_margin_deg = 89.9")
+    path.write_text(text.replace("phase_margin_worst_deg = 58", "phase_margin_worst_deg = 89.9"))
     assert load(path).limits.phase_margin_deg == 89.9
 
 
@@ -520,15 +521,13 @@ def test_new_key_at_the_edge_of_its_range_is_accepted(tmp_path, table, key, valu
 def test_committed_design_and_bias_values():
     loaded = load(COMMITTED)
     design, bias = loaded.design, loaded.bias
-    assert (design.mirror_length_um, design.min_input_area_um2, design.min_mirror_area_um2) == (1.0, 72.0, 25.0)
+    assert (design.mirror_length_um, design.min_input_area_um2, design.min_mirror_area_um2) == (1.0, 64.0, 25.0)
     assert (design.phase_margin_worst_deg, design.wiring_ff, design.supply_reserve_pct) == (58.0, 20.0, 5.0)
     assert (design.step_v, design.finger_max_um, design.resistor_width_um) == (0.5, 5.0, 1.41)
     assert (bias.nfet, bias.pfet, bias.ratio, bias.beta_k) == ("nfet_01v8", "pfet_01v8", 24.0, 8)
     assert all(type(getattr(bias, key)) is int for key, kind in NEW_KEYS["bias"].items() if kind == "count")
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:margin_floor_below_row: design.phase_margin_worst_deg is not held at "
-                                       "or above limits.phase_margin_deg, as design.phase_margin_deg is")
 def test_margin_floor_below_the_locked_row_is_refused(tmp_path):
     path = with_key(tmp_path, "design", "phase_margin_worst_deg", "54.9")
     refused(path, r"design\.phase_margin_worst_deg = 54\.9 must be at least limits\.phase_margin_deg = 55\b")

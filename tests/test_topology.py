@@ -236,7 +236,7 @@ def test_missing_device_is_refused(tmp_path):
 
 
 def test_unknown_device_is_refused(tmp_path):
-    text = SMALL.read_text() + '\n[devices.M99]\nkind = "nfet_01v8"\nw = 1.0\nl = 0.5\nnf = 1\n'
+    text = SMALL.read_text() + '\n[devices.M99]\nkind = "nfet_01v8"\nw = 1.0\nl = 0.5\nnf = 1\n\n# end of sizing.toml\n'
     with pytest.raises(SizingError, match=r"sizing\.toml: device M99 is not in the sensor_buffer topology"):
         load(tmp_path, text)
 
@@ -254,7 +254,7 @@ def test_other_block_is_refused(tmp_path):
 
 def test_sizing_without_devices_is_refused(tmp_path):
     with pytest.raises(SizingError, match=r"sizing\.toml: has no \[devices\] tables"):
-        load(tmp_path, 'block = "sensor_buffer"\n')
+        load(tmp_path, 'block = "sensor_buffer"\n# end of sizing.toml\n')
 
 
 # Kit rules come from the description itself
@@ -440,8 +440,6 @@ def test_committed_sizing_cut_at_any_line_before_its_last_size_is_refused(tmp_pa
             build_text(tmp_path, "\n".join(lines[:cut]) + "\n")
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:truncated_sizing_builds: a sizing.toml cut inside or after its last "
-                                       "device table loads and builds, with a shortened RB or without its constraints and points")
 @pytest.mark.parametrize("where", ["inside_the_last_size", "after_the_devices"])
 def test_committed_sizing_cut_after_its_devices_is_refused(tmp_path, where):
     text = COMMITTED.read_text()

@@ -15,11 +15,18 @@ from ondel.characterise import CharacteriseError, MosTable
 BOLTZMANN_OVER_Q = 8.617333262e-5
 MAX_SHARE = 2.5     # extrapolate at most to 0.25 + 2.5*(0.9 - 0.25) = 1.875 V of V_DS
 
-# res_xhigh_po temperature coefficients of the kit's model card, which ngspice does not apply:
-# the body's tc1 is -1.47e-3 - 5e-7*rsheet with rsheet = 2000 Ohm, the heads' as printed
+# res_xhigh_po temperature coefficients of the kit's model card, which ngspice does not apply: the
+# body's tc1 is -1.47e-3 - 5e-7*rsheet, with the sheet resistance of the corner, the heads' as printed
 CARD_TNOM = 25.0
-CARD_BODY = (-1.47e-3 - 5e-7 * 2000.0, 2.7e-6)
+CARD_SHEETS = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}
 CARD_HEADS = (-4.3e-4, -1.3e-5)
+
+
+def card_body(passives: str) -> tuple[float, float]:
+    return (-1.47e-3 - 5e-7 * CARD_SHEETS[passives], 2.7e-6)
+
+
+CARD_BODY = card_body("typical")
 
 
 def thermal_voltage(temp: float) -> float:
@@ -233,7 +240,7 @@ class Tables:
         body = float(self.resistor.per_um[index]) * length
         if card:
             heads *= card_factor(CARD_HEADS, self.temp)
-            body *= card_factor(CARD_BODY, self.temp)
+            body *= card_factor(card_body(self.passives), self.temp)
         return heads + body
 
     def capacitance(self, w: float, l: float) -> float:

@@ -35,7 +35,14 @@ def method_figure(method_path: Path, tables: Path, out: Path, corner: str = "tt_
             (target["stage1"], lengths["stage1_um"], target["stage1_vds_v"], row["stage1"], row["block"]["vgs1_v"], row["eq14"]["vgs1_v"]),
             (target["stage2"], lengths["stage2_um"], target["stage2_vds_v"], row["stage2"], row["block"]["vgs2_v"], row["eq14"]["vgs2_v"]),
         ]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        numbers = [row["temp_c"]] + [value for stage in stages for value in (stage[1], stage[2], stage[3]["v_hat_v"], stage[4], stage[5])]
+        for value in numbers:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise TypeError(f"{value!r} is not a number")
+        for text in (row["process"], target["stage1"], target["stage2"]):
+            if not isinstance(text, str):
+                raise TypeError(f"{text!r} is not a name")
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise PlotError(f"{method_path}: cannot be read as a method file ({error})") from None
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)

@@ -9,7 +9,7 @@ from typing import Callable
 
 import numpy as np
 
-from ondel import method
+from ondel import method, topologies
 from ondel.characterise import CharacteriseError
 from ondel.description import GRID
 from ondel.operating import Bias, Tables, solve_beta_multiplier, source_follower_vgs
@@ -318,17 +318,21 @@ def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: floa
 
 
 def loop_figures(frequencies: np.ndarray, gain: np.ndarray) -> dict[str, float]:
-    """DC gain, the first 0 dB crossing and the phase margin there; no crossing gives 0 Hz and no margin."""
+    """DC gain, the last fall through 0 dB and the phase margin there, as the loop bench reads them.
+
+    No fall through 0 dB gives 0 Hz and no margin, and so does a loop gain that is not positive at
+    the lowest frequency, which is positive feedback.
+    """
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
-    below = np.flatnonzero(magnitude < 1)
+    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
     figures = {"dc_gain_db": float(20 * np.log10(magnitude[0]))}
-    if magnitude[0] < 1 or below.size == 0:
+    if falls.size == 0 or not np.real(gain[0]) > 0:
         figures.update(ugf_hz=0.0, phase_margin_deg=float("nan"))
         return figures
-    after = int(below[0])
-    before = after - 1
+    before = int(falls[-1])
+    after = before + 1
     x = np.log(frequencies[[before, after]])
     y = np.log(magnitude[[before, after]])
     share = (0 - y[0]) / (y[1] - y[0])
@@ -430,12 +434,18 @@ def operating_point(design: Design, spec: Spec, tables: Tables, point: Point, ca
 def predict(design: Design, spec: Spec, tables: Tables, point: Point, card: bool = True, headroom: bool = True) -> Prediction:
     ops, levels = operating_point(design, spec, tables, point, card)
     wiring = spec.design.wiring_ff * 1e-15
+
+    # The card's coefficient gives less bias and so more tail V_DS when cold; the headroom takes the
+    # worse of the card and of ngspice's flat resistor, which sign-off sees
+    tail_vds = levels["tail_vds"]
+    if card and _is_cold_slow(spec)(point):
+        tail_vds = min(tail_vds, operating_point(design, spec, tables, point, False)[1]["tail_vds"])
     figures = {
         "supply_current_ua": levels["supply"] * 1e6,
         "bias_ua": levels["bias"] * 1e6,
         "tail_ua": levels["tail"] * 1e6,
         "second_ua": levels["second"] * 1e6,
-        "tail_vds_v": levels["tail_vds"],
+        "tail_vds_v": tail_vds,
         "rz_gm2": levels["rz"] * ops["M6"].gm,
     }
     for label, cload in (("", spec.cload), ("_min_load", spec.cload_min)):
@@ -842,4 +852,5 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
             **prediction.figures,
             "blocked": prediction.blocked,
         })
+    lines.append("\n" + topologies.END)
     return "\n".join(lines) + "\n"

@@ -241,6 +241,7 @@ def load(path: str | Path) -> Spec:
         ("temperature.max_c", "at least", "temperature.nominal_c"),
         ("design.gbw_mhz", "at least", "limits.ugf_mhz"),
         ("design.phase_margin_deg", "at least", "limits.phase_margin_deg"),
+        ("design.phase_margin_worst_deg", "at least", "limits.phase_margin_deg"),
     ):
         value, bound = values[field], values[other]
         beyond = value > bound if relation == "at most" else value < bound

@@ -141,3 +141,5 @@ kind = "nfet_01v8"
 w = 0.5
 l = 0.5
 nf = 1
+
+# end of sizing.toml

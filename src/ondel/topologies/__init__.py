@@ -17,6 +17,7 @@ from ondel.files import read_text
 BLOCKS = {"sensor_buffer": "ondel.topologies.miller"}
 
 DEVICE_HEADER = re.compile(r"^\s*\[\s*devices\s*\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\]")
+END = "# end of sizing.toml"
 ERROR_LINE = re.compile(r"\(at line (\d+), column \d+\)")
 
 
@@ -47,7 +48,7 @@ def read(path: Path) -> dict:
     text = read_text(path, SizingError)
 
     try:
-        return tomllib.loads(text)
+        table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         lines = text.splitlines()
         found = ERROR_LINE.search(str(error))
@@ -60,6 +61,12 @@ def read(path: Path) -> dict:
                 where += f", in device {header.group(1)}"
                 break
         raise SizingError(f"{path}: TOML syntax error at {where}: {message}") from None
+
+    # A file cut at a line's end can still parse, with a size shortened or whole tables gone
+    ending = [line for line in text.splitlines() if line.strip()]
+    if not ending or ending[-1].strip() != END:
+        raise SizingError(f"{path}: the last line is not {END!r}, so the file was cut short")
+    return table
 
 
 def topology(path: Path) -> ModuleType:
