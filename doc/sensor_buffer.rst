@@ -277,8 +277,8 @@ Schematic figures
      - ss_hh
    * - slew (stretch)
      - at least 5 V/us
-     - no figure at ss_ll, where the step does not settle
-     - ss_ll
+     - 4.20 V/us, missed, and no figure at ss_ll, where the output stays 16.3 mV off
+     - ff_ll
 
 The supply current in ngspice peaks at 73.8 uA, well under the sizer's 94.3 uA, because ngspice
 leaves RB at its 27 C value: on silicon RB falls by about 22% at 125 C and the current rises with
