@@ -8,14 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondel import bench, characterise, operating, sizing, spec
+from ondel import bench, characterise, operating, sizing
 from ondel.characterise import CharacteriseError
 from ondel.operating import Device, Tables
 from ondel.sizing import Design, Point, Sized
 
 ROOT = Path(__file__).parents[1]
-TABLES = ROOT / "build" / "char"
-SPEC = ROOT / "specs" / "sensor_buffer.toml"
 SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
 NETLIST = ROOT / "build" / "sensor_buffer" / "sensor_buffer.spice"
 CASES = Path(__file__).parent / "cases"
@@ -28,18 +26,6 @@ COLD_SLOW = {
 }
 FOLLOWER_GATE = 0.81
 STEP = 0.5
-
-
-@pytest.fixture(scope="module")
-def tables() -> Path:
-    if not (TABLES / ".done").is_file():
-        pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
-    return TABLES
-
-
-@pytest.fixture(scope="module")
-def buffer() -> spec.Spec:
-    return spec.load(SPEC)
 
 
 @pytest.fixture(scope="module")

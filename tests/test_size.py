@@ -10,20 +10,7 @@ from ondel.characterise import load_mos
 from ondel.size import SizeError
 
 ROOT = Path(__file__).parents[1]
-TABLES = ROOT / "build" / "char"
 SPEC = ROOT / "specs" / "sensor_buffer.toml"
-
-
-@pytest.fixture(scope="module")
-def tables() -> Path:
-    if not (TABLES / ".done").is_file():
-        pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
-    return TABLES
-
-
-@pytest.fixture(scope="module")
-def buffer() -> spec.Spec:
-    return spec.load(SPEC)
 
 
 def only(specification: spec.Spec, corners=("tt",)) -> spec.Spec:

@@ -13,21 +13,8 @@ from ondel.sizing import Attempt, Design, Point, Prediction, Sized, SizingError
 from ondel.topologies import miller
 
 ROOT = Path(__file__).parents[1]
-TABLES = ROOT / "build" / "char"
 SPEC = ROOT / "specs" / "sensor_buffer.toml"
 SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
-
-
-@pytest.fixture(scope="module")
-def tables() -> Path:
-    if not (TABLES / ".done").is_file():
-        pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
-    return TABLES
-
-
-@pytest.fixture(scope="module")
-def buffer() -> spec.Spec:
-    return spec.load(SPEC)
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,6 @@ from typing import Callable
 import numpy as np
 
 from ondel import method, topologies
-from ondel.characterise import CharacteriseError
 from ondel.description import GRID
 from ondel.operating import Bias, Tables, solve_beta_multiplier, source_follower_vgs
 from ondel.spec import Spec
