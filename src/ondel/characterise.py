@@ -59,7 +59,7 @@ class Sweep:
     devices: tuple[str, ...] = TRANSISTORS
     lengths: tuple[float, ...] = (0.5, 1.0, 2.0, 4.0)
     temperatures: tuple[int, ...] = (-40, 27, 125)
-    vds: tuple[float, ...] = (0.9, 0.25)
+    vds: tuple[float, ...] = (0.9, 0.15, 0.25, 0.5, 1.3)
     # One more sweep at the input pair's V_DS with the source above the bulk, for the body effect
     body_vds: float = 0.25
     body_vsb: float = 0.2

@@ -13,7 +13,7 @@ from ondel import characterise
 from ondel.characterise import CharacteriseError, MosTable
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-MAX_SHARE = 2.5     # extrapolate at most to 0.25 + 2.5*(0.9 - 0.25) = 1.875 V of V_DS
+MAX_SHARE = 2.5     # above the highest V_DS row, extrapolate at most 1.5 top steps further
 
 # res_xhigh_po temperature coefficients of the kit's model card, which ngspice does not apply: the
 # body's tc1 is -1.47e-3 - 5e-7*rsheet, with the sheet resistance of the corner, the heads' as printed
@@ -158,28 +158,27 @@ class Device:
 
     def vgs_at(self, density: float, vds: float) -> float:
         """V_GS that carries density (A/um) at V_DS, interpolated between the rows."""
-        values = [self._vgs(index, density) for index in range(len(self.figures))]
-        if len(values) == 1:
-            return values[0]
-        return (1 - self._share(vds)) * values[0] + self._share(vds) * values[-1]
+        return sum(weight * self._vgs(index, density) for index, weight in self._weights(vds))
 
-    def _share(self, vds: float) -> float:
-        """Weight of the highest V_DS row: held below the lowest row, extrapolated above the highest,
-        where channel-length modulation goes on much as between the rows."""
-        low, high = self.vds_rows[0], self.vds_rows[-1]
-        return min(max((vds - low) / (high - low), 0.0), MAX_SHARE)
+    def _weights(self, vds: float) -> list[tuple[int, float]]:
+        """The two V_DS rows around vds and their weights: held below the lowest row, and extrapolated
+        along the top step above the highest, where channel-length modulation goes on much as below."""
+        rows = self.vds_rows
+        if len(rows) == 1:
+            return [(0, 1.0)]
+        upper = int(np.clip(np.searchsorted(rows, vds), 1, len(rows) - 1))
+        low, high = rows[upper - 1], rows[upper]
+        share = min(max((vds - low) / (high - low), 0.0), 1.0 if upper < len(rows) - 1 else MAX_SHARE)
+        return [(upper - 1, 1 - share), (upper, share)]
 
     def at_current(self, current: float, width: float, nf: int, vds: float) -> Bias:
         """The device of total width and nf fingers carrying current, at V_DS (interpolated between rows)."""
         if not current > 0 or not width > 0:
             raise CharacteriseError(f"{self.name}: current {current:g} A and width {width:g} um must be positive")
         density = current / width
-        rows = [self._row_at_current(index, density) for index in range(len(self.figures))]
-        if len(rows) == 1:
-            values = rows[0]
-        else:
-            share = self._share(vds)
-            values = {name: (1 - share) * rows[0][name] + share * rows[-1][name] for name in rows[0]}
+        weights = self._weights(vds)
+        rows = [(self._row_at_current(index, density), weight) for index, weight in weights]
+        values = {name: sum(weight * row[name] for row, weight in rows) for name in rows[0][0]}
         # The table's drain and source have a whole diffusion each; fingers share theirs
         drain_share = ((nf + 1) // 2) / nf
         source_share = ((nf + 2) // 2) / nf
@@ -206,12 +205,9 @@ class Device:
 
     def current_at(self, vgs: float, width: float, vds: float) -> float:
         """I_D at a given V_GS, for a mirror output."""
-        currents = [np.interp(vgs, self.table.vgs, row["id"]) / self.table.width for row in self.figures]
-        if len(currents) == 1:
-            density = currents[0]
-        else:
-            share = self._share(vds)
-            density = math.exp((1 - share) * math.log(currents[0]) + share * math.log(currents[-1]))
+        logs = [(math.log(np.interp(vgs, self.table.vgs, self.figures[index]["id"]) / self.table.width), weight)
+                for index, weight in self._weights(vds)]
+        density = math.exp(sum(weight * value for value, weight in logs))
         return float(density * width)
 
 

@@ -238,6 +238,30 @@ def complete(sized: Devices, tables: Tables, cc: float, rz: float, targets: dict
     )
 
 
+def load_design(path: str | Path) -> Design:
+    """A written sizing as the sizer holds it, from its [devices], [compensation] and [nominal] tables."""
+    import tomllib
+
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+        devices = {
+            name: Sized(fields["kind"], fields["w"], fields["l"], fields.get("nf", 1), fields.get("group"), fields.get("count", 1))
+            for name, fields in table["devices"].items()
+        }
+        compensation = table["compensation"]
+        return Design(
+            devices=devices,
+            cc=compensation["cc_pf"] * 1e-12,
+            rz=compensation["rz_kohm"] * 1e3,
+            rb=compensation["rb_kohm"] * 1e3,
+            currents={name.removesuffix("_ua"): value * 1e-6 for name, value in table["nominal"].items()},
+            targets={},
+        )
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"{path}: not a sizing ({type(error).__name__}: {error})") from None
+
+
 def devices_from_optimum(optimum: method.Optimum, spec: Spec, tables: Tables, lengths: tuple[float, float],
                          gbw: float) -> Design:
     """The sizing that is written: C_C by Eq. 6, then R_Z by Eq. 2 at the largest load.
@@ -255,17 +279,18 @@ def devices_from_optimum(optimum: method.Optimum, spec: Spec, tables: Tables, le
 FREQUENCIES = np.logspace(0, 10, 501)
 
 
-def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> np.ndarray:
-    """The open-loop gain from inn to out, with the loop opened at M1's gate as the bench's probe opens it.
+NODES = ("mirror", "first", "comp", "out", "tail", "inn")
+
+
+def loop_matrices(ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> tuple[np.ndarray, np.ndarray]:
+    """Conductance and capacitance matrices of the buffer's signal path over NODES, with inn apart from out.
 
     This is Eq. 1 of the paper with the mirror node, the tail node and every transistor's
-    capacitances added, the non-reciprocal ones included. inn is driven by the test volt, so M1's
-    gate charges feed forward from it and do not load out.
+    capacitances added, the non-reciprocal ones included.
     """
-    mirror, first, comp, out, tail, inn = range(6)
-    size = 6
-    g = np.zeros((size, size))
-    c = np.zeros((size, size))
+    mirror, first, comp, out, tail, inn = range(len(NODES))
+    g = np.zeros((len(NODES), len(NODES)))
+    c = np.zeros((len(NODES), len(NODES)))
 
     def branch(matrix, a, b, value):
         """A two-terminal element between a and b; None is the AC ground."""
@@ -307,13 +332,35 @@ def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: floa
     branch(g, first, comp, 1 / rz)
     branch(c, comp, out, cc)
     branch(c, out, None, cload)
+    return g, c
 
-    # inn held at one volt: its column drives the other nodes
+
+def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> np.ndarray:
+    """The loop gain in unity gain, opened between out and inn by Tian's probe as the loop bench opens it.
+
+    The probe's voltage and current injections are solved on the nodal model and combined by the
+    bench's own formula, so M1's gate loads out and any reverse transmission is counted.
+    """
+    g, c = loop_matrices(ops, cc, rz, cload, wiring)
+    out, inn = NODES.index("out"), NODES.index("inn")
+    size = len(NODES)
     s = 2j * np.pi * np.asarray(frequencies)
-    matrices = g[None, :inn, :inn] + s[:, None, None] * c[None, :inn, :inn]
-    drive = -(g[None, :inn, inn] + s[:, None] * c[None, :inn, inn])
-    volts = np.linalg.solve(matrices, drive[..., None])[..., 0]
-    return -volts[:, out]
+
+    # The probe's branch current is the last unknown: v(out) - v(inn) = V, leaving out and entering inn
+    matrices = np.zeros((s.size, size + 1, size + 1), dtype=complex)
+    matrices[:, :size, :size] = g[None] + s[:, None, None] * c[None]
+    matrices[:, out, size] = 1
+    matrices[:, inn, size] = -1
+    matrices[:, size, out] = 1
+    matrices[:, size, inn] = -1
+    drives = np.zeros((size + 1, 2))
+    drives[size, 0] = 1          # voltage injection
+    drives[out, 1] = 1           # current injection into out
+    solved = np.linalg.solve(matrices, np.broadcast_to(drives, (s.size, size + 1, 2)))
+    v1, i1 = solved[:, out, 0], solved[:, size, 0]
+    v2, i2 = solved[:, out, 1], solved[:, size, 1]
+    ratio = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    return ratio / (1 - ratio)
 
 
 def loop_figures(frequencies: np.ndarray, gain: np.ndarray) -> dict[str, float]:
@@ -430,9 +477,11 @@ def operating_point(design: Design, spec: Spec, tables: Tables, point: Point, ca
     return ops, levels
 
 
-def predict(design: Design, spec: Spec, tables: Tables, point: Point, card: bool = True, headroom: bool = True) -> Prediction:
+def predict(design: Design, spec: Spec, tables: Tables, point: Point, card: bool = True, headroom: bool = True,
+            wiring: float | None = None) -> Prediction:
+    """The design's figures at one point; wiring on the first-stage output defaults to the specification's."""
     ops, levels = operating_point(design, spec, tables, point, card)
-    wiring = spec.design.wiring_ff * 1e-15
+    wiring = spec.design.wiring_ff * 1e-15 if wiring is None else wiring
 
     # The card's coefficient gives less bias and so more tail V_DS when cold; the headroom takes the
     # worse of the card and of ngspice's flat resistor, which sign-off sees
@@ -768,6 +817,12 @@ def size_block(spec: Spec, tables: Path, lengths: tuple[float, float], report: C
     """Search, then write the devices once from the search's optimum, and predict the written design."""
     context = Context(spec, tables, lengths)
     found, searched = search(context, report)
+    return finish(spec, context, found, searched, report)
+
+
+def finish(spec: Spec, context: Context, found: Attempt, searched: dict, report: Callable[[str], None] = print) -> dict:
+    """The written devices from a search's optimum, predicted at every point, with the constraints."""
+    lengths = context.lengths
     design = devices_from_optimum(found.optimum, spec, context.nominal, lengths, found.targets.gbw)
     predictions = [predict(design, spec, context.at(point), point) for point in context.points]
     rows = constraints(spec, design, predictions)
@@ -779,6 +834,26 @@ def size_block(spec: Spec, tables: Path, lengths: tuple[float, float], report: C
         report("size: warning: the written sizing misses " + ", ".join(row.name for row in missed)
                + "; its devices differ from the search's")
     return {"search": found, "searched": searched, "design": design, "predictions": predictions, "constraints": rows}
+
+
+def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[str], None] = print) -> dict:
+    """The sizing again from the search targets of a written sizing.toml, without the search."""
+    import tomllib
+
+    written = Path(written)
+    try:
+        table = tomllib.loads(written.read_text())
+        exact = table["search"]["exact"]
+        targets = Targets(gbw=exact["gbw_rad_per_s"], pm_deg=exact["eq7_phase_margin_deg"],
+                          vgs1_max=exact["vgs1_max_v"], slew=exact.get("slew_nominal_v_per_s"), x_min=exact["x_min"])
+        searched = {"searched_up_to_v_per_us": exact["slew_searched_up_to_v_per_us"]}
+        lengths = (table["devices"]["M1"]["l"], table["devices"]["M6"]["l"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"{written}: no search targets to size from ({type(error).__name__}: {error})") from None
+    context = Context(spec, tables, lengths)
+    found = _try(context, targets)
+    report(f"size: the optimum at the targets of {written}: {found.optimum.cost * 1e6:.1f} uA")
+    return finish(spec, context, found, searched, report)
 
 
 def _size_text(value: float) -> str:
@@ -808,6 +883,14 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
         "slew_nominal_v_per_us": (found.targets.slew or 0.0) * 1e-6,
         "slew_searched_up_to_v_per_us": result["searched"]["searched_up_to_v_per_us"],
     })
+    # Every digit of the targets, so that ondel size --from finds the same optimum again
+    exact = {"gbw_rad_per_s": found.targets.gbw, "eq7_phase_margin_deg": found.targets.pm_deg,
+             "vgs1_max_v": found.targets.vgs1_max, "x_min": found.targets.x_min,
+             "slew_searched_up_to_v_per_us": result["searched"]["searched_up_to_v_per_us"]}
+    if found.targets.slew is not None:
+        exact["slew_nominal_v_per_s"] = found.targets.slew
+    lines.append("\n[search.exact]")
+    lines += [f"{key} = {float(value)!r}" for key, value in exact.items()]
     _table(lines, "optimum", {
         "vgs1_v": optimum.vgs1, "vgs2_v": optimum.vgs2, "x": optimum.x,
         "i1_ua": optimum.i1 * 1e6, "i2_ua": optimum.i2 * 1e6, "cost_ua": optimum.cost * 1e6,
