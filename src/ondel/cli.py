@@ -46,19 +46,28 @@ def _characterise(arguments: argparse.Namespace) -> int:
 
 def _size(arguments: argparse.Namespace) -> int:
     from ondel import size, sizing, spec
+    from ondel.characterise import CharacteriseError
 
     try:
         specification = spec.load(arguments.spec)
-        result = size.size(specification, arguments.tables)
-        lengths = (result["lengths"]["chosen"]["stage1_um"], result["lengths"]["chosen"]["stage2_um"])
-        sized = sizing.size_block(specification, arguments.tables, lengths)
-    except (spec.SpecError, size.SizeError, sizing.SizingError) as error:
+        if arguments.search_from:
+            result = None
+            sized = sizing.size_from(specification, arguments.tables, arguments.search_from)
+        else:
+            result = size.size(specification, arguments.tables)
+            lengths = (result["lengths"]["chosen"]["stage1_um"], result["lengths"]["chosen"]["stage2_um"])
+            sized = sizing.size_block(specification, arguments.tables, lengths)
+    except (spec.SpecError, size.SizeError, sizing.SizingError, CharacteriseError) as error:
         print(f"ondel size: {error}", file=sys.stderr)
         return 1
     out = arguments.out or Path("designs") / specification.block
-    method_file = size.write(result, specification, str(arguments.spec), str(arguments.tables), out / "method.toml")
+    out.mkdir(parents=True, exist_ok=True)
     sizing_file = out / "sizing.toml"
     sizing_file.write_text(sizing.render(sized, specification, str(arguments.spec), str(arguments.tables)))
+    if result is None:
+        print(f"wrote {sizing_file}")
+        return 0
+    method_file = size.write(result, specification, str(arguments.spec), str(arguments.tables), out / "method.toml")
     print(f"wrote {method_file} and {sizing_file}")
     return 0
 
@@ -105,6 +114,28 @@ def _build(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _agreement(arguments: argparse.Namespace) -> int:
+    from ondel import agreement, sizing, spec
+    from ondel.characterise import CharacteriseError
+
+    try:
+        specification = spec.load(arguments.spec)
+        design = sizing.load_design(arguments.design / "sizing.toml")
+        simulated = agreement.read_values(arguments.values)
+        pairs = agreement.pair_up(simulated, design, specification, arguments.tables)
+        origin = f"ondel agreement from {arguments.values} and {arguments.design / 'sizing.toml'}"
+        text = agreement.render(pairs, list(specification.signoff_corners), origin)
+    except (spec.SpecError, sizing.SizingError, agreement.AgreementError, CharacteriseError) as error:
+        print(f"ondel agreement: {error}", file=sys.stderr)
+        return 1
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(text + "\n")
+    for line in agreement.summary(pairs):
+        print(line)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ondel", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -124,6 +155,8 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("spec", type=Path)
     size.add_argument("--tables", type=Path, default=Path("build/char"))
     size.add_argument("--out", type=Path, help="folder of method.toml and sizing.toml (default: designs/BLOCK)")
+    size.add_argument("--from", dest="search_from", type=Path, metavar="SIZING",
+                      help="skip the search and size again at the targets of a written sizing.toml (writes no method.toml)")
     size.set_defaults(run=_size)
 
     plot = commands.add_parser("plot", help="Gamma, omega_T and V-hat of both stages, with the optima of a method file")
@@ -137,6 +170,14 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("design", type=Path, help="design folder holding sizing.toml, as designs/sensor_buffer")
     build.add_argument("--out", type=Path, help="default: build/BLOCK")
     build.set_defaults(run=_build)
+
+    compare = commands.add_parser("agreement", help="the sizer's predictions against a sign-off run's values.csv")
+    compare.add_argument("spec", type=Path)
+    compare.add_argument("--design", type=Path, default=Path("designs/sensor_buffer"))
+    compare.add_argument("--values", type=Path, default=Path("build/signoff/sensor_buffer/spec/values.csv"))
+    compare.add_argument("--tables", type=Path, default=Path("build/char"))
+    compare.add_argument("--out", type=Path, default=Path("build/sensor_buffer/agreement.rst"))
+    compare.set_defaults(run=_agreement)
 
     arguments = parser.parse_args(argv)
     try:
