@@ -6,7 +6,7 @@ VENV := build/venv
 ONDEL := PYTHONPATH=src $(VENV)/bin/python -m ondel
 PYTEST := PYTHONPATH=src $(VENV)/bin/python -m pytest -p no:cacheprovider
 
-.PHONY: all venv primitives characterise method sizing buffer designs figures test pytest check-method signoff clean
+.PHONY: all venv primitives characterise method sizing buffer designs figures resistor-tc test pytest check-method signoff clean
 
 all: primitives buffer
 
@@ -46,6 +46,11 @@ designs: primitives buffer
 # Figures of the design notes, from the committed method file
 figures: characterise
 	$(ONDEL) plot designs/sensor_buffer/method.toml --tables build/char --out doc/method_tt_27.png
+
+# The committed design's loop with the resistor card's temperature coefficient, against the kit's flat resistor
+resistor-tc: characterise
+	$(ONDEL) resistor-tc designs/sensor_buffer --tables build/char --out build/resistor_tc
+	cp build/resistor_tc/resistor_tc.md doc/resistor_tc.md
 
 test: pytest signoff
 

@@ -122,8 +122,8 @@ def failure(log: str) -> str | None:
     return None
 
 
-def run(text: str, folder: str | Path, name: str = "bench") -> dict[str, float]:
-    """Run one rendered deck in its own folder and return what it printed."""
+def run(text: str, folder: str | Path, name: str = "bench", timeout: float | None = None) -> dict[str, float]:
+    """Run one rendered deck in its own folder and return what it printed; a run past timeout (s) fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
@@ -131,9 +131,12 @@ def run(text: str, folder: str | Path, name: str = "bench") -> dict[str, float]:
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment,
+                              timeout=timeout)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice did not finish within {timeout:g} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

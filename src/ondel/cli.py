@@ -105,6 +105,33 @@ def _build(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _seconds(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{value:g} s must be positive")
+    return value
+
+
+def _resistor_tc(arguments: argparse.Namespace) -> int:
+    from ondel import resistor_tc, spec
+
+    design = arguments.design
+    command = f"ondel resistor-tc {design} --tables {arguments.tables} --out {arguments.out}"
+    try:
+        block = resistor_tc.load_block_name(design / "sizing.toml")
+        specification = spec.load(arguments.spec or Path("specs") / f"{block}.toml")
+        _, path = resistor_tc.run(design, arguments.tables, arguments.out, specification, jobs=arguments.jobs,
+                                  timeout=arguments.timeout, command=command)
+    except (resistor_tc.ResistorTcError, spec.SpecError) as error:
+        print(f"ondel resistor-tc: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ondel", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -137,6 +164,15 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("design", type=Path, help="design folder holding sizing.toml, as designs/sensor_buffer")
     build.add_argument("--out", type=Path, help="default: build/BLOCK")
     build.set_defaults(run=_build)
+
+    tc = commands.add_parser("resistor-tc", help="the loop bench with the resistor card's temperature coefficient, against the kit's flat resistor")
+    tc.add_argument("design", type=Path, help="design folder holding sizing.toml and the block's netlist")
+    tc.add_argument("--tables", type=Path, default=Path("build/char"))
+    tc.add_argument("--out", type=Path, default=Path("build/resistor_tc"))
+    tc.add_argument("--spec", type=Path, help="default: specs/BLOCK.toml")
+    tc.add_argument("--jobs", type=_count, default=2, help="ngspice processes at a time, at most 2 (default 2)")
+    tc.add_argument("--timeout", type=_seconds, default=600.0, help="seconds allowed to each ngspice run (default 600)")
+    tc.set_defaults(run=_resistor_tc)
 
     arguments = parser.parse_args(argv)
     try:
