@@ -293,3 +293,79 @@ resistor, the sizer's predictions of the written design differed from the loop b
 DC gain (run of 2026-12-25, ``ondel.bench`` on ``benches/loop.spice``). At 1 pF the prediction is
 pessimistic by up to 16.6 degrees, because the light load's crossover sits where the loop gain
 flattens between the zero and the output pole, and small errors in g_m2 move it a long way.
+
+Resistor temperature coefficient
+--------------------------------
+
+ngspice runs the body of the kit's res_xhigh_po as a behavioural resistor and drops its tc1 and
+tc2, so every sign-off figure sees RB and R_Z at their 25 C value at every temperature. Only the
+heads keep their coefficient, and they are about 1% of R_Z. On silicon the body follows the model
+card, with tc1 = -2.47e-3/K at the typical corner, so RB is 17% higher at -40 C and 22% lower at
+125 C, and the bias follows it.
+
+``ondel resistor-tc designs/sensor_buffer`` (``make resistor-tc``) runs the loop bench twice at five
+points at 5 pF. The first run is the block as sign-off sees it. For the second we swap the model of
+XRZ and XRB in a copy of the netlist for a subcircuit of our own, in which the characterised heads
+and body are two linear resistors whose models carry the card's tc1 and tc2 for that resistor
+corner, with the kit's end capacitances to the substrate. It leaves out the kit's voltage
+coefficients, which move R_Z by about 0.05% at the block's voltages. R_Z is read from a lone copy of
+RZ at 1 uA in the same deck, and g_m2 is M6's g_m in the same .op. A lone card resistor agrees with
+the sizer's card value within 0.5% at -40 C and 125 C. The full table is in ``resistor_tc.md``, and
+these are the figures that the datasheet must qualify:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - figure
+     - sign-off (flat)
+     - card resistor
+     - sizer (card)
+   * - tt, -40 C, 1.8 V
+     - supply current
+     - 35.4 uA
+     - 30.2 uA
+     - 30.7 uA
+   * - ss_hh, -40 C, 1.62 V
+     - crossover
+     - 11.22 MHz
+     - 9.83 MHz
+     - 10.03 MHz
+   * - tt, 125 C, 1.8 V
+     - supply current
+     - 61.0 uA
+     - 78.3 uA
+     - 79.3 uA
+   * - ff_ll, 125 C, 1.98 V
+     - supply current
+     - 72.5 uA
+     - 91.3 uA
+     - 94.3 uA
+   * - ff_ll, 125 C, 1.98 V
+     - phase margin
+     - 62.8 degrees
+     - 61.4 degrees
+     - 60.4 degrees
+
+At the hot end sign-off understates the supply current by about a fifth. At ff_ll, 125 C and 1.98 V
+the block draws 91.3 uA with the card resistor against the 72.5 uA that sign-off reports, which is
+still under the 100 uA row. The crossover is 3.3 MHz higher there and the margin 1.4 degrees lower,
+with 61.4 degrees left.
+
+At the cold end sign-off overstates the crossover. At ss_hh, -40 C and 1.62 V it reports 11.22 MHz,
+but with the card resistor the loop crosses at 9.83 MHz, under the 10 MHz row, although the sizer
+predicted 10.03 MHz. The test that holds the card crossover to the row stays in as the expected
+failure ``ondel:miss:tc_crossover_cold``. The supply current at the cold points is about 5 uA lower
+than sign-off's and the margin about 0.9 degrees higher, so neither row is at risk there.
+
+Sign-off's own slowest point is ff_hh at -40 C and 1.62 V (10.91 MHz), which is not among the five.
+``ondel resistor-tc designs/sensor_buffer --point ff_hh:-40:1.62 --point ss_ll:125:1.98`` gives
+9.52 MHz there with the card resistor, against the sizer's 10.37 MHz, and 92.9 uA at ss_ll, 125 C
+and 1.98 V, the highest supply current we found. So the sizer's crossover is 2% to 9% optimistic on
+the card resistor at the cold points, and its 0 to 2% band above 10 MHz is not enough.
+
+R_Z*g_m2 does not hold as tightly as T/RB suggests. When RB falls by 22% at 125 C, g_m2 rises by
+only 21%, because M6 is not deep in weak inversion. With the card resistor R_Z*g_m2 goes from 6.27
+at -40 C to 6.03 at 125 C (tt, 1.8 V), where the flat resistor gives 6.08 and 6.40, so the zero
+drifts the other way from what sign-off shows. Over the five points the card resistor moves the
+margin by at most 1.4 degrees.

@@ -229,6 +229,22 @@ def test_sizing_without_compensation_fails(tmp_path):
         resistor_tc.load_design(path)
 
 
+def test_parse_point_maps_the_corner(buffer):
+    assert resistor_tc.parse_point("ff_hh:-40:1.62", buffer) == sizing.Point("ff_hh", "ff", "high", -40.0, 1.62)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ff_hh:-40", "not CORNER:TEMP:VDD"),
+    ("hh:-40:1.62", "not a sign-off corner"),
+    ("ff_hh:cold:1.62", "must be numbers"),
+    ("ff_hh:-40:0", "the supply positive"),
+    ("ff_hh:nan:1.62", "must be finite"),
+])
+def test_garbled_point_fails(buffer, text, message):
+    with pytest.raises(ResistorTcError, match=message):
+        resistor_tc.parse_point(text, buffer)
+
+
 # Gaps, extremes and the report
 
 COLD = sizing.Point("ss_hh", "ss", "high", -40.0, 1.62)
@@ -358,3 +374,20 @@ def test_hot_prediction_lies_between_the_committed_grid_supplies(tables, buffer)
     low, high = sorted(row["supply_current_ua"] for row in rows)
     predicted = resistor_tc.predict(resistor_tc.load_design(DESIGN / "sizing.toml"), buffer, tables, HOT)
     assert low < predicted["supply_current_ua"] < high
+
+
+# The command line
+
+def test_command_without_a_sizing_fails(tmp_path, capsys):
+    from ondel import cli
+
+    assert cli.main(["resistor-tc", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+    assert "sizing.toml: no such file" in capsys.readouterr().err
+
+
+def test_command_with_a_garbled_point_fails(tmp_path, capsys):
+    from ondel import cli
+
+    assert cli.main(["resistor-tc", str(DESIGN), "--point", "ff_hh:-40", "--out", str(tmp_path)]) == 1
+    assert "not CORNER:TEMP:VDD" in capsys.readouterr().err
+    assert not (tmp_path / "resistor_tc.md").exists()

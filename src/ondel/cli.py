@@ -119,12 +119,14 @@ def _resistor_tc(arguments: argparse.Namespace) -> int:
     from ondel import resistor_tc, spec
 
     design = arguments.design
-    command = f"ondel resistor-tc {design} --tables {arguments.tables} --out {arguments.out}"
+    command = " ".join(["ondel resistor-tc", str(design), *(f"--point {text}" for text in arguments.point),
+                        f"--tables {arguments.tables}", f"--out {arguments.out}"])
     try:
         block = resistor_tc.load_block_name(design / "sizing.toml")
         specification = spec.load(arguments.spec or Path("specs") / f"{block}.toml")
-        _, path = resistor_tc.run(design, arguments.tables, arguments.out, specification, jobs=arguments.jobs,
-                                  timeout=arguments.timeout, command=command)
+        points = tuple(resistor_tc.parse_point(text, specification) for text in arguments.point) or resistor_tc.POINTS
+        _, path = resistor_tc.run(design, arguments.tables, arguments.out, specification, points=points,
+                                  jobs=arguments.jobs, timeout=arguments.timeout, command=command)
     except (resistor_tc.ResistorTcError, spec.SpecError) as error:
         print(f"ondel resistor-tc: {error}", file=sys.stderr)
         return 1
@@ -170,6 +172,8 @@ def main(argv: list[str] | None = None) -> int:
     tc.add_argument("--tables", type=Path, default=Path("build/char"))
     tc.add_argument("--out", type=Path, default=Path("build/resistor_tc"))
     tc.add_argument("--spec", type=Path, help="default: specs/BLOCK.toml")
+    tc.add_argument("--point", action="append", default=[], metavar="CORNER:TEMP:VDD",
+                    help="run here instead of the default points, as ff_hh:-40:1.62 (repeatable)")
     tc.add_argument("--jobs", type=_count, default=2, help="ngspice processes at a time, at most 2 (default 2)")
     tc.add_argument("--timeout", type=_seconds, default=600.0, help="seconds allowed to each ngspice run (default 600)")
     tc.set_defaults(run=_resistor_tc)

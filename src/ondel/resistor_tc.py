@@ -247,6 +247,25 @@ def predict(design: sizing.Design, specification: specs.Spec, tables: Path, poin
     return {**figures, "rz_kohm": rz / 1e3, "gm2_us": figures["rz_gm2"] / rz * 1e6}
 
 
+def parse_point(text: str, specification: specs.Spec) -> sizing.Point:
+    """CORNER:TEMP:VDD with a sign-off corner of the specification, as ff_hh:-40:1.62."""
+    words = text.split(":")
+    if len(words) != 3:
+        raise ResistorTcError(f"point {text!r} is not CORNER:TEMP:VDD")
+    corner, temp, vdd = words
+    if corner not in specification.signoff_corners:
+        raise ResistorTcError(f"point {text!r}: {corner!r} is not a sign-off corner "
+                              f"({', '.join(specification.signoff_corners)})")
+    try:
+        values = float(temp), float(vdd)
+    except ValueError:
+        raise ResistorTcError(f"point {text!r}: temperature and supply must be numbers") from None
+    if not all(map(math.isfinite, values)) or not values[1] > 0:
+        raise ResistorTcError(f"point {text!r}: temperature and supply must be finite, the supply positive")
+    process, passives = specification.signoff_corners[corner]
+    return sizing.Point(corner, process, passives, *values)
+
+
 # Results and the report
 
 @dataclass

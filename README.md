@@ -112,6 +112,13 @@ where the output does not settle). `benches/loop_open.spice` is a design deck of
 open-loop `.ac` that the tests hold the probe and the sizer's prediction against.
 `ondel.bench` runs any deck outside signoff with the same models and start-up file.
 
+`ondel resistor-tc designs/sensor_buffer` (`make resistor-tc`) is a design bench of our own, not
+signed off. ngspice drops the temperature coefficient of res_xhigh_po's body, so it runs the loop
+bench at five points twice, once on the kit's resistor and once with RZ and RB on a linear copy
+that carries the model card's tc1 and tc2, and writes both next to the sizer's prediction in
+`build/resistor_tc/resistor_tc.md`. The make target copies that report to `doc/resistor_tc.md`.
+`--point CORNER:TEMP:VDD` runs other points instead.
+
 Every transistor line carries ad, as, pd and ps from the drawn geometry. A device with nf fingers
 of width w_f has int((nf+1)/2) drain strips and int((nf+2)/2) source strips, each reaching 0.285 um
 past its gate, so for example ad = int((nf+1)/2)*w_f*0.285 and pd = 2*int((nf+1)/2)*(w_f + 0.285),
