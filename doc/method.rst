@@ -14,10 +14,13 @@ Characterisation
 ----------------
 
 ``ondel characterise`` sweeps V_GS from 0 to 1.8 V in 10 mV steps for nfet_01v8, pfet_01v8,
-nfet_01v8_lvt and pfet_01v8_lvt at L = 0.5, 1, 2 and 4 um, at -40, 27 and 125 C, and at two
-drain voltages: |V_DS| = 0.9 V (half the supply, as the paper biases its devices) and 0.25 V
-(what the input pair sees under the mirror), and once more at 0.25 V with the source 0.2 V above
-the bulk, which gives the body effect. Each device is one finger 5 um wide, with source and drain
+nfet_01v8_lvt and pfet_01v8_lvt at L = 0.5, 1, 2 and 4 um, at -40, 27 and 125 C, and at five
+drain voltages: |V_DS| = 0.15, 0.25, 0.5, 0.9 and 1.3 V, and once more at 0.25 V with the source
+0.2 V above the bulk, which gives the body effect. The method reads the 0.9 V row (half the
+supply, as the paper biases its devices) and the 0.25 V row (what the input pair sees under the
+mirror). The sizer's loop model interpolates between the two rows around each device's V_DS. With
+the 0.25 and 0.9 V rows alone its DC gain was up to 3.3 dB off the loop bench, because g_ds and
+C_dd of the output devices and of the input pair near 0.15 V do not follow a straight line between them. Each device is one finger 5 um wide, with source and drain
 areas of our drawn transistor (0.285 um of diffusion past the gate). One ngspice process serves each corner (tt, ss, ff,
 sf, fs, and ll and hh for the passives) and loops over everything in its control block, because
 loading the kit's models costs about 4 s a process. In the runs of 2026-12-25 the seven corners

@@ -394,3 +394,43 @@ def test_tail_at_the_cold_slow_lowest_supply(simulated, tables, buffer, design, 
     high = point.vdd / 2 + STEP / 2
     assert min(found["high_mirror_v"], found["high_first_v"]) - found["high_tail_v"] < low["pair_saturation"]
     assert high - found["high_out_v"] > 0.01 * STEP
+
+
+# One finger of a wide device against the one-finger tables
+
+FINGER_GATE = 0.534
+FINGER_DRAIN = 0.99
+FINGERS = 78
+
+
+@pytest.fixture(scope="module")
+def fingers(tmp_path_factory) -> dict[str, dict[str, float]]:
+    """The sink group's output device at the sink diode's V_GS, at tt and at sf (27 C)."""
+    folder = tmp_path_factory.mktemp("fingers")
+    params = {"gate": f"{FINGER_GATE:g}", "drain": f"{FINGER_DRAIN:g}", "fingers": str(FINGERS)}
+    found = {}
+    for process in ("tt", "sf"):
+        text = bench.render(CASES / "finger_shift.spice", [], process=process, temp=27, params=params)
+        found[process] = bench.run(text, folder / process, "fingers")
+        found[process]["fingers_ua"] = found[process]["many_ua"] / FINGERS
+    return found
+
+
+def finger_prediction(tables: Path, process: str) -> float:
+    device = Tables(tables, process, "typical", 27.0).device("nfet_01v8", 4.0)
+    return device.current_at(FINGER_GATE, 5.0, FINGER_DRAIN) * 1e6
+
+
+def test_the_one_finger_device_is_the_table(fingers, tables):
+    for process in ("tt", "sf"):
+        assert fingers[process]["single_ua"] == pytest.approx(finger_prediction(tables, process), rel=0.01), process
+
+
+def test_a_finger_of_a_wide_device_is_the_table_at_tt(fingers, tables):
+    assert fingers["tt"]["fingers_ua"] == pytest.approx(finger_prediction(tables, "tt"), rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:finger_shift: away from tt the kit gives a finger of a wide "
+                                       "device up to 3% less current than the one-finger tables")
+def test_a_finger_of_a_wide_device_is_the_table_at_sf(fingers, tables):
+    assert fingers["sf"]["fingers_ua"] == pytest.approx(finger_prediction(tables, "sf"), rel=0.01)
