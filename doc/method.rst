@@ -237,6 +237,70 @@ finds x = 1.000 and V_OD2/V_OD1 = 1.900 for mu1/(xi1*mu2) = 3.61, as Eq. 17 says
 method's acceptance tests, and the planted fault gamma_swap, which exchanges Gamma1 and Gamma2 in
 Eq. 14, moves x to 0.53 and fails them.
 
+Poles and zeros against ngspice
+-------------------------------
+
+ngspice's ``.pz`` gives up on the buffer's sky130 transistor netlist ("Pole-zero iteration limit
+reached", with spurious zeros), so we check the sizer's poles and zeros on a linear netlist built
+from the operating point. ``benches/smallsignal_op.spice`` runs the operating point in unity gain,
+as ``loop_open.spice`` does, and prints g_m, g_ds, g_mbs, BSIM4's nine intrinsic capacitances,
+cgso, cgdo, capbd and capbs of M1 to M7, the node voltages, C_C, R_Z's end capacitances and the
+load. R_Z itself comes from a 1 A drive at 1 Hz, because the body of res_xhigh_po is a behavioural
+source whose conductance ngspice does not report. ``ondel.smallsignal`` writes all of this to a
+values file and builds a netlist from it that holds only resistors, capacitors and linear
+controlled sources.
+
+The intrinsic capacitances are not reciprocal (cdg is far from cgd in saturation), so they cannot
+be drawn as capacitors. Instead a VCVS copies each controlling node onto a 1 pF sensing capacitor,
+a 0 V source reads its current s*C_sense*V_j, and a CCCS with gain C_ij/C_sense draws s*C_ij*V_j
+from node i. Only a positive capacitance from a node to itself is drawn as a capacitor. When we
+build the netlist from the sizer's own devices, ``.pz`` gives the loop model's eigenvalues within
+1%, which is a test of the builder.
+
+The sizer's poles are the eigenvalues of the same G and C matrices that ``sizing.loop_gain``
+solves, and its zeros follow from Cramer's rule with out's column replaced by the drive. We name
+them with closed forms: p2 = g_m2/C_2 (Eq. 3), z = 1/(C_C*(R_Z - 1/g_m2)) from Eq. 1, p3 from
+Eq. 5, the Miller pole p1, and the mirror and tail poles as each node's own conductance over its
+own capacitance. Each name goes to one eigenvalue, chosen so that the total distance between
+|s| and the closed forms on a log scale is least. ngspice's roots then take the name of the
+nearest predicted root in the same way, so the order in which ngspice prints them does not
+matter. In our buffer p3 and the mirror pole couple into a complex pair with Q near 0.5, so both
+names point at that pair and are compared by its magnitude.
+
+At tt, typical passives, 27 C, 1.8 V and 5 pF, from ``PYTHONPATH=src build/venv/bin/python -m
+pytest -p no:cacheprovider -q -s tests/test_pz.py`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - sizer (MHz)
+     - ``.pz`` (MHz)
+     - ratio
+   * - p2
+     - 15.75
+     - 15.38
+     - 0.977
+   * - z
+     - 14.14
+     - 14.16
+     - 1.002
+   * - p3
+     - 61.12, pair of Q 0.51
+     - 65.57, pair of Q 0.50
+     - 1.073
+   * - mirror pole
+     - 61.12, pair of Q 0.51
+     - 65.57, pair of Q 0.50
+     - 1.073
+
+Every root lies in the left half-plane. z sits at 0.92 of p2 in ``.pz`` and at 0.90 in the
+sizer. The sizer puts 20 fF of wiring on the first-stage output, which the schematic does not
+have, and this accounts for part of the lower p3. The linear netlist's ``.ac`` crosses 0 dB at
+15.56 MHz and the transistor netlist's (``loop_open.spice``) at 15.49 MHz, so the linear netlist
+stands for the circuit. The tests hold every named root within 25% of the sizer, z within 25% of
+p2 and the two crossovers within 5%.
+
 Commands
 --------
 

@@ -255,15 +255,18 @@ def devices_from_optimum(optimum: method.Optimum, spec: Spec, tables: Tables, le
 FREQUENCIES = np.logspace(0, 10, 501)
 
 
-def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> np.ndarray:
-    """The open-loop gain from inn to out, with the loop opened at M1's gate as the bench's probe opens it.
+LOOP_NODES = ("mirror", "first", "comp", "out", "tail", "inn")
+
+
+def loop_matrices(ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> tuple[np.ndarray, np.ndarray]:
+    """Nodal G and C of the open loop over LOOP_NODES, bulks and rails on the AC ground.
 
     This is Eq. 1 of the paper with the mirror node, the tail node and every transistor's
-    capacitances added, the non-reciprocal ones included. inn is driven by the test volt, so M1's
-    gate charges feed forward from it and do not load out.
+    capacitances added, the non-reciprocal ones included. The last node, inn, is M1's gate, which
+    the caller drives.
     """
-    mirror, first, comp, out, tail, inn = range(6)
-    size = 6
+    mirror, first, comp, out, tail, inn = range(len(LOOP_NODES))
+    size = len(LOOP_NODES)
     g = np.zeros((size, size))
     c = np.zeros((size, size))
 
@@ -307,6 +310,17 @@ def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: floa
     branch(g, first, comp, 1 / rz)
     branch(c, comp, out, cc)
     branch(c, out, None, cload)
+    return g, c
+
+
+def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> np.ndarray:
+    """The open-loop gain from inn to out, with the loop opened at M1's gate as the bench's probe opens it.
+
+    inn is driven by the test volt, so M1's gate charges feed forward from it and do not load out.
+    """
+    g, c = loop_matrices(ops, cc, rz, cload, wiring)
+    inn = LOOP_NODES.index("inn")
+    out = LOOP_NODES.index("out")
 
     # inn held at one volt: its column drives the other nodes
     s = 2j * np.pi * np.asarray(frequencies)

@@ -110,6 +110,8 @@ gain by Tian's probe, load `{cload}` from the row), `startup` (supply ramp from 
 `offset` (unity gain, 30 mismatch samples) and `step` (a 0.5 V step around V_DD/2, no slew figure
 where the output does not settle). `benches/loop_open.spice` is a design deck of our own, the
 open-loop `.ac` that the tests hold the probe and the sizer's prediction against.
+`benches/smallsignal_op.spice` is another, the operating point from which `ondel.smallsignal` builds a
+linear netlist for ngspice's `.pz` (see `doc/method.rst`).
 `ondel.bench` runs any deck outside signoff with the same models and start-up file.
 
 Every transistor line carries ad, as, pd and ps from the drawn geometry. A device with nf fingers
