@@ -196,6 +196,8 @@ def test_committed_values_read_back_into_every_device():
     assert operating.devices["M1"].gm == pytest.approx(1.0742465919e-4)
     assert operating.devices["M6"].capacitance("d", "g") == pytest.approx(-3.62348499e-14)
     assert operating.rz == pytest.approx(12554.683907)
+    assert operating.devices["M2"].vgs == pytest.approx(0.9 - 0.37041140844)
+    assert operating.devices["M6"].vds == pytest.approx(0.89993215244 - 1.8)
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -28,6 +28,16 @@ SIGNAL_PATH = {
     "M6": ("out", "first", "0"),
     "M7": ("out", "0", "0"),
 }
+# The same terminals on the buffer's own nodes, for the DC voltages
+DC_TERMINALS = {
+    "M1": ("mirror", "inn", "tail"),
+    "M2": ("first", "inp", "tail"),
+    "M3": ("mirror", "mirror", "vdd"),
+    "M4": ("first", "mirror", "vdd"),
+    "M5": ("tail", "nbias", "vss"),
+    "M6": ("out", "first", "vdd"),
+    "M7": ("out", "nbias", "vss"),
+}
 # What the deck probes each device as; a netlist with another kind would leave its vectors empty
 DECK_KINDS = {
     "M1": "nfet_01v8_lvt", "M2": "nfet_01v8_lvt",
@@ -98,9 +108,6 @@ def write_operating(netlist: str | Path, folder: str | Path, *, process: str = "
     try:
         text = bench.render(OP_DECK, [netlist], process=process, passives=passives, vdd=vdd, temp=temp,
                             params={"cload": cload})
-    except bench.BenchError as error:
-        raise SmallSignalError(str(error)) from None
-    try:
         found = bench.run(text, folder, "operating")
     except bench.BenchError as error:
         raise SmallSignalError(str(error)) from None
@@ -153,9 +160,9 @@ def load_operating(path: str | Path) -> Operating:
     if missing:
         raise SmallSignalError(f"{path}: no {', '.join(missing)}")
     nodes = {node: values[f"v_{node}"] for node in NODES}
-    nodes["0"] = 0.0
+    nodes["vss"] = 0.0
     devices = {}
-    for device, (drain, gate, source) in SIGNAL_PATH.items():
+    for device, (drain, gate, source) in DC_TERMINALS.items():
         key = device.lower()
         figure = {quantity: values[f"{key}_{quantity}"] for quantity in QUANTITIES}
         charges = np.array([[figure["c" + row + column] for column in TERMINALS] for row in TERMINALS])
