@@ -277,20 +277,18 @@ def devices_from_optimum(optimum: method.Optimum, spec: Spec, tables: Tables, le
 # Loop model
 
 FREQUENCIES = np.logspace(0, 10, 501)
-
-
-NODES = ("mirror", "first", "comp", "out", "tail", "inn")
+LOOP_NODES = ("mirror", "first", "comp", "out", "tail", "inn")
 
 
 def loop_matrices(ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> tuple[np.ndarray, np.ndarray]:
-    """Conductance and capacitance matrices of the buffer's signal path over NODES, with inn apart from out.
+    """Conductance and capacitance matrices of the buffer's signal path over LOOP_NODES, with inn apart from out.
 
     This is Eq. 1 of the paper with the mirror node, the tail node and every transistor's
     capacitances added, the non-reciprocal ones included.
     """
-    mirror, first, comp, out, tail, inn = range(len(NODES))
-    g = np.zeros((len(NODES), len(NODES)))
-    c = np.zeros((len(NODES), len(NODES)))
+    mirror, first, comp, out, tail, inn = range(len(LOOP_NODES))
+    g = np.zeros((len(LOOP_NODES), len(LOOP_NODES)))
+    c = np.zeros((len(LOOP_NODES), len(LOOP_NODES)))
 
     def branch(matrix, a, b, value):
         """A two-terminal element between a and b; None is the AC ground."""
@@ -342,8 +340,8 @@ def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: floa
     bench's own formula, so M1's gate loads out and any reverse transmission is counted.
     """
     g, c = loop_matrices(ops, cc, rz, cload, wiring)
-    out, inn = NODES.index("out"), NODES.index("inn")
-    size = len(NODES)
+    out, inn = LOOP_NODES.index("out"), LOOP_NODES.index("inn")
+    size = len(LOOP_NODES)
     s = 2j * np.pi * np.asarray(frequencies)
 
     # The probe's branch current is the last unknown: v(out) - v(inn) = V, leaving out and entering inn
