@@ -240,6 +240,132 @@ finds x = 1.000 and V_OD2/V_OD1 = 1.900 for mu1/(xi1*mu2) = 3.61, as Eq. 17 says
 method's acceptance tests, and the planted fault gamma_swap, which exchanges Gamma1 and Gamma2 in
 Eq. 14, moves x to 0.53 and fails them.
 
+Predictions at every corner
+---------------------------
+
+The sizer predicts the written design at every grid point before it is built, so we hold those
+predictions against sign-off's loop bench on the schematic. ``ondel agreement`` reads
+``spec/values.csv`` of a sign-off run and predicts each of its points as the schematic stands, with
+ngspice's flat resistor (no card coefficient) and without the 20 fF of wiring that the sizer allows
+for the layout. For each corner the tables below give the point where prediction and simulation lie
+furthest apart, and the last line gives the grid's worst point for the row. A corner is marked
+apart where the two differ by more than 3 degrees of margin or 10% of the other figures (for the
+DC gain, 10% of the gain itself, 0.83 dB).
+
+The run is ``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on the committed sizing, whose
+``values.csv`` is kept as ``tests/fixtures/sensor_buffer_schematic_values.csv``. The tables were
+written by ``ondel agreement specs/sensor_buffer.toml --values
+tests/fixtures/sensor_buffer_schematic_values.csv``, and ``tests/test_agreement.py`` holds every
+figure to the same limits on the same run.
+
+.. Written by ondel agreement from tests/fixtures/sensor_buffer_schematic_values.csv and designs/sensor_buffer/sizing.toml; do not edit.
+
+Crossover, 5 pF (MHz)
+~~~~~~~~~~~~~~~~~~~~~
+
+===========  ==================  =========  =========  ============
+Corner       Where               Predicted  Simulated  Difference
+===========  ==================  =========  =========  ============
+tt           tt -40 C 1.62 V     13.79      13.48      +0.31 (2.3%)
+ss_hh        ss_hh 125 C 1.98 V  15.37      15.89      -0.52 (3.3%)
+ff_ll        ff_ll -40 C 1.62 V  16.62      15.93      +0.69 (4.3%)
+ss_ll        ss_ll 125 C 1.98 V  20.22      20.76      -0.54 (2.6%)
+ff_hh        ff_hh -40 C 1.62 V  12.00      11.35      +0.65 (5.7%)
+sf           sf -40 C 1.62 V     13.73      12.76      +0.98 (7.7%)
+fs           fs 125 C 1.98 V     17.60      18.46      -0.86 (4.6%)
+worst point  ff_hh -40 C 1.62 V  12.00      11.35      +0.65 (5.7%)
+===========  ==================  =========  =========  ============
+
+Phase margin, 5 pF (deg)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+===========  ==================  =========  =========  ==========
+Corner       Where               Predicted  Simulated  Difference
+===========  ==================  =========  =========  ==========
+tt           tt -40 C 1.62 V     66.57      66.93      -0.35
+ss_hh        ss_hh -40 C 1.62 V  71.85      72.38      -0.53
+ff_ll        ff_ll 125 C 1.62 V  62.01      62.39      -0.38
+ss_ll        ss_ll -40 C 1.62 V  60.02      60.54      -0.52
+ff_hh        ff_hh -40 C 1.62 V  72.35      72.72      -0.37
+sf           sf 27 C 1.62 V      66.01      66.32      -0.30
+fs           fs -40 C 1.62 V     66.92      67.46      -0.54
+worst point  ss_ll -40 C 1.62 V  60.02      60.54      -0.52
+===========  ==================  =========  =========  ==========
+
+Phase margin, 1 pF (deg)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+===========  ==================  =========  =========  ============
+Corner       Where               Predicted  Simulated  Difference
+===========  ==================  =========  =========  ============
+tt           tt 27 C 1.62 V      78.32      80.48      -2.17
+ss_hh        ss_hh 27 C 1.98 V   75.25      73.91      +1.34
+ff_ll        ff_ll -40 C 1.98 V  78.63      82.02      -3.39, apart
+ss_ll        ss_ll -40 C 1.62 V  81.12      81.87      -0.75
+ff_hh        ff_hh -40 C 1.98 V  82.60      88.04      -5.44, apart
+sf           sf -40 C 1.98 V     81.29      87.46      -6.16, apart
+fs           fs -40 C 1.98 V     82.27      79.90      +2.38
+worst point  fs 125 C 1.98 V     67.60      65.36      +2.24
+===========  ==================  =========  =========  ============
+
+DC gain (dB)
+~~~~~~~~~~~~
+
+===========  ==================  =========  =========  ====================
+Corner       Where               Predicted  Simulated  Difference
+===========  ==================  =========  =========  ====================
+tt           tt 125 C 1.62 V     75.63      76.36      -0.73 (8.1%)
+ss_hh        ss_hh 125 C 1.62 V  76.05      76.70      -0.65 (7.2%)
+ff_ll        ff_ll 125 C 1.62 V  75.15      75.97      -0.82 (9.0%)
+ss_ll        ss_ll 125 C 1.62 V  75.67      76.50      -0.82 (9.0%)
+ff_hh        ff_hh 125 C 1.62 V  75.44      76.14      -0.70 (7.7%)
+sf           sf 27 C 1.62 V      74.03      75.06      -1.03 (11.2%), apart
+fs           fs 27 C 1.62 V      76.35      76.78      -0.43 (4.8%)
+worst point  sf -40 C 1.62 V     73.25      73.03      +0.22 (2.6%)
+===========  ==================  =========  =========  ====================
+
+Supply current (uA)
+~~~~~~~~~~~~~~~~~~~
+
+===========  ==================  =========  =========  ============
+Corner       Where               Predicted  Simulated  Difference
+===========  ==================  =========  =========  ============
+tt           tt -40 C 1.62 V     35.42      34.96      +0.47 (1.3%)
+ss_hh        ss_hh -40 C 1.98 V  32.47      33.01      -0.54 (1.6%)
+ff_ll        ff_ll -40 C 1.62 V  41.92      40.62      +1.30 (3.2%)
+ss_ll        ss_ll -40 C 1.98 V  44.25      44.70      -0.45 (1.0%)
+ff_hh        ff_hh -40 C 1.62 V  30.87      29.89      +0.99 (3.3%)
+sf           sf -40 C 1.62 V     35.44      33.72      +1.72 (5.1%)
+fs           fs -40 C 1.98 V     37.60      38.77      -1.17 (3.0%)
+worst point  ss_ll 125 C 1.98 V  74.72      75.36      -0.64 (0.9%)
+===========  ==================  =========  =========  ============
+
+Over all 42 points the largest differences are 0.98 MHz (7.7%) of crossover, 0.54 degrees of margin
+at 5 pF, 6.16 degrees at 1 pF, 1.03 dB of DC gain and 1.72 uA (5.1%) of supply current.
+
+Three causes were found and mended in the loop model. On the sizing before these changes they
+brought the largest 1 pF difference from 16.7 to 5.5 degrees and the DC gain's from 3.3 to 1.0 dB,
+and the sizing was then redone with the mended model.
+
+- The model used to drive M1's gate from an ideal source, so M1's gate capacitance never loaded
+  the output. It now solves both injections of Tian's probe on the nodal model and combines them as
+  the loop bench does. At 1 pF, where M1's gate is a good part of the load, this was worth 4.0
+  degrees at tt, 125 C and 1.98 V.
+- With two V_DS rows (0.25 and 0.9 V) g_ds and C_dd were interpolated on a straight line far from
+  the device's own V_DS. The tables now hold five rows.
+- The sizer's 20 fF of wiring on the first-stage output is not in the schematic. It cost 3.9
+  degrees at 1 pF at the same point, and is now left out of the comparison (it stays in the sizer's
+  constraints).
+
+Two cases stay listed. At the ff and sf corners the 1 pF margin is predicted 3.4 to 6.2 degrees low
+at 12 of the 42 points (``ondel:miss:finger_shift``). The kit gives a finger of a wide transistor
+less current than a lone finger away from tt, for example 2.9% less for the 78 fingers of M7 at sf
+and 27 C, while the tables are characterised on one finger. The mirror ratios and g_m come out a
+few percent high, and at 1 pF, where the crossover sits near the mirror pole, that costs margin in
+the prediction. At tt the kit shows no such shift. The DC gain at sf, 27 C and 1.62 V is predicted
+1.03 dB low (``ondel:miss:dc_gain_pair_gds``), because the input pair's g_ds, read between the
+0.15 and 0.25 V rows, is 11% above the .op value.
+
 Poles and zeros against ngspice
 -------------------------------
 
@@ -267,11 +393,10 @@ Eq. 5, the Miller pole p1, and the mirror and tail poles as each node's own cond
 own capacitance. Each name goes to one eigenvalue, chosen so that the total distance between
 |s| and the closed forms on a log scale is least. ngspice's roots then take the name of the
 nearest predicted root in the same way, so the order in which ngspice prints them does not
-matter. In our buffer p3 and the mirror pole couple into a complex pair with Q near 0.5, so both
-names point at that pair and are compared by its magnitude.
+matter. A name that falls on a complex pair is compared by the pair's magnitude.
 
 At tt, typical passives, 27 C, 1.8 V and 5 pF, from ``PYTHONPATH=src build/venv/bin/python -m
-pytest -p no:cacheprovider -q -s tests/test_pz.py`` on 2026-12-25:
+pytest -p no:cacheprovider -q -s tests/test_pz.py`` on 2026-12-25, on the committed sizing:
 
 .. list-table::
    :header-rows: 1
@@ -281,28 +406,30 @@ pytest -p no:cacheprovider -q -s tests/test_pz.py`` on 2026-12-25:
      - ``.pz`` (MHz)
      - ratio
    * - p2
-     - 15.75
-     - 15.38
-     - 0.977
+     - 15.66
+     - 15.41
+     - 0.984
    * - z
-     - 14.14
-     - 14.16
-     - 1.002
+     - 14.18
+     - 14.20
+     - 1.001
    * - p3
-     - 61.12, pair of Q 0.51
-     - 65.57, pair of Q 0.50
-     - 1.073
+     - 110.5
+     - 109.7
+     - 0.993
    * - mirror pole
-     - 61.12, pair of Q 0.51
-     - 65.57, pair of Q 0.50
-     - 1.073
+     - 67.19, pair of Q 0.50
+     - 68.03, pair of Q 0.50
+     - 1.012
 
-Every root lies in the left half-plane. z sits at 0.92 of p2 in ``.pz`` and at 0.90 in the
-sizer. The sizer puts 20 fF of wiring on the first-stage output, which the schematic does not
-have, and this accounts for part of the lower p3. The linear netlist's ``.ac`` crosses 0 dB at
-15.56 MHz and the transistor netlist's (``loop_open.spice``) at 15.49 MHz, so the linear netlist
-stands for the circuit. The tests hold every named root within 25% of the sizer, z within 25% of
-p2 and the two crossovers within 5%.
+Every pole lies in the left half-plane. z sits at 0.92 of p2 in ``.pz`` and at 0.91 in the
+sizer. The sizer's prediction here leaves out the 20 fF of wiring that it allows on the first-stage
+output, because the schematic has none. The mirror pole and the tail pole form one complex pair
+with Q right at 0.5, so a small change (more tail capacitance, or the wiring) splits it into two
+real poles, and the naming then has to tell them apart again. The linear netlist's ``.ac`` crosses 0 dB at 16.12 MHz and the
+transistor netlist's (``loop_open.spice``) at 16.05 MHz, so the linear netlist stands for the
+circuit. The tests hold every named root within 25% of the sizer, z within 25% of p2 and the two
+crossovers within 5%.
 
 Commands
 --------
@@ -316,6 +443,12 @@ Commands
      - ``build/char/*.npz``, and each corner's deck and log in ``build/char/run/``
    * - ``ondel size specs/sensor_buffer.toml [--out DIR]``
      - ``method.toml`` and ``sizing.toml`` in ``designs/sensor_buffer/`` or DIR
+   * - ``ondel size specs/sensor_buffer.toml --from SIZING [--out DIR]``
+     - ``sizing.toml`` again from the search targets of SIZING, without the search (about 3 s)
+   * - ``ondel agreement specs/sensor_buffer.toml [--values CSV]``
+     - the tables of predictions against a sign-off run, in ``build/sensor_buffer/agreement.rst``
+   * - ``ondel resistor-tc designs/sensor_buffer``
+     - the loop with the card resistor against the kit's, in ``build/resistor_tc/resistor_tc.md``
    * - ``ondel build DIR [--out build/sensor_buffer]``
      - ``sensor_buffer.spice`` from ``DIR/sizing.toml``
    * - ``ondel plot designs/sensor_buffer/method.toml --out doc/method_tt_27.png``

@@ -81,6 +81,38 @@ def test_the_table_names_each_corner_and_the_worst_point():
     pairs = [pair(row, 10.0, 10.5, corner) for row in FIGURE for corner in ("tt", "sf")]
     text = agreement.render(pairs, ["tt", "ss_hh", "sf"], "a test")
     assert text.startswith(".. Written by a test")
-    assert text.count("   * - worst point") == len(FIGURES)
-    assert "   * - ss_hh" not in text
-    assert text.count("   * - sf") == len(FIGURES)
+    lines = text.splitlines()
+    assert sum(line.startswith("worst point") for line in lines) == len(FIGURES)
+    assert not any(line.startswith("ss_hh") for line in lines)
+    assert sum(line.startswith("sf ") for line in lines) == len(FIGURES)
+
+
+# The committed sizing against the schematic run of the same sizing
+
+RUN = Path(__file__).parent / "fixtures" / "sensor_buffer_schematic_values.csv"
+MISSES = {
+    "phase_margin_min_load": "ondel:miss:finger_shift: the kit gives a finger of a wide device up to 3% less current "
+                             "than the one-finger tables at the ff and sf corners, so the 1 pF margin is predicted "
+                             "up to 6 degrees low there",
+    "dc_gain": "ondel:miss:dc_gain_pair_gds: at sf, 27 C, 1.62 V the input pair's g_ds, read between the 0.15 V and "
+               "0.25 V rows, is 11% high and the DC gain is predicted 1.03 dB low",
+}
+
+
+@pytest.fixture(scope="module")
+def committed_pairs(buffer, tables) -> list[Pair]:
+    from ondel import sizing
+
+    design = sizing.load_design(Path(__file__).parents[1] / "designs" / "sensor_buffer" / "sizing.toml")
+    return agreement.pair_up(agreement.read_values(RUN), design, buffer, tables)
+
+
+@pytest.mark.parametrize("row", [
+    pytest.param(row, marks=pytest.mark.xfail(strict=True, reason=MISSES[row])) if row in MISSES else row
+    for row in FIGURE
+])
+def test_the_committed_sizing_agrees_with_its_schematic_run(committed_pairs, row):
+    apart = [f"{pair.simulated.where}: {pair.predicted:.2f} against {pair.simulated.value:.2f}"
+             for pair in committed_pairs if pair.figure.row == row and pair.apart]
+    assert len([pair for pair in committed_pairs if pair.figure.row == row]) == 42
+    assert not apart, apart

@@ -225,8 +225,8 @@ def test_a_missing_truncated_or_garbled_table_fails(tables, tmp_path):
 
 def test_a_sweep_that_was_not_run_is_refused(tables):
     table = characterise.load_mos(tables, "nfet_01v8", 1.0, "tt", 27)
-    with pytest.raises(CharacteriseError, match="no sweep at V_DS = 0.5 V"):
-        table.curve(0.5)
+    with pytest.raises(CharacteriseError, match="no sweep at V_DS = 0.7 V"):
+        table.curve(0.7)
 
 
 def test_passive_tables_refuse_what_they_do_not_hold(tables, tmp_path):

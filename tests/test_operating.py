@@ -80,24 +80,23 @@ def test_vgs_at_each_row_is_that_row(pair):
 
 def test_vgs_is_linear_between_rows_held_below_and_extrapolated_above(pair):
     table = pair.table
-    low = row_vgs(table, row_index(table, 0.25), DENSITY)
-    high = row_vgs(table, row_index(table, 0.9), DENSITY)
+    vgs = {vds: row_vgs(table, row_index(table, vds), DENSITY) for vds in (0.15, 0.5, 0.9, 1.3)}
     # Drain-induced barrier lowering: less V_GS at the higher V_DS
-    assert 0.001 < low - high < 0.1
-    assert pair.vgs_at(DENSITY, 0.575) == pytest.approx((low + high) / 2, abs=1e-9)
-    assert pair.vgs_at(DENSITY, 0.1) == pytest.approx(low, abs=1e-9)
-    assert pair.vgs_at(DENSITY, 1.55) == pytest.approx(-low + 2 * high, abs=1e-9)
-    assert pair.vgs_at(DENSITY, 3.0) == pytest.approx(-1.5 * low + 2.5 * high, abs=1e-9)
+    assert 0.001 < vgs[0.5] - vgs[0.9] < 0.1
+    assert pair.vgs_at(DENSITY, 0.7) == pytest.approx((vgs[0.5] + vgs[0.9]) / 2, abs=1e-9)
+    assert pair.vgs_at(DENSITY, 0.1) == pytest.approx(vgs[0.15], abs=1e-9)
+    assert pair.vgs_at(DENSITY, 1.5) == pytest.approx(-0.5 * vgs[0.9] + 1.5 * vgs[1.3], abs=1e-9)
+    assert pair.vgs_at(DENSITY, 3.0) == pytest.approx(-1.5 * vgs[0.9] + 2.5 * vgs[1.3], abs=1e-9)
 
 
 def test_current_is_interpolated_in_its_logarithm_between_rows(pair):
     table = pair.table
     vgs, width = 0.45, 36.04
-    low = row_figure(table, row_index(table, 0.25), "id", vgs) * width
+    low = row_figure(table, row_index(table, 0.5), "id", vgs) * width
     high = row_figure(table, row_index(table, 0.9), "id", vgs) * width
-    assert pair.current_at(vgs, width, 0.25) == pytest.approx(low, rel=1e-9)
+    assert pair.current_at(vgs, width, 0.5) == pytest.approx(low, rel=1e-9)
     assert pair.current_at(vgs, width, 0.9) == pytest.approx(high, rel=1e-9)
-    assert pair.current_at(vgs, width, 0.575) == pytest.approx(math.sqrt(low * high), rel=1e-9)
+    assert pair.current_at(vgs, width, 0.7) == pytest.approx(math.sqrt(low * high), rel=1e-9)
 
 
 def test_figures_at_a_current_scale_with_the_width(pair):
@@ -142,9 +141,11 @@ def test_junctions_follow_the_shared_diffusions(pair, fingers, drain, source):
 
 def test_current_outside_the_table_is_refused(pair):
     width = 10.0
-    pair.at_current(0.99 * pair.max_density() * width, width, 2, 0.25)
-    pair.at_current(1.01 * pair.min_density() * width, width, 2, 0.25)
-    for density in (1.01 * pair.max_density(), 0.99 * pair.min_density()):
+    low, high = pair.density_range(0.25)
+    assert low <= pair.min_density() < pair.max_density() <= high
+    pair.at_current(0.99 * high * width, width, 2, 0.25)
+    pair.at_current(1.01 * low * width, width, 2, 0.25)
+    for density in (1.01 * high, 0.99 * low):
         with pytest.raises(CharacteriseError, match="lies outside the table"):
             pair.at_current(density * width, width, 2, 0.25)
     for current, size in ((0.0, width), (-1e-6, width), (1e-6, 0.0)):

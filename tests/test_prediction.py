@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ondel import bench, netlist, probe, sizing, spec
+from ondel import bench, netlist, sizing, spec
 from ondel.operating import Tables
 from ondel.topologies import miller
 
@@ -11,28 +11,14 @@ ROOT = Path(__file__).parents[1]
 TABLES = ROOT / "build" / "char"
 SPEC = ROOT / "specs" / "sensor_buffer.toml"
 SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
+LOOP_DECK = ROOT / "benches" / "loop.spice"
 
 NOMINAL = sizing.Point("tt", "tt", "typical", 27, 1.8)
 UGF_TOLERANCE = 0.10
 MARGIN_TOLERANCE_DEG = 2.0
 
 
-def committed_design(path: Path) -> sizing.Design:
-    """The committed sizing as the sizer holds it, from its [devices], [compensation] and [nominal] tables."""
-    table = tomllib.loads(path.read_text())
-    devices = {
-        name: sizing.Sized(fields["kind"], fields["w"], fields["l"], fields.get("nf", 1), fields.get("group"), fields.get("count", 1))
-        for name, fields in table["devices"].items()
-    }
-    compensation = table["compensation"]
-    return sizing.Design(
-        devices=devices,
-        cc=compensation["cc_pf"] * 1e-12,
-        rz=compensation["rz_kohm"] * 1e3,
-        rb=compensation["rb_kohm"] * 1e3,
-        currents={name.removesuffix("_ua"): value * 1e-6 for name, value in table["nominal"].items()},
-        targets={},
-    )
+committed_design = sizing.load_design
 
 
 def agrees(ugf_mhz: float, margin_deg: float, found: dict[str, float]) -> bool:
@@ -46,20 +32,23 @@ def predicted() -> dict[str, float]:
     if not (TABLES / ".done").is_file():
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
-    return sizing.predict(committed_design(SIZING), spec.load(SPEC), tables, NOMINAL, card=False, headroom=False).figures
+    # The schematic has none of the wiring that the sizer allows on the first-stage output
+    return sizing.predict(committed_design(SIZING), spec.load(SPEC), tables, NOMINAL, card=False, headroom=False,
+                          wiring=0.0).figures
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory) -> dict[str, dict[str, float]]:
-    """loop_open.spice at 5 pF and 1 pF on the netlist built from the same sizing."""
+    """The loop bench (Tian's probe, as the sizer's model opens the loop) at 5 pF and 1 pF on the
+    netlist built from the same sizing."""
     folder = tmp_path_factory.mktemp("prediction")
     built = folder / "sensor_buffer.spice"
     built.write_text(netlist.subckt(miller.build(miller.load_sizing(SIZING))))
     found = {}
     for cload in ("5p", "1p"):
-        text = bench.render(probe.OPEN_DECK, [built], process=NOMINAL.process, passives=NOMINAL.passives,
+        text = bench.render(LOOP_DECK, [built], process=NOMINAL.process, passives=NOMINAL.passives,
                             vdd=NOMINAL.vdd, temp=NOMINAL.temp, params={"cload": cload})
-        found[cload] = bench.run(text, folder / cload, "open")
+        found[cload] = bench.run(text, folder / cload, "loop")
     return found
 
 
@@ -69,7 +58,7 @@ def test_committed_design_reads_back_every_device():
     assert design.devices["CC"].kind == "cap_mim_m3_1" and design.devices["M1"].kind == "nfet_01v8_lvt"
 
 
-def test_prediction_matches_the_open_loop_at_5_pf(predicted, simulated):
+def test_prediction_matches_the_loop_bench_at_5_pf(predicted, simulated):
     assert agrees(predicted["ugf_mhz"], predicted["phase_margin_deg"], simulated["5p"]), (predicted, simulated["5p"])
 
 
@@ -105,12 +94,12 @@ def test_garbled_or_missing_simulated_figure_fails():
 
 
 def test_missing_sizing_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(sizing.SizingError, match="no such file"):
         committed_design(tmp_path / "sizing.toml")
 
 
 def test_sizing_without_compensation_fails(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text(SIZING.read_text().replace("[compensation]", "[compensations]"))
-    with pytest.raises(KeyError, match="compensation"):
+    with pytest.raises(sizing.SizingError, match="no compensation"):
         committed_design(path)

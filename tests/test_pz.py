@@ -39,7 +39,8 @@ def predicted() -> Named:
     buffer = spec.load(SPEC)
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
     ops, levels = sizing.operating_point(committed_design(SIZING), buffer, tables, NOMINAL, card=False)
-    return smallsignal.predict(ops, levels["cc"], levels["rz"], CLOAD, buffer.design.wiring_ff * 1e-15)
+    # The schematic has none of the wiring that the sizer allows on the first-stage output
+    return smallsignal.predict(ops, levels["cc"], levels["rz"], CLOAD, 0.0)
 
 
 @pytest.fixture(scope="module")
@@ -247,11 +248,11 @@ def read_case(name: str) -> Singularities:
 
 
 @pytest.mark.parametrize("case, said", [
-    ("pz_iteration_limit.log", "iteration limit reached"),
-    ("pz_garbled.log", "not a pole or zero"),
-    ("pz_no_pole.log", "no pole"),
-    ("pz_lone_complex.log", "no conjugate"),
-    ("pz_error.log", "unknown subckt"),
+    ("pz_iteration_limit.out", "iteration limit reached"),
+    ("pz_garbled.out", "not a pole or zero"),
+    ("pz_no_pole.out", "no pole"),
+    ("pz_lone_complex.out", "no conjugate"),
+    ("pz_error.out", "unknown subckt"),
 ])
 def test_pz_output_that_is_not_a_result_fails(case, said):
     with pytest.raises(SmallSignalError, match=said):
@@ -259,7 +260,7 @@ def test_pz_output_that_is_not_a_result_fails(case, said):
 
 
 def test_complex_pair_is_reported_as_a_pair():
-    found = read_case("pz_order_rising.log")
+    found = read_case("pz_order_rising.out")
     assert [item.pair for item in found.poles] == [False, False, True, False]
     pair = found.poles[2]
     assert pair.value == complex(-4.1e8, 1.4e7)
@@ -302,8 +303,8 @@ PREDICTED = anchors(p1=1.0e4, p2=1.2e8, p3=4.0e8, mirror_pole=4.5e8, tail_pole=6
 
 
 def test_poles_in_either_order_take_the_same_names():
-    rising = smallsignal.match(read_case("pz_order_rising.log"), PREDICTED)
-    falling = smallsignal.match(read_case("pz_order_falling.log"), PREDICTED)
+    rising = smallsignal.match(read_case("pz_order_rising.out"), PREDICTED)
+    falling = smallsignal.match(read_case("pz_order_falling.out"), PREDICTED)
     assert rising == falling
     assert rising["p1"].value == -1.3e4 and rising["p2"].value == -9.7e7 and rising["tail_pole"].value == -6.6e8
     assert rising["p3"] == rising["mirror_pole"] == Singularity(complex(-4.1e8, 1.4e7))

@@ -14,6 +14,9 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 DESIGN = ROOT / "designs" / "sensor_buffer"
 NETLIST = DESIGN / "sensor_buffer.spice"
+DEVICES = tomllib.loads((DESIGN / "sizing.toml").read_text())["devices"]
+RZ_LENGTH = DEVICES["RZ"]["l"]
+RB_LENGTH = DEVICES["RB"]["l"]
 REPORT = ROOT / "doc" / "resistor_tc.md"
 HOT = sizing.Point("tt", "tt", "typical", 125.0, 1.8)
 
@@ -118,15 +121,15 @@ def test_swap_changes_only_the_model_of_rz_and_rb():
 
 def test_resistors_reads_width_and_length():
     found = resistor_tc.resistors(NETLIST.read_text())
-    assert found["XRZ"] == Resistor("XRZ", "sky130_fd_pr__res_xhigh_po_1p41", 1.41, 8.47)
-    assert found["XRB"].length == 110.43
+    assert found["XRZ"] == Resistor("XRZ", "sky130_fd_pr__res_xhigh_po_1p41", 1.41, RZ_LENGTH)
+    assert found["XRB"].length == RB_LENGTH
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: re.sub(r"(?m)^XRZ .*\n", "", text), "0 instances named XRZ"),
     (lambda text: re.sub(r"(?m)^(XRB .*\n)", r"\1\1", text), "2 instances named XRB"),
-    (lambda text: text.replace("L=8.47", "L=eight"), "not a number"),
-    (lambda text: text.replace("L=8.47", "W=8.47"), "not a res_xhigh_po instance"),
+    (lambda text: text.replace(f"L={RZ_LENGTH:g}", "L=eight"), "not a number"),
+    (lambda text: text.replace(f"L={RZ_LENGTH:g}", f"W={RZ_LENGTH:g}"), "not a res_xhigh_po instance"),
 ])
 def test_swap_of_a_garbled_netlist_fails(edit, message):
     with pytest.raises(ResistorTcError, match=message):
@@ -317,7 +320,7 @@ def test_committed_report_has_every_point(committed):
 
 
 @pytest.mark.xfail(strict=True, reason="ondel:miss:tc_crossover_cold: with the card's coefficient the crossover at "
-                   "ss_hh, -40 C, 1.62 V falls under 10 MHz (9.83 MHz), which sign-off's flat resistor cannot see")
+                   "ff_hh, -40 C, 1.62 V falls under 10 MHz (9.93 MHz), which sign-off's flat resistor cannot see")
 def test_committed_card_crossover_meets_the_limit(committed, buffer):
     lowest = min(figures["ugf_mhz"][1] for figures in committed.values())
     assert lowest >= buffer.limits.ugf_hz / 1e6
@@ -346,7 +349,7 @@ def test_hot_point_writes_its_report(hot):
 
 def test_hot_card_resistor_is_the_sizers(hot, tables):
     result, _ = hot
-    expected = Tables(tables, "tt", "typical", 125.0).resistance(1.41, 8.47, card=True)
+    expected = Tables(tables, "tt", "typical", 125.0).resistance(1.41, RZ_LENGTH, card=True)
     assert result.card["rz_kohm"] * 1e3 == pytest.approx(expected, rel=RESISTANCE_TOLERANCE)
 
 

@@ -492,7 +492,7 @@ def test_every_figure_has_four_significant_digits(searched):
         if line.startswith("["):
             table = line
         match = number.match(line)
-        if match and not table.startswith("[devices."):
+        if match and not table.startswith(("[devices.", "[search.exact]")):
             value = match.group(2)
             assert significant_digits(value) <= 4, line
             checked += 1

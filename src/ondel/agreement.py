@@ -160,21 +160,21 @@ def render(pairs: list[Pair], corners: list[str], origin: str) -> str:
         mine = [pair for pair in pairs if pair.figure == figure]
         if not mine:
             raise AgreementError(f"no pairs of {figure.row}")
-        unit = figure.unit
-        title = f"{figure.label[0].upper()}{figure.label[1:]} ({unit})"
-        lines += [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Corner", "     - Where", "     - Predicted", "     - Simulated", "     - Difference", ""]
-        rows = []
-        for corner in corners:
-            at = [pair for pair in mine if pair.simulated.corner == corner]
-            if at:
-                rows.append((corner, largest(at)))
+        rows = [(corner, largest([pair for pair in mine if pair.simulated.corner == corner]))
+                for corner in corners if any(pair.simulated.corner == corner for pair in mine)]
         rows.append(("worst point", worst_point(mine)))
+        cells = [("Corner", "Where", "Predicted", "Simulated", "Difference")]
         for name, pair in rows:
             share = "" if figure.kind == "degrees" else f" ({pair.size * 100:.1f}%)"
             flag = ", apart" if pair.apart else ""
-            lines += [f"   * - {name}", f"     - {pair.simulated.where}", f"     - {pair.predicted:.2f}",
-                      f"     - {pair.simulated.value:.2f}", f"     - {pair.difference:+.2f}{share}{flag}", ""]
+            cells.append((name, pair.simulated.where, f"{pair.predicted:.2f}", f"{pair.simulated.value:.2f}",
+                          f"{pair.difference:+.2f}{share}{flag}"))
+        widths = [max(len(row[column]) for row in cells) for column in range(len(cells[0]))]
+        rule = "  ".join("=" * width for width in widths)
+        title = f"{figure.label[0].upper()}{figure.label[1:]} ({figure.unit})"
+        lines += [title, "~" * len(title), "", rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+        lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+        lines += [rule, ""]
     return "\n".join(lines)
 
 

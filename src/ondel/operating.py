@@ -197,6 +197,11 @@ class Device:
             csb=values["capbs"] * width * source_share,
         )
 
+    def density_range(self, vds: float) -> tuple[float, float]:
+        """The least and greatest current density (A/um) that the rows weighing at vds all carry."""
+        used = [self.ladders[index][0] for index, _ in self._weights(vds)]
+        return float(max(math.exp(logs[0]) for logs in used)), float(min(math.exp(logs[-1]) for logs in used))
+
     def min_density(self) -> float:
         return float(max(math.exp(logs[0]) for logs, _ in self.ladders))
 

@@ -37,7 +37,9 @@ POINTS = (
     sizing.Point("tt", "tt", "typical", 27.0, 1.8),
     sizing.Point("tt", "tt", "typical", 125.0, 1.8),
     sizing.Point("ss_hh", "ss", "high", -40.0, 1.62),
+    sizing.Point("ff_hh", "ff", "high", -40.0, 1.62),
     sizing.Point("ff_ll", "ff", "low", 125.0, 1.98),
+    sizing.Point("ss_ll", "ss", "low", 125.0, 1.98),
 )
 
 # Figures of each run, with the report's label and format
@@ -213,27 +215,10 @@ def simulate(text: str, folder: Path, where: str, timeout: float = TIMEOUT_S) ->
 # Design and prediction
 
 def load_design(path: str | Path) -> sizing.Design:
-    """The sizer's design from a committed sizing.toml's [devices], [compensation] and [nominal] tables."""
     try:
-        table = tomllib.loads(read_text(Path(path), ResistorTcError))
-        devices = {
-            name: sizing.Sized(fields["kind"], fields["w"], fields["l"], fields.get("nf", 1), fields.get("group"),
-                               fields.get("count", 1))
-            for name, fields in table["devices"].items()
-        }
-        compensation = table["compensation"]
-        return sizing.Design(
-            devices=devices,
-            cc=compensation["cc_pf"] * 1e-12,
-            rz=compensation["rz_kohm"] * 1e3,
-            rb=compensation["rb_kohm"] * 1e3,
-            currents={name.removesuffix("_ua"): value * 1e-6 for name, value in table["nominal"].items()},
-            targets={},
-        )
-    except tomllib.TOMLDecodeError as error:
-        raise ResistorTcError(f"{path}: {error}") from None
-    except KeyError as error:
-        raise ResistorTcError(f"{path}: no {error.args[0]}") from None
+        return sizing.load_design(path)
+    except sizing.SizingError as error:
+        raise ResistorTcError(str(error)) from None
 
 
 def predict(design: sizing.Design, specification: specs.Spec, tables: Path, point: sizing.Point) -> dict[str, float]:

@@ -258,7 +258,11 @@ def load_design(path: str | Path) -> Design:
             currents={name.removesuffix("_ua"): value * 1e-6 for name, value in table["nominal"].items()},
             targets={},
         )
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such file") from None
+    except KeyError as error:
+        raise SizingError(f"{path}: no {error.args[0]}") from None
+    except (OSError, tomllib.TOMLDecodeError, TypeError) as error:
         raise SizingError(f"{path}: not a sizing ({type(error).__name__}: {error})") from None
 
 
