@@ -33,11 +33,11 @@ run of ours that will.
        grid point and keep R_Z at 1.41 um wide or narrower.
      - The sizer's loop model (``ondel.sizing.loop_gain``) solves the mirror, first-stage output,
        CC and RZ, output and tail nodes with every transistor's charges from the tables and 20 fF
-       of wiring, and holds 58 degrees at both loads at every grid point. Over the 42 points at
-       5 pF it was within 1.4 degrees of the loop bench (run of 2026-12-25, in
-       ``sensor_buffer.rst``), and a test holds it against the open-loop ``.ac`` at tt. On the
-       schematic ``spec:phase_margin/schematic`` is met at 60.5 degrees worst; after extraction
-       it is not run yet.
+       of wiring, opened by Tian's probe as the loop bench opens it, and holds 58 degrees at both
+       loads at every grid point. Over the 42 points at 5 pF it is within 0.54 degrees of the
+       schematic's loop bench (``method.rst``, run of 2026-12-25), and a test holds it against the
+       loop bench at tt. On the schematic ``spec:phase_margin/schematic`` is met at 60.5 degrees
+       worst; after extraction it is not run yet.
    * - R2
      - The bandwidth was budgeted on Eq. 6, but above the doublet the crossover follows RB and
        R_Z. At ss_hh, -40 C and 1.62 V the loop crosses at 8.7 to 9.7 MHz.
@@ -45,10 +45,12 @@ run of ours that will.
      - The sizer constrains the predicted crossover to 10 MHz at the slowest grid point, with RB's
        corner and the model card's temperature coefficient, and holds the tail's V_DS at 0.2 V or
        more at ss, -40 C and 1.62 V.
-     - The sizer's crossover constraint binds at 10.03 MHz predicted at ss_hh, -40 C, 1.62 V,
-       and its tail V_DS there is 0.238 V, with the body effect from a V_SB sweep. Tests hold the
-       prediction against the open-loop ``.ac`` at tt and the tail voltage against ngspice at
-       ss, -40 C, 1.62 V. ``spec:ugf/schematic`` is met at 10.91 MHz worst.
+     - The sizer's crossover constraint binds at 10.10 MHz predicted at ss_hh, -40 C, 1.62 V,
+       and its tail V_DS at ss_ll there is 0.237 V, with the body effect from a V_SB sweep. Tests
+       hold the prediction against the loop bench at tt and the tail voltage against ngspice at
+       ss, -40 C, 1.62 V. ``spec:ugf/schematic`` is met at 11.35 MHz worst. With the card's
+       coefficient the loop crosses at 9.93 MHz at ff_hh, -40 C, 1.62 V, where the sizer predicts
+       10.42 MHz (``ondel:miss:tc_crossover_cold``).
    * - R3
      - The simulated res_xhigh_po reads 2.58 kOhm per drawn square at 0.35 um, not 2 kOhm, and
        its temperature coefficient is lost in ngspice.
@@ -59,8 +61,9 @@ run of ours that will.
      - Characterisation gives resistance per micrometre for each kit width at the low, typical
        and high corners. ``test_resistor_per_micrometre`` holds it against the card's 2000 Ohm
        per square over w - 0.056 um and against a third length in ngspice, and
-       ``test_ngspice_drops_the_resistor_temperature_coefficient`` shows the flat table. The
-       temperature-coefficient bench is not built yet and comes with the buffer schematic.
+       ``test_ngspice_drops_the_resistor_temperature_coefficient`` shows the flat table.
+       ``ondel resistor-tc`` runs the loop bench with RZ and RB on a linear resistor that carries
+       the card's coefficients, at seven points, and ``sensor_buffer.rst`` states the gap.
    * - R4
      - CI would take about 76 minutes on two cores with one ngspice process per
        characterisation point and the class-AB grid.
@@ -75,14 +78,19 @@ run of ours that will.
      - high
      - ``.pz`` runs on a linear small-signal netlist built from the ``.op`` values. An
        iteration-limit message fails the test.
-     - Not built yet. The sizer's pole-zero test comes with the loop model.
+     - ``ondel.smallsignal`` builds the linear netlist from the ``.op`` of
+       ``benches/smallsignal_op.spice`` and runs ``.pz`` on it. ``tests/test_pz.py`` holds p2, z,
+       p3 and the mirror pole within 25% of the sizer's at tt (they lie within 1.6%), z within 25%
+       of p2, and the linear netlist's crossover within 5% of the transistor netlist's.
    * - R6
      - Halving C_C in the netlist alone leaves the margin at 58.7 to 62.9 degrees, because the
        crossover above the doublet does not depend on C_C.
      - medium
      - The fault cc_halved patches Eq. 6 ahead of Eq. 2, so R_Z follows the halved C_C. A test
        holds that the sizing's R_Z equals Eq. 2 of its own C_C.
-     - Not built yet. The fault comes with the buffer schematic and its loop bench.
+     - The fault cc_halved halves C_C in ``devices_from_optimum`` ahead of Eq. 2, and signoff
+       catches it on ``spec:phase_margin/schematic`` at all 42 points (34.9 to 43.5 degrees).
+       ``test_rz_is_eq2_of_the_sizing_own_cc`` holds R_Z to Eq. 2 of the committed C_C.
    * - R7
      - Eq. 14 assumes C_C much smaller than C_2. Solving Eq. 11 exactly gives 18% more current
        for our block and no solution above about 740 MHz, where Eq. 14 still returns one.
@@ -155,7 +163,7 @@ ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those r
        corner, which is at least 30.5 uA in M7 at the slowest one, and the step bench must run on
        the schematic before layout.
      - The sizer takes both slew constraints at every grid point on the card's bias span, as far
-       as the supply row allows. They cannot both hold: the best is 3.09 V/us predicted at ss_hh,
+       as the supply row allows. They cannot both hold: the best is 3.11 V/us predicted at ss_hh,
        -40 C, 1.62 V, and ``sizing.toml`` lists slew as missed. The step bench runs on the
        schematic at the seven corners (stretch row).
    * - S2
@@ -181,8 +189,8 @@ ngspice 45 and the sky130A models under ``$PDK_ROOT``; their figures are those r
        datasheet, and the loop bench checks phase margin at that minimum as well as at 5 pF.
      - The port table of ``sensor_buffer.rst`` states 1 pF to 5 pF, the sizer holds 58 degrees
        predicted at 1 pF as well as at 5 pF, and ``spec:phase_margin_min_load/schematic`` is met
-       at 67.8 degrees worst. The 0.2 pF stretch row misses at 53.0 degrees (ss_hh). The datasheet
-       is not built yet.
+       at 65.4 degrees worst. The 0.2 pF stretch row misses at 47.6 degrees (ss_hh) and 52.0
+       degrees (ff_hh). The datasheet is not built yet.
 
 Third review
 ------------
@@ -210,17 +218,20 @@ from "Design review of the plan", its review of the load range and slew rate.
        the sizing, and both patches go there.
      - ``ondel.sizing.devices_from_optimum`` runs once, after the search, which predicts with its
        own ``search_design``. A test holds that both give the same devices for the same optimum.
-       The faults themselves are not built yet (``ondel:fault:rz_uncancelled`` and
-       ``ondel:fault:cc_halved``).
+       The faults rz_uncancelled and cc_halved patch that step and are rebuilt with ``ondel size
+       --from`` the committed search targets. ``tests/test_faults.py`` holds that each faulted
+       sizing differs from the clean one in RZ (and CC) alone, and signoff catches both on
+       ``spec:phase_margin/schematic`` at all 42 points (32.6 to 43.0 and 34.9 to 43.5 degrees).
    * - T2
      - The supply row is met only because ngspice drops RB's temperature coefficient: a nominal
        58 uA is 91 uA on ngspice's span but 113 uA on the card's at 125 C, low R, 1.98 V.
      - high
      - Supply current and slew are evaluated on the card's span, as the crossover is.
      - The sizer's predictions carry the card's coefficients (``ondel.operating.card_factor``,
-       held against the model card by a test). Its supply constraint binds at 94.3 uA predicted
-       at ff_ll, 125 C, 1.98 V, where ngspice gives 73.8 uA at most over the grid. The
-       temperature-coefficient bench is not built yet (``ondel:bench:resistor_tc``).
+       held against the model card by a test). Its supply constraint binds at 94.8 uA predicted
+       at ff_ll, 125 C, 1.98 V, where ngspice gives 75.4 uA at most over the grid. The
+       temperature-coefficient bench gives 94.9 uA at ss_ll, 125 C, 1.98 V with the card
+       resistor, against 75.4 uA with the kit's (``sensor_buffer.rst``).
    * - T3
      - A 0.5 V step does not fit the input range at ss, -40 C, 1.62 V, and a 10 to 90% slew can
        come from an output that does not follow.

@@ -23,8 +23,8 @@ the 0.25 and 0.9 V rows alone its DC gain was up to 3.3 dB off the loop bench, b
 C_dd of the output devices and of the input pair near 0.15 V do not follow a straight line between them. Each device is one finger 5 um wide, with source and drain
 areas of our drawn transistor (0.285 um of diffusion past the gate). One ngspice process serves each corner (tt, ss, ff,
 sf, fs, and ll and hh for the passives) and loops over everything in its control block, because
-loading the kit's models costs about 4 s a process. In the runs of 2026-12-25 the seven corners
-took about 12 s with ``--jobs 3``, each corner 3.4 to 3.9 s.
+loading the kit's models costs about 4 s a process. In the two-core CI run of 2026-12-25, two
+corners at a time, each transistor corner took 7.0 to 8.0 s and each passive corner about 4.6 s.
 The tables go to ``build/char/`` as one ``.npz`` file per device, length, corner and temperature.
 
 The figures come from BSIM4's operating-point outputs:

@@ -63,28 +63,28 @@ Circuit
      - tail
    * - M6
      - pfet_01v8
-     - 49.4 / 0.5, 10
+     - 47.7 / 0.5, 10
      - second stage
    * - M7
      - nfet_01v8
-     - 405 / 4, 81
+     - 390 / 4, 78
      - second-stage sink
    * - CC
      - cap_mim_m3_1
-     - 22.94 x 22.94
-     - Miller capacitor, 1.07 pF, bottom plate (met3) on out
+     - 23.04 x 23.04
+     - Miller capacitor, 1.08 pF, bottom plate (met3) on out
    * - RZ
      - res_xhigh_po
-     - 1.41 x 8.47
-     - nulling resistor, 12.6 kOhm, from the first-stage output to CC's top plate
+     - 1.41 x 8.39
+     - nulling resistor, 12.4 kOhm, from the first-stage output to CC's top plate
    * - MB1, MB2
      - nfet_01v8
      - 40 / 2, 8 and 320 / 2, 64
      - beta multiplier, K = 8
    * - RB
      - res_xhigh_po
-     - 1.41 x 110.43
-     - beta multiplier resistor, 163 kOhm, RZ's width and orientation
+     - 1.41 x 105.13
+     - beta multiplier resistor, 155 kOhm, RZ's width and orientation
    * - MB3, MB4, MB5
      - pfet_01v8
      - 10 / 4, 2
@@ -125,15 +125,15 @@ Bias and start-up
 
 MB1 to MB4 and RB form a beta multiplier with K = 8 in weak inversion. MB2's source sits I_B*RB
 above the bulk, so its V_GS includes the body effect, and the sizer solves V_GS(MB1) - V_GS(MB2) =
-I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V. I_B is 0.42 uA at tt,
-27 C. MB5 copies it into MB6, the diode of the sink group, and M5 and M7 mirror MB6 at 24 and 81
-fingers for 10.0 uA in the tail and 33.6 uA in M7. The core and its copy are 4 um long, because a
+I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V. I_B is 0.44 uA at tt,
+27 C. MB5 copies it into MB6, the diode of the sink group, and M5 and M7 mirror MB6 at 24 and 78
+fingers for 10.5 uA in the tail and 34.0 uA in M7. The core and its copy are 4 um long, because a
 shorter mirror lets the bias follow the supply and the supply row is the one that binds.
 
-The bias follows T/RB, so every g_m that it feeds scales with 1/RB and R_Z*g_m2 stays between 5.7 and 6.8 over
+The bias follows T/RB, so every g_m that it feeds scales with 1/RB and R_Z*g_m2 stays between 5.6 and 6.7 over
 the grid. GBW still moves with RB*C_C, so the nominal crossover sits near 15 MHz to keep 10 MHz at
-the slowest point. With the model card's temperature coefficient for RB the bias spans 0.56 to
-2.07 times its tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer
+the slowest point. With the model card's temperature coefficient for RB the bias spans 0.55 to
+2.03 times its tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer
 evaluates crossover, supply current and slew on the card's span itself. The body's tc1 is
 -1.47e-3 - 5e-7*R_s per kelvin with the corner's sheet resistance (1700, 2000 or 2300 Ohm), as the
 combined library that the benches load writes it. The kit's reference model file writes the same
@@ -150,7 +150,7 @@ to charge the 12 pF of gate on nbias, past the 20 us row.
 Headroom at 1.62 V
 ------------------
 
-With the input at V_DD/2 = 0.81 V, the sizer predicts 0.238 V on the tail at ss_ll, -40 C and
+With the input at V_DD/2 = 0.81 V, the sizer predicts 0.237 V on the tail at ss_ll, -40 C and
 1.62 V, the worst of the ss points, against the 0.2 V it must keep. The prediction includes the
 pair's body effect from the V_SB sweep, and takes the lower of the two values with and without the
 resistor card's temperature coefficient, because less bias at the cold point leaves more V_DS. The step bench's extremes are another matter. At V_DD/2 -
@@ -169,7 +169,8 @@ V_GS1. At each step it turns the optimum into devices and predicts the loop at a
 grid (7 corners, -40, 27 and 125 C, 1.62 and 1.98 V) and at 5 pF and 1 pF. The loop model is the
 full nodal solve of the mirror, first-stage output, CC and RZ, output and tail nodes, with every
 transistor's g_m, g_mbs, g_ds and BSIM4's non-reciprocal charges from the tables, and 20 fF of
-wiring on the first-stage output. Once the least-current sizing meets every constraint, the slew
+wiring on the first-stage output. The loop is opened as the loop bench opens it, by both injections
+of Tian's probe, so M1's gate loads the output. Once the least-current sizing meets every constraint, the slew
 that the method is given is raised as far as the supply row allows, less 5% for extraction.
 A separate step then writes C_C by Eq. 6, R_Z by Eq. 2 at 5 pF and the devices, and predicts the
 written sizing once more.
@@ -186,32 +187,32 @@ The constraints of ``make sizing`` of 2026-12-25, from ``designs/sensor_buffer/s
      - binds
    * - crossover
      - at least 10 MHz
-     - 10.03 MHz
+     - 10.10 MHz
      - ss_hh, -40 C, 1.62 V
      - yes
    * - phase margin, 5 pF
      - at least 58 degrees
-     - 58.8 degrees
+     - 58.4 degrees
      - ss_ll, 125 C, 1.62 V
      - yes
    * - phase margin, 1 pF
      - at least 58 degrees
-     - 61.6 degrees
+     - 68.5 degrees
      - ff_hh, 125 C, 1.98 V
      -
    * - supply current
      - at most 95 uA
-     - 94.3 uA
+     - 94.8 uA
      - ff_ll, 125 C, 1.98 V
      - yes
    * - tail V_DS
      - at least 0.2 V
-     - 0.238 V
+     - 0.237 V
      - ss_ll, -40 C, 1.62 V
      -
    * - DC gain at ff, 125 C
      - at least 66 dB
-     - 72.5 dB
+     - 74.7 dB
      - ff_ll, 125 C, 1.62 V
      -
    * - input and mirror area
@@ -221,14 +222,14 @@ The constraints of ``make sizing`` of 2026-12-25, from ``designs/sensor_buffer/s
      - yes
    * - slew
      - at least 5 V/us
-     - 3.09 V/us
+     - 3.11 V/us
      - ss_hh, -40 C, 1.62 V
      - missed
 
 The slew cannot hold together with the supply row. The bias is at its lowest at the cold, high-R
 point and at its highest at the hot, low-R one, 3.7 times apart on the card's span, so 5 V/us at
 the one would take far more than 95 uA at the other. The sizer sizes to the supply row and prints
-the best slew, which is the 3.09 V/us above. The slew row is a stretch row.
+the best slew, which is the 3.11 V/us above. The slew row is a stretch row.
 
 Schematic figures
 -----------------
@@ -245,11 +246,11 @@ Schematic figures
      - at
    * - dc_gain
      - at least 60 dB
-     - 73.1 dB
+     - 73.0 dB
      - sf, -40 C, 1.62 V
    * - ugf, 5 pF
      - at least 10 MHz
-     - 10.91 MHz
+     - 11.35 MHz
      - ff_hh, -40 C, 1.62 V
    * - phase_margin, 5 pF
      - at least 55 degrees
@@ -257,11 +258,11 @@ Schematic figures
      - ss_ll, -40 C, 1.62 V
    * - phase_margin_min_load, 1 pF
      - at least 55 degrees
-     - 67.8 degrees
+     - 65.4 degrees
      - fs, 125 C, 1.98 V
    * - supply_current
      - at most 100 uA
-     - 73.8 uA
+     - 75.4 uA
      - ss_ll, 125 C, 1.98 V
    * - startup
      - at most 20 us
@@ -273,26 +274,30 @@ Schematic figures
      - tt, 30 samples
    * - phase_margin_no_load, 0.2 pF (stretch)
      - at least 55 degrees
-     - 53.0 degrees, missed
+     - 47.6 degrees, missed
      - ss_hh
    * - slew (stretch)
      - at least 5 V/us
-     - 4.20 V/us, missed, and no figure at ss_ll, where the output stays 16.3 mV off
+     - 4.21 V/us, missed, and no figure at ss_ll, where the output stays 16.4 mV off
      - ff_ll
 
-The supply current in ngspice peaks at 73.8 uA, well under the sizer's 94.3 uA, because ngspice
+The supply current in ngspice peaks at 75.4 uA, well under the sizer's 94.8 uA, because ngspice
 leaves RB at its 27 C value: on silicon RB falls by about 22% at 125 C and the current rises with
-it. The loop at 0.2 pF misses its stretch row at one of the seven corners.
+it. The loop at 0.2 pF misses its stretch row at two of the seven corners (ss_hh and ff_hh). It
+lost 5.4 degrees against the sizing before the loop model was mended. The mended model crosses
+lower at 5 pF, because M1's gate now loads the output, so the search raised g_m1 by 4% to keep
+10 MHz at the slowest point, while g_m2 stayed where the slew put it, and nothing in the sizer
+holds the 0.2 pF margin.
 
 Prediction against ngspice
 --------------------------
 
-Over the 42 grid points at 5 pF, with the card's coefficient left out so that both see the same
-resistor, the sizer's predictions of the written design differed from the loop bench by at most
-2.5 uA of supply current, 1.5 MHz of crossover and 1.4 degrees of margin, and by at most 3.3 dB of
-DC gain (run of 2026-12-25, ``ondel.bench`` on ``benches/loop.spice``). At 1 pF the prediction is
-pessimistic by up to 16.6 degrees, because the light load's crossover sits where the loop gain
-flattens between the zero and the output pole, and small errors in g_m2 move it a long way.
+``method.rst`` holds the sizer's predictions of the written design against this sign-off run at
+every corner. With the card's coefficient and the wiring left out, so that both see the same
+circuit, they differ by at most 7.7% of crossover, 0.54 degrees of margin at 5 pF, 1.0 dB of DC gain
+and 5.1% of supply current. At 1 pF the prediction is up to 6.2 degrees low at the ff and sf
+corners, where the kit gives a finger of a wide device less current than the one-finger tables
+(``ondel:miss:finger_shift``).
 
 Resistor temperature coefficient
 --------------------------------
@@ -303,15 +308,18 @@ heads keep their coefficient, and they are about 1% of R_Z. On silicon the body 
 card, with tc1 = -2.47e-3/K at the typical corner, so RB is 17% higher at -40 C and 22% lower at
 125 C, and the bias follows it.
 
-``ondel resistor-tc designs/sensor_buffer`` (``make resistor-tc``) runs the loop bench twice at five
-points at 5 pF. The first run is the block as sign-off sees it. For the second we swap the model of
-XRZ and XRB in a copy of the netlist for a subcircuit of our own, in which the characterised heads
-and body are two linear resistors whose models carry the card's tc1 and tc2 for that resistor
-corner, with the kit's end capacitances to the substrate. It leaves out the kit's voltage
-coefficients, which move R_Z by about 0.05% at the block's voltages. R_Z is read from a lone copy of
-RZ at 1 uA in the same deck, and g_m2 is M6's g_m in the same .op. A lone card resistor agrees with
-the sizer's card value within 0.5% at -40 C and 125 C. The full table is in ``resistor_tc.md``, and
-these are the figures that the datasheet must qualify:
+``ondel resistor-tc designs/sensor_buffer`` (``make resistor-tc``) runs the loop bench twice at seven
+points at 5 pF: tt at -40, 27 and 125 C, the sizer's slowest point (ss_hh, -40 C, 1.62 V), sign-off's
+own slowest point (ff_hh, -40 C, 1.62 V) and the two points of highest supply current (ff_ll and
+ss_ll at 125 C and 1.98 V). The first run is the block as sign-off sees it. For the second we swap
+the model of XRZ and XRB in a copy of the netlist for a subcircuit of our own, in which the
+characterised heads and body are two linear resistors whose models carry the card's tc1 and tc2
+for that resistor corner, with the kit's end capacitances to the substrate. It leaves out the kit's
+voltage coefficients, which move R_Z by about 0.05% at the block's voltages. R_Z is read from a lone
+copy of RZ at 1 uA in the same deck, and g_m2 is M6's g_m in the same .op. A lone card resistor
+agrees with the sizer's card value within 0.5% at -40 C and 125 C. The full table, from the run of
+2026-12-25 on the committed sizing, is in ``resistor_tc.md``, and these are the figures that the
+datasheet must qualify:
 
 .. list-table::
    :header-rows: 1
@@ -323,49 +331,56 @@ these are the figures that the datasheet must qualify:
      - sizer (card)
    * - tt, -40 C, 1.8 V
      - supply current
-     - 35.4 uA
-     - 30.2 uA
-     - 30.7 uA
+     - 36.2 uA
+     - 30.9 uA
+     - 31.2 uA
    * - ss_hh, -40 C, 1.62 V
      - crossover
-     - 11.22 MHz
-     - 9.83 MHz
-     - 10.03 MHz
+     - 11.68 MHz
+     - 10.24 MHz
+     - 10.10 MHz
+   * - ff_hh, -40 C, 1.62 V
+     - crossover
+     - 11.35 MHz
+     - 9.93 MHz
+     - 10.42 MHz
    * - tt, 125 C, 1.8 V
      - supply current
-     - 61.0 uA
-     - 78.3 uA
-     - 79.3 uA
+     - 62.3 uA
+     - 79.9 uA
+     - 80.4 uA
    * - ff_ll, 125 C, 1.98 V
      - supply current
-     - 72.5 uA
-     - 91.3 uA
-     - 94.3 uA
-   * - ff_ll, 125 C, 1.98 V
+     - 74.1 uA
+     - 93.3 uA
+     - 94.8 uA
+   * - ss_ll, 125 C, 1.98 V
+     - supply current
+     - 75.4 uA
+     - 94.9 uA
+     - 94.2 uA
+   * - ss_ll, 125 C, 1.98 V
      - phase margin
-     - 62.8 degrees
-     - 61.4 degrees
-     - 60.4 degrees
+     - 62.2 degrees
+     - 60.8 degrees
+     - 59.5 degrees
 
-At the hot end sign-off understates the supply current by about a fifth. At ff_ll, 125 C and 1.98 V
-the block draws 91.3 uA with the card resistor against the 72.5 uA that sign-off reports, which is
-still under the 100 uA row. The crossover is 3.3 MHz higher there and the margin 1.4 degrees lower,
-with 61.4 degrees left.
+At the hot end sign-off understates the supply current by about a quarter. At ss_ll, 125 C and
+1.98 V the block draws 94.9 uA with the card resistor against the 75.4 uA that sign-off reports,
+which is still under the 100 uA row but leaves little for extraction. The crossover is 3.3 MHz
+higher there and the margin 1.4 degrees lower, with 60.8 degrees left.
 
-At the cold end sign-off overstates the crossover. At ss_hh, -40 C and 1.62 V it reports 11.22 MHz,
-but with the card resistor the loop crosses at 9.83 MHz, under the 10 MHz row, although the sizer
-predicted 10.03 MHz. The test that holds the card crossover to the row stays in as the expected
-failure ``ondel:miss:tc_crossover_cold``. The supply current at the cold points is about 5 uA lower
-than sign-off's and the margin about 0.9 degrees higher, so neither row is at risk there.
+At the cold end sign-off overstates the crossover by about 1.4 MHz. At ss_hh, -40 C and 1.62 V the
+card resistor gives 10.24 MHz, as the sizer predicted. At ff_hh, -40 C and 1.62 V, which sign-off
+reports at 11.35 MHz, the loop crosses at 9.93 MHz, under the 10 MHz row, where the sizer predicted
+10.42 MHz. The sizer is optimistic there for the reason that makes it pessimistic at 1 pF: away from
+tt a finger of a wide device carries less current than the one-finger tables say. The test that
+holds the card crossover to the row stays in as the expected failure ``ondel:miss:tc_crossover_cold``.
+The supply current at the cold points is about 5 uA lower than sign-off's and the margin about
+0.9 degrees higher, so neither row is at risk there.
 
-Sign-off's own slowest point is ff_hh at -40 C and 1.62 V (10.91 MHz), which is not among the five.
-``ondel resistor-tc designs/sensor_buffer --point ff_hh:-40:1.62 --point ss_ll:125:1.98`` gives
-9.52 MHz there with the card resistor, against the sizer's 10.37 MHz, and 92.9 uA at ss_ll, 125 C
-and 1.98 V, the highest supply current we found. So the sizer's crossover is 2% to 9% optimistic on
-the card resistor at the cold points, and its 0 to 2% band above 10 MHz is not enough.
-
-R_Z*g_m2 does not hold as tightly as T/RB suggests. When RB falls by 22% at 125 C, g_m2 rises by
-only 21%, because M6 is not deep in weak inversion. With the card resistor R_Z*g_m2 goes from 6.27
-at -40 C to 6.03 at 125 C (tt, 1.8 V), where the flat resistor gives 6.08 and 6.40, so the zero
-drifts the other way from what sign-off shows. Over the five points the card resistor moves the
-margin by at most 1.4 degrees.
+R_Z*g_m2 does not hold exactly as T/RB suggests. When the card resistor falls by 22% at 125 C, g_m2
+rises by 25% (tt, 1.8 V), short of the 28% that 1/RB would give, because M6 is not deep in weak
+inversion. With the card resistor R_Z*g_m2 goes from 6.28 at -40 C to 5.96 at 125 C, where the flat
+resistor gives 6.03 and 6.33, so the zero drifts the other way from what sign-off shows. Over the
+seven points the card resistor moves the margin by at most 1.4 degrees.

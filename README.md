@@ -24,7 +24,7 @@ make          # builds the device tables, the sizing, every layout and netlist i
 make test     # pytest, then the whole sign-off
 ```
 
-`make` runs the chain from source: `make characterise`, `make sizing` (about two minutes) and
+`make` runs the chain from source: `make characterise`, `make sizing` (about four minutes) and
 `make buffer`, and `make designs` copies the results over the committed files. It creates a Python virtual environment in `build/venv` and installs the package with its
 dependencies (numpy, scipy, klayout, jinja2, matplotlib, and pytest for the tests) from PyPI. It
 needs Python 3.11 or newer.
@@ -57,7 +57,7 @@ ondel plot designs/sensor_buffer/method.toml --out doc/method_tt_27.png
 ```
 
 `ondel characterise` sweeps V_GS for nfet_01v8, pfet_01v8 and their lvt versions at four lengths,
-three temperatures and two drain voltages, at tt, ss, ff, sf and fs, and measures res_xhigh_po and
+three temperatures and five drain voltages, at tt, ss, ff, sf and fs, and measures res_xhigh_po and
 cap_mim_m3_1 at their low, typical and high corners. It runs the corners in parallel, one ngspice
 thread each, and prints a line as each corner ends. `ondel size` finds the method's optimum at every
 process corner and temperature of the specification, compares it with Eq. 21 and with the
@@ -73,8 +73,20 @@ with the ones that `make` rebuilds. `doc/method.rst` explains the method as we a
 worked example, and `doc/sensor_buffer.rst` the sizing of the buffer. `make figures` redraws the
 method's figure.
 
+`ondel size specs/sensor_buffer.toml --from designs/sensor_buffer/sizing.toml` skips the search and
+writes the sizing again from the search targets that the file records to every digit, in about 3 s.
+It writes no `method.toml`.
+
+`ondel agreement specs/sensor_buffer.toml` holds the sizer's predictions against the `values.csv` of
+a sign-off run on the schematic, corner by corner, and `doc/method.rst` gives the table of the
+committed sizing. `tests/test_pz.py` checks the sizer's poles and zeros against ngspice's `.pz` on a
+linear netlist (see Benches).
+
 The planted fault gamma_swap exchanges Gamma1 and Gamma2 in Eq. 14. signoff runs the method's
-long-channel acceptance tests (`make check-method`) on the patched copy, and they must fail.
+long-channel acceptance tests (`make check-method`) on the patched copy, and they must fail. The
+faults rz_uncancelled (R_Z written as 1/g_m2) and cc_halved (C_C halved ahead of Eq. 2) patch the
+step that writes the sizing after the search. signoff rebuilds the sizing with `--from` and the
+netlist, and both must fail `spec:phase_margin/schematic`.
 
 ## Building the buffer
 
@@ -116,7 +128,7 @@ linear netlist for ngspice's `.pz` (see `doc/method.rst`).
 
 `ondel resistor-tc designs/sensor_buffer` (`make resistor-tc`) is a design bench of our own, not
 signed off. ngspice drops the temperature coefficient of res_xhigh_po's body, so it runs the loop
-bench at five points twice, once on the kit's resistor and once with RZ and RB on a linear copy
+bench at seven points twice, once on the kit's resistor and once with RZ and RB on a linear copy
 that carries the model card's tc1 and tc2, and writes both next to the sizer's prediction in
 `build/resistor_tc/resistor_tc.md`. The make target copies that report to `doc/resistor_tc.md`.
 `--point CORNER:TEMP:VDD` runs other points instead.
