@@ -282,7 +282,7 @@ def test_conjugate_is_matched_within_its_tolerance(offset, paired):
 
 
 def test_eigenvalues_of_a_two_stage_pencil():
-    """The plain Miller amplifier by hand: its poles are the quadratic's roots and its zero is g_m2/C_C."""
+    """The plain Miller amplifier in closed form: its poles are the quadratic's roots and its zero is g_m2/C_C."""
     nodes = ("first", "out", "inn")
     g = np.array([[1 / R1, 0.0, G1], [G2, 1 / R2, 0.0], [0.0, 0.0, 0.0]])
     c = np.array([[C1 + CC, -CC, 0.0], [-CC, C2 + CC, 0.0], [0.0, 0.0, 0.0]])
