@@ -1,4 +1,3 @@
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,9 +17,6 @@ UGF_TOLERANCE = 0.10
 MARGIN_TOLERANCE_DEG = 2.0
 
 
-committed_design = sizing.load_design
-
-
 def agrees(ugf_mhz: float, margin_deg: float, found: dict[str, float]) -> bool:
     """The predicted crossover within 10% of the simulated one, and the margin within 2 degrees."""
     return (abs(ugf_mhz / found["ugf_mhz"] - 1) <= UGF_TOLERANCE
@@ -33,7 +29,7 @@ def predicted() -> dict[str, float]:
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
     # The schematic has none of the wiring that the sizer allows on the first-stage output
-    return sizing.predict(committed_design(SIZING), spec.load(SPEC), tables, NOMINAL, card=False, headroom=False,
+    return sizing.predict(sizing.load_design(SIZING), spec.load(SPEC), tables, NOMINAL, card=False, headroom=False,
                           wiring=0.0).figures
 
 
@@ -53,7 +49,7 @@ def simulated(tmp_path_factory) -> dict[str, dict[str, float]]:
 
 
 def test_committed_design_reads_back_every_device():
-    design = committed_design(SIZING)
+    design = sizing.load_design(SIZING)
     assert set(design.devices) == set(miller.PARTS)
     assert design.devices["CC"].kind == "cap_mim_m3_1" and design.devices["M1"].kind == "nfet_01v8_lvt"
 
@@ -95,11 +91,11 @@ def test_garbled_or_missing_simulated_figure_fails():
 
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="no such file"):
-        committed_design(tmp_path / "sizing.toml")
+        sizing.load_design(tmp_path / "sizing.toml")
 
 
 def test_sizing_without_compensation_fails(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text(SIZING.read_text().replace("[compensation]", "[compensations]"))
     with pytest.raises(sizing.SizingError, match="no compensation"):
-        committed_design(path)
+        sizing.load_design(path)

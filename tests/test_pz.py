@@ -7,7 +7,6 @@ import pytest
 from ondel import bench, probe, sizing, smallsignal, spec
 from ondel.operating import Bias, Tables
 from ondel.smallsignal import Named, Placed, Singularities, Singularity, SmallSignalError
-from test_prediction import committed_design
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -38,7 +37,7 @@ def predicted() -> Named:
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     buffer = spec.load(SPEC)
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
-    ops, levels = sizing.operating_point(committed_design(SIZING), buffer, tables, NOMINAL, card=False)
+    ops, levels = sizing.operating_point(sizing.load_design(SIZING), buffer, tables, NOMINAL, card=False)
     # The schematic has none of the wiring that the sizer allows on the first-stage output
     return smallsignal.predict(ops, levels["cc"], levels["rz"], CLOAD, 0.0)
 
@@ -167,7 +166,7 @@ def test_builder_reproduces_the_loop_model_on_the_same_devices(tmp_path):
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     buffer = spec.load(SPEC)
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
-    ops, levels = sizing.operating_point(committed_design(SIZING), buffer, tables, NOMINAL, card=False)
+    ops, levels = sizing.operating_point(sizing.load_design(SIZING), buffer, tables, NOMINAL, card=False)
     wiring = buffer.design.wiring_ff * 1e-15
     model = smallsignal.predict(ops, levels["cc"], levels["rz"], CLOAD, wiring)
     text = smallsignal.linear_netlist(smallsignal.signal_path(ops), levels["rz"], levels["cc"], CLOAD, {"first": wiring})

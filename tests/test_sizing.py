@@ -26,16 +26,6 @@ def lengths_of(data: dict) -> tuple[float, float]:
     return data["devices"]["M1"]["l"], data["devices"]["M6"]["l"]
 
 
-def design_of(data: dict) -> Design:
-    """The devices of a sizing.toml, as operating_point reads them."""
-    devices = {
-        name: Sized(fields["kind"], fields["w"], fields["l"], fields.get("nf", 1), fields.get("group"), fields.get("count", 1))
-        for name, fields in data["devices"].items()
-    }
-    compensation = data["compensation"]
-    return Design(devices, compensation["cc_pf"] * 1e-12, compensation["rz_kohm"] * 1e3, compensation["rb_kohm"] * 1e3, {}, {})
-
-
 @pytest.fixture(scope="module")
 def context(buffer, tables, committed) -> sizing.Context:
     return sizing.Context(buffer, tables, lengths_of(committed))
@@ -43,7 +33,7 @@ def context(buffer, tables, committed) -> sizing.Context:
 
 @pytest.fixture(scope="module")
 def predictions(buffer, context, committed) -> list[Prediction]:
-    design = design_of(committed)
+    design = sizing.load_design(SIZING)
     return [sizing.predict(design, buffer, context.at(point), point) for point in context.points]
 
 
@@ -286,7 +276,7 @@ def test_positive_feedback_has_no_margin():
 @pytest.fixture(scope="module")
 def nominal(buffer, context, committed):
     point = Point("tt", "tt", "typical", 27.0, 1.8)
-    return sizing.operating_point(design_of(committed), buffer, context.nominal, point, card=False)
+    return sizing.operating_point(sizing.load_design(SIZING), buffer, context.nominal, point, card=False)
 
 
 def test_loop_gain_is_eq1_with_an_ideal_mirror_and_no_device_capacitance(nominal):
@@ -532,7 +522,7 @@ def test_tail_keeps_its_floor_at_half_the_supply(predictions):
 
 
 def test_step_extremes_blocked_at_the_lowest_supply_are_named(predictions, buffer, context, committed):
-    design = design_of(committed)
+    design = sizing.load_design(SIZING)
     for found in cold_slow(predictions):
         point = found.point
         _, low = sizing.operating_point(design, buffer, context.at(point), point, True, point.vdd / 2 - 0.25)

@@ -13,7 +13,8 @@ PASSIVES = ("typical", "low", "high")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 DEFINED = re.compile(r"(?im)^\s*\.(?:cs)?param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 FAILURES = (
     re.compile(r"^\s*Error\b", re.IGNORECASE),
     re.compile(r"\bmeas(?:ure)?\b.*\bfail", re.IGNORECASE),

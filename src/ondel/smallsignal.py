@@ -56,7 +56,7 @@ OUTPUT = "out"
 # The sensing capacitor of the derivative sources; any value works, this one keeps the gains near 0.1
 SENSE_FARADS = 1e-12
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = bench.NUMBER
 VALUE_LINE = re.compile(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 PZ_LINE = re.compile(rf"^\s*(pole|zero)\((\d+)\)\s*=\s*({NUMBER})\s*,\s*({NUMBER})\s*$", re.IGNORECASE)
 PZ_START = re.compile(r"^\s*(pole|zero)\(", re.IGNORECASE)
@@ -466,8 +466,8 @@ def predict(ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: fl
     """The loop model's poles and zeros, named by the closed forms of estimates().
 
     The five poles take the names p1, p2, p3, mirror_pole and tail_pole, and the zeros the name z,
-    one to one with the least total distance between |s| and the closed forms on a log scale. On our
-    buffer p3 and the mirror pole couple into a complex pair, which then carries both names.
+    one to one with the least total distance between |s| and the closed forms on a log scale. A complex
+    pair can carry two names (on our buffer the mirror and tail poles).
     """
     g, c = sizing.loop_matrices(ops, cc, rz, cload, wiring)
     found = eigenvalues(g, c)
