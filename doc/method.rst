@@ -344,8 +344,11 @@ Over all 42 points the largest differences are 0.98 MHz (7.7%) of crossover, 0.5
 at 5 pF, 6.16 degrees at 1 pF, 1.03 dB of DC gain and 1.72 uA (5.1%) of supply current.
 
 Three causes were found and mended in the loop model. On the sizing before these changes they
-brought the largest 1 pF difference from 16.7 to 5.5 degrees and the DC gain's from 3.3 to 1.0 dB,
-and the sizing was then redone with the mended model.
+brought the largest 1 pF difference from 16.7 to 5.5 degrees and the DC gain's from 3.3 to 1.0 dB
+(``ondel agreement`` on that sizing's sign-off run of 2026-12-25, before and after), and the sizing
+was then redone with the mended model. The shares of the first and third below come from the loop
+model against the loop bench (``ondel.bench`` on ``benches/loop.spice``, 1 pF) at tt, 125 C and
+1.98 V on the same day.
 
 - The model used to drive M1's gate from an ideal source, so M1's gate capacitance never loaded
   the output. It now solves both injections of Tian's probe on the nodal model and combines them as
@@ -360,11 +363,13 @@ and the sizing was then redone with the mended model.
 Two cases stay listed. At the ff and sf corners the 1 pF margin is predicted 3.4 to 6.2 degrees low
 at 12 of the 42 points (``ondel:miss:finger_shift``). The kit gives a finger of a wide transistor
 less current than a lone finger away from tt, for example 2.9% less for the 78 fingers of M7 at sf
-and 27 C, while the tables are characterised on one finger. The mirror ratios and g_m come out a
+and 27 C (``tests/cases/finger_shift.spice``, run by ``tests/test_operating.py``), while the tables
+are characterised on one finger. The mirror ratios and g_m come out a
 few percent high, and at 1 pF, where the crossover sits near the mirror pole, that costs margin in
 the prediction. At tt the kit shows no such shift. The DC gain at sf, 27 C and 1.62 V is predicted
 1.03 dB low (``ondel:miss:dc_gain_pair_gds``), because the input pair's g_ds, read between the
-0.15 and 0.25 V rows, is 11% above the .op value.
+0.15 and 0.25 V rows, is 11% above the value that an ``.op`` of the loop bench prints there (run of
+2026-12-25).
 
 Poles and zeros against ngspice
 -------------------------------

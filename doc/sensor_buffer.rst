@@ -284,7 +284,8 @@ Schematic figures
 The supply current in ngspice peaks at 75.4 uA, well under the sizer's 94.8 uA, because ngspice
 leaves RB at its 27 C value: on silicon RB falls by about 22% at 125 C and the current rises with
 it. The loop at 0.2 pF misses its stretch row at two of the seven corners (ss_hh and ff_hh). It
-lost 5.4 degrees against the sizing before the loop model was mended. The mended model crosses
+lost 5.4 degrees against the sizing before the loop model was mended (the two sign-off runs of
+2026-12-25). The mended model crosses
 lower at 5 pF, because M1's gate now loads the output, so the search raised g_m1 by 4% to keep
 10 MHz at the slowest point, while g_m2 stayed where the slew put it, and nothing in the sizer
 holds the 0.2 pF margin.
