@@ -50,6 +50,6 @@ def test_nfet_has_no_nwell():
 
 def test_device_without_a_drawing_is_refused():
     terminals = {terminal: Net(terminal) for terminal in "dgsb"}
-    device = Device("M1", "nfet_01v8_lvt", terminals, 1.0, 0.15)
+    device = Device("M1", "pfet_01v8_lvt", terminals, 1.0, 0.35)
     with pytest.raises(DescriptionError, match="no transistor drawing"):
         draw_mos(db.Layout(), device)

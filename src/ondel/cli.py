@@ -87,9 +87,11 @@ def _plot(arguments: argparse.Namespace) -> int:
 
 def _build(arguments: argparse.Namespace) -> int:
     from ondel import netlist, topologies
+    from ondel.layout import block as layout
+    from ondel.layout.floorplan import PlacementError
 
     design = arguments.design
-    sizing = design / "sizing.toml"
+    sizing = design if design.suffix == ".toml" else design / "sizing.toml"
     try:
         topology = topologies.topology(sizing)
         sized = topology.load_sizing(sizing)
@@ -97,20 +99,29 @@ def _build(arguments: argparse.Namespace) -> int:
         print(f"ondel build: {error}", file=sys.stderr)
         return 1
     try:
-        block = topology.build(sized)
+        block = topology.build(sized, arguments.name) if arguments.name else topology.build(sized)
     except (topologies.SizingError, DescriptionError) as error:
         print(f"ondel build: {sizing}: {error}", file=sys.stderr)
         return 1
 
     out = arguments.out or Path("build") / block.name
+    try:
+        drawn = layout.draw(block, topology.SEGMENTS)
+        layout.check(drawn, topology.PLACEMENT_RULES)
+    except (layout.LayoutError, PlacementError, DescriptionError) as error:
+        print(f"ondel build: {sizing}: {error}", file=sys.stderr)
+        return 1
+
     # The same words wherever the sizing sits, so the committed netlist equals the one CI builds
     origin = "ondel build from the sizing.toml of ondel size"
     try:
         path = netlist.write(block, out / f"{block.name}.spice", origin)
+        gds = layout.write_gds(drawn.layout, out / f"{block.name}.gds")
     except OSError as error:
         print(f"ondel build: cannot write into {out} ({error.strerror})", file=sys.stderr)
         return 1
-    print(f"wrote {path}")
+    area = drawn.boundary.width() * drawn.boundary.height() * 1e-6
+    print(f"wrote {path} and {gds} ({area:.0f} um2)")
     return 0
 
 
@@ -196,7 +207,8 @@ def main(argv: list[str] | None = None) -> int:
     plot.set_defaults(run=_plot)
 
     build = commands.add_parser("build", help="a design's views from its sizing.toml")
-    build.add_argument("design", type=Path, help="design folder holding sizing.toml, as designs/sensor_buffer")
+    build.add_argument("design", type=Path, help="design folder holding sizing.toml, as designs/sensor_buffer, or a sizing file")
+    build.add_argument("--name", help="cell name of the block (default: the topology's own)")
     build.add_argument("--out", type=Path, help="default: build/BLOCK")
     build.set_defaults(run=_build)
 

@@ -11,6 +11,7 @@ DBU = 0.001
 # GDS layer and datatype, from the kit's KLayout layer properties
 LAYERS: dict[str, tuple[int, int]] = {
     "nwell": (64, 20),
+    "lvtn": (125, 44),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),

@@ -5,6 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ondel.description import KIT, Block, Device, Net, Pin
+from ondel.layout.floorplan import Segment, check_centroid, check_dummies, check_orientation
 from ondel.topologies import Part, SizingError, devices, read
 
 BLOCK = "sensor_buffer"
@@ -44,6 +45,30 @@ PARTS = {
 
 # Two dummies of each matched group, after the group's first device
 DUMMIES = {"input": "MDI", "mirror": "MDM", "sink": "MDS", "beta": "MDB", "core": "MDC"}
+# Floorplan, bottom row first. The MiM sits over the sink rows, whose M7 drains are its bottom plate.
+SEGMENTS = (
+    Segment("sink", ("MDS1", "M5", "MB6", "M7", "MDS2"), split=True),
+    Segment("beta", ("MDB1", "MB1", "MB2", "MDB2"), split=True),
+    Segment("startup_n", ("MS4", "MS5")),
+    Segment("resistors", ("RB", "RZ"), horizontal=True),
+    Segment("input", ("MDI1", "M1", "M2", "MDI2"), arrange="centroid"),
+    Segment("mirror", ("MDM1", "M3", "M4", "MDM2"), arrange="interdigitated"),
+    Segment("second", ("M6",)),
+    Segment("core", ("MDC1", "MB3", "MB4", "MB5", "MDC2")),
+    Segment("startup_p", ("MS1", "MS2", "MS3")),
+    Segment("compensation", ("CC",)),
+)
+
+PLACEMENT_RULES = (
+    (check_centroid, "M1", "M2"),
+    (check_dummies, ("M1", "M2"), ("MDI1", "MDI2")),
+    (check_dummies, ("M3", "M4"), ("MDM1", "MDM2")),
+    (check_dummies, ("M5", "MB6", "M7"), ("MDS1", "MDS2")),
+    (check_dummies, ("MB1", "MB2"), ("MDB1", "MDB2")),
+    (check_dummies, ("MB3", "MB4", "MB5"), ("MDC1", "MDC2")),
+    (check_orientation, "RB", "RZ"),
+)
+
 TIES = {"nfet_01v8": "vss", "nfet_01v8_lvt": "vss", "pfet_01v8": "vdd", "pfet_01v8_lvt": "vdd"}
 
 
@@ -75,7 +100,8 @@ def _check_matching(placed: list[Device]) -> None:
         raise SizingError(f"device RB: w = {widths['RB']:g} um, but RZ has w = {widths['RZ']:g} um; the bias tracks RZ only at the same width")
 
 
-def build(sizing: dict) -> Block:
+def build(sizing: dict, cell: str = BLOCK) -> Block:
+    """The block, named after the topology unless another cell name is given."""
     sized = sizing["devices"]
     for name in PARTS:
         if name not in sized:
@@ -111,4 +137,4 @@ def build(sizing: dict) -> Block:
             placed.append(Device(f"{prefix}{index}", first.kind, terminals, finger, first.l, 1, group))
 
     pins = [Pin(Net(name), direction, side, "met1") for name, direction, side in PINS]
-    return Block(BLOCK, pins, placed)
+    return Block(cell, pins, placed)

@@ -1,6 +1,8 @@
-"""nfet_01v8 and pfet_01v8 with contacted fingers, a joined gate and a tap ring."""
+"""nfet_01v8, nfet_01v8_lvt and pfet_01v8 with contacted fingers and a joined gate, in a tap ring."""
 
 from __future__ import annotations
+
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -40,20 +42,50 @@ STRAP = 0.26
 TAP_WIDTH = 0.29
 TAP_GAP = 2 * IMPLANT_OVER_DIFF + IMPLANT_SPACE
 
-# Device implant, tap implant, and whether the device sits in n-well
+# The lvtn box stays this far inside the tap ring's inner edge
+LVTN_INSET = 0.1
+
+
+@dataclass(frozen=True)
+class Kind:
+    implant: str
+    tap_implant: str
+    well: bool
+    threshold: str | None = None
+
+
 KINDS = {
-    "nfet_01v8": ("nsdm", "psdm", False),
-    "pfet_01v8": ("psdm", "nsdm", True),
+    "nfet_01v8": Kind("nsdm", "psdm", False),
+    "nfet_01v8_lvt": Kind("nsdm", "psdm", False, "lvtn"),
+    "pfet_01v8": Kind("psdm", "nsdm", True),
 }
 
 
-def draw_mos(layout: db.Layout, device: Device) -> Drawn:
+@dataclass
+class Body:
+    """The fingers of one transistor without a ring, and the bars that reach its terminals."""
+
+    cell: db.Cell
+    clear: db.Box       # what a tap ring must stay outside of
+    drain: db.Box       # met2 strap over the diffusion
+    stripe: db.Box      # met1, the first drain stripe
+    gate: db.Box        # met1 strap above the gate contacts
+    source: db.Box      # met1 strap below the diffusion
+
+
+def kind_of(device: Device) -> Kind:
     if device.kind not in KINDS:
         raise DescriptionError(f"device {device.name}: no transistor drawing for a {device.kind}")
-    implant, tap_implant, in_well = KINDS[device.kind]
-    width, length, fingers = um(device.finger_width), um(device.l), device.nf
+    return KINDS[device.kind]
 
-    cell = layout.create_cell(device.name)
+
+def draw_body(layout: db.Layout, device: Device, name: str | None = None, fingers: int | None = None) -> Body:
+    """Fingers along x from the diffusion's lower-left corner at the origin, in a cell of their own."""
+    kind = kind_of(device)
+    width, length = um(device.finger_width), um(device.l)
+    fingers = fingers or device.nf
+
+    cell = layout.create_cell(name or device.name)
 
     def put(name: str, shape: db.Box | db.Region) -> None:
         cell.shapes(layer(layout, name)).insert(shape)
@@ -67,7 +99,7 @@ def draw_mos(layout: db.Layout, device: Device) -> Drawn:
     right = gates[-1] + length + end
     diff = db.Box(0, 0, right, width)
     put("diff", diff)
-    put(implant, diff.enlarged(um(IMPLANT_OVER_DIFF)))
+    put(kind.implant, diff.enlarged(um(IMPLANT_OVER_DIFF)))
 
     # Source and drain stripes
     stripes = [um(DIFF_OVER_LICON_END)] + [gate + length + um(LICON_TO_GATE) for gate in gates]
@@ -102,15 +134,15 @@ def draw_mos(layout: db.Layout, device: Device) -> Drawn:
         put("met1", stripe)
 
     # Drains joined on met2 over the diffusion, across the source stripes
-    if len(drains) > 1:
-        y = (width - via) // 10 * 5
-        for stripe in drains:
-            x = stripe.center().x - via // 2
-            put("via", db.Box(x, y, x + via, y + via))
-        put("met2", db.Box(
-            drains[0].center().x - via // 2 - um(MET_OVER_VIA_END), y - um(MET_OVER_VIA),
-            drains[-1].center().x - via // 2 + via + um(MET_OVER_VIA_END), y + via + um(MET_OVER_VIA),
-        ))
+    y = (width - via) // 10 * 5
+    for stripe in drains:
+        x = stripe.center().x - via // 2
+        put("via", db.Box(x, y, x + via, y + via))
+    drain = db.Box(
+        drains[0].center().x - via // 2 - um(MET_OVER_VIA_END), y - um(MET_OVER_VIA),
+        drains[-1].center().x - via // 2 + via + um(MET_OVER_VIA_END), y + via + um(MET_OVER_VIA),
+    )
+    put("met2", drain)
 
     # Gate contact row above the diffusion
     contact = max(
@@ -147,19 +179,32 @@ def draw_mos(layout: db.Layout, device: Device) -> Drawn:
     )
     put("met1", gate)
 
-    # Tap ring, body contact on its lower side
     gap = um(TAP_GAP)
-    inner = db.Box(
-        -gap, min(-gap, strap_bottom - um(MET1_SPACE)),
-        right + gap, max(width + gap, contact + licon + um(POLY_LICON_TO_IMPLANT + IMPLANT_OVER_DIFF)),
+    clear = db.Box(
+        min(-gap, gate.left - um(MET1_SPACE)), min(-gap, strap_bottom - um(MET1_SPACE)),
+        max(right + gap, gate.right + um(MET1_SPACE)),
+        max(width + gap, contact + licon + um(POLY_LICON_TO_IMPLANT + IMPLANT_OVER_DIFF)),
     )
+    return Body(cell, clear, drain, drains[0], gate, source)
+
+
+def draw_ring(cell: db.Cell, kinds: Kind, inner: db.Box) -> db.Box:
+    """Tap ring around inner, with its well and threshold implant; returns the met1 bar on its lower side."""
+    layout = cell.layout()
+
+    def put(name: str, shape: db.Box | db.Region) -> None:
+        cell.shapes(layer(layout, name)).insert(shape)
+
+    licon, mcon = um(LICON), um(MCON)
     outer = inner.enlarged(um(TAP_WIDTH))
     ring = db.Region(outer) - db.Region(inner)
     put("tap", ring)
     put("li1", ring)
-    put(tap_implant, db.Region(outer.enlarged(um(IMPLANT_OVER_DIFF))) - db.Region(inner.enlarged(-um(IMPLANT_OVER_DIFF))))
-    if in_well:
+    put(kinds.tap_implant, db.Region(outer.enlarged(um(IMPLANT_OVER_DIFF))) - db.Region(inner.enlarged(-um(IMPLANT_OVER_DIFF))))
+    if kinds.well:
         put("nwell", outer.enlarged(um(NWELL_OVER_TAP)))
+    if kinds.threshold:
+        put(kinds.threshold, inner.enlarged(-um(LVTN_INSET)))
 
     across = (um(TAP_WIDTH) - licon) // 10 * 5
     inset = um(TAP_OVER_LICON_END)
@@ -174,10 +219,19 @@ def draw_mos(layout: db.Layout, device: Device) -> Drawn:
     for x in cuts(outer.left + um(MET1_OVER_MCON_END), outer.right - um(MET1_OVER_MCON_END), mcon, um(MCON_SPACE)):
         put("mcon", db.Box(x, outer.bottom + across, x + mcon, outer.bottom + across + mcon))
     put("met1", body)
+    return body
 
+
+def draw_mos(layout: db.Layout, device: Device) -> Drawn:
+    """One transistor in its own tap ring, as a primitive cell."""
+    kinds = kind_of(device)
+    cell = layout.create_cell(device.name)
+    body = draw_body(layout, device, f"{device.name}_fingers")
+    cell.insert(db.CellInstArray(body.cell.cell_index(), db.Trans()))
+    ring = draw_ring(cell, kinds, body.clear)
     return Drawn(cell, {
-        "d": ("met1", drains[0]),
-        "g": ("met1", gate),
-        "s": ("met1", source),
-        "b": ("met1", body),
+        "d": ("met1", body.stripe),
+        "g": ("met1", body.gate),
+        "s": ("met1", body.source),
+        "b": ("met1", ring),
     })

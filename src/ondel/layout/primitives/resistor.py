@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from ondel.description import RESISTOR_WIDTHS, DescriptionError, Device
@@ -56,7 +58,17 @@ def _ring(outer: db.Box, width: int) -> list[db.Box]:
     ]
 
 
-def draw_resistor(layout: db.Layout, device: Device) -> Drawn:
+@dataclass
+class Body:
+    """A resistor body with its heads, without a ring."""
+
+    cell: db.Cell
+    clear: db.Box       # what a guard ring must stay outside of
+    heads: tuple[db.Box, db.Box]    # met1 pads of r0 and r1
+
+
+def draw_body(layout: db.Layout, device: Device, name: str | None = None) -> Body:
+    """The body along y from the origin, heads below and above it."""
     if device.kind != "res_xhigh_po":
         raise DescriptionError(f"device {device.name}: the resistor drawer cannot build a {device.kind}")
     if not any(abs(device.w - allowed) < 1e-9 for allowed in RESISTOR_WIDTHS):
@@ -66,7 +78,7 @@ def draw_resistor(layout: db.Layout, device: Device) -> Drawn:
             f"device {device.name}: l = {device.l:g} um is below {MIN_BODY_LENGTH:g} um, "
             "the shortest body that passes Magic's P+ poly.1a check"
         )
-    cell = layout.create_cell(device.name)
+    cell = layout.create_cell(name or device.name)
     width, length = um(device.w), um(device.l)
     enclosure = um(POLY_CONTACT_ENCLOSURE)
     contact = um(HEAD_CONTACT_LENGTH)
@@ -96,11 +108,16 @@ def draw_resistor(layout: db.Layout, device: Device) -> Drawn:
         _cuts(cell, layer(layout, "mcon"), pad.enlarged(-inset, -inset), um(MCON_SIZE), um(MCON_SPACE))
         heads.append(pad)
 
-    # Guard ring
     gap_x = max(um(POLY_TO_TAP), poly.left - urpm.left + um(URPM_TO_TAP))
     gap_y = max(um(POLY_TO_TAP), poly.bottom - urpm.bottom + um(URPM_TO_TAP))
+    return Body(cell, poly.enlarged(gap_x, gap_y), (heads[0], heads[1]))
+
+
+def draw_ring(cell: db.Cell, inner: db.Box) -> db.Box:
+    """p-tap guard ring around inner; returns its lower side."""
+    layout = cell.layout()
     ring = um(RING_WIDTH)
-    outer = poly.enlarged(gap_x + ring, gap_y + ring)
+    outer = inner.enlarged(ring, ring)
     sides = _ring(outer, ring)
     for name in ("tap", "li1", "met1"):
         for side in sides:
@@ -117,5 +134,13 @@ def draw_resistor(layout: db.Layout, device: Device) -> Drawn:
             _cuts(cell, index, side.enlarged(-along, -across), um(size), um(space))
         for side in sides[2:]:
             _cuts(cell, index, side.enlarged(-across, -um(space)), um(size), um(space))
+    return sides[0]
 
-    return Drawn(cell, {"r0": ("met1", heads[0]), "r1": ("met1", heads[1]), "b": ("met1", sides[0])})
+
+def draw_resistor(layout: db.Layout, device: Device) -> Drawn:
+    """One resistor in its own guard ring, as a primitive cell."""
+    body = draw_body(layout, device, f"{device.name}_body")
+    cell = layout.create_cell(device.name)
+    cell.insert(db.CellInstArray(body.cell.cell_index(), db.Trans()))
+    bottom = draw_ring(cell, body.clear)
+    return Drawn(cell, {"r0": ("met1", body.heads[0]), "r1": ("met1", body.heads[1]), "b": ("met1", bottom)})
