@@ -36,12 +36,13 @@ method: sizing
 # The buffer's schematic, from the sizing just made
 buffer: sizing
 	$(ONDEL) build build/sensor_buffer --out build/sensor_buffer
+	$(ONDEL) build tests/cases/sizing_small.toml --name buffer_small --out build/buffer_small
 
 # Refresh the committed views after a change to their generators
 designs: primitives buffer
 	mkdir -p designs/primitives designs/sensor_buffer
 	cp build/primitives/*.spice designs/primitives/
-	cp build/sensor_buffer/method.toml build/sensor_buffer/sizing.toml build/sensor_buffer/sensor_buffer.spice designs/sensor_buffer/
+	cp build/sensor_buffer/method.toml build/sensor_buffer/sizing.toml build/sensor_buffer/sensor_buffer.spice build/sensor_buffer/sensor_buffer.lef designs/sensor_buffer/
 
 # Figures of the design notes, from the committed method file
 figures: characterise

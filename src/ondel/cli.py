@@ -88,6 +88,7 @@ def _plot(arguments: argparse.Namespace) -> int:
 def _build(arguments: argparse.Namespace) -> int:
     from ondel import netlist, topologies
     from ondel.layout import block as layout
+    from ondel.layout import lef
     from ondel.layout.floorplan import PlacementError
 
     design = arguments.design
@@ -117,11 +118,15 @@ def _build(arguments: argparse.Namespace) -> int:
     try:
         path = netlist.write(block, out / f"{block.name}.spice", origin)
         gds = layout.write_gds(drawn.layout, out / f"{block.name}.gds")
+        lef.write(drawn.layout, block.name, block.pins, out / f"{block.name}.lef")
+    except lef.LefError as error:
+        print(f"ondel build: {sizing}: {error}", file=sys.stderr)
+        return 1
     except OSError as error:
         print(f"ondel build: cannot write into {out} ({error.strerror})", file=sys.stderr)
         return 1
     area = drawn.boundary.width() * drawn.boundary.height() * 1e-6
-    print(f"wrote {path} and {gds} ({area:.0f} um2)")
+    print(f"wrote {path}, {gds} ({area:.0f} um2) and its LEF")
     return 0
 
 

@@ -82,7 +82,11 @@ def _units(device: Device, arrange: str) -> tuple[int, int]:
 
 def pair_order(units: int, arrange: str) -> str:
     """The unit sequence of a matched pair, A and B, units of each."""
+    if units < 1:
+        raise PlacementError(f"a matched pair needs at least one unit of each device, not {units}")
     if arrange == "centroid":
+        if units % 2:
+            raise PlacementError(f"a common centroid in one row needs an even number of units of each device, not {units}")
         return "ABBA" * (units // 2)
     return "AB" * units
 
@@ -105,6 +109,8 @@ def expand(block: Block, segments: tuple[Segment, ...]) -> list[Run]:
             if name not in by_name:
                 raise PlacementError(f"segment {segment.name}: device {name} is not in block {block.name}")
             names.append(name)
+            if segment.arrange != "row" and by_name[name].kit.family != "mos":
+                raise PlacementError(f"segment {segment.name}: {name} is a {by_name[name].kind}, and only transistors are matched in a pair")
             # Passives in parallel follow their first instance
             index = 2
             while f"{name}{index}" in by_name and by_name[name].kit.family != "mos":
@@ -143,6 +149,14 @@ def expand(block: Block, segments: tuple[Segment, ...]) -> list[Run]:
     missing = [device.name for device in block.devices if device.name not in placed]
     if missing:
         raise PlacementError(f"block {block.name}: no segment places {', '.join(missing)}")
+
+    # Island cells are named after their devices, so a name such as M7_1 must stay free
+    seen: set[str] = set()
+    for run in runs:
+        for island in run.islands:
+            if island.name in seen or (island.name in by_name and by_name[island.name] is not island.device):
+                raise PlacementError(f"segment {run.segment.name}: island {island.name} takes the name of another device or island")
+            seen.add(island.name)
     return runs
 
 
@@ -182,7 +196,9 @@ def check_centroid(placed: list[Placed], a: str, b: str, tolerance: float = 0.01
 
 
 def check_dummies(placed: list[Placed], devices: tuple[str, ...], dummies: tuple[str, str]) -> None:
-    """The group's two dummies are its outermost islands, one at each end of its row."""
+    """The group's two dummies are its first and last islands, rows taken bottom up and x left to right."""
+    if len(set(dummies)) != 2:
+        raise PlacementError(f"dummies {' and '.join(dummies)}: a group needs two different dummies")
     mine = sorted((item for item in placed if item.device in devices or item.device in dummies), key=lambda item: (item.row, item.x))
     if not mine:
         raise PlacementError(f"dummies {' and '.join(dummies)}: the group is not placed")
@@ -194,12 +210,13 @@ def check_dummies(placed: list[Placed], devices: tuple[str, ...], dummies: tuple
 
 
 def check_orientation(placed: list[Placed], first: str, second: str) -> None:
-    """Two resistors run the same way, in the same row."""
-    items = {item.device: item for item in placed if item.device in (first, second)}
+    """Two resistors run the same way, in the same row, every island of each."""
+    items = [item for item in placed if item.device in (first, second)]
     for name in (first, second):
-        if name not in items:
+        if not any(item.device == name for item in items):
             raise PlacementError(f"orientation of {first} and {second}: {name} is not placed")
-    if items[first].horizontal != items[second].horizontal:
+    if len({item.horizontal for item in items}) > 1:
         raise PlacementError(f"orientation of {first} and {second}: one runs along x, the other along y")
-    if items[first].row != items[second].row:
-        raise PlacementError(f"orientation of {first} and {second}: rows {items[first].row} and {items[second].row}")
+    rows = sorted({item.row for item in items})
+    if len(rows) > 1:
+        raise PlacementError(f"orientation of {first} and {second}: rows {' and '.join(map(str, rows))}")
