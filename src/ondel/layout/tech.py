@@ -19,6 +19,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "lvtn": (125, 44),
     "rpm": (86, 20),
     "urpm": (79, 20),
     "li1": (67, 20),

@@ -32,6 +32,10 @@ IMPLANT_SPACE = 0.38
 TAP_OVER_LICON_END = 0.12
 NWELL_OVER_TAP = 0.18
 
+# lvtn.4b from the kit's sky130A.lydrc, the same 0.18 that Magic grows its LVTN by. Neither sign-off
+# deck checks it, and both pass an lvtn box on the diffusion's own edges.
+LVTN_OVER_GATE = 0.18
+
 # Poly contacts keep 0.235 from p diffusion (licon.9 with psdm.5a), which also covers licon.14 for n
 POLY_LICON_TO_DIFF = 0.235
 POLY_LICON_TO_IMPLANT = 0.11
@@ -44,6 +48,8 @@ TAP_GAP = 2 * IMPLANT_OVER_DIFF + IMPLANT_SPACE
 KINDS = {
     "nfet_01v8": ("nsdm", "psdm", False),
     "pfet_01v8": ("psdm", "nsdm", True),
+    "nfet_01v8_lvt": ("nsdm", "psdm", False),
+    "pfet_01v8_lvt": ("psdm", "nsdm", True),
 }
 
 
@@ -68,6 +74,8 @@ def draw_mos(layout: db.Layout, device: Device) -> Drawn:
     diff = db.Box(0, 0, right, width)
     put("diff", diff)
     put(implant, diff.enlarged(um(IMPLANT_OVER_DIFF)))
+    if device.kind.endswith("_lvt"):
+        put("lvtn", diff.enlarged(um(LVTN_OVER_GATE)))
 
     # Source and drain stripes
     stripes = [um(DIFF_OVER_LICON_END)] + [gate + length + um(LICON_TO_GATE) for gate in gates]

@@ -6,9 +6,9 @@ Scientia Iranica), and writes the SPICE netlist, GDS and LEF of the sized block 
 description of its devices, nets and pins. The default block is `sensor_buffer`, a unity-gain
 buffer for a 5 pF sensor load.
 
-This release holds the typed description, the SPICE writer, our own drawings of the four kit
-devices that the buffer uses (nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po), each signed
-off as a primitive cell in two sizes, the sizer (device tables from ngspice, the method's optimum
+This release holds the typed description, the SPICE writer, our own drawings of the kit devices
+that the buffer uses (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_xhigh_po) and of
+pfet_01v8_lvt, each signed off as a primitive cell in two sizes, the sizer (device tables from ngspice, the method's optimum
 at every corner, and the buffer's devices with their predicted loop at every grid point), the
 sized `sensor_buffer` schematic and its benches. signoff holds the schematic to every row of the
 specification. The buffer's layout is still open, and so is every row after extraction. What is not
@@ -146,6 +146,10 @@ as the kit's own symbols count them.
 | nfet_w10_l1_nf4 | nfet_01v8 | W = 10 um in 4 fingers, L = 1 um |
 | pfet_w0p42_l0p15 | pfet_01v8 | W = 0.42 um, L = 0.15 um |
 | pfet_w16_l1p6_nf4 | pfet_01v8 | W = 16 um in 4 fingers, L = 1.6 um |
+| nlvt_w0p42_l0p15 | nfet_01v8_lvt | W = 0.42 um, L = 0.15 um |
+| nlvt_w8_l2_nf2 | nfet_01v8_lvt | W = 8 um in 2 fingers, L = 2 um |
+| plvt_w0p42_l0p35 | pfet_01v8_lvt | W = 0.42 um, L = 0.35 um |
+| plvt_w8_l2_nf2 | pfet_01v8_lvt | W = 8 um in 2 fingers, L = 2 um |
 | mim_w2_l2 | cap_mim_m3_1 | 2 um by 2 um |
 | mim_w25_l25 | cap_mim_m3_1 | 25 um by 25 um |
 | rxh_w0p35_l0p51 | res_xhigh_po | 0.35 um wide, 0.51 um long |
@@ -162,8 +166,11 @@ therefore 0.51 um long, and the case at 0.5 um stays in the tests as the listed 
 `ondel:miss:rxh_minimum_length`.
 
 Transistors are drawn with one via per drain stripe, and the drain of a device with two or more
-fingers is reached on met2. Each device has its own tap ring. The lvt transistors are not drawn
-yet: the buffer's input pair (nfet_01v8_lvt) and the class-AB variant need them for their layouts.
+fingers is reached on met2. Each device has its own tap ring. An lvt transistor is the same
+drawing with one lvtn box over it, the diffusion grown by 0.18 um on every side, so every gate is
+enclosed by the 0.18 um of lvtn.4b. Neither sky130A_mr.drc nor Magic's rules check that enclosure
+(both pass the box drawn on the diffusion's own edges), so the layout tests hold it instead. The
+nlvt_w8_l2_nf2 cell has the 4 um fingers and 2 um length of the buffer's input pair.
 
 ## Layout of the repository
 
