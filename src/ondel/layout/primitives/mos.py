@@ -1,4 +1,4 @@
-"""nfet_01v8, nfet_01v8_lvt and pfet_01v8 with contacted fingers and a joined gate, in a tap ring."""
+"""sky130 transistors of both types and thresholds, with contacted fingers and a joined gate, in a tap ring."""
 
 from __future__ import annotations
 
@@ -42,7 +42,9 @@ STRAP = 0.26
 TAP_WIDTH = 0.29
 TAP_GAP = 2 * IMPLANT_OVER_DIFF + IMPLANT_SPACE
 
-# The lvtn box stays this far inside the tap ring's inner edge
+# One lvtn box fills each tap ring, this far inside its inner edge. It then encloses every gate by
+# at least the 0.63 um tap gap less the inset, well over lvtn.4b's 0.18 um, which neither sign-off
+# deck checks.
 LVTN_INSET = 0.1
 
 
@@ -58,6 +60,7 @@ KINDS = {
     "nfet_01v8": Kind("nsdm", "psdm", False),
     "nfet_01v8_lvt": Kind("nsdm", "psdm", False, "lvtn"),
     "pfet_01v8": Kind("psdm", "nsdm", True),
+    "pfet_01v8_lvt": Kind("psdm", "nsdm", True, "lvtn"),
 }
 
 
