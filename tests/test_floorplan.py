@@ -139,7 +139,7 @@ def test_one_resistor_along_y_fails(rb, rz):
 
 @pytest.mark.parametrize("rb, rz", [(3, 4), (4, 3)])
 def test_resistors_in_different_rows_fail(rb, rz):
-    with pytest.raises(PlacementError, match=f"rows {rb} and {rz}"):
+    with pytest.raises(PlacementError, match="rows 3 and 4"):
         check_orientation(resistors((True, rb), (True, rz)), "RB", "RZ")
 
 
@@ -405,3 +405,27 @@ def test_build_refuses_a_block_that_breaks_a_rule(tmp_path, capsys, monkeypatch)
     assert cli.main(["build", str(SMALL), "--out", str(tmp_path)]) == 1
     assert "common centroid of M1 and M2" in capsys.readouterr().err
     assert not list(tmp_path.rglob("*.gds"))
+
+
+# Cases the floorplan refuses since the first tests
+@pytest.mark.parametrize("units", [0, 1, 3])
+def test_centroid_of_odd_units_is_refused(units):
+    with pytest.raises(PlacementError, match="unit"):
+        floorplan.pair_order(units, "centroid")
+
+
+def test_dummies_given_twice_are_refused():
+    placed = [Placed("MDI1", "MDI1", 0, 1), Placed("M1", "M1", 1, 1), Placed("MDI1b", "MDI1", 2, 1)]
+    with pytest.raises(PlacementError, match="two different dummies"):
+        check_dummies(placed, ("M1",), ("MDI1", "MDI1"))
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)], ids=["second_along_y", "first_along_y"])
+def test_every_island_of_a_resistor_is_held_to_its_orientation(order):
+    placed = [
+        Placed("RB_1", "RB", 0, 1, 3, True),
+        Placed("RB_2", "RB", 5, 1, 3, order[0]),
+        Placed("RZ", "RZ", 10, 1, 3, order[1]),
+    ]
+    with pytest.raises(PlacementError, match="one runs along x"):
+        check_orientation(placed, "RB", "RZ")
