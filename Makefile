@@ -44,9 +44,10 @@ designs: primitives buffer
 	cp build/primitives/*.spice designs/primitives/
 	cp build/sensor_buffer/method.toml build/sensor_buffer/sizing.toml build/sensor_buffer/sensor_buffer.spice build/sensor_buffer/sensor_buffer.lef designs/sensor_buffer/
 
-# Figures of the design notes, from the committed method file
-figures: characterise
+# Figures of the design notes, from the committed method file and the buffer's layout
+figures: characterise buffer
 	$(ONDEL) plot designs/sensor_buffer/method.toml --tables build/char --out doc/method_tt_27.png
+	$(ONDEL) picture build/sensor_buffer/sensor_buffer.gds --width 1400 --out doc/sensor_buffer_layout.png
 
 # The committed design's loop with the resistor card's temperature coefficient, against the kit's flat resistor
 resistor-tc: characterise

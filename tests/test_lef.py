@@ -131,3 +131,10 @@ def test_refused_write_leaves_no_file(tmp_path):
     with pytest.raises(lef.LefError):
         lef.write(two_pin_block(), "two_pin", pins, tmp_path / "two_pin.lef")
     assert not any(tmp_path.iterdir())
+
+
+def test_origin_goes_on_a_comment_line_of_its_own():
+    text = lef.text(two_pin_block(), "two_pin", PINS_OF_BLOCK, origin="ondel build from a test")
+    first, second = text.splitlines()[:2]
+    assert first == "# two_pin, written by ondel build from a test; do not edit."
+    assert second == "VERSION 5.8 ;"

@@ -118,7 +118,7 @@ def _build(arguments: argparse.Namespace) -> int:
     try:
         path = netlist.write(block, out / f"{block.name}.spice", origin)
         gds = layout.write_gds(drawn.layout, out / f"{block.name}.gds")
-        lef.write(drawn.layout, block.name, block.pins, out / f"{block.name}.lef")
+        lef.write(drawn.layout, block.name, block.pins, out / f"{block.name}.lef", origin)
     except lef.LefError as error:
         print(f"ondel build: {sizing}: {error}", file=sys.stderr)
         return 1
@@ -127,6 +127,18 @@ def _build(arguments: argparse.Namespace) -> int:
         return 1
     area = drawn.boundary.width() * drawn.boundary.height() * 1e-6
     print(f"wrote {path}, {gds} ({area:.0f} um2) and its LEF")
+    return 0
+
+
+def _picture(arguments: argparse.Namespace) -> int:
+    from ondel.layout import picture
+
+    try:
+        out = picture.draw(arguments.gds, arguments.out, arguments.width)
+    except picture.PictureError as error:
+        print(f"ondel picture: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
     return 0
 
 
@@ -216,6 +228,12 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("--name", help="cell name of the block (default: the topology's own)")
     build.add_argument("--out", type=Path, help="default: build/BLOCK")
     build.set_defaults(run=_build)
+
+    drawing = commands.add_parser("picture", help="a PNG of a GDS, drawn with KLayout")
+    drawing.add_argument("gds", type=Path)
+    drawing.add_argument("--out", type=Path, required=True)
+    drawing.add_argument("--width", type=_count, default=1200, help="pixels across (default 1200)")
+    drawing.set_defaults(run=_picture)
 
     compare = commands.add_parser("agreement", help="the sizer's predictions against a sign-off run's values.csv")
     compare.add_argument("spec", type=Path)

@@ -350,14 +350,19 @@ def draw(block: Block, segments: tuple[Segment, ...], width: float | None = None
         xs = [x for channel in channels for bar, x in channel.stubs if bar.net == net]
         return sum(xs) / len(xs) if xs else 0
 
+    # The MiM goes to the side of its top plate's other terminals, to keep that node short
+    mim_side = "right"
+    if capacitor and mean_column(plates["top"]) < region_right / 2:
+        mim_side = "left"
+
     trunked = [net for net, where in places.items() if len(where) > 1]
     sides: dict[str, str] = {}
     for net in trunked:
         pin = pins.get(net)
-        if pin is not None and pin.side in ("left", "right"):
+        if net in plates.values():
+            sides[net] = mim_side
+        elif pin is not None and pin.side in ("left", "right"):
             sides[net] = pin.side
-        elif net in plates.values():
-            sides[net] = "right"
         else:
             sides[net] = "left" if mean_column(net) < region_right / 2 else "right"
     order = sorted(trunked, key=lambda net: (net not in plates.values(), net != plates.get("bottom"), net))
@@ -373,6 +378,7 @@ def draw(block: Block, segments: tuple[Segment, ...], width: float | None = None
     right_edge = max([region_right, *trunk_x.values()]) + um(EDGE)
     if capacitor:
         right_edge = max(right_edge, trunk_x[plates["top"]] + um(PAD) + um(EDGE))
+        left_edge = min(left_edge, trunk_x[plates["top"]] - um(PAD) - um(EDGE))
 
     # Tracks: rails first, then the left-edge packing of every other net's span
     pin_channel: dict[str, int] = {}
@@ -493,37 +499,43 @@ def draw(block: Block, segments: tuple[Segment, ...], width: float | None = None
             left, right = channel.spans[net]
             put("met1", db.Box(left, bottom, right, bottom + channel.widths[index]))
 
-    # The MiMs over the lowest rows, stacked, each with its met3 tab on the right
+    # The MiMs over the lowest rows, stacked, each with its met3 tab towards its trunks
     mim_places: dict[str, list[int]] = {}
     base = rows[0].y + um(MIM_LIFT)
+    outward = 1 if mim_side == "right" else -1
     for capacitor in capacitors:
         cell = mim.draw_mim(layout, capacitor.device).cell
         plate = db.Box(0, 0, um(capacitor.device.w), um(capacitor.device.l))
         margin = um(mim.MET3_CAPM_ENCLOSURE)
         tab = um(mim.BOTTOM_TAB)
-        # R180 turns the plate to (-w, -l)..(0, 0) and the tab to its right
-        shift = db.Vector(region_right - margin - tab, base + margin + plate.height())
-        trans = db.Trans(db.Trans.R180, shift)
+        edge = region_right if mim_side == "right" else 0
+
+        # The drawer puts the tab left of the plate; R180 turns the plate to (-w, -l)..(0, 0) and the tab to its right
+        if mim_side == "right":
+            trans = db.Trans(db.Trans.R180, db.Vector(edge - margin - tab, base + margin + plate.height()))
+        else:
+            trans = db.Trans(db.Vector(edge + margin + tab, base + margin))
         top.insert(db.CellInstArray(cell.cell_index(), trans))
         capm = trans * plate
         base = capm.top + margin + um(MIM_SPACE)
         pad = um(PAD)
+        inner = capm.right if mim_side == "right" else capm.left
 
         bottom_net, top_net = plates["bottom"], plates["top"]
         xb, xt = trunk_x[bottom_net], trunk_x[top_net]
         yb = capm.bottom + pad
-        put("met3", db.Box(region_right - tab // 2, yb - pad // 2, xb + pad // 2, yb + pad // 2))
-        put("met2", db.Box(xb - pad // 2, yb - pad // 2, xb + pad // 2, yb + pad // 2))
+        put("met3", db.Box(edge - outward * (tab // 2), yb - pad // 2, xb + outward * (pad // 2), yb + pad // 2))
+        put("met2", _square(xb, yb, pad))
         put("via2", _square(xb, yb, um(VIA2)))
         mim_places.setdefault(bottom_net, []).append(yb)
 
         yt = capm.top - 2 * pad
-        put("met4", db.Box(capm.right - pad, yt - pad // 2, xt + pad // 2, yt + pad // 2))
+        put("met4", db.Box(inner - outward * pad, yt - pad // 2, xt + outward * (pad // 2), yt + pad // 2))
         put("via3", _square(xt, yt, um(VIA3)))
         put("met3", db.Box(xt - pad // 2, yt - 2 * pad, xt + pad // 2, yt + pad // 2))
         low = yt - 3 * pad // 2
         put("via2", _square(xt, low, um(VIA2)))
-        put("met2", db.Box(xt - pad // 2, low - pad // 2, xt + pad // 2, low + pad // 2))
+        put("met2", _square(xt, low, pad))
         mim_places.setdefault(top_net, []).append(low)
         placed.append(Placed(capacitor.name, capacitor.device.name, capm.center().x * DBU, 1, 0, False))
 

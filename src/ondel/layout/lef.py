@@ -69,8 +69,8 @@ def _port_shapes(layout: db.Layout, cell: db.Cell, pin: Pin) -> db.Region:
     return found
 
 
-def text(layout: db.Layout, cell_name: str, pins: Sequence[Pin]) -> str:
-    """The LEF of one block, in um from the lower-left corner of its prBoundary."""
+def text(layout: db.Layout, cell_name: str, pins: Sequence[Pin], origin: str | None = None) -> str:
+    """The LEF of one block, in um from the lower-left corner of its prBoundary; origin names its writer."""
     cell = _top(layout, cell_name)
     boundary = _boundary(layout, cell)
     shift = db.Trans(-boundary.left, -boundary.bottom)
@@ -91,7 +91,8 @@ def text(layout: db.Layout, cell_name: str, pins: Sequence[Pin]) -> str:
     # The FOREIGN point is the boundary's lower-left corner in the GDS, as KLayout's LEF reader takes it.
     # signoff ignores that point and reads PIN and OBS in the GDS's own coordinates, so a block must be
     # drawn with its boundary at the origin to pass its lef check.
-    lines = [
+    lines = [f"# {cell.name}, written by {origin}; do not edit."] if origin else []
+    lines += [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
@@ -137,9 +138,9 @@ def text(layout: db.Layout, cell_name: str, pins: Sequence[Pin]) -> str:
     return "\n".join(lines)
 
 
-def write(layout: db.Layout, cell_name: str, pins: Sequence[Pin], path: Path) -> Path:
+def write(layout: db.Layout, cell_name: str, pins: Sequence[Pin], path: Path, origin: str | None = None) -> Path:
     """Write the LEF through a temporary file, so that a refused block leaves no file behind."""
-    content = text(layout, cell_name, pins)
+    content = text(layout, cell_name, pins, origin)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")

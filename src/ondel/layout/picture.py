@@ -28,8 +28,8 @@ STYLE: list[tuple[str, int, int, int]] = [
 ]
 HOLLOW = 1
 BOUNDARY = 0x404040
-MARGIN = 0.03
-TEXT = 0.04
+MARGIN = 0.05
+TEXT = 0.02
 
 
 class PictureError(ValueError):

@@ -50,7 +50,7 @@ SEGMENTS = (
     Segment("sink", ("MDS1", "M5", "MB6", "M7", "MDS2"), split=True),
     Segment("beta", ("MDB1", "MB1", "MB2", "MDB2"), split=True),
     Segment("startup_n", ("MS4", "MS5")),
-    Segment("resistors", ("RB", "RZ"), horizontal=True),
+    Segment("resistors", ("RZ", "RB"), horizontal=True),
     Segment("input", ("MDI1", "M1", "M2", "MDI2"), arrange="centroid"),
     Segment("mirror", ("MDM1", "M3", "M4", "MDM2"), arrange="interdigitated"),
     Segment("second", ("M6",)),

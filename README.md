@@ -10,10 +10,9 @@ This release holds the typed description, the SPICE writer, our own drawings of 
 that the buffer uses (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_xhigh_po) and of
 pfet_01v8_lvt, each signed off as a primitive cell in two sizes, the sizer (device tables from ngspice, the method's optimum
 at every corner, and the buffer's devices with their predicted loop at every grid point), the
-sized `sensor_buffer` schematic and its benches. signoff holds the schematic to every row of the
-specification. The buffer's layout is still open, and so is every row after extraction. What is not
-met yet is listed in `signoff/pending`, which CI prints whole. `doc/sensor_buffer.rst` describes
-the buffer and its figures.
+sized `sensor_buffer` with its layout, LEF and benches. signoff holds the extracted layout to every
+row of the specification. What is not met yet is listed in `signoff/pending`, which CI prints
+whole. `doc/sensor_buffer.rst` describes the buffer and its figures.
 
 ## Set-up
 
@@ -36,8 +35,8 @@ Magic, Netgen and KLayout, with the SkyWater sky130A kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off command, and the project needs it. `make test` ends with
 `signoff run signoff/sensor_buffer.toml`, which runs DRC (the kit's KLayout deck and Magic's full
-rules), LVS with device sizes, extraction, the specification's benches at every corner, the planted
-faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. A last
+rules), LVS with device sizes, extraction, the LEF against the layout, the specification's benches
+at every corner, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that every failure is on the pending list. CI (`.ci/run`) fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -85,8 +84,11 @@ linear netlist (see Benches).
 The planted fault gamma_swap exchanges Gamma1 and Gamma2 in Eq. 14. signoff runs the method's
 long-channel acceptance tests (`make check-method`) on the patched copy, and they must fail. The
 faults rz_uncancelled (R_Z written as 1/g_m2) and cc_halved (C_C halved ahead of Eq. 2) patch the
-step that writes the sizing after the search. signoff rebuilds the sizing with `--from` and the
-netlist, and both must fail `spec:phase_margin/schematic`.
+step that writes the sizing after the search. signoff rebuilds the sizing with `--from`, the netlist
+and the layout, and both must fail `spec:phase_margin` on the extracted layout. startup_missing takes
+the start-up branch out of the topology and must fail `spec:startup`. mim_shorted joins the MiM's
+plates with a via stack in the drawer, and fails the LVS of the primitive MiM cells and, as
+mim_shorted_block, of sensor_buffer.
 
 ## Building the buffer
 
@@ -95,8 +97,9 @@ ondel build designs/sensor_buffer      # build/sensor_buffer/sensor_buffer.spice
 make buffer                            # the same from the sizing that make sizing just wrote
 ```
 
-`ondel build` reads the sizer's `sizing.toml` in the design folder and writes the block's netlist,
-whose second line names the command. Only the `[devices.NAME]` tables are read, one for each of M1
+`ondel build` reads the sizer's `sizing.toml` in the design folder (or a sizing file named
+directly) and writes the block's netlist, whose second line names the command, its GDS and its LEF.
+`--name` gives the cell another name. Only the `[devices.NAME]` tables are read, one for each of M1
 to M7, CC, RZ, RB, MB1 to MB6 and MS1 to MS5, with the fields below. Every other table is left to
 the sizer.
 
@@ -114,6 +117,45 @@ length of the group's first device, with all terminals on vss (nfet) or vdd (pfe
 refused, with the file and the device named, when a device or field is missing, unknown or of the
 wrong type. The block is refused when a device breaks a kit rule, when a transistor's length or
 finger width differs from its group's, when a group mixes kinds, or when RB is not as wide as RZ.
+
+## Layout
+
+The layout is drawn from the same `Block` as the netlist, by `ondel.layout.block` with the
+topology's list of segments (`SEGMENTS` in `ondel.topologies.miller`), bottom row first.
+
+| row, bottom up | devices |
+|---|---|
+| sink | MDS1, M5, MB6, M7, MDS2 in islands of at most 26 fingers, over several rows |
+| beta and start-up | MDB1, MB1, MB2, MDB2, then MS4 and MS5 |
+| resistors | RZ and RB, both along x, in one guard ring |
+| input | MDI1, M1 and M2 in two-finger units as ABBAABBA, MDI2 (nfet_01v8_lvt) |
+| PMOS | MDM1, M3 and M4 interdigitated, MDM2, then M6, the core MDC1, MB3, MB4, MB5, MDC2 and MS1 to MS3 |
+
+Devices of one kind that sit side by side in a row share one tap ring, and an lvt ring holds one
+lvtn box. Every terminal is a bar: a gate or source strap on met1, a drain strap on met2, a ring's
+lower side or a resistor head. A met2 stub runs straight from each bar into the channel above or
+below its row, and there each net has a met1 track. Stubs in one channel never share a column, so
+the two routing layers cross freely. Nets that reach more than one channel climb a met2 trunk beside
+the rows. CC sits over the lowest rows at the side of RZ, with its bottom plate (met3, out) facing
+the devices, and reaches its trunks on met3 and met4. No other met3 or met4 is drawn. vss and vdd
+are met1 rails along the bottom and top edges, inp and inn are labelled on the left edge and out on
+the right, and a prBoundary with its lower-left corner at the origin encloses the block. Two builds
+give the same GDS bytes.
+
+`ondel build` refuses a layout that breaks one of our placement rules: the input pair's centroids
+meet and its order reads the same backwards, each matched group begins and ends with its two
+dummies, and RB and RZ run the same way in one row. The same floorplan also draws the small
+sizing `tests/cases/sizing_small.toml` as the cell `buffer_small`, which signoff holds to DRC, LVS and
+extraction, so that the generator is not fitted to one design.
+
+`ondel.layout.lef` writes the LEF from the labelled pin shapes and the boundary (CLASS BLOCK, OBS over
+the rest of the metal), and signoff judges it against the layout. The committed
+`designs/sensor_buffer/sensor_buffer.lef` is compared with the rebuilt one. `ondel.layout.picture`
+draws a GDS as a PNG with KLayout, and `make figures` redraws `doc/sensor_buffer_layout.png`.
+
+The buffer is extracted with wiring capacitance only (signoff's `parasitics = "c"`). With "rc",
+Magic gave 107,264 wire resistors, and one loop run at tt had not finished after 11 minutes against
+about 3 s with "c", so the 250-odd runs of a sign-off would not fit the CI budget.
 
 ## Benches
 
@@ -165,12 +207,11 @@ DRC of our head geometry fails P+ poly.1a on a 0.5 um body. The near-minimum res
 therefore 0.51 um long, and the case at 0.5 um stays in the tests as the listed miss
 `ondel:miss:rxh_minimum_length`.
 
-Transistors are drawn with one via per drain stripe, and the drain of a device with two or more
-fingers is reached on met2. Each device has its own tap ring. An lvt transistor is the same
-drawing with one lvtn box over it, the diffusion grown by 0.18 um on every side, so every gate is
-enclosed by the 0.18 um of lvtn.4b. Neither sky130A_mr.drc nor Magic's rules check that enclosure
-(both pass the box drawn on the diffusion's own edges), so the layout tests hold it instead. The
-nlvt_w8_l2_nf2 cell has the 4 um fingers and 2 um length of the buffer's input pair.
+Transistors are drawn with one via per drain stripe, and the drains are joined on met2. A primitive
+cell has its own tap ring. An lvt transistor is the same drawing with one lvtn box that fills the
+ring, 0.1 um inside it, so every gate is enclosed by at least 0.53 um, over the 0.18 um of lvtn.4b.
+Neither sky130A_mr.drc nor Magic's rules check that enclosure, so the layout tests hold it instead.
+The nlvt_w8_l2_nf2 cell has the 4 um fingers and 2 um length of the buffer's input pair.
 
 ## Layout of the repository
 
