@@ -6,8 +6,8 @@ classic two-stage Miller amplifier with a constant-g_m bias. The first stage is 
 PMOS mirror load, the second a PMOS common source (M6) with an NMOS sink (M7), and a MiM capacitor
 CC in series with the nulling resistor RZ closes the Miller loop. Every size comes from
 ``ondel size specs/sensor_buffer.toml``, which writes ``designs/sensor_buffer/sizing.toml``, and
-``ondel build`` turns that into ``designs/sensor_buffer/sensor_buffer.spice``. The block has no
-layout yet, so everything below is on the schematic.
+``ondel build`` turns that into ``designs/sensor_buffer/sensor_buffer.spice``, the layout and its
+LEF (``designs/sensor_buffer/sensor_buffer.lef``). Sign-off holds the extracted layout to every row.
 
 Ports
 -----
@@ -157,8 +157,8 @@ resistor card's temperature coefficient, because less bias at the cold point lea
 0.25 V the tail falls under its saturation voltage, and at V_DD/2 + 0.25 V the pair's drains
 (held near V_DD - V_SG of the mirror) leave it too little V_DS. The sizer lists 21 of the 42 grid
 points as blocked at one extreme or both, every point at 1.62 V among them. Such points are listed,
-not bought with current. An lvt mirror and M6 would lift the mirror node by about 0.5 V, which
-needs an lvt pfet primitive.
+not bought with current. An lvt mirror and M6 would lift the mirror node by about 0.5 V. The lvt
+pfet is now drawn and signed off as a primitive, so that choice is open to the designers.
 
 Sizing
 ------
@@ -289,6 +289,131 @@ lost 5.4 degrees against the sizing before the loop model was mended (the two si
 lower at 5 pF, because M1's gate now loads the output, so the search raised g_m1 by 4% to keep
 10 MHz at the slowest point, while g_m2 stayed where the slew put it, and nothing in the sizer
 holds the 0.2 pF margin.
+
+Layout
+------
+
+.. image:: sensor_buffer_layout.png
+
+The layout is 135.42 um by 86.12 um, 11662 um2 against the 15000 um2 of the area row. It is drawn by
+``ondel build`` from the same block as the netlist, and ``make figures`` redraws the picture from
+the GDS. From the bottom up the rows hold the sink group (M5, MB6 and M7 in islands of at most 26
+fingers, over three rows), the beta multiplier with MS4 and MS5, RZ and RB along x in one guard
+ring, the input pair and the PMOS row (mirror, M6, the bias core and MS1 to MS3). Devices of one kind
+side by side share a tap ring, and each matched group has its two dummies at its ends. M1 and M2
+are cut into two-finger units in the order ABBAABBA, so their centroids meet, and the mirror is
+interdigitated.
+
+Every terminal reaches the channel over or under its row by a straight met2 stub, and each net has
+one met1 track in a channel. Nets that reach several channels climb a met2 trunk beside the rows.
+CC sits over the lowest rows, at the end where RZ is, with its bottom plate (out) facing the
+devices below. Putting RZ at the left end of its ring and CC beside it took the wiring on the
+first-stage output from 61 to 46 fF and on the node between RZ and CC from 77 to 60 fF, and the
+worst margin at 5 pF from 57.4 to 58.3 degrees (``signoff sim`` of the loop bench at ss_ll, 27 C
+and 1.62 V on the two layouts).
+
+Magic's extraction of the committed layout gives these wiring capacitances on the nodes that the
+loop is sensitive to, each the sum of its capacitance to ground and to other nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - wiring
+     - the sizer's allowance
+   * - first (first-stage output)
+     - 46.1 fF
+     - 20 fF
+   * - comp (between RZ and CC)
+     - 59.9 fF
+     - none
+   * - out
+     - 224.8 fF
+     - none, beside the 1 pF to 5 pF load
+   * - mirror
+     - 39.2 fF
+     - none
+   * - tail
+     - 68.7 fF
+     - none
+
+The buffer is extracted with wiring capacitance only. With wire resistance as well Magic gave
+107,264 resistors, and one loop run at tt had not finished after 11 minutes.
+
+Figures after extraction
+------------------------
+
+``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on the layout of commit 1179842 held the
+extracted layout to every row. The schematic column is the schematic sign-off run above
+(``tests/fixtures/sensor_buffer_schematic_values.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst after extraction
+     - at
+     - worst on the schematic
+   * - dc_gain
+     - at least 60 dB
+     - 72.7 dB
+     - sf, -40 C, 1.62 V
+     - 73.0 dB
+   * - ugf, 5 pF
+     - at least 10 MHz
+     - 10.74 MHz
+     - ss_hh, -40 C, 1.62 V
+     - 11.35 MHz
+   * - phase_margin, 5 pF
+     - at least 55 degrees
+     - 58.3 degrees
+     - ss_ll, 27 C, 1.62 V
+     - 60.5 degrees
+   * - phase_margin_min_load, 1 pF
+     - at least 55 degrees
+     - 63.2 degrees
+     - ff_hh, 125 C, 1.98 V
+     - 65.4 degrees
+   * - supply_current
+     - at most 100 uA
+     - 75.1 uA
+     - ff_ll, 125 C, 1.98 V
+     - 75.4 uA
+   * - startup
+     - at most 20 us
+     - 0 us
+     - every point
+     - 0 us
+   * - offset_sigma
+     - at most 2 mV
+     - 1.61 mV
+     - tt, 30 samples
+     - 1.69 mV
+   * - area
+     - at most 15000 um2
+     - 11662 um2
+     -
+     - no layout
+   * - phase_margin_no_load, 0.2 pF (stretch)
+     - at least 55 degrees
+     - 56.7 degrees, met
+     - ff_hh
+     - 47.6 degrees, missed
+   * - slew (stretch)
+     - at least 5 V/us
+     - 4.02 V/us, missed, and no figure at ss_ll, where the output stays 16.1 mV off
+     - ff_ll
+     - 4.21 V/us
+
+Point by point, extraction costs 1.7 to 3.6 degrees of margin at 5 pF and 0.3 to 8.3 degrees at
+1 pF, and 0.07 to 1.6 MHz of crossover. We put most of it down to the wiring on the first-stage
+output, which is more than twice the sizer's allowance, and on the node between RZ and CC, since
+taking 15 and 17 fF off those two nodes gave 0.8 degrees back. The supply current moves by up to
+1.5 uA either way, which wiring capacitance cannot do. Magic extracts every finger as a transistor
+of its own, and in sign-off's ngspice mode one-finger devices carry a slightly different current
+from the multi-finger instances of the schematic (``ondel:miss:finger_shift``), so the mirror ratios
+move. The 0.2 pF margin moves by up to 10 degrees either way, under both effects.
 
 Prediction against ngspice
 --------------------------
