@@ -193,6 +193,20 @@ def _resistor_tc(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _wiring(arguments: argparse.Namespace) -> int:
+    from ondel import wiring
+
+    names = [name.strip() for name in (arguments.nets or "").split(",") if name.strip()]
+    try:
+        found = wiring.read(arguments.netlist)
+        rows = [found.net(name) for name in names] if names else found.largest_first()
+    except wiring.WiringError as error:
+        print(f"ondel wiring: {error}", file=sys.stderr)
+        return 1
+    print(wiring.table(rows, found))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ondel", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -253,6 +267,11 @@ def main(argv: list[str] | None = None) -> int:
     tc.add_argument("--jobs", type=_count, default=2, help="ngspice processes at a time, at most 2 (default 2)")
     tc.add_argument("--timeout", type=_seconds, default=600.0, help="seconds allowed to each ngspice run (default 600)")
     tc.set_defaults(run=_resistor_tc)
+
+    wires = commands.add_parser("wiring", help="capacitance on each net of a netlist that Magic extracted, to ground and to other nets")
+    wires.add_argument("netlist", type=Path)
+    wires.add_argument("--nets", help="nets to print, comma-separated, as first,comp,out (default: every net, largest first)")
+    wires.set_defaults(run=_wiring)
 
     arguments = parser.parse_args(argv)
     try:

@@ -157,6 +157,11 @@ The buffer is extracted with wiring capacitance only (signoff's `parasitics = "c
 Magic gave 107,264 wire resistors, and one loop run at tt had not finished after 11 minutes against
 about 3 s with "c", so the 250-odd runs of a sign-off would not fit the CI budget.
 
+`ondel wiring build/signoff/sensor_buffer/netlists/sensor_buffer.spice --nets first,comp,out,mirror,tail`
+prints the wiring capacitance of each named net of a netlist that Magic extracted, its capacitance
+to ground plus its coupling to other nets, and the total of every wiring capacitor. Without `--nets`
+it prints every net, largest first.
+
 ## Benches
 
 The benches in `benches/` are plain ngspice decks that signoff runs at every corner: `loop` (loop
