@@ -313,7 +313,9 @@ worst margin at 5 pF from 57.4 to 58.3 degrees (``signoff sim`` of the loop benc
 and 1.62 V on the two layouts).
 
 Magic's extraction of the committed layout gives these wiring capacitances on the nodes that the
-loop is sensitive to, each the sum of its capacitance to ground and to other nets:
+loop is sensitive to, each the sum of its capacitance to ground and to other nets. ``ondel wiring``
+prints them from the netlist of signoff's pex step
+(``build/signoff/sensor_buffer/netlists/sensor_buffer.spice``):
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +338,9 @@ loop is sensitive to, each the sum of its capacitance to ground and to other net
    * - tail
      - 68.7 fF
      - none
+
+The whole buffer holds 1113.9 fF of wiring in 89 capacitors, which is the figure that signoff's
+pex step reports as ``sensor_buffer.wiring_fF``.
 
 The buffer is extracted with wiring capacitance only. With wire resistance as well Magic gave
 107,264 resistors, and one loop run at tt had not finished after 11 minutes.

@@ -131,7 +131,7 @@ def test_command_refuses_an_unknown_net(capsys):
     assert "no net tail" in capsys.readouterr().err
 
 
-# Cross-check against the kit's own coefficients on one met1 plate
+# Cross-check with the tech file's met1 coefficients
 
 def met1_coefficients(tech: Path) -> tuple[float, float]:
     """Area (aF/um2) and perimeter (aF/um) capacitance of met1 to substrate in the default style, ngspice()."""
