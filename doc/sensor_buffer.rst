@@ -308,14 +308,16 @@ Every terminal reaches the channel over or under its row by a straight met2 stub
 one met1 track in a channel. Nets that reach several channels climb a met2 trunk beside the rows.
 CC sits over the lowest rows, at the end where RZ is, with its bottom plate (out) facing the
 devices below. Putting RZ at the left end of its ring and CC beside it took the wiring on the
-first-stage output from 61 to 46 fF and on the node between RZ and CC from 77 to 60 fF, and the
-worst margin at 5 pF from 57.4 to 58.3 degrees (``signoff sim`` of the loop bench at ss_ll, 27 C
-and 1.62 V on the two layouts).
+first-stage output from 61.2 to 46.1 fF and on the node between RZ and CC from 62.0 to 59.9 fF,
+and the worst margin at 5 pF from 57.4 to 58.3 degrees. These figures are ``ondel wiring`` on
+``signoff extract`` of the layouts of commits c5eadcc and 1179842, and ``signoff sim`` of the loop
+bench at ss_ll, 27 C and 1.62 V on each.
 
 Magic's extraction of the committed layout gives these wiring capacitances on the nodes that the
 loop is sensitive to, each the sum of its capacitance to ground and to other nets. ``ondel wiring``
-prints them from the netlist of signoff's pex step
-(``build/signoff/sensor_buffer/netlists/sensor_buffer.spice``):
+printed them from the netlist of signoff's pex step
+(``build/signoff/sensor_buffer/netlists/sensor_buffer.spice``) in the sign-off run of commit 76ced06
+on a clean clone, whose layout is that of commit 1179842:
 
 .. list-table::
    :header-rows: 1
@@ -339,8 +341,8 @@ prints them from the netlist of signoff's pex step
      - 68.7 fF
      - none
 
-The whole buffer holds 1113.9 fF of wiring in 89 capacitors, which is the figure that signoff's
-pex step reports as ``sensor_buffer.wiring_fF``.
+The whole buffer holds 1113.9 fF of wiring in 89 capacitors, and the report of the same run gives
+1113.9 fF as ``sensor_buffer.wiring_fF``.
 
 The buffer is extracted with wiring capacitance only. With wire resistance as well Magic gave
 107,264 resistors, and one loop run at tt had not finished after 11 minutes.
@@ -349,7 +351,7 @@ Figures after extraction
 ------------------------
 
 ``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on the layout of commit 1179842 held the
-extracted layout to every row. The schematic column is the schematic sign-off run above
+extracted layout to every row, and the run on a clean clone of commit 76ced06 gave the same figures. The schematic column is the schematic sign-off run above
 (``tests/fixtures/sensor_buffer_schematic_values.csv``).
 
 .. list-table::
@@ -412,13 +414,14 @@ extracted layout to every row. The schematic column is the schematic sign-off ru
      - 4.21 V/us
 
 Point by point, extraction costs 1.7 to 3.6 degrees of margin at 5 pF and 0.3 to 8.3 degrees at
-1 pF, and 0.07 to 1.6 MHz of crossover. We put most of it down to the wiring on the first-stage
-output, which is more than twice the sizer's allowance, and on the node between RZ and CC, since
-taking 15 and 17 fF off those two nodes gave 0.8 degrees back. The supply current moves by up to
+1 pF, and 0.07 to 1.6 MHz of crossover. The wiring on the first-stage output, more than twice the
+sizer's allowance, accounts for a good part of it: taking 15 fF off that node gave 0.9 degrees back
+at ss_ll (the two layouts above). The supply current moves by up to
 1.5 uA either way, which wiring capacitance cannot do. Magic extracts every finger as a transistor
 of its own, and in sign-off's ngspice mode one-finger devices carry a slightly different current
 from the multi-finger instances of the schematic (``ondel:miss:finger_shift``), so the mirror ratios
-move. The 0.2 pF margin moves by up to 10 degrees either way, under both effects.
+move. The 0.2 pF margin moves by up to 10 degrees either way, under both effects. Note that the
+output carries 224.8 fF of its own wiring, which more than doubles the load of that stretch row.
 
 Prediction against ngspice
 --------------------------

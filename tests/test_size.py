@@ -121,3 +121,45 @@ def test_eq21_of_the_worked_example():
     assert t == pytest.approx(3.006, rel=1e-3)
     current = method.eq21_current(6.647e10, 8.515e10, 0.1339, 2 * math.pi * 15e6, 5e-12, t)
     assert current == pytest.approx(2.598e-6, rel=2e-3)
+
+
+# One BLAS thread, whatever the caller's environment says
+
+BLAS_THREADS = """
+import ctypes, os, sys
+from pathlib import Path
+{first}
+import numpy
+libraries = sorted(Path(numpy.__file__).parents[1].glob("numpy.libs/*openblas*.so*"))
+for library in libraries:
+    for symbol in ("scipy_openblas_get_num_threads64_", "openblas_get_num_threads64_", "openblas_get_num_threads"):
+        function = getattr(ctypes.CDLL(str(library)), symbol, None)
+        if function is not None:
+            print(function())
+            sys.exit(0)
+sys.exit("no OpenBLAS thread count to read in " + ", ".join(map(str, libraries)))
+"""
+
+
+def blas_threads(first: str) -> int:
+    import os
+    import subprocess
+    import sys
+
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="2", PYTHONPATH=str(ROOT / "src"))
+    done = subprocess.run([sys.executable, "-c", BLAS_THREADS.format(first=first)], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return int(done.stdout)
+
+
+def test_ondel_runs_numpy_on_one_blas_thread():
+    assert blas_threads("import ondel") == 1
+
+
+def test_numpy_alone_takes_the_threads_it_is_given():
+    import os
+
+    if len(os.sched_getaffinity(0)) < 2:
+        pytest.fail("this case needs two cores to tell one BLAS thread from two")
+    assert blas_threads("") == 2
