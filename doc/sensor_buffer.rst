@@ -295,7 +295,8 @@ Layout
 
 .. image:: sensor_buffer_layout.png
 
-The layout is 135.42 um by 86.12 um, 11662 um2 against the 15000 um2 of the area row. It is drawn by
+The layout is 135.42 um by 86.12 um, 11662 um2 against the 15000 um2 of the area row (the
+sign-off runs of commits 1179842 and 76ced06 under "Figures after extraction"). It is drawn by
 ``ondel build`` from the same block as the netlist, and ``make figures`` redraws the picture from
 the GDS. From the bottom up the rows hold the sink group (M5, MB6 and M7 in islands of at most 26
 fingers, over three rows), the beta multiplier with MS4 and MS5, RZ and RB along x in one guard
