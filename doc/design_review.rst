@@ -31,7 +31,7 @@ run of ours that will.
      - The sizer's loop model is the full Eq. 1 plus the mirror pole and zero, with C_1 built
        from characterised capacitances and a wiring estimate. We design to 58 degrees at the worst
        grid point and keep R_Z at 1.41 um wide or narrower.
-     - The sizer's loop model (``ondel.sizing.loop_gain``) solves the mirror, first-stage output,
+     - The sizer's loop model (``ondel.loop.loop_gain``) solves the mirror, first-stage output,
        CC and RZ, output and tail nodes with every transistor's charges from the tables and 20 fF
        of wiring, opened by Tian's probe as the loop bench opens it, and holds 58 degrees at both
        loads at every grid point. Over the 42 points at 5 pF it is within 0.54 degrees of the
@@ -216,7 +216,7 @@ from "Design review of the plan", its review of the load range and slew rate.
      - high
      - One step of its own turns the search's optimum into C_C, R_Z and the devices and writes
        the sizing, and both patches go there.
-     - ``ondel.sizing.devices_from_optimum`` runs once, after the search, which predicts with its
+     - ``ondel.written.devices_from_optimum`` runs once, after the search, which predicts with its
        own ``search_design``. A test holds that both give the same devices for the same optimum.
        The faults rz_uncancelled and cc_halved patch that step and are rebuilt with ``ondel size
        --from`` the committed search targets. ``tests/test_faults.py`` holds that each faulted

@@ -101,9 +101,9 @@ MISSES = {
 
 @pytest.fixture(scope="module")
 def committed_pairs(buffer, tables) -> list[Pair]:
-    from ondel import sizing
+    from ondel import written
 
-    design = sizing.load_design(Path(__file__).parents[1] / "designs" / "sensor_buffer" / "sizing.toml")
+    design = written.load_design(Path(__file__).parents[1] / "designs" / "sensor_buffer" / "sizing.toml")
     return agreement.pair_up(agreement.read_values(RUN), design, buffer, tables)
 
 

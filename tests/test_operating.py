@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondel import bench, characterise, operating, sizing
+from ondel import bench, characterise, loop, operating
 from ondel.characterise import CharacteriseError
 from ondel.operating import Device, Tables
-from ondel.sizing import Design, Point, Sized
+from ondel.loop import Point
+from ondel.written import Design, Sized
 
 ROOT = Path(__file__).parents[1]
 SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
@@ -195,9 +196,9 @@ def test_beta_multiplier_meets_its_loop_equation(tables):
     width, k, resistance = 40.0, 8, 138e3
     current = operating.solve_beta_multiplier(beta, beta, width, k, resistance)
     ratioed = current / (k * width)
-    loop = (beta.vgs_at(current / width, 0.5) - beta.vgs_at(ratioed, 0.5) - beta.body_shift(ratioed, current * resistance)
+    residual = (beta.vgs_at(current / width, 0.5) - beta.vgs_at(ratioed, 0.5) - beta.body_shift(ratioed, current * resistance)
             - current * resistance)
-    assert abs(loop) < 1e-6
+    assert abs(residual) < 1e-6
     assert 0.3e-6 < current < 1e-6
 
 
@@ -305,7 +306,7 @@ def follower(tables, buffer, design) -> dict:
     """The input pair's device at ss and -40 C, carrying the I_1 that the buffer's prediction gives it there."""
     point = COLD_SLOW["ss_hh"]
     at = point_tables(tables, point)
-    _, levels = sizing.operating_point(design, buffer, at, point, card=False)
+    _, levels = loop.operating_point(design, buffer, at, point, card=False)
     pair = design.devices["M1"]
     device = at.device(pair.kind, pair.l)
     sink = levels["tail"] / 2
@@ -358,14 +359,14 @@ def test_beta_multiplier_within_5_percent(simulated, tables, design):
 
 
 def test_supply_current_within_5_percent_of_the_loop_bench(simulated, tables, buffer, design):
-    _, levels = sizing.operating_point(design, buffer, point_tables(tables, NOMINAL), NOMINAL, card=False)
-    loop = simulated["loop"]["supply_current_ua"]
-    assert levels["supply"] * 1e6 == pytest.approx(loop, rel=0.05)
-    assert simulated["tt"]["supply_current_ua"] == pytest.approx(loop, rel=1e-6)
+    _, levels = loop.operating_point(design, buffer, point_tables(tables, NOMINAL), NOMINAL, card=False)
+    measured = simulated["loop"]["supply_current_ua"]
+    assert levels["supply"] * 1e6 == pytest.approx(measured, rel=0.05)
+    assert simulated["tt"]["supply_current_ua"] == pytest.approx(measured, rel=1e-6)
 
 
 def test_first_stage_output_sits_at_the_mirror_node(simulated, tables, buffer, design):
-    _, levels = sizing.operating_point(design, buffer, point_tables(tables, NOMINAL), NOMINAL, card=False)
+    _, levels = loop.operating_point(design, buffer, point_tables(tables, NOMINAL), NOMINAL, card=False)
     found = simulated["tt"]
     assert abs(levels["first_node"] - levels["mirror_node"]) < 0.015
     assert abs(found["first_v"] - found["mirror_v"]) < 0.015
@@ -380,16 +381,16 @@ def test_tail_at_the_cold_slow_lowest_supply(simulated, tables, buffer, design, 
 
     # Half the supply: ngspice has no card coefficient, and the constraint's figure carries it
     assert found["tail_v"] >= 0.2
-    plain = sizing.predict(design, buffer, at, point, card=False, headroom=False)
+    plain = loop.predict(design, buffer, at, point, card=False, headroom=False)
     assert plain.figures["tail_vds_v"] == pytest.approx(found["tail_v"], abs=0.015)
-    carded = sizing.predict(design, buffer, at, point)
+    carded = loop.predict(design, buffer, at, point)
     assert carded.figures["tail_vds_v"] >= 0.2
     assert carded.figures["tail_vds_v"] == pytest.approx(found["tail_v"], abs=0.015)
 
     # The step's extremes: both are named, and ngspice shows each
     assert any(entry.startswith("low: tail at ") for entry in carded.blocked)
     assert any(entry.startswith("high: input pair at ") for entry in carded.blocked)
-    _, low = sizing.operating_point(design, buffer, at, point, False, point.vdd / 2 - STEP / 2)
+    _, low = loop.operating_point(design, buffer, at, point, False, point.vdd / 2 - STEP / 2)
     assert found["low_tail_v"] < low["tail_saturation"]
     assert found["low_tail_v"] == pytest.approx(low["tail_vds"], abs=0.015)
     high = point.vdd / 2 + STEP / 2

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ondel import bench, netlist, sizing, spec
+from ondel import bench, loop, netlist, spec, written
 from ondel.operating import Tables
 from ondel.topologies import miller
 
@@ -12,7 +12,7 @@ SPEC = ROOT / "specs" / "sensor_buffer.toml"
 SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
 LOOP_DECK = ROOT / "benches" / "loop.spice"
 
-NOMINAL = sizing.Point("tt", "tt", "typical", 27, 1.8)
+NOMINAL = loop.Point("tt", "tt", "typical", 27, 1.8)
 UGF_TOLERANCE = 0.10
 MARGIN_TOLERANCE_DEG = 2.0
 
@@ -29,7 +29,7 @@ def predicted() -> dict[str, float]:
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
     # The schematic has none of the wiring that the sizer allows on the first-stage output
-    return sizing.predict(sizing.load_design(SIZING), spec.load(SPEC), tables, NOMINAL, card=False, headroom=False,
+    return loop.predict(written.load_design(SIZING), spec.load(SPEC), tables, NOMINAL, card=False, headroom=False,
                           wiring=0.0).figures
 
 
@@ -49,7 +49,7 @@ def simulated(tmp_path_factory) -> dict[str, dict[str, float]]:
 
 
 def test_committed_design_reads_back_every_device():
-    design = sizing.load_design(SIZING)
+    design = written.load_design(SIZING)
     assert set(design.devices) == set(miller.PARTS)
     assert design.devices["CC"].kind == "cap_mim_m3_1" and design.devices["M1"].kind == "nfet_01v8_lvt"
 
@@ -90,12 +90,12 @@ def test_garbled_or_missing_simulated_figure_fails():
 
 
 def test_missing_sizing_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no such file"):
-        sizing.load_design(tmp_path / "sizing.toml")
+    with pytest.raises(written.SizingError, match="no such file"):
+        written.load_design(tmp_path / "sizing.toml")
 
 
 def test_sizing_without_compensation_fails(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text(SIZING.read_text().replace("[compensation]", "[compensations]"))
-    with pytest.raises(sizing.SizingError, match="no compensation"):
-        sizing.load_design(path)
+    with pytest.raises(written.SizingError, match="no compensation"):
+        written.load_design(path)

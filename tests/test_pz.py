@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondel import bench, probe, sizing, smallsignal, spec
+from ondel import bench, loop, probe, smallsignal, spec, written
 from ondel.operating import Bias, Tables
 from ondel.smallsignal import Named, Placed, Singularities, Singularity, SmallSignalError
 
@@ -16,7 +16,7 @@ SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
 NETLIST = ROOT / "designs" / "sensor_buffer" / "sensor_buffer.spice"
 VALUES = CASES / "sensor_buffer_operating.values"
 
-NOMINAL = sizing.Point("tt", "tt", "typical", 27, 1.8)
+NOMINAL = loop.Point("tt", "tt", "typical", 27, 1.8)
 CLOAD = 5e-12
 SINGULARITY_SHARE = 0.25
 CROSSOVER_SHARE = 0.05
@@ -37,7 +37,7 @@ def predicted() -> Named:
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     buffer = spec.load(SPEC)
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
-    ops, levels = sizing.operating_point(sizing.load_design(SIZING), buffer, tables, NOMINAL, card=False)
+    ops, levels = loop.operating_point(written.load_design(SIZING), buffer, tables, NOMINAL, card=False)
     # The schematic has none of the wiring that the sizer allows on the first-stage output
     return smallsignal.predict(ops, levels["cc"], levels["rz"], CLOAD, 0.0)
 
@@ -166,7 +166,7 @@ def test_builder_reproduces_the_loop_model_on_the_same_devices(tmp_path):
         pytest.fail(f"no characterisation tables in {TABLES}: run make characterise first")
     buffer = spec.load(SPEC)
     tables = Tables(TABLES, NOMINAL.process, NOMINAL.passives, NOMINAL.temp)
-    ops, levels = sizing.operating_point(sizing.load_design(SIZING), buffer, tables, NOMINAL, card=False)
+    ops, levels = loop.operating_point(written.load_design(SIZING), buffer, tables, NOMINAL, card=False)
     wiring = buffer.design.wiring_ff * 1e-15
     model = smallsignal.predict(ops, levels["cc"], levels["rz"], CLOAD, wiring)
     text = smallsignal.linear_netlist(smallsignal.signal_path(ops), levels["rz"], levels["cc"], CLOAD, {"first": wiring})

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondel import bench, resistor_tc, sizing
+from ondel import bench, loop, resistor_tc
 from ondel.operating import Tables
 from ondel.resistor_tc import Resistor, ResistorTcError, Result
 
@@ -18,7 +18,7 @@ DEVICES = tomllib.loads((DESIGN / "sizing.toml").read_text())["devices"]
 RZ_LENGTH = DEVICES["RZ"]["l"]
 RB_LENGTH = DEVICES["RB"]["l"]
 REPORT = ROOT / "doc" / "resistor_tc.md"
-HOT = sizing.Point("tt", "tt", "typical", 125.0, 1.8)
+HOT = loop.Point("tt", "tt", "typical", 125.0, 1.8)
 
 # The lone copy of the resistor against the sizer's card value
 RESISTANCE_TOLERANCE = 0.005
@@ -143,23 +143,23 @@ def test_second_stage_model_is_read_from_xm6():
 
 
 def test_loop_deck_adds_the_copy_and_the_measures_only():
-    loop = resistor_tc.LOOP_DECK.read_text()
+    original = resistor_tc.LOOP_DECK.read_text()
     rz = Resistor("XRZ", "ondel_res_xhigh_po_1p41_card", 1.41, 8.47)
-    deck = resistor_tc.loop_deck(loop, rz, "sky130_fd_pr__pfet_01v8")
-    assert deck.splitlines()[0] == loop.splitlines()[0]
+    deck = resistor_tc.loop_deck(original, rz, "sky130_fd_pr__pfet_01v8")
+    assert deck.splitlines()[0] == original.splitlines()[0]
     assert "xrzcopy rzcopy 0 0 ondel_res_xhigh_po_1p41_card L=8.47" in deck
     assert "let gm2_us = @m.xdut.xm6.msky130_fd_pr__pfet_01v8[gm]*1e6" in deck
     # A title comment, the copy's comment and two lines, three lets and three prints, and one blank line
-    added = [line for line in deck.splitlines() if line not in loop.splitlines()]
+    added = [line for line in deck.splitlines() if line not in original.splitlines()]
     assert len(added) == 10
-    assert len(deck.splitlines()) == len(loop.splitlines()) + 11
+    assert len(deck.splitlines()) == len(original.splitlines()) + 11
     assert deck.index("xrzcopy") < deck.index(".control") < deck.index("print supply_current_ua") < deck.index("print rz_gm2")
 
 
 def test_loop_deck_without_its_anchor_fails():
-    loop = resistor_tc.LOOP_DECK.read_text().replace("print supply_current_ua", "print supply")
+    original = resistor_tc.LOOP_DECK.read_text().replace("print supply_current_ua", "print supply")
     with pytest.raises(ResistorTcError, match="print supply_current_ua"):
-        resistor_tc.loop_deck(loop, Resistor("XRZ", "m", 1.41, 8.47), "p")
+        resistor_tc.loop_deck(original, Resistor("XRZ", "m", 1.41, 8.47), "p")
 
 
 # The bench's output
@@ -233,7 +233,7 @@ def test_sizing_without_compensation_fails(tmp_path):
 
 
 def test_parse_point_maps_the_corner(buffer):
-    assert resistor_tc.parse_point("ff_hh:-40:1.62", buffer) == sizing.Point("ff_hh", "ff", "high", -40.0, 1.62)
+    assert resistor_tc.parse_point("ff_hh:-40:1.62", buffer) == loop.Point("ff_hh", "ff", "high", -40.0, 1.62)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -250,11 +250,11 @@ def test_garbled_point_fails(buffer, text, message):
 
 # Gaps, extremes and the report
 
-COLD = sizing.Point("ss_hh", "ss", "high", -40.0, 1.62)
+COLD = loop.Point("ss_hh", "ss", "high", -40.0, 1.62)
 POINT_NAMES = (HOT.name, COLD.name)
 
 
-def result(point: sizing.Point, card: dict[str, float], flat: dict[str, float]) -> Result:
+def result(point: loop.Point, card: dict[str, float], flat: dict[str, float]) -> Result:
     return Result(point, {**GOOD}, {**GOOD, **card}, {**GOOD, **flat})
 
 

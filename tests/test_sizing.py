@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondel import method, sizing, spec
+from ondel import loop, method, search, spec, written
 from ondel.description import GRID, RESISTOR_WIDTHS
-from ondel.sizing import Attempt, Design, Point, Prediction, Sized, SizingError
+from ondel.loop import Point, Prediction
+from ondel.search import Attempt
+from ondel.written import Design, Sized, SizingError
 from ondel.topologies import miller
 
 ROOT = Path(__file__).parents[1]
@@ -27,14 +29,14 @@ def lengths_of(data: dict) -> tuple[float, float]:
 
 
 @pytest.fixture(scope="module")
-def context(buffer, tables, committed) -> sizing.Context:
-    return sizing.Context(buffer, tables, lengths_of(committed))
+def context(buffer, tables, committed) -> search.Context:
+    return search.Context(buffer, tables, lengths_of(committed))
 
 
 @pytest.fixture(scope="module")
 def predictions(buffer, context, committed) -> list[Prediction]:
-    design = sizing.load_design(SIZING)
-    return [sizing.predict(design, buffer, context.at(point), point) for point in context.points]
+    design = written.load_design(SIZING)
+    return [loop.predict(design, buffer, context.at(point), point) for point in context.points]
 
 
 # Hand-made grid for the constraints
@@ -76,12 +78,12 @@ def hand_design(input_area: float = 80.0, mirror_area: float = 30.0) -> Design:
     return Design(devices, 1.3e-12, 12e3, 138e3, {}, {})
 
 
-def rows_of(buffer, predictions, design=None) -> dict[str, sizing.Constraint]:
-    return {row.name: row for row in sizing.constraints(buffer, design or hand_design(), predictions)}
+def rows_of(buffer, predictions, design=None) -> dict[str, search.Constraint]:
+    return {row.name: row for row in search.constraints(buffer, design or hand_design(), predictions)}
 
 
 def test_constraint_limits_are_the_specification(buffer):
-    rows = sizing.constraints(buffer, hand_design(), hand_grid())
+    rows = search.constraints(buffer, hand_design(), hand_grid())
     assert [(row.name, row.sense, row.limit) for row in rows] == [
         ("crossover", "min", pytest.approx(10.0)),
         ("phase_margin", "min", pytest.approx(58.0)),
@@ -228,7 +230,7 @@ def one_pole(gain: float, pole: float, frequency):
 
 
 def test_figures_of_a_one_pole_loop():
-    found = sizing.loop_figures(sizing.FREQUENCIES, one_pole(1000.0, 1e4, sizing.FREQUENCIES))
+    found = loop.loop_figures(loop.FREQUENCIES, one_pole(1000.0, 1e4, loop.FREQUENCIES))
     crossover = 1e4 * math.sqrt(1000.0**2 - 1)
     assert found["dc_gain_db"] == pytest.approx(60.0, abs=1e-3)
     assert found["ugf_hz"] == pytest.approx(crossover, rel=1e-3)
@@ -237,8 +239,8 @@ def test_figures_of_a_one_pole_loop():
 
 def test_figures_of_a_two_pole_loop():
     gain, first, second = 1e4, 1e3, 2e7
-    frequency = sizing.FREQUENCIES
-    found = sizing.loop_figures(frequency, gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second)))
+    frequency = loop.FREQUENCIES
+    found = loop.loop_figures(frequency, gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second)))
 
     # |T| = 1 is a quadratic in f squared
     a, b, c = 1 / (first * second) ** 2, 1 / first**2 + 1 / second**2, 1 - gain**2
@@ -252,22 +254,22 @@ def test_figures_of_a_two_pole_loop():
 
 @pytest.mark.parametrize("gain, pole", [(0.5, 1e4), (1e6, 1e6)], ids=["below_1", "above_1_throughout"])
 def test_loop_that_never_falls_through_1_has_no_crossover(gain, pole):
-    found = sizing.loop_figures(sizing.FREQUENCIES, one_pole(gain, pole, sizing.FREQUENCIES))
+    found = loop.loop_figures(loop.FREQUENCIES, one_pole(gain, pole, loop.FREQUENCIES))
     assert found["ugf_hz"] == 0.0
     assert math.isnan(found["phase_margin_deg"])
 
 
 def test_loop_that_crosses_three_times_is_judged_at_its_last_fall():
     # A resonance at 30 MHz with Q = 10 lifts the loop above 1 again after its first crossing
-    frequency = sizing.FREQUENCIES
+    frequency = loop.FREQUENCIES
     resonance = 1 / ((1j * frequency / 3e7) ** 2 + 1j * frequency / 3e7 / 10 + 1)
-    found = sizing.loop_figures(frequency, one_pole(1000.0, 1e4, frequency) * resonance)
+    found = loop.loop_figures(frequency, one_pole(1000.0, 1e4, frequency) * resonance)
     assert found["ugf_hz"] == pytest.approx(33.85e6, rel=0.01)
     assert found["phase_margin_deg"] < 0
 
 
 def test_positive_feedback_has_no_margin():
-    found = sizing.loop_figures(sizing.FREQUENCIES, -one_pole(1000.0, 1e4, sizing.FREQUENCIES))
+    found = loop.loop_figures(loop.FREQUENCIES, -one_pole(1000.0, 1e4, loop.FREQUENCIES))
     assert math.isnan(found["phase_margin_deg"])
 
 
@@ -276,7 +278,7 @@ def test_positive_feedback_has_no_margin():
 @pytest.fixture(scope="module")
 def nominal(buffer, context, committed):
     point = Point("tt", "tt", "typical", 27.0, 1.8)
-    return sizing.operating_point(sizing.load_design(SIZING), buffer, context.nominal, point, card=False)
+    return loop.operating_point(written.load_design(SIZING), buffer, context.nominal, point, card=False)
 
 
 def test_loop_gain_is_eq1_with_an_ideal_mirror_and_no_device_capacitance(nominal):
@@ -289,7 +291,7 @@ def test_loop_gain_is_eq1_with_an_ideal_mirror_and_no_device_capacitance(nominal
     cc, rz, c1, cload = 1.3e-12, 12e3, 150e-15, 5e-12
     frequency = np.array([1e3, 1e5, 1e6, 1e7, 3e7, 1e8, 1e9])
 
-    found = sizing.loop_gain(frequency, bare, cc, rz, cload, c1)
+    found = loop.loop_gain(frequency, bare, cc, rz, cload, c1)
     # Eq. 1 carries the sign of the inverting path, the loop gain its opposite
     paper = -method.loop_gain(2j * np.pi * frequency, ops["M1"].gm, ops["M6"].gm, cc, rz, c1, cload)
     assert np.allclose(found, paper, rtol=1e-6, atol=0)
@@ -298,7 +300,7 @@ def test_loop_gain_is_eq1_with_an_ideal_mirror_and_no_device_capacitance(nominal
 
 def test_dc_gain_is_the_product_of_the_stage_gains(nominal):
     ops, levels = nominal
-    found = sizing.loop_gain(np.array([1e-3]), ops, levels["cc"], levels["rz"], 5e-12, 20e-15)[0]
+    found = loop.loop_gain(np.array([1e-3]), ops, levels["cc"], levels["rz"], 5e-12, 20e-15)[0]
     stages = ops["M1"].gm * ops["M6"].gm / ((ops["M2"].gds + ops["M4"].gds) * (ops["M6"].gds + ops["M7"].gds))
     assert found.real == pytest.approx(stages, rel=2e-3)
     assert abs(found.imag) < 1e-6 * found.real
@@ -340,12 +342,12 @@ def test_rb_is_drawn_as_rz_is(committed, buffer):
 
 def test_committed_predictions_are_the_written_ones(predictions, committed):
     assert len(predictions) == len(committed["point"]) == 42
-    for found, written in zip(predictions, committed["point"]):
+    for found, stored in zip(predictions, committed["point"]):
         point = found.point
-        assert (point.corner, point.temp, point.vdd) == (written["corner"], written["temp_c"], written["vdd_v"])
+        assert (point.corner, point.temp, point.vdd) == (stored["corner"], stored["temp_c"], stored["vdd_v"])
         for figure, value in found.figures.items():
-            assert value == pytest.approx(written[figure], rel=1e-3, abs=1e-9), (point.name, figure)
-        assert found.blocked == written["blocked"], point.name
+            assert value == pytest.approx(stored[figure], rel=1e-3, abs=1e-9), (point.name, figure)
+        assert found.blocked == stored["blocked"], point.name
 
 
 # The search's devices and the written ones
@@ -354,29 +356,29 @@ def test_committed_predictions_are_the_written_ones(predictions, committed):
 def searched(buffer, context, committed) -> dict:
     """One attempt at the committed search targets, predicted and rendered as ondel size writes it."""
     targets = committed["search"]
-    found = sizing.attempt(context, sizing.Targets(
+    found = search.attempt(context, search.Targets(
         gbw=2 * math.pi * targets["gbw_mhz"] * 1e6,
         pm_deg=targets["eq7_phase_margin_deg"],
         vgs1_max=targets["vgs1_max_v"],
         slew=targets["slew_nominal_v_per_us"] * 1e6,
     ))
-    design = sizing.devices_from_optimum(found.optimum, buffer, context.nominal, context.lengths, found.targets.gbw)
-    points = [sizing.predict(design, buffer, context.at(point), point) for point in context.points]
+    design = written.devices_from_optimum(found.optimum, buffer, context.nominal, context.lengths, found.targets.gbw)
+    points = [loop.predict(design, buffer, context.at(point), point) for point in context.points]
     result = {
         "search": found,
         "searched": {"searched_up_to_v_per_us": targets["slew_searched_up_to_v_per_us"]},
         "design": design,
         "predictions": points,
-        "constraints": sizing.constraints(buffer, design, points),
+        "constraints": search.constraints(buffer, design, points),
     }
-    return {"result": result, "text": sizing.render(result, buffer, "specs/sensor_buffer.toml", "build/char")}
+    return {"result": result, "text": written.render(result, buffer, "specs/sensor_buffer.toml", "build/char")}
 
 
 def test_written_devices_are_the_searched_ones(searched, context):
     result = searched["result"]
     found = result["search"]
     assert result["design"] == found.design
-    assert result["design"] == sizing.search_design(context, found.optimum, found.targets.gbw)
+    assert result["design"] == search.search_design(context, found.optimum, found.targets.gbw)
 
 
 def test_written_compensation_is_eq6_then_eq2(searched, buffer):
@@ -416,7 +418,7 @@ def test_mirror_area_is_held_on_the_mirror_own_curve(searched, context, buffer):
     (0.42, 5.0, False, 0.42, 1),
 ])
 def test_fingers_cover_the_width_on_the_grid(width, finger_max, even, total, fingers):
-    found, count = sizing._fingers(width, finger_max, even)
+    found, count = written._fingers(width, finger_max, even)
     assert (found, count) == (pytest.approx(total), fingers)
     assert found >= width and found / count <= finger_max + 1e-9
     assert abs(found / count / GRID - round(found / count / GRID)) < 1e-6
@@ -424,15 +426,15 @@ def test_fingers_cover_the_width_on_the_grid(width, finger_max, even, total, fin
 
 def test_mim_splits_above_30_um():
     per_area, grow = 2e-15, 0.1
-    side, count = sizing._mim(1.0e-12, per_area, grow)
+    side, count = written._mim(1.0e-12, per_area, grow)
     assert count == 1 and per_area * (side + grow) ** 2 == pytest.approx(1.0e-12, rel=1e-3)
-    side, count = sizing._mim(per_area * 30.2**2 * 1.001, per_area, grow)
+    side, count = written._mim(per_area * 30.2**2 * 1.001, per_area, grow)
     assert count == 2 and side <= 30.0
 
 
 def test_resistor_shorter_than_the_kit_allows_is_refused(context):
     with pytest.raises(SizingError, match="shorter than 0.51 um"):
-        sizing._resistor_length(context.nominal, 1.41, 100.0)
+        written._resistor_length(context.nominal, 1.41, 100.0)
 
 
 # The written sizing
@@ -457,10 +459,10 @@ def long_sizes(result: dict) -> dict:
 def test_devices_are_written_exactly_on_the_grid(searched, buffer, sizes):
     result = searched["result"] if sizes == "searched" else long_sizes(searched["result"])
     design = result["design"]
-    written = tomllib.loads(sizing.render(result, buffer, "specs/sensor_buffer.toml", "build/char"))["devices"]
-    assert list(written) == list(design.devices)
+    drawn = tomllib.loads(written.render(result, buffer, "specs/sensor_buffer.toml", "build/char"))["devices"]
+    assert list(drawn) == list(design.devices)
     for name, sized in design.devices.items():
-        fields = written[name]
+        fields = drawn[name]
         assert (fields["w"], fields["l"]) == (sized.w, sized.l), name
         for size in (fields["w"], fields["l"], fields["w"] / fields.get("nf", 1)):
             assert abs(size / GRID - round(size / GRID)) < 1e-6, (name, size)
@@ -522,10 +524,10 @@ def test_tail_keeps_its_floor_at_half_the_supply(predictions):
 
 
 def test_step_extremes_blocked_at_the_lowest_supply_are_named(predictions, buffer, context, committed):
-    design = sizing.load_design(SIZING)
+    design = written.load_design(SIZING)
     for found in cold_slow(predictions):
         point = found.point
-        _, low = sizing.operating_point(design, buffer, context.at(point), point, True, point.vdd / 2 - 0.25)
+        _, low = loop.operating_point(design, buffer, context.at(point), point, True, point.vdd / 2 - 0.25)
         assert low["tail_vds"] < low["tail_saturation"]
         assert f"low: tail at {low['tail_vds']:.3f} V" in found.blocked
         assert any(entry.startswith("high: input pair at ") for entry in found.blocked)
@@ -548,7 +550,7 @@ def test_supply_row_out_of_reach_is_refused(tmp_path, tables, committed):
     specification = variant(tmp_path, "supply_current_ua = 100", "supply_current_ua = 10")
     said = []
     with pytest.raises(SizingError) as caught:
-        sizing.size_block(specification, tables, lengths_of(committed), report=said.append)
+        search.size_block(specification, tables, lengths_of(committed), report=said.append)
     assert str(caught.value).startswith("supply_current: ")
     assert "above 10 uA less 5% (9.5 uA)" in str(caught.value)
     assert not any("V/us at the nominal point" in line for line in said)
@@ -557,10 +559,10 @@ def test_supply_row_out_of_reach_is_refused(tmp_path, tables, committed):
 def test_margin_floor_out_of_reach_is_refused(tmp_path, tables, committed):
     specification = variant(tmp_path, "phase_margin_worst_deg = 58", "phase_margin_worst_deg = 89")
     with pytest.raises(SizingError, match=r"^phase_margin: no Eq\. 7 margin up to 86 degrees .* at 89 degrees"):
-        sizing.size_block(specification, tables, lengths_of(committed), report=lambda line: None)
+        search.size_block(specification, tables, lengths_of(committed), report=lambda line: None)
 
 
 def test_eq7_margin_out_of_reach_is_refused(tmp_path, tables, committed):
     specification = variant(tmp_path, "phase_margin_deg = 71.6", "phase_margin_deg = 89.9")
     with pytest.raises(SizingError, match=r"Eq\. 7 margin 89\.90 degrees: .*phase_margin: bracket"):
-        sizing.size_block(specification, tables, lengths_of(committed), report=lambda line: None)
+        search.size_block(specification, tables, lengths_of(committed), report=lambda line: None)

@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ondel import sizing
+from ondel import loop, written
 from ondel.operating import Tables
 from ondel.spec import Spec
 
@@ -128,7 +128,7 @@ def worst_point(pairs: list[Pair]) -> Pair:
     return pick(pairs, key=lambda pair: pair.simulated.value)
 
 
-def pair_up(simulated: list[Simulated], design: sizing.Design, spec: Spec, tables: Path) -> list[Pair]:
+def pair_up(simulated: list[Simulated], design: written.Design, spec: Spec, tables: Path) -> list[Pair]:
     """Every simulated figure beside the sizer's prediction at its point, as the schematic stands: with
     ngspice's flat resistor and without the wiring that the sizer allows on the first-stage output."""
     loaded: dict[tuple[str, str, float], Tables] = {}
@@ -143,11 +143,11 @@ def pair_up(simulated: list[Simulated], design: sizing.Design, spec: Spec, table
             key = (value.corner, value.temp, value.vdd)
             if key not in predictions:
                 process, passives = spec.signoff_corners[value.corner]
-                point = sizing.Point(value.corner, process, passives, value.temp, value.vdd)
+                point = loop.Point(value.corner, process, passives, value.temp, value.vdd)
                 table_key = (process, passives, value.temp)
                 if table_key not in loaded:
                     loaded[table_key] = Tables(tables, *table_key)
-                predictions[key] = sizing.predict(design, spec, loaded[table_key], point, card=False, headroom=False,
+                predictions[key] = loop.predict(design, spec, loaded[table_key], point, card=False, headroom=False,
                                                    wiring=0.0).figures
             pairs.append(Pair(figure, value, predictions[key][figure.key]))
     return pairs

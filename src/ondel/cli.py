@@ -45,25 +45,25 @@ def _characterise(arguments: argparse.Namespace) -> int:
 
 
 def _size(arguments: argparse.Namespace) -> int:
-    from ondel import size, sizing, spec
+    from ondel import search, size, spec, written
     from ondel.characterise import CharacteriseError
 
     try:
         specification = spec.load(arguments.spec)
         if arguments.search_from:
             result = None
-            sized = sizing.size_from(specification, arguments.tables, arguments.search_from)
+            sized = search.size_from(specification, arguments.tables, arguments.search_from)
         else:
             result = size.size(specification, arguments.tables)
             lengths = (result["lengths"]["chosen"]["stage1_um"], result["lengths"]["chosen"]["stage2_um"])
-            sized = sizing.size_block(specification, arguments.tables, lengths)
-    except (spec.SpecError, size.SizeError, sizing.SizingError, CharacteriseError) as error:
+            sized = search.size_block(specification, arguments.tables, lengths)
+    except (spec.SpecError, size.SizeError, written.SizingError, CharacteriseError) as error:
         print(f"ondel size: {error}", file=sys.stderr)
         return 1
     out = arguments.out or Path("designs") / specification.block
     out.mkdir(parents=True, exist_ok=True)
     sizing_file = out / "sizing.toml"
-    sizing_file.write_text(sizing.render(sized, specification, str(arguments.spec), str(arguments.tables)))
+    sizing_file.write_text(written.render(sized, specification, str(arguments.spec), str(arguments.tables)))
     if result is None:
         print(f"wrote {sizing_file}")
         return 0
@@ -143,17 +143,17 @@ def _picture(arguments: argparse.Namespace) -> int:
 
 
 def _agreement(arguments: argparse.Namespace) -> int:
-    from ondel import agreement, sizing, spec
+    from ondel import agreement, spec, written
     from ondel.characterise import CharacteriseError
 
     try:
         specification = spec.load(arguments.spec)
-        design = sizing.load_design(arguments.design / "sizing.toml")
+        design = written.load_design(arguments.design / "sizing.toml")
         simulated = agreement.read_values(arguments.values)
         pairs = agreement.pair_up(simulated, design, specification, arguments.tables)
         origin = f"ondel agreement from {arguments.values} and {arguments.design / 'sizing.toml'}"
         text = agreement.render(pairs, list(specification.signoff_corners), origin)
-    except (spec.SpecError, sizing.SizingError, agreement.AgreementError, CharacteriseError) as error:
+    except (spec.SpecError, written.SizingError, agreement.AgreementError, CharacteriseError) as error:
         print(f"ondel agreement: {error}", file=sys.stderr)
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from ondel import bench, characterise, sizing, spec as specs
+from ondel import bench, characterise, loop, spec as specs, written
 from ondel.characterise import CharacteriseError
 from ondel.files import read_text
 from ondel.operating import CARD_HEADS, CARD_TNOM, Tables, card_body
@@ -33,13 +33,13 @@ COPY_CURRENT = 1e-6     # A through the lone copy of RZ, so its voltage stays ne
 KINDS = ("card", "flat")
 
 POINTS = (
-    sizing.Point("tt", "tt", "typical", -40.0, 1.8),
-    sizing.Point("tt", "tt", "typical", 27.0, 1.8),
-    sizing.Point("tt", "tt", "typical", 125.0, 1.8),
-    sizing.Point("ss_hh", "ss", "high", -40.0, 1.62),
-    sizing.Point("ff_hh", "ff", "high", -40.0, 1.62),
-    sizing.Point("ff_ll", "ff", "low", 125.0, 1.98),
-    sizing.Point("ss_ll", "ss", "low", 125.0, 1.98),
+    loop.Point("tt", "tt", "typical", -40.0, 1.8),
+    loop.Point("tt", "tt", "typical", 27.0, 1.8),
+    loop.Point("tt", "tt", "typical", 125.0, 1.8),
+    loop.Point("ss_hh", "ss", "high", -40.0, 1.62),
+    loop.Point("ff_hh", "ff", "high", -40.0, 1.62),
+    loop.Point("ff_ll", "ff", "low", 125.0, 1.98),
+    loop.Point("ss_ll", "ss", "low", 125.0, 1.98),
 )
 
 # Figures of each run, with the report's label and format
@@ -214,25 +214,25 @@ def simulate(text: str, folder: Path, where: str, timeout: float = TIMEOUT_S) ->
 
 # Design and prediction
 
-def load_design(path: str | Path) -> sizing.Design:
+def load_design(path: str | Path) -> written.Design:
     try:
-        return sizing.load_design(path)
-    except sizing.SizingError as error:
+        return written.load_design(path)
+    except written.SizingError as error:
         raise ResistorTcError(str(error)) from None
 
 
-def predict(design: sizing.Design, specification: specs.Spec, tables: Path, point: sizing.Point) -> dict[str, float]:
+def predict(design: written.Design, specification: specs.Spec, tables: Path, point: loop.Point) -> dict[str, float]:
     """The sizer's figures at a point with the card's coefficients."""
     try:
         at = Tables(tables, point.process, point.passives, point.temp)
-        figures = sizing.predict(design, specification, at, point, card=True, headroom=False).figures
+        figures = loop.predict(design, specification, at, point, card=True, headroom=False).figures
         rz = at.resistance(design.devices["RZ"].w, design.devices["RZ"].l, card=True)
     except CharacteriseError as error:
         raise ResistorTcError(f"prediction at {point.name}: {error}") from None
     return {**figures, "rz_kohm": rz / 1e3, "gm2_us": figures["rz_gm2"] / rz * 1e6}
 
 
-def parse_point(text: str, specification: specs.Spec) -> sizing.Point:
+def parse_point(text: str, specification: specs.Spec) -> loop.Point:
     """CORNER:TEMP:VDD with a sign-off corner of the specification, as ff_hh:-40:1.62."""
     words = text.split(":")
     if len(words) != 3:
@@ -248,14 +248,14 @@ def parse_point(text: str, specification: specs.Spec) -> sizing.Point:
     if not all(map(math.isfinite, values)) or not values[1] > 0:
         raise ResistorTcError(f"point {text!r}: temperature and supply must be finite, the supply positive")
     process, passives = specification.signoff_corners[corner]
-    return sizing.Point(corner, process, passives, *values)
+    return loop.Point(corner, process, passives, *values)
 
 
 # Results and the report
 
 @dataclass
 class Result:
-    point: sizing.Point
+    point: loop.Point
     predicted: dict[str, float]
     card: dict[str, float]
     flat: dict[str, float]
@@ -264,7 +264,7 @@ class Result:
         return self.card[figure] - self.flat[figure]
 
 
-def worst(results: list[Result], figure: str, kind: str, pick: Callable = min) -> tuple[float, sizing.Point]:
+def worst(results: list[Result], figure: str, kind: str, pick: Callable = min) -> tuple[float, loop.Point]:
     """The least or greatest of one figure of one kind of run, with its point; ties keep the first."""
     if not results:
         raise ResistorTcError("no results to pick from")
@@ -333,12 +333,12 @@ def _describe(figures: dict[str, float]) -> str:
             f"margin {figures['phase_margin_deg']:.1f} deg, supply {figures['supply_current_ua']:.1f} uA")
 
 
-def _tag(point: sizing.Point) -> str:
+def _tag(point: loop.Point) -> str:
     return f"{point.corner}_{point.temp:g}C_{point.vdd:g}V".replace("-", "m").replace(".", "p")
 
 
 def run(design: str | Path, tables: str | Path, out: str | Path, specification: specs.Spec,
-        points: tuple[sizing.Point, ...] = POINTS, jobs: int = MAX_JOBS, timeout: float = TIMEOUT_S,
+        points: tuple[loop.Point, ...] = POINTS, jobs: int = MAX_JOBS, timeout: float = TIMEOUT_S,
         command: str = "ondel resistor-tc", say: Callable[[str], None] = print) -> tuple[list[Result], Path]:
     """Both runs at every point, at most jobs ngspice processes at a time, and the report in out."""
     if not 1 <= jobs <= MAX_JOBS:
@@ -367,7 +367,7 @@ def run(design: str | Path, tables: str | Path, out: str | Path, specification: 
     decks["card"].write_text(loop_deck(loop_text, rz_card, m6))
     decks["flat"].write_text(loop_deck(loop_text, chosen["XRZ"], m6))
 
-    def one(point: sizing.Point, kind: str) -> dict[str, float]:
+    def one(point: loop.Point, kind: str) -> dict[str, float]:
         netlists = [card_files[point.passives], copy] if kind == "card" else [original]
         where = f"{point.name} {kind}"
         try:

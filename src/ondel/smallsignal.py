@@ -12,7 +12,7 @@ import numpy as np
 import scipy.linalg
 from scipy.optimize import linear_sum_assignment
 
-from ondel import bench, sizing
+from ondel import bench, loop
 from ondel.operating import TERMINALS, Bias
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -391,7 +391,7 @@ POLE_NAMES = ("p1", "p2", "p3", "mirror_pole", "tail_pole")
 ZERO_NAMES = ("z",)
 
 
-def eigenvalues(g: np.ndarray, c: np.ndarray, nodes: tuple[str, ...] = sizing.LOOP_NODES) -> Singularities:
+def eigenvalues(g: np.ndarray, c: np.ndarray, nodes: tuple[str, ...] = loop.LOOP_NODES) -> Singularities:
     """Poles and zeros from inn to out of the nodal system (G + sC)v = 0 with inn driven.
 
     The poles solve det(G + sC) = 0 over the undriven nodes. By Cramer's rule the zeros solve the same
@@ -446,7 +446,7 @@ def estimates(g: np.ndarray, c: np.ndarray, ops: dict[str, Bias], cc: float, rz:
     conductance over its own capacitance. C_1 is everything on first, C_2 everything on out but C_C,
     and g_1 is first's conductance without R_Z.
     """
-    index = {node: position for position, node in enumerate(sizing.LOOP_NODES)}
+    index = {node: position for position, node in enumerate(loop.LOOP_NODES)}
     first, out, mirror, tail = index["first"], index["out"], index["mirror"], index["tail"]
     gm2 = ops["M6"].gm
     c1 = c[first, first]
@@ -469,7 +469,7 @@ def predict(ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: fl
     one to one with the least total distance between |s| and the closed forms on a log scale. A complex
     pair can carry two names (on our buffer the mirror and tail poles).
     """
-    g, c = sizing.loop_matrices(ops, cc, rz, cload, wiring)
+    g, c = loop.loop_matrices(ops, cc, rz, cload, wiring)
     found = eigenvalues(g, c)
     anchors = estimates(g, c, ops, cc, rz)
     names = assign(found.poles, {name: anchors[name] for name in POLE_NAMES})
