@@ -60,6 +60,7 @@ COMFORTABLE = {
     "tail_vds_v": 0.3,
     "dc_gain_db": 75.0,
     "slew_v_per_us": 7.0,
+    "phase_margin_deg_light_load": 60.0,
 }
 
 

@@ -45,22 +45,27 @@ def _characterise(arguments: argparse.Namespace) -> int:
 
 
 def _size(arguments: argparse.Namespace) -> int:
-    from ondel import search, size, spec, written
+    from ondel import resistor_tc, search, size, spec, written
     from ondel.characterise import CharacteriseError
 
+    if arguments.least and not arguments.search_from:
+        print("ondel size: --least needs --from, the sizing whose least sizing is written", file=sys.stderr)
+        return 1
     try:
         specification = spec.load(arguments.spec)
+        out = arguments.out or Path("designs") / specification.block
         if arguments.search_from:
             result = None
-            sized = search.size_from(specification, arguments.tables, arguments.search_from)
+            sized = search.size_from(specification, arguments.tables, arguments.search_from, least=arguments.least)
         else:
             result = size.size(specification, arguments.tables)
             lengths = (result["lengths"]["chosen"]["stage1_um"], result["lengths"]["chosen"]["stage2_um"])
-            sized = search.size_block(specification, arguments.tables, lengths)
+            runs = (arguments.out or Path("build") / specification.block) / "acceptance"
+            bench = resistor_tc.acceptance_bench(specification, arguments.tables, runs)
+            sized = search.size_block(specification, arguments.tables, lengths, bench=bench)
     except (spec.SpecError, size.SizeError, written.SizingError, CharacteriseError) as error:
         print(f"ondel size: {error}", file=sys.stderr)
         return 1
-    out = arguments.out or Path("designs") / specification.block
     out.mkdir(parents=True, exist_ok=True)
     sizing_file = out / "sizing.toml"
     sizing_file.write_text(written.render(sized, specification, str(arguments.spec), str(arguments.tables)))
@@ -228,6 +233,8 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--out", type=Path, help="folder of method.toml and sizing.toml (default: designs/BLOCK)")
     size.add_argument("--from", dest="search_from", type=Path, metavar="SIZING",
                       help="skip the search and size again at the targets of a written sizing.toml (writes no method.toml)")
+    size.add_argument("--least", action="store_true",
+                      help="with --from, write the least sizing that the file records instead of the shipped one")
     size.set_defaults(run=_size)
 
     plot = commands.add_parser("plot", help="Gamma, omega_T and V-hat of both stages, with the optima of a method file")

@@ -154,6 +154,11 @@ class Prediction:
     point: Point
     figures: dict[str, float]
     blocked: list[str]
+    card: bool = True        # the resistor model card's temperature coefficients, or ngspice's flat resistor
+
+    @property
+    def where(self) -> str:
+        return f"{self.point.name} ({'card' if self.card else 'flat'})"
 
 
 def operating_point(design: Design, spec: Spec, tables: Tables, point: Point, card: bool, common: float | None = None) -> tuple[dict[str, Bias], dict[str, float]]:
@@ -255,7 +260,7 @@ def predict(design: Design, spec: Spec, tables: Tables, point: Point, card: bool
         "tail_vds_v": tail_vds,
         "rz_gm2": levels["rz"] * ops["M6"].gm,
     }
-    for label, cload in (("", spec.cload), ("_min_load", spec.cload_min)):
+    for label, cload in (("", spec.cload), ("_min_load", spec.cload_min), ("_light_load", spec.stretch.cload_light)):
         gain = loop_gain(FREQUENCIES, ops, levels["cc"], levels["rz"], cload, wiring)
         found = loop_figures(FREQUENCIES, gain)
         if not label:
@@ -274,7 +279,7 @@ def predict(design: Design, spec: Spec, tables: Tables, point: Point, card: bool
             blocked.append(f"{edge}: tail at {extreme['tail_vds']:.3f} V")
         if extreme["pair_vds"] < extreme["pair_saturation"]:
             blocked.append(f"{edge}: input pair at {extreme['pair_vds']:.3f} V")
-    return Prediction(point, figures, blocked)
+    return Prediction(point, figures, blocked, card)
 
 
 def is_cold_slow(spec: Spec) -> Callable[[Point], bool]:

@@ -398,6 +398,91 @@ def run(design: str | Path, tables: str | Path, out: str | Path, specification: 
     return results, path
 
 
+DUT_LINE = re.compile(r"^(?P<head>Xdut\s+inp\s+inn\s+out\s+vdd\s+vss\s+)(?P<cell>\S+)\s*$", re.IGNORECASE)
+
+
+def for_block(loop_text: str, block: str) -> str:
+    """The loop bench with its one instance on the named cell."""
+    lines = loop_text.splitlines()
+    found = [index for index, line in enumerate(lines) if DUT_LINE.match(line.strip())]
+    if len(found) != 1:
+        raise ResistorTcError(f"the loop bench has {len(found)} Xdut lines with five pins, not one")
+    lines[found[0]] = DUT_LINE.sub(lambda match: match["head"] + block, lines[found[0]].strip())
+    return "\n".join(lines) + "\n"
+
+
+def card_runs(netlist: str | Path, block: str, tables: str | Path, out: str | Path, points: list[loop.Point],
+              jobs: int = MAX_JOBS, timeout: float = TIMEOUT_S, command: str = "ondel size",
+              say: Callable[[str], None] = print) -> dict[loop.Point, dict[str, float]]:
+    """The loop bench at 5 pF with RZ and RB on the card resistor, once at each point."""
+    if not 1 <= jobs <= MAX_JOBS:
+        raise ResistorTcError(f"jobs = {jobs}: at most {MAX_JOBS} ngspice processes at a time")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    text = read_text(Path(netlist), ResistorTcError)
+    chosen = resistors(text)
+    copy = out / f"{block}_card.spice"
+    copy.write_text(swap(text, command=command))
+    card_files = {}
+    for passives in sorted({point.passives for point in points}):
+        path = out / f"res_xhigh_po_card_{passives}.spice"
+        path.write_text("".join(card_subckt(tables, passives, width, command) for width in sorted({r.width for r in chosen.values()})))
+        card_files[passives] = path
+    rz_card = Resistor(chosen["XRZ"].instance, card_model(chosen["XRZ"].width), chosen["XRZ"].width, chosen["XRZ"].length)
+    deck = out / "loop_card.spice"
+    deck.write_text(loop_deck(for_block(read_text(LOOP_DECK, ResistorTcError), block), rz_card, second_stage_model(text)))
+
+    def one(point: loop.Point) -> dict[str, float]:
+        where = f"{point.name} card"
+        try:
+            rendered = bench.render(deck, [card_files[point.passives], copy], process=point.process,
+                                    passives=point.passives, vdd=point.vdd, temp=point.temp, params={"cload": CLOAD})
+        except bench.BenchError as error:
+            raise ResistorTcError(f"{where}: {error}") from None
+        figures = simulate(rendered, out / "runs" / f"{_tag(point)}_card", where, timeout)
+        say(f"size: card bench at {point.name}: {_describe(figures)}")
+        return figures
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {point: pool.submit(one, point) for point in points}
+        failures, runs = [], {}
+        for point, future in futures.items():
+            try:
+                runs[point] = future.result()
+            except ResistorTcError as error:
+                failures.append(str(error))
+    if failures:
+        raise ResistorTcError("; ".join(failures))
+    return runs
+
+
+def acceptance_bench(specification: specs.Spec, tables: str | Path, folder: str | Path,
+                     say: Callable[[str], None] = print) -> Callable:
+    """What the sizer calls to run its least sizing on the card bench: the netlist built from the
+    devices as ondel build builds it, then one run at each point."""
+    from ondel import netlist, topologies
+
+    folder = Path(folder)
+
+    def measure(design: written.Design, points: list[loop.Point], number: int) -> dict[loop.Point, dict[str, float]]:
+        place = folder / f"attempt{number}"
+        place.mkdir(parents=True, exist_ok=True)
+        sizing = place / "sizing.toml"
+        sizing.write_text(written.devices_text(specification.block, design, "Written by ondel size for its card bench"))
+        try:
+            topology = topologies.topology(sizing)
+            block = topology.build(topology.load_sizing(sizing), specification.block)
+        except (topologies.SizingError, ValueError) as error:
+            raise written.SizingError(f"the least sizing does not build: {error}") from None
+        path = netlist.write(block, place / f"{specification.block}.spice")
+        try:
+            return card_runs(path, specification.block, tables, place, points, say=say)
+        except ResistorTcError as error:
+            raise written.SizingError(f"the card bench failed: {error}") from None
+
+    return measure
+
+
 def load_block_name(path: str | Path) -> str:
     try:
         table = tomllib.loads(read_text(Path(path), ResistorTcError))

@@ -44,7 +44,13 @@ class Attempt:
 
     def worst(self, figure: str, pick=min, where: Callable[[Point], bool] = lambda point: True) -> tuple[float, Point]:
         """The least (or greatest) value of a figure over the points that where admits."""
-        chosen = [(p.figures[figure], p.point) for p in self.predictions if where(p.point)]
+        value, prediction = self.worst_prediction(figure, pick, where)
+        return value, prediction.point
+
+    def worst_prediction(self, figure: str, pick=min,
+                         where: Callable[[Point], bool] = lambda point: True) -> tuple[float, Prediction]:
+        """As worst, with the prediction that holds it, card or flat."""
+        chosen = [(p.figures[figure], p) for p in self.predictions if where(p.point)]
         if not chosen:
             raise SizingError(f"no grid point carries {figure}")
         values = [value for value, _ in chosen]
@@ -100,12 +106,42 @@ def attempt(context: Context, targets: Targets, headroom: bool = False) -> Attem
     optimum = method.minimise(*context.stages.curves, goal, objective="exact", weights=(2.0, 1.0),
                               limits=_limits(spec, targets), mirror=context.stages.mirror)
     design = search_design(context, optimum, targets.gbw)
-    predictions = [predict(design, spec, context.at(point), point, headroom=headroom) for point in context.points]
-    return Attempt(targets, optimum, design, predictions)
+    return Attempt(targets, optimum, design, predict_both(design, context, headroom))
+
+
+def predict_both(design: Design, context: Context, headroom: bool = False) -> list[Prediction]:
+    """Every grid point with the card's temperature coefficients, then with ngspice's flat resistor."""
+    spec = context.spec
+    return [predict(design, spec, context.at(point), point, card=card, headroom=headroom)
+            for card in (True, False) for point in context.points]
+
+
+@dataclass(frozen=True)
+class Reserves:
+    """What the least sizing keeps in hand on the crossover row at its slowest point and on the supply
+    row at its hottest: extraction, from the specification, plus the gap measured on the card bench."""
+
+    crossover_extraction: float
+    supply_extraction: float
+    crossover_gap: float = 0.0
+    supply_gap: float = 0.0
+
+    @classmethod
+    def of(cls, spec: Spec) -> Reserves:
+        return cls(spec.design.crossover_reserve_pct / 100, spec.design.supply_reserve_pct / 100)
+
+    def crossover_floor(self, spec: Spec) -> float:
+        """MHz that the slowest predicted crossover must reach, so that a bench reading the gap lower
+        still clears the row by the extraction reserve."""
+        return spec.limits.ugf_hz * 1e-6 * (1 + self.crossover_extraction) / (1 - self.crossover_gap)
+
+    def supply_cap(self, spec: Spec) -> float:
+        """A that the hottest predicted supply current may reach, likewise."""
+        return spec.limits.supply_current_a * (1 - self.supply_extraction) / (1 + self.supply_gap)
 
 
 def supply_cap(spec: Spec) -> float:
-    return spec.limits.supply_current_a * (1 - spec.design.supply_reserve_pct / 100)
+    return Reserves.of(spec).supply_cap(spec)
 
 
 def _margin(found: Attempt) -> float:
@@ -168,11 +204,13 @@ def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[f
     return best[1], best[2]
 
 
-def settle(context: Context, slew: float | None, report: Callable[[str], None] = lambda line: None) -> Attempt:
+def settle(context: Context, slew: float | None, report: Callable[[str], None] = lambda line: None,
+           reserves: Reserves | None = None) -> Attempt:
     """Move the method's GBW, V_GS1 limit and floor under x until the slowest crossover, the tail's
     headroom and the worst margin sit just on their floors."""
     spec = context.spec
-    floor_ugf = spec.limits.ugf_hz * 1e-6
+    reserves = reserves or Reserves.of(spec)
+    floor_ugf = reserves.crossover_floor(spec)
     floor_pm = spec.design.phase_margin_worst_deg
     floor_tail = spec.design.tail_vds_min_v
     start_vgs1 = spec.vdd_min / 2 - floor_tail
@@ -195,7 +233,7 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
             return found
         said = []
         if not ugf_ok:
-            said.append(f"crossover {ugf:.2f} MHz against {floor_ugf:g} MHz")
+            said.append(f"crossover {ugf:.2f} MHz against {floor_ugf:.4g} MHz")
             targets.gbw *= floor_ugf * (1 + (CROSSOVER_BAND - 1) / 2) / ugf
         if not tail_ok:
             said.append(f"tail V_DS {tail:.3f} V against {floor_tail:g} V")
@@ -207,46 +245,182 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
     raise SizingError(f"the search did not settle in {MAX_SETTLE} steps: {'; '.join(said)}")
 
 
-def search(context: Context, report: Callable[[str], None] = print) -> tuple[Attempt, dict]:
-    """The least-current sizing that meets every constraint, then as much slew as the supply row leaves."""
-    spec = context.spec
-    cap = supply_cap(spec) * 1e6
-    least = settle(context, None, report)
-    supply, where = least.worst("supply_current_ua", pick=max)
-    report(f"size: least sizing draws {supply:.1f} uA at worst ({where.name}), the cap is {cap:.1f} uA")
+# Order of work
+
+ACCEPT_TRIES = 3
+GAP_STEP = 0.001            # measured gaps are rounded up to this, so the sizing does not follow ngspice's last digits
+
+
+def slowest_points(spec: Spec) -> list[Point]:
+    """The corners with the high resistor at the lowest temperature and supply, where the card's RB
+    starves the bias; every corner where the specification names no high resistor."""
+    corners = {name: pair for name, pair in spec.signoff_corners.items() if pair[1] == "high"} or spec.signoff_corners
+    return [Point(name, process, passives, spec.temperatures[0], spec.vdd_min) for name, (process, passives) in corners.items()]
+
+
+def hottest_points(spec: Spec) -> list[Point]:
+    """The corners with the low resistor at the highest temperature and supply, where the card's RB
+    feeds the bias most."""
+    corners = {name: pair for name, pair in spec.signoff_corners.items() if pair[1] == "low"} or spec.signoff_corners
+    return [Point(name, process, passives, spec.temperatures[2], spec.vdd_max) for name, (process, passives) in corners.items()]
+
+
+@dataclass(frozen=True)
+class Check:
+    """One figure of the card bench against the sizer's prediction at the same point."""
+
+    point: Point
+    figure: str              # ugf_mhz (at least bound) or supply_current_ua (at most bound)
+    predicted: float
+    measured: float
+    bound: float
+
+    @property
+    def gap(self) -> float:
+        """The prediction's error on the unsafe side, as a fraction of the prediction."""
+        if self.figure == "ugf_mhz":
+            return (self.predicted - self.measured) / self.predicted
+        return (self.measured - self.predicted) / self.predicted
+
+    @property
+    def met(self) -> bool:
+        if not math.isfinite(self.measured):
+            return False
+        return self.measured >= self.bound if self.figure == "ugf_mhz" else self.measured <= self.bound
+
+
+Bench = Callable[[Design, list[Point], int], dict[Point, dict[str, float]]]
+
+
+def checks(spec: Spec, found: Attempt, measured: dict[Point, dict[str, float]]) -> list[Check]:
+    """The card bench's crossover at the slowest points and supply at the hottest, each against the
+    card prediction and against the row less its extraction reserve."""
+    extraction = Reserves.of(spec)
+    cards = {p.point: p.figures for p in found.predictions if p.card}
+    rows = []
+    for figure, points, bound in (
+        ("ugf_mhz", slowest_points(spec), spec.limits.ugf_hz * 1e-6 * (1 + extraction.crossover_extraction)),
+        ("supply_current_ua", hottest_points(spec), extraction.supply_cap(spec) * 1e6),
+    ):
+        for point in points:
+            if point not in measured or figure not in measured[point]:
+                raise SizingError(f"the card bench gave no {figure} at {point.name}")
+            if point not in cards:
+                raise SizingError(f"no prediction at {point.name}, which the card bench ran")
+            rows.append(Check(point, figure, cards[point][figure], float(measured[point][figure]), bound))
+    return rows
+
+
+def _gap(rows: list[Check], figure: str) -> float:
+    """The worst gap of one figure, rounded up to GAP_STEP and never below zero."""
+    worst = max(row.gap for row in rows if row.figure == figure)
+    return max(0.0, math.ceil(worst / GAP_STEP - 1e-9) * GAP_STEP)
+
+
+def _hold_supply(spec: Spec, found: Attempt, reserves: Reserves, report: Callable[[str], None]) -> None:
+    supply, where = found.worst_prediction("supply_current_ua", pick=max)
+    cap = reserves.supply_cap(spec) * 1e6
+    report(f"size: the least sizing draws {supply:.1f} uA at worst ({where.where}), the cap is {cap:.1f} uA")
     if supply > cap:
+        ugf, slow = found.worst_prediction("ugf_mhz")
         raise SizingError(
-            f"supply_current: the least sizing that meets the crossover, phase margin and headroom draws "
-            f"{supply:.1f} uA at {where.name}, above {spec.limits.supply_current_a * 1e6:g} uA less "
-            f"{spec.design.supply_reserve_pct:g}% ({cap:.1f} uA)"
+            f"supply_current and crossover: the least sizing that holds the crossover at {ugf:.2f} MHz "
+            f"({slow.where}, {reserves.crossover_floor(spec):.3g} MHz asked with its reserve) draws {supply:.1f} uA at "
+            f"{where.where}, above {spec.limits.supply_current_a * 1e6:g} uA less its reserve ({cap:.1f} uA); "
+            f"both rows cannot hold on the card's span, and the bias's temperature behaviour is the next lever"
         )
 
-    # Slew as far as the supply row allows: bisect the nominal slew that the method is given
+
+def least_sizing(context: Context, report: Callable[[str], None] = print,
+                 bench: Bench | None = None) -> tuple[Attempt, Reserves, list[Check]]:
+    """The least sizing that meets every binding row at every point, card and flat, with the reserves
+    that the card bench at the slowest and hottest points asks for."""
+    spec = context.spec
+    reserves = Reserves.of(spec)
+    found: list[Check] = []
+    for number in range(1, ACCEPT_TRIES + 1):
+        least = settle(context, None, report, reserves)
+        _hold_supply(spec, least, reserves, report)
+        if bench is None:
+            return least, reserves, []
+        found = checks(spec, least, bench(least.design, slowest_points(spec) + hottest_points(spec), number))
+        for row in found:
+            report(f"size: card bench {row.figure} at {row.point.name}: {row.measured:.4g} against {row.predicted:.4g} "
+                   f"predicted (gap {row.gap * 100:+.2f}%), {'meets' if row.met else 'misses'} {row.bound:.4g}")
+        crossover_gap = max(reserves.crossover_gap, _gap(found, "ugf_mhz"))
+        supply_gap = max(reserves.supply_gap, _gap(found, "supply_current_ua"))
+        if all(row.met for row in found) and (crossover_gap, supply_gap) == (reserves.crossover_gap, reserves.supply_gap):
+            report(f"size: the card bench accepts the least sizing (attempt {number})")
+            return least, reserves, found
+        reserves = replace(reserves, crossover_gap=crossover_gap, supply_gap=supply_gap)
+        report(f"size: reserves now {100 * (reserves.crossover_extraction + crossover_gap):.1f}% on the crossover and "
+               f"{100 * (reserves.supply_extraction + supply_gap):.1f}% on the supply")
+    missed = "; ".join(f"{row.figure} {row.measured:.4g} at {row.point.name} against {row.bound:.4g}" for row in found if not row.met)
+    report(f"size: warning: the card bench did not accept the least sizing in {ACCEPT_TRIES} attempts"
+           + (f" ({missed})" if missed else ", because the measured gap still grew"))
+    return least, reserves, found
+
+
+def _stretch_missed(spec: Spec, found: Attempt) -> list[str]:
+    """The stretch rows that the specification buys and that found misses."""
+    missed = []
+    if "slew" in spec.stretch.buy and not found.worst("slew_v_per_us")[0] >= spec.limits.slew_v_per_s * 1e-6:
+        missed.append("slew")
+    if ("light_load_margin" in spec.stretch.buy
+            and not found.worst("phase_margin_deg_light_load")[0] >= spec.limits.phase_margin_deg):
+        missed.append("light_load_margin")
+    return missed
+
+
+def stretch(context: Context, least: Attempt, reserves: Reserves, report: Callable[[str], None] = print) -> tuple[Attempt, float]:
+    """The least nominal slew that the method is given under which every stretch row that the
+    specification buys is met, or the most that the supply row leaves where none is."""
+    spec = context.spec
+    cap = reserves.supply_cap(spec) * 1e6
+    if not _stretch_missed(spec, least):
+        return least, 0.0
     wanted = spec.limits.slew_v_per_s
     nominal = next(p for p in least.predictions if p.point.process == NOMINAL_PROCESS and p.point.temp == spec.temperatures[1])
     slowest, _ = least.worst("supply_current_ua")
     high = wanted * nominal.figures["supply_current_ua"] / slowest * 1.05
-    def fits(slew: float) -> Attempt | None:
+
+    def tried(slew: float) -> Attempt | None:
         try:
-            found = settle(context, slew)
+            found = settle(context, slew, reserves=reserves)
         except SizingError:
             found = None
-        verdict = found is not None and found.worst("supply_current_ua", pick=max)[0] <= cap
-        report(f"size: {slew * 1e-6:.2f} V/us at the nominal point {'fits' if verdict else 'does not fit'} the supply row")
-        return found if verdict else None
+        fits = found is not None and found.worst("supply_current_ua", pick=max)[0] <= cap
+        missed = _stretch_missed(spec, found) if fits else []
+        report(f"size: {slew * 1e-6:.2f} V/us at the nominal point {'fits' if fits else 'does not fit'} the supply row"
+               + (f", misses {', '.join(missed)}" if missed else ", meets every stretch row bought" if fits else ""))
+        return found if fits else None
 
-    best = fits(high)
-    if best is None:
-        best = least
-        low, top = 0.0, high
-        for _ in range(SLEW_STEPS):
-            middle = (low + top) / 2
-            found = fits(middle)
-            if found is None:
-                top = middle
-            else:
-                best, low = found, middle
-    return best, {"searched_up_to_v_per_us": high * 1e-6}
+    fitting, meeting = least, None
+    found = tried(high)
+    if found is not None:
+        if _stretch_missed(spec, found):
+            return found, high
+        meeting = found
+    low, top = 0.0, high
+    for _ in range(SLEW_STEPS):
+        middle = (low + top) / 2
+        found = tried(middle)
+        if found is None:
+            top = middle
+        elif _stretch_missed(spec, found):
+            fitting, low = found, middle
+        else:
+            meeting, top = found, middle
+    return meeting or fitting, high
+
+
+def search(context: Context, report: Callable[[str], None] = print, bench: Bench | None = None) -> dict:
+    """The least sizing that meets every binding row with its reserves, then the stretch rows that
+    the specification buys with what the supply row leaves."""
+    least, reserves, accepted = least_sizing(context, report, bench)
+    shipped, high = stretch(context, least, reserves, report)
+    return {"least": least, "found": shipped, "reserves": reserves, "checks": accepted,
+            "searched": {"searched_up_to_v_per_us": high * 1e-6}}
 
 
 # The written sizing
@@ -275,20 +449,22 @@ class Constraint:
         return bool(self.met and self.slack <= self.band)
 
 
-def constraints(spec: Spec, design: Design, predictions: list[Prediction]) -> list[Constraint]:
+def constraints(spec: Spec, design: Design, predictions: list[Prediction], reserves: Reserves | None = None) -> list[Constraint]:
+    reserves = reserves or Reserves.of(spec)
     found = Attempt(None, None, design, predictions)
     rows = []
 
     def worst(name, figure, sense, limit, unit, band, where=lambda point: True):
-        value, point = found.worst(figure, pick=min if sense == "min" else max, where=where)
-        rows.append(Constraint(name, figure, sense, limit, value, unit, point.name, band))
+        value, prediction = found.worst_prediction(figure, pick=min if sense == "min" else max, where=where)
+        rows.append(Constraint(name, figure, sense, limit, value, unit, prediction.where, band))
 
     floor_pm = spec.design.phase_margin_worst_deg
-    ugf = spec.limits.ugf_hz * 1e-6
+    ugf = reserves.crossover_floor(spec)
+    cap = reserves.supply_cap(spec) * 1e6
     worst("crossover", "ugf_mhz", "min", ugf, "MHz", ugf * (CROSSOVER_BAND - 1))
     worst("phase_margin", "phase_margin_deg", "min", floor_pm, "deg", MARGIN_BAND)
     worst("phase_margin_min_load", "phase_margin_deg_min_load", "min", floor_pm, "deg", MARGIN_BAND)
-    worst("supply_current", "supply_current_ua", "max", supply_cap(spec) * 1e6, "uA", 0.01 * supply_cap(spec) * 1e6)
+    worst("supply_current", "supply_current_ua", "max", cap, "uA", 0.01 * cap)
     worst("tail_vds", "tail_vds_v", "min", spec.design.tail_vds_min_v, "V", TAIL_BAND, is_cold_slow(spec))
     worst("dc_gain", "dc_gain_db", "min", spec.limits.dc_gain_db + spec.design.dc_gain_margin_db, "dB", 1.0,
           is_hot_fast(spec))
@@ -297,49 +473,99 @@ def constraints(spec: Spec, design: Design, predictions: list[Prediction]) -> li
         sized = design.devices[device]
         rows.append(Constraint(name, f"{device} W*L", "min", limit, sized.w * sized.l, "um2", "every point", 0.01 * limit))
     worst("slew", "slew_v_per_us", "min", spec.limits.slew_v_per_s * 1e-6, "V/us", 0.0)
+    worst("light_load_margin", "phase_margin_deg_light_load", "min", spec.limits.phase_margin_deg, "deg", 0.0)
     return rows
 
 
-def size_block(spec: Spec, tables: Path, lengths: tuple[float, float], report: Callable[[str], None] = print) -> dict:
+STRETCH = ("slew", "light_load_margin")
+
+
+def nominal_point(spec: Spec) -> Point:
+    return Point(NOMINAL_PROCESS, NOMINAL_PROCESS, NOMINAL_PASSIVES, spec.temperatures[1], spec.vdd_nominal)
+
+
+def summary(spec: Spec, context: Context, design: Design, predictions: list[Prediction]) -> dict:
+    """The figures that set a sizing beside another: supply at tt and at worst, the slowest crossover
+    with the card, and the stretch rows."""
+    found = Attempt(None, None, design, predictions)
+    nominal = predict(design, spec, context.nominal, nominal_point(spec), card=True, headroom=False)
+    figures = {"supply_tt_ua": nominal.figures["supply_current_ua"]}
+    for key, figure, pick, card_only in (("supply_worst", "supply_current_ua", max, False),
+                                         ("crossover_slowest", "ugf_mhz", min, True),
+                                         ("slew", "slew_v_per_us", min, False),
+                                         ("light_load_margin", "phase_margin_deg_light_load", min, False)):
+        chosen = Attempt(None, None, design, [p for p in predictions if p.card or not card_only])
+        value, where = chosen.worst_prediction(figure, pick=pick)
+        figures[key] = value
+        figures[f"{key}_at"] = where.where
+    return figures
+
+
+def size_block(spec: Spec, tables: Path, lengths: tuple[float, float], report: Callable[[str], None] = print,
+               bench: Bench | None = None) -> dict:
     """Search, then write the devices once from the search's optimum, and predict the written design."""
     context = Context(spec, tables, lengths)
-    found, searched = search(context, report)
-    return finish(spec, context, found, searched, report)
+    return finish(spec, context, search(context, report, bench), report)
 
 
-def finish(spec: Spec, context: Context, found: Attempt, searched: dict, report: Callable[[str], None] = print) -> dict:
-    """The written devices from a search's optimum, predicted at every point, with the constraints."""
+def finish(spec: Spec, context: Context, searched: dict, report: Callable[[str], None] = print) -> dict:
+    """The written devices from a search's optimum, predicted at every point, with the constraints,
+    and the least sizing beside them."""
     lengths = context.lengths
+    found, least, reserves = searched["found"], searched["least"], searched["reserves"]
     design = devices_from_optimum(found.optimum, spec, context.nominal, lengths, found.targets.gbw)
-    predictions = [predict(design, spec, context.at(point), point) for point in context.points]
-    rows = constraints(spec, design, predictions)
+    predictions = predict_both(design, context, headroom=True)
+    rows = constraints(spec, design, predictions, reserves)
     for row in rows:
         state = "binds" if row.binding else ("met" if row.met else "MISSED")
-        report(f"size: {row.name:22s} {row.value:9.4g} {row.unit:4s} against {row.limit:g} ({row.sense}) at {row.at}: {state}")
-    missed = [row for row in rows if not row.met and row.name != "slew"]
+        report(f"size: {row.name:22s} {row.value:9.4g} {row.unit:4s} against {row.limit:.4g} ({row.sense}) at {row.at}: {state}")
+    missed = [row for row in rows if not row.met and row.name not in STRETCH]
     if missed:
         report("size: warning: the written sizing misses " + ", ".join(row.name for row in missed)
                + "; its devices differ from the search's")
-    return {"search": found, "searched": searched, "design": design, "predictions": predictions, "constraints": rows}
+    least_design = devices_from_optimum(least.optimum, spec, context.nominal, lengths, least.targets.gbw)
+    least_predictions = predict_both(least_design, context)
+    return {"search": found, "searched": searched["searched"], "design": design, "predictions": predictions,
+            "constraints": rows, "least": least, "least_design": least_design, "reserves": reserves,
+            "checks": searched["checks"],
+            "summary": {"least": summary(spec, context, least_design, least_predictions),
+                        "shipped": summary(spec, context, design, predictions)}}
 
 
-def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[str], None] = print) -> dict:
-    """The sizing again from the search targets of a written sizing.toml, without the search."""
+def _targets(exact: dict) -> Targets:
+    return Targets(gbw=exact["gbw_rad_per_s"], pm_deg=exact["eq7_phase_margin_deg"], vgs1_max=exact["vgs1_max_v"],
+                   slew=exact.get("slew_nominal_v_per_s"), x_min=exact["x_min"])
+
+
+def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[str], None] = print,
+              least: bool = False) -> dict:
+    """The sizing again from the search targets, reserves and bench checks of a written sizing.toml,
+    without the search and without ngspice."""
     import tomllib
 
     written = Path(written)
     try:
         table = tomllib.loads(written.read_text())
         exact = table["search"]["exact"]
-        targets = Targets(gbw=exact["gbw_rad_per_s"], pm_deg=exact["eq7_phase_margin_deg"],
-                          vgs1_max=exact["vgs1_max_v"], slew=exact.get("slew_nominal_v_per_s"), x_min=exact["x_min"])
+        targets = _targets(exact)
+        least_targets = _targets(table["least"]["exact"])
         searched = {"searched_up_to_v_per_us": exact["slew_searched_up_to_v_per_us"]}
         lengths = (table["devices"]["M1"]["l"], table["devices"]["M6"]["l"])
+        held = table["reserves"]
+        reserves = Reserves(held["crossover_extraction_pct"] / 100, held["supply_extraction_pct"] / 100,
+                            held["crossover_gap_pct"] / 100, held["supply_gap_pct"] / 100)
+        bench_rows = [Check(Point(row["corner"], *spec.signoff_corners[row["corner"]], row["temp_c"], row["vdd_v"]),
+                            row["figure"], row["predicted"], row["bench"], row["bound"])
+                      for row in table.get("acceptance", [])]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise SizingError(f"{written}: no search targets to size from ({type(error).__name__}: {error})") from None
+    extraction = Reserves.of(spec)
+    if (reserves.crossover_extraction, reserves.supply_extraction) != (extraction.crossover_extraction, extraction.supply_extraction):
+        raise SizingError(f"{written}: its extraction reserves ({held['crossover_extraction_pct']:g}% and "
+                          f"{held['supply_extraction_pct']:g}%) are not the specification's")
     context = Context(spec, tables, lengths)
-    found = _try(context, targets)
-    report(f"size: the optimum at the targets of {written}: {found.optimum.cost * 1e6:.1f} uA")
-    return finish(spec, context, found, searched, report)
-
-
+    smallest = _try(context, least_targets)
+    found = smallest if least else _try(context, targets)
+    report(f"size: the {'least ' if least else ''}optimum at the targets of {written}: {found.optimum.cost * 1e6:.1f} uA")
+    return finish(spec, context, {"found": found, "least": smallest, "reserves": reserves, "checks": bench_rows,
+                                  "searched": searched}, report)

@@ -44,6 +44,7 @@ class Design:
     phase_margin_worst_deg: float
     wiring_ff: float
     supply_reserve_pct: float
+    crossover_reserve_pct: float
     step_v: float
     finger_max_um: float
     resistor_width_um: float
@@ -66,6 +67,16 @@ class Bias:
     core_length_um: float
 
 
+# Stretch rows that the sizer may buy with current left under the supply row, after every binding row holds
+STRETCH_ROWS = ("slew", "light_load_margin")
+
+
+@dataclass(frozen=True)
+class Stretch:
+    buy: tuple[str, ...]
+    cload_light: float       # F, the load of the light-load margin row
+
+
 @dataclass(frozen=True)
 class Spec:
     block: str
@@ -81,6 +92,7 @@ class Spec:
     limits: Limits
     design: Design
     bias: Bias
+    stretch: Stretch
 
 
 # Numeric kinds and the range each one accepts
@@ -125,6 +137,7 @@ SCHEMA = {
         "phase_margin_worst_deg": "phase",
         "wiring_ff": "margin",
         "supply_reserve_pct": "percent",
+        "crossover_reserve_pct": "percent",
         "step_v": "positive",
         "finger_max_um": "positive",
         "resistor_width_um": "resistor_width",
@@ -144,6 +157,7 @@ SCHEMA = {
         "core_finger_um": "positive",
         "core_length_um": "length",
     },
+    "stretch": {"buy": "stretch_rows", "cload_light_pf": "positive"},
 }
 
 
@@ -204,6 +218,16 @@ def _value(path: Path, field: str, value: object, kind: str) -> object:
             corners[name] = (pair[0], pair[1])
         return corners
 
+    if kind == "stretch_rows":
+        if not isinstance(value, list):
+            raise SpecError(f"{path}: {field} = {value!r} is not a list of stretch rows")
+        for row in value:
+            if not isinstance(row, str) or row not in STRETCH_ROWS:
+                raise SpecError(f"{path}: {field} holds {row!r}, which is not one of {', '.join(STRETCH_ROWS)}")
+            if value.count(row) > 1:
+                raise SpecError(f"{path}: {field} names {row!r} more than once")
+        return tuple(value)
+
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(f"{path}: {field} = {value!r} is not a number")
     test, phrase = RANGES[kind]
@@ -235,6 +259,7 @@ def load(path: str | Path) -> Spec:
     # Values against each other
     for field, relation, other in (
         ("load.cload_min_pf", "at most", "load.cload_pf"),
+        ("stretch.cload_light_pf", "at most", "load.cload_min_pf"),
         ("supply.vdd_min", "at most", "supply.vdd_nominal"),
         ("supply.vdd_max", "at least", "supply.vdd_nominal"),
         ("temperature.min_c", "at most", "temperature.nominal_c"),
@@ -282,6 +307,7 @@ def load(path: str | Path) -> Spec:
             phase_margin_worst_deg=values["design.phase_margin_worst_deg"],
             wiring_ff=values["design.wiring_ff"],
             supply_reserve_pct=values["design.supply_reserve_pct"],
+            crossover_reserve_pct=values["design.crossover_reserve_pct"],
             step_v=values["design.step_v"],
             finger_max_um=values["design.finger_max_um"],
             resistor_width_um=values["design.resistor_width_um"],
@@ -290,4 +316,5 @@ def load(path: str | Path) -> Spec:
             key: int(values[f"bias.{key}"]) if kind == "count" else values[f"bias.{key}"]
             for key, kind in SCHEMA["bias"].items()
         }),
+        stretch=Stretch(buy=values["stretch.buy"], cload_light=values["stretch.cload_light_pf"] / 1e12),
     )

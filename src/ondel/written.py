@@ -304,17 +304,8 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
         "rz_kohm": design.rz * 1e-3,
         "rb_kohm": design.rb * 1e-3,
     })
-    for name, sized in design.devices.items():
-        lines.append(f"\n[devices.{name}]")
-        lines.append(f'kind = "{sized.kind}"')
-        lines.append(f"w = {_size_text(sized.w)}")
-        lines.append(f"l = {_size_text(sized.l)}")
-        if sized.kind.endswith(("fet_01v8", "fet_01v8_lvt")):
-            lines.append(f"nf = {sized.nf}")
-        if sized.group:
-            lines.append(f'group = "{sized.group}"')
-        if sized.count != 1:
-            lines.append(f"count = {sized.count}")
+    _least(lines, result, spec)
+    lines += device_lines(design)
     for row in rows:
         lines.append("\n[[constraint]]")
         _entries(lines, "constraint", {
@@ -327,8 +318,58 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
         lines.append("\n[[point]]")
         _entries(lines, "point", {
             "corner": point.corner, "temp_c": point.temp, "vdd_v": point.vdd,
+            "resistor": "card" if prediction.card else "flat",
             **prediction.figures,
             "blocked": prediction.blocked,
         })
     lines.append("\n" + topologies.END)
     return "\n".join(lines) + "\n"
+
+
+def device_lines(design: Design) -> list[str]:
+    lines = []
+    for name, sized in design.devices.items():
+        lines.append(f"\n[devices.{name}]")
+        lines.append(f'kind = "{sized.kind}"')
+        lines.append(f"w = {_size_text(sized.w)}")
+        lines.append(f"l = {_size_text(sized.l)}")
+        if sized.kind.endswith(("fet_01v8", "fet_01v8_lvt")):
+            lines.append(f"nf = {sized.nf}")
+        if sized.group:
+            lines.append(f'group = "{sized.group}"')
+        if sized.count != 1:
+            lines.append(f"count = {sized.count}")
+    return lines
+
+
+def devices_text(block: str, design: Design, origin: str) -> str:
+    """A sizing with the devices alone, which ondel build reads as it reads a whole one."""
+    return "\n".join([f"# {origin}", f'block = "{block}"', *device_lines(design), "", topologies.END]) + "\n"
+
+
+def _least(lines: list[str], result: dict, spec: Spec) -> None:
+    """The least sizing's targets and figures beside the shipped one's, the reserves and the card bench."""
+    from ondel.size import _entries, _table
+
+    if "least" not in result:
+        return
+    least = result["least"].targets
+    for name in ("least", "shipped"):
+        _table(lines, name, result["summary"][name])
+    lines.append("\n[least.exact]")
+    exact = {"gbw_rad_per_s": least.gbw, "eq7_phase_margin_deg": least.pm_deg, "vgs1_max_v": least.vgs1_max,
+             "x_min": least.x_min}
+    lines += [f"{key} = {float(value)!r}" for key, value in exact.items()]
+    reserves = result["reserves"]
+    lines.append("\n[reserves]")
+    lines.append(f"crossover_extraction_pct = {spec.design.crossover_reserve_pct!r}")
+    lines.append(f"crossover_gap_pct = {round(reserves.crossover_gap * 100, 6)!r}")
+    lines.append(f"supply_extraction_pct = {spec.design.supply_reserve_pct!r}")
+    lines.append(f"supply_gap_pct = {round(reserves.supply_gap * 100, 6)!r}")
+    for row in result["checks"]:
+        lines.append("\n[[acceptance]]")
+        _entries(lines, "acceptance", {
+            "corner": row.point.corner, "temp_c": row.point.temp, "vdd_v": row.point.vdd, "figure": row.figure,
+            "predicted": row.predicted, "bench": row.measured, "bound": row.bound, "gap_pct": row.gap * 100,
+            "met": row.met,
+        })
