@@ -394,3 +394,25 @@ def test_command_with_a_garbled_point_fails(tmp_path, capsys):
     assert cli.main(["resistor-tc", str(DESIGN), "--point", "ff_hh:-40", "--out", str(tmp_path)]) == 1
     assert "not CORNER:TEMP:VDD" in capsys.readouterr().err
     assert not (tmp_path / "resistor_tc.md").exists()
+
+
+# The finger factor's acceptance: prediction and card bench within 1% at the six points away from tt
+
+AGREEMENT = 0.01
+NON_TT = [point.name for point in resistor_tc.POINTS if point.corner != "tt"]
+
+
+@pytest.mark.parametrize("figure", ["ugf_mhz", "supply_current_ua"])
+def test_committed_prediction_agrees_with_the_card_bench_away_from_tt(committed, figure):
+    assert len(NON_TT) == 6
+    apart = {name: committed[name][figure][:2] for name in NON_TT
+             if abs(committed[name][figure][1] / committed[name][figure][0] - 1) > AGREEMENT}
+    assert not apart, apart
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_check_finds_the_point_apart_in_either_order(order):
+    rows = {"ss_hh -40 C 1.62 V": (10.0, 10.05), "ff_hh -40 C 1.62 V": (10.0, 9.85)}
+    names = list(rows)[::order]
+    apart = [name for name in names if abs(rows[name][1] / rows[name][0] - 1) > AGREEMENT]
+    assert apart == ["ff_hh -40 C 1.62 V"]

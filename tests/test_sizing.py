@@ -86,7 +86,7 @@ def rows_of(buffer, predictions, design=None) -> dict[str, search.Constraint]:
 def test_constraint_limits_are_the_specification(buffer):
     rows = search.constraints(buffer, hand_design(), hand_grid())
     assert [(row.name, row.sense, row.limit) for row in rows] == [
-        ("crossover", "min", pytest.approx(10.0)),
+        ("crossover", "min", pytest.approx(10.25)),
         ("phase_margin", "min", pytest.approx(58.0)),
         ("phase_margin_min_load", "min", pytest.approx(58.0)),
         ("supply_current", "max", pytest.approx(95.0)),
@@ -95,16 +95,18 @@ def test_constraint_limits_are_the_specification(buffer):
         ("area_input", "min", pytest.approx(64.0)),
         ("area_mirror", "min", pytest.approx(25.0)),
         ("slew", "min", pytest.approx(5.0)),
+        ("light_load_margin", "min", pytest.approx(55.0)),
     ]
     assert all(row.met and not row.binding for row in rows)
 
 
 FIGURE_CASES = [
     # name, point, figure, value, met, binding
-    ("crossover", "ss_hh_cold", "ugf_mhz", 9.99, False, False),
-    ("crossover", "ss_hh_cold", "ugf_mhz", 10.01, True, True),
-    ("crossover", "ss_hh_cold", "ugf_mhz", 10.19, True, True),
-    ("crossover", "ss_hh_cold", "ugf_mhz", 10.21, True, False),
+    # the row's 10 MHz and the specification's 2.5% extraction reserve
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.24, False, False),
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.26, True, True),
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.45, True, True),
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.46, True, False),
     ("phase_margin", "ss_ll_cold", "phase_margin_deg", 57.99, False, False),
     ("phase_margin", "ss_ll_cold", "phase_margin_deg", 58.01, True, True),
     ("phase_margin", "ss_ll_cold", "phase_margin_deg", 58.99, True, True),
@@ -128,6 +130,9 @@ FIGURE_CASES = [
     ("slew", "tt_cold", "slew_v_per_us", 4.99, False, False),
     ("slew", "tt_cold", "slew_v_per_us", 5.0, True, True),
     ("slew", "tt_cold", "slew_v_per_us", 5.01, True, False),
+    ("light_load_margin", "ff_ll_hot", "phase_margin_deg_light_load", 54.99, False, False),
+    ("light_load_margin", "ff_ll_hot", "phase_margin_deg_light_load", 55.0, True, True),
+    ("light_load_margin", "ff_ll_hot", "phase_margin_deg_light_load", 55.01, True, False),
 ]
 
 
@@ -135,7 +140,7 @@ FIGURE_CASES = [
 def test_constraint_at_its_limit(buffer, name, label, figure, value, met, binding):
     rows = rows_of(buffer, hand_grid({label: {figure: value}}))
     row = rows[name]
-    assert (row.value, row.at) == (pytest.approx(value), POINTS[label].name)
+    assert (row.value, row.at) == (pytest.approx(value), POINTS[label].name + " (card)")
     assert (row.met, row.binding) == (met, binding)
     others = [other for other in rows.values() if other.name != name]
     assert all(other.met and not other.binding for other in others)
@@ -162,7 +167,7 @@ def test_tail_headroom_is_held_at_the_cold_slow_low_supply_points_only(buffer):
     away = {label: {"tail_vds_v": 0.05} for label in ("tt_cold", "ss_hh_cold_high", "ss_hh_warm", "ff_ll_hot")}
     row = rows_of(buffer, hand_grid(away))["tail_vds"]
     assert row.met and row.value == pytest.approx(0.3)
-    assert row.at in (POINTS["ss_hh_cold"].name, POINTS["ss_ll_cold"].name)
+    assert row.at in (POINTS["ss_hh_cold"].name + " (card)", POINTS["ss_ll_cold"].name + " (card)")
 
 
 def test_dc_gain_is_held_at_the_hot_fast_points_only(buffer):
@@ -170,7 +175,7 @@ def test_dc_gain_is_held_at_the_hot_fast_points_only(buffer):
     row = rows_of(buffer, hand_grid(away))["dc_gain"]
     assert row.met and row.value == pytest.approx(75.0)
     row = rows_of(buffer, hand_grid({"ff_ll_hot": {"dc_gain_db": 65.9}}))["dc_gain"]
-    assert not row.met and row.at == POINTS["ff_ll_hot"].name
+    assert not row.met and row.at == POINTS["ff_ll_hot"].name + " (card)"
 
 
 @pytest.mark.parametrize("order", [list(POINTS), list(reversed(POINTS))], ids=["forward", "reversed"])
@@ -180,16 +185,16 @@ def test_constraint_takes_the_worse_of_two_points_in_either_order(buffer, order)
         "ss_ll_cold": {"tail_vds_v": 0.21, "ugf_mhz": 11.0, "supply_current_ua": 90.0},
     }
     rows = rows_of(buffer, hand_grid(changes, order))
-    assert (rows["tail_vds"].value, rows["tail_vds"].at) == (pytest.approx(0.21), POINTS["ss_ll_cold"].name)
-    assert (rows["crossover"].value, rows["crossover"].at) == (pytest.approx(10.5), POINTS["ss_hh_cold"].name)
-    assert (rows["supply_current"].value, rows["supply_current"].at) == (pytest.approx(90.0), POINTS["ss_ll_cold"].name)
+    assert (rows["tail_vds"].value, rows["tail_vds"].at) == (pytest.approx(0.21), POINTS["ss_ll_cold"].name + " (card)")
+    assert (rows["crossover"].value, rows["crossover"].at) == (pytest.approx(10.5), POINTS["ss_hh_cold"].name + " (card)")
+    assert (rows["supply_current"].value, rows["supply_current"].at) == (pytest.approx(90.0), POINTS["ss_ll_cold"].name + " (card)")
 
 
 @pytest.mark.parametrize("label", ["tt_cold", "tt_hot"])
 def test_margin_that_is_not_a_number_is_missed(buffer, label):
     rows = rows_of(buffer, hand_grid({label: {"phase_margin_deg": math.nan}}))
     row = rows["phase_margin"]
-    assert math.isnan(row.value) and row.at == POINTS[label].name
+    assert math.isnan(row.value) and row.at == POINTS[label].name + " (card)"
     assert not row.met and not row.binding
 
 

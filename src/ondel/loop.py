@@ -179,26 +179,28 @@ def operating_point(design: Design, spec: Spec, tables: Tables, point: Point, ca
     current = 0.0
     for _ in range(4):
         current = solve_beta_multiplier(kinds["MB1"], kinds["MB2"], devices["MB1"].w, bias.beta_k, rb, ratio,
-                                        diode_vds=core, ratioed_vds=vdd - diode_p - current * rb)
-        diode_p = kinds["MB4"].vgs_at(current / devices["MB4"].w, diode_p)
-        core = kinds["MB1"].vgs_at(current * ratio / devices["MB1"].w, core)
-        ratio = kinds["MB3"].current_at(diode_p, devices["MB3"].w, vdd - core) / kinds["MB4"].current_at(diode_p, devices["MB4"].w, diode_p)
+                                        diode_vds=core, ratioed_vds=vdd - diode_p - current * rb,
+                                        diode_nf=devices["MB1"].nf, ratioed_nf=devices["MB2"].nf)
+        diode_p = kinds["MB4"].vgs_at(current / devices["MB4"].w, diode_p, devices["MB4"].nf)
+        core = kinds["MB1"].vgs_at(current * ratio / devices["MB1"].w, core, devices["MB1"].nf)
+        ratio = (kinds["MB3"].current_at(diode_p, devices["MB3"].w, vdd - core, devices["MB3"].nf)
+                 / kinds["MB4"].current_at(diode_p, devices["MB4"].w, diode_p, devices["MB4"].nf))
 
     # The copy into the sink group's diode sets every sink
-    nbias = kinds["MB6"].vgs_at(current / devices["MB6"].w, 0.9)
+    nbias = kinds["MB6"].vgs_at(current / devices["MB6"].w, 0.9, devices["MB6"].nf)
     for _ in range(3):
-        i_bias = kinds["MB5"].current_at(diode_p, devices["MB5"].w, vdd - nbias)
-        nbias = kinds["MB6"].vgs_at(i_bias / devices["MB6"].w, nbias)
-    diode = kinds["MB6"].current_at(nbias, devices["MB6"].w, nbias)
+        i_bias = kinds["MB5"].current_at(diode_p, devices["MB5"].w, vdd - nbias, devices["MB5"].nf)
+        nbias = kinds["MB6"].vgs_at(i_bias / devices["MB6"].w, nbias, devices["MB6"].nf)
+    diode = kinds["MB6"].current_at(nbias, devices["MB6"].w, nbias, devices["MB6"].nf)
 
     # Input pair with its body effect, and the tail under it, iterated for the tail's V_DS
     tail_vds = 0.25
     for _ in range(4):
-        i_tail = kinds["M5"].current_at(nbias, devices["M5"].w, tail_vds) * i_bias / diode
+        i_tail = kinds["M5"].current_at(nbias, devices["M5"].w, tail_vds, devices["M5"].nf) * i_bias / diode
         i_1 = i_tail / 2
         vgs1 = source_follower_vgs(kinds["M1"], i_1 / devices["M1"].w, 0.25, common)
         tail_vds = max(common - vgs1, 1e-3)
-    i_2 = kinds["M7"].current_at(nbias, devices["M7"].w, vdd - common) * i_bias / diode
+    i_2 = kinds["M7"].current_at(nbias, devices["M7"].w, vdd - common, devices["M7"].nf) * i_bias / diode
     mirror = kinds["M3"].at_current(i_1, devices["M3"].w, devices["M3"].nf, 0.9)
     mirror = kinds["M3"].at_current(i_1, devices["M3"].w, devices["M3"].nf, mirror.vgs)
     six = kinds["M6"].at_current(i_2, devices["M6"].w, devices["M6"].nf, vdd - common)

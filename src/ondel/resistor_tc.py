@@ -40,6 +40,8 @@ POINTS = (
     loop.Point("ff_hh", "ff", "high", -40.0, 1.62),
     loop.Point("ff_ll", "ff", "low", 125.0, 1.98),
     loop.Point("ss_ll", "ss", "low", 125.0, 1.98),
+    loop.Point("sf", "sf", "typical", -40.0, 1.62),
+    loop.Point("fs", "fs", "typical", -40.0, 1.62),
 )
 
 # Figures of each run, with the report's label and format
