@@ -220,3 +220,73 @@ def test_stretch_is_skipped_when_nothing_is_bought(buffer, monkeypatch):
     least = attempt(Reserves.of(spec), spec, slew=1.0, light=10.0)
     shipped, high = search.stretch(Context(spec), least, Reserves.of(spec), lambda line: None)
     assert shipped is least and high == 0.0
+
+
+# The committed least and shipped sizings against the card bench
+
+import re
+import tomllib
+from pathlib import Path
+
+from ondel import netlist, resistor_tc, topologies, written
+
+ROOT = Path(__file__).parents[1]
+SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
+SHIPPED = ROOT / "designs" / "sensor_buffer" / "sensor_buffer.spice"
+WHERE = re.compile(r"^(?P<corner>\S+) (?P<temp>-?\d+(?:\.\d+)?) C (?P<vdd>\d+(?:\.\d+)?) V \((?P<resistor>card|flat)\)$")
+SUPPLY_TOLERANCE = 0.02
+
+
+def point_of(text: str, spec) -> Point:
+    found = WHERE.match(text)
+    assert found, text
+    return Point(found["corner"], *spec.signoff_corners[found["corner"]], float(found["temp"]), float(found["vdd"]))
+
+
+@pytest.fixture(scope="module")
+def committed() -> dict:
+    return tomllib.loads(SIZING.read_text())
+
+
+@pytest.fixture(scope="module")
+def least_netlist(tmp_path_factory, buffer, tables) -> Path:
+    folder = tmp_path_factory.mktemp("least")
+    result = search.size_from(buffer, tables, SIZING, report=lambda line: None, least=True)
+    sizing = folder / "sizing.toml"
+    sizing.write_text(written.devices_text(buffer.block, result["design"], "the least sizing of a test"))
+    topology = topologies.topology(sizing)
+    return netlist.write(topology.build(topology.load_sizing(sizing), buffer.block), folder / f"{buffer.block}.spice")
+
+
+@pytest.mark.parametrize("which", ["least", "shipped"])
+def test_supply_at_the_worst_point_against_the_card_bench(which, committed, least_netlist, buffer, tables, tmp_path):
+    summary = committed[which]
+    assert summary["supply_worst_at"].endswith("(card)")
+    point = point_of(summary["supply_worst_at"], buffer)
+    path = least_netlist if which == "least" else SHIPPED
+    measured = resistor_tc.card_runs(path, buffer.block, tables, tmp_path, [point], say=lambda line: None)[point]
+    assert measured["supply_current_ua"] == pytest.approx(summary["supply_worst_ua"], rel=SUPPLY_TOLERANCE)
+
+
+def test_least_sizing_draws_less_than_the_shipped_one(committed):
+    assert committed["least"]["supply_worst_ua"] <= committed["shipped"]["supply_worst_ua"]
+    assert committed["least"]["supply_tt_ua"] <= committed["shipped"]["supply_tt_ua"]
+
+
+@pytest.mark.parametrize("cut, says", [
+    ("\n[least.exact]\n", "least"),
+    ("gbw_rad_per_s = ", "gbw_rad_per_s"),
+    ("\n[reserves]\n", "reserves"),
+])
+def test_a_garbled_least_section_is_refused(cut, says, buffer, tables, tmp_path):
+    text = SIZING.read_text()
+    start = text.index("[least.exact]")
+    head, tail = text[:start], text[start:]
+    if cut == "gbw_rad_per_s = ":
+        tail = tail.replace("gbw_rad_per_s = ", "gbw_rad_per_s = 'fast' # ", 1)
+    else:
+        tail = tail.replace(cut, "\n[unrelated]\n", 1)
+    broken = tmp_path / "sizing.toml"
+    broken.write_text(head + tail)
+    with pytest.raises(SizingError, match=says):
+        search.size_from(buffer, tables, broken, report=lambda line: None, least=True)

@@ -532,9 +532,32 @@ def finish(spec: Spec, context: Context, searched: dict, report: Callable[[str],
                         "shipped": summary(spec, context, design, predictions)}}
 
 
-def _targets(exact: dict) -> Targets:
-    return Targets(gbw=exact["gbw_rad_per_s"], pm_deg=exact["eq7_phase_margin_deg"], vgs1_max=exact["vgs1_max_v"],
-                   slew=exact.get("slew_nominal_v_per_s"), x_min=exact["x_min"])
+TARGET_KEYS = ("gbw_rad_per_s", "eq7_phase_margin_deg", "vgs1_max_v", "x_min")
+
+
+def _section(table: dict, path: tuple[str, ...], written: Path) -> dict:
+    found = table
+    for key in path:
+        if not isinstance(found, dict) or not isinstance(found.get(key), dict):
+            raise SizingError(f"{written}: no [{'.'.join(path)}] section to size from")
+        found = found[key]
+    return found
+
+
+def _number(section: dict, key: str, where: str) -> float:
+    value = section.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def _targets(table: dict, path: tuple[str, ...], written: Path) -> Targets:
+    section = _section(table, path, written)
+    where = f"{written} [{'.'.join(path)}]"
+    values = {key: _number(section, key, where) for key in TARGET_KEYS}
+    slew = _number(section, "slew_nominal_v_per_s", where) if "slew_nominal_v_per_s" in section else None
+    return Targets(gbw=values["gbw_rad_per_s"], pm_deg=values["eq7_phase_margin_deg"], vgs1_max=values["vgs1_max_v"],
+                   slew=slew, x_min=values["x_min"])
 
 
 def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[str], None] = print,
@@ -546,23 +569,33 @@ def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[s
     written = Path(written)
     try:
         table = tomllib.loads(written.read_text())
-        exact = table["search"]["exact"]
-        targets = _targets(exact)
-        least_targets = _targets(table["least"]["exact"])
-        searched = {"searched_up_to_v_per_us": exact["slew_searched_up_to_v_per_us"]}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{written}: not a sizing to size from ({type(error).__name__}: {error})") from None
+    targets = _targets(table, ("search", "exact"), written)
+    least_targets = _targets(table, ("least", "exact"), written)
+    searched = {"searched_up_to_v_per_us": _number(_section(table, ("search", "exact"), written),
+                                                   "slew_searched_up_to_v_per_us", f"{written} [search.exact]")}
+    try:
         lengths = (table["devices"]["M1"]["l"], table["devices"]["M6"]["l"])
-        held = table["reserves"]
-        reserves = Reserves(held["crossover_extraction_pct"] / 100, held["supply_extraction_pct"] / 100,
-                            held["crossover_gap_pct"] / 100, held["supply_gap_pct"] / 100)
-        bench_rows = [Check(Point(row["corner"], *spec.signoff_corners[row["corner"]], row["temp_c"], row["vdd_v"]),
-                            row["figure"], row["predicted"], row["bench"], row["bound"])
-                      for row in table.get("acceptance", [])]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise SizingError(f"{written}: no search targets to size from ({type(error).__name__}: {error})") from None
+    except (KeyError, TypeError):
+        raise SizingError(f"{written}: no lengths of M1 and M6 in its [devices]") from None
+    held = _section(table, ("reserves",), written)
+    where = f"{written} [reserves]"
+    percent = {key: _number(held, key, where) for key in ("crossover_extraction_pct", "supply_extraction_pct",
+                                                        "crossover_gap_pct", "supply_gap_pct")}
+    reserves = Reserves(percent["crossover_extraction_pct"] / 100, percent["supply_extraction_pct"] / 100,
+                        percent["crossover_gap_pct"] / 100, percent["supply_gap_pct"] / 100)
+    bench_rows = []
+    for row in table.get("acceptance", []):
+        try:
+            point = Point(row["corner"], *spec.signoff_corners[row["corner"]], row["temp_c"], row["vdd_v"])
+            bench_rows.append(Check(point, row["figure"], row["predicted"], row["bench"], row["bound"]))
+        except (KeyError, TypeError):
+            raise SizingError(f"{written}: an [[acceptance]] row is garbled: {row!r}") from None
     extraction = Reserves.of(spec)
     if (reserves.crossover_extraction, reserves.supply_extraction) != (extraction.crossover_extraction, extraction.supply_extraction):
-        raise SizingError(f"{written}: its extraction reserves ({held['crossover_extraction_pct']:g}% and "
-                          f"{held['supply_extraction_pct']:g}%) are not the specification's")
+        raise SizingError(f"{written}: its extraction reserves ({percent['crossover_extraction_pct']:g}% and "
+                          f"{percent['supply_extraction_pct']:g}%) are not the specification's")
     context = Context(spec, tables, lengths)
     smallest = _try(context, least_targets)
     found = smallest if least else _try(context, targets)
