@@ -23,7 +23,7 @@ LIMITS = ROOT / "signoff" / "sensor_buffer.limits.toml"
 PITCH = 420
 
 
-def built(path: Path, name: str = miller.BLOCK) -> Block:
+def built(path: Path, name: str | None = None) -> Block:
     return miller.build(miller.load_sizing(path), name)
 
 

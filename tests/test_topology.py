@@ -237,7 +237,7 @@ def test_missing_device_is_refused(tmp_path):
 
 def test_unknown_device_is_refused(tmp_path):
     text = SMALL.read_text() + '\n[devices.M99]\nkind = "nfet_01v8"\nw = 1.0\nl = 0.5\nnf = 1\n\n# end of sizing.toml\n'
-    with pytest.raises(SizingError, match=r"sizing\.toml: device M99 is not in the sensor_buffer topology"):
+    with pytest.raises(SizingError, match=r"sizing\.toml: device M99 is not in the miller topology"):
         load(tmp_path, text)
 
 
@@ -247,14 +247,27 @@ def test_device_that_is_not_a_table_is_refused(tmp_path):
         load(tmp_path, text)
 
 
-def test_other_block_is_refused(tmp_path):
-    with pytest.raises(SizingError, match=r"sizing\.toml: block = 'classab_buffer', but this topology builds sensor_buffer"):
-        load(tmp_path, SMALL.read_text().replace('block = "sensor_buffer"', 'block = "classab_buffer"'))
+def test_another_block_name_is_the_cell_name(tmp_path):
+    block = load(tmp_path, SMALL.read_text().replace('block = "sensor_buffer"', 'block = "probe_buffer"'))
+    assert block.name == "probe_buffer"
+    assert ".subckt probe_buffer inp inn out vdd vss" in netlist.subckt(block).splitlines()
+
+
+def test_other_topology_is_refused(tmp_path):
+    with pytest.raises(SizingError, match=r"sizing\.toml: topology = 'classab', but this module builds the miller topology"):
+        load(tmp_path, SMALL.read_text().replace('topology = "miller"', 'topology = "classab"'))
+
+
+@pytest.mark.parametrize("name", ["5buffer", "sensor buffer", "7"])
+def test_block_that_is_not_an_identifier_is_refused(tmp_path, name):
+    text = SMALL.read_text().replace('block = "sensor_buffer"', f'block = "{name}"' if name != "7" else "block = 7")
+    with pytest.raises(SizingError, match=r"sizing\.toml: block = .* is not a SPICE identifier"):
+        load(tmp_path, text)
 
 
 def test_sizing_without_devices_is_refused(tmp_path):
     with pytest.raises(SizingError, match=r"sizing\.toml: has no \[devices\] tables"):
-        load(tmp_path, 'block = "sensor_buffer"\n# end of sizing.toml\n')
+        load(tmp_path, 'block = "sensor_buffer"\ntopology = "miller"\n# end of sizing.toml\n')
 
 
 # Kit rules come from the description itself
@@ -328,11 +341,29 @@ def test_build_reports_a_mismatch_with_the_file(design, capsys):
     assert said.startswith("ondel build: designs/sensor_buffer/sizing.toml: device M2: l = 1 um and 2 um fingers")
 
 
-def test_build_refuses_a_block_without_topology(design, capsys):
+def test_build_names_the_cell_after_the_block(design, tmp_path):
     sizing = design / "sizing.toml"
-    sizing.write_text(sizing.read_text().replace('block = "sensor_buffer"', 'block = "nokit_buffer"'))
+    sizing.write_text(sizing.read_text().replace('block = "sensor_buffer"', 'block = "probe_buffer"'))
+    assert cli.main(["build", "designs/sensor_buffer"]) == 0
+    path = tmp_path / "build" / "probe_buffer" / "probe_buffer.spice"
+    assert ".subckt probe_buffer inp inn out vdd vss" in path.read_text().splitlines()
+
+
+def test_build_refuses_an_unknown_topology(design, capsys):
+    sizing = design / "sizing.toml"
+    sizing.write_text(sizing.read_text().replace('topology = "miller"', 'topology = "nokit"'))
     assert cli.main(["build", "designs/sensor_buffer"]) == 1
-    assert "block = 'nokit_buffer' has no topology" in capsys.readouterr().err
+    said = capsys.readouterr().err
+    assert "topology = 'nokit' is not a known topology (known topologies: miller)" in said
+    assert not (design.parent.parent / "build").exists()
+
+
+def test_build_refuses_a_sizing_without_a_topology(design, capsys):
+    sizing = design / "sizing.toml"
+    sizing.write_text(sizing.read_text().replace('topology = "miller"\n', ""))
+    assert cli.main(["build", "designs/sensor_buffer"]) == 1
+    assert capsys.readouterr().err == ("ondel build: designs/sensor_buffer/sizing.toml: names no topology "
+                                       "(known topologies: miller)\n")
 
 
 # Kinds of the input pair

@@ -239,7 +239,7 @@ def main(argv: list[str] | None = None) -> int:
 
     build = commands.add_parser("build", help="a design's views from its sizing.toml")
     build.add_argument("design", type=Path, help="design folder holding sizing.toml, as designs/sensor_buffer, or a sizing file")
-    build.add_argument("--name", help="cell name of the block (default: the topology's own)")
+    build.add_argument("--name", help="cell name of the block (default: the sizing's block)")
     build.add_argument("--out", type=Path, help="default: build/BLOCK")
     build.set_defaults(run=_build)
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ondel.description import KIT, NAME_PATTERN, RESISTOR_WIDTHS
 from ondel.files import read_text
+from ondel.topologies import TOPOLOGIES, known
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TRANSISTORS = tuple(name for name, device in KIT.items() if device.family == "mos")
@@ -69,6 +70,7 @@ class Bias:
 @dataclass(frozen=True)
 class Spec:
     block: str
+    topology: str
     cload: float
     cload_min: float
     feedback: float
@@ -159,15 +161,16 @@ def _read(path: Path) -> dict:
         raise SpecError(f"{path}: TOML syntax error: {message}") from None
 
 
-def _check_keys(path: Path, where: str, given: dict, known) -> None:
+def _check_keys(path: Path, where: str, given: dict, expected) -> None:
     for key, value in given.items():
-        if key not in known:
+        if key not in expected:
             what = "table" if isinstance(value, dict) else "key"
-            raise SpecError(f"{path}: {where}{key} is not a known {what} (expected {', '.join(known)})")
-    for key in known:
+            raise SpecError(f"{path}: {where}{key} is not a known {what} (expected {', '.join(expected)})")
+    for key in expected:
         if key not in given:
             what = "table" if not where and key in SCHEMA else "key"
-            raise SpecError(f"{path}: {what} {where}{key} is missing")
+            hint = f" (known topologies: {known()})" if not where and key == "topology" else ""
+            raise SpecError(f"{path}: {what} {where}{key} is missing{hint}")
 
 
 def _value(path: Path, field: str, value: object, kind: str) -> object:
@@ -216,10 +219,13 @@ def load(path: str | Path) -> Spec:
     path = Path(path)
     document = _read(path)
 
-    _check_keys(path, "", document, ("block", *SCHEMA))
+    _check_keys(path, "", document, ("block", "topology", *SCHEMA))
     block = document["block"]
     if not isinstance(block, str) or not NAME_PATTERN.match(block):
         raise SpecError(f"{path}: block = {block!r} is not a SPICE identifier")
+    topology = document["topology"]
+    if not isinstance(topology, str) or topology not in TOPOLOGIES:
+        raise SpecError(f"{path}: topology = {topology!r} is not a known topology (known topologies: {known()})")
 
     # Every table and value on its own
     values: dict[str, object] = {}
@@ -250,6 +256,7 @@ def load(path: str | Path) -> Spec:
 
     return Spec(
         block=block,
+        topology=topology,
         cload=values["load.cload_pf"] / 1e12,
         cload_min=values["load.cload_min_pf"] / 1e12,
         feedback=values["load.feedback"],

@@ -269,6 +269,7 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
         f"# Written by `ondel size {spec_path}` from the tables in {tables}; do not edit.",
         "# Predictions carry the resistor model card's temperature coefficients, which ngspice does not apply.",
         f'block = "{spec.block}"',
+        f'topology = "{spec.topology}"',
         f"binding = {_toml_value([row.name for row in rows if row.binding])}",
         f"missed = {_toml_value([row.name for row in rows if not row.met])}",
     ]

@@ -1,6 +1,7 @@
 # A small sizing of sensor_buffer for tests/test_topology.py, every device near the kit minimum.
 # Each matched group keeps one length and one finger width, and RB has RZ's width.
 block = "sensor_buffer"
+topology = "miller"
 
 # Read by the sizer only, so the topology passes over it
 [currents]

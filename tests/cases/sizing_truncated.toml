@@ -1,5 +1,6 @@
 # tests/cases/sizing_small.toml cut short inside the table of M7, as an interrupted write leaves it.
 block = "sensor_buffer"
+topology = "miller"
 
 # Read by the sizer only, so the topology passes over it
 [currents]

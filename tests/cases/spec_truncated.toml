@@ -1,5 +1,6 @@
 # Sizer specification cut short in the middle of a value
 block = "sensor_buffer"
+topology = "miller"
 
 [load]
 cload_pf = 5.0            # largest load, the one R_Z is set for

@@ -1,5 +1,6 @@
 # Sizer specification cut short after the first row of its limits
 block = "sensor_buffer"
+topology = "miller"
 
 [load]
 cload_pf = 5.0            # largest load, the one R_Z is set for

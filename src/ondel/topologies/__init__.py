@@ -13,8 +13,8 @@ from typing import Mapping
 from ondel.description import KIT
 from ondel.files import read_text
 
-# Topology module of each block that a sizing.toml may name
-BLOCKS = {"sensor_buffer": "ondel.topologies.miller"}
+# Module of each topology that a specification or a sizing may name
+TOPOLOGIES = {"miller": "ondel.topologies.miller"}
 
 DEVICE_HEADER = re.compile(r"^\s*\[\s*devices\s*\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\]")
 END = "# end of sizing.toml"
@@ -69,13 +69,19 @@ def read(path: Path) -> dict:
     return table
 
 
+def known() -> str:
+    return ", ".join(TOPOLOGIES)
+
+
 def topology(path: Path) -> ModuleType:
-    """The topology module for the block that a sizing file names."""
-    block = read(path).get("block")
-    if block not in BLOCKS:
-        known = ", ".join(BLOCKS)
-        raise SizingError(f"{path}: block = {block!r} has no topology (known blocks: {known})")
-    return importlib.import_module(BLOCKS[block])
+    """The module of the topology that a sizing file names."""
+    table = read(path)
+    if "topology" not in table:
+        raise SizingError(f"{path}: names no topology (known topologies: {known()})")
+    name = table["topology"]
+    if not isinstance(name, str) or name not in TOPOLOGIES:
+        raise SizingError(f"{path}: topology = {name!r} is not a known topology (known topologies: {known()})")
+    return importlib.import_module(TOPOLOGIES[name])
 
 
 def _number(where: str, key: str, value: object) -> float:
@@ -99,7 +105,7 @@ def devices(path: Path, table: dict, parts: Mapping[str, Part]) -> dict[str, dic
         raise SizingError(f"{path}: has no [devices] tables")
     for name in given:
         if name not in parts:
-            raise SizingError(f"{path}: device {name} is not in the {table.get('block')} topology")
+            raise SizingError(f"{path}: device {name} is not in the {table.get('topology')} topology")
 
     checked: dict[str, dict] = {}
     for name, part in parts.items():

@@ -1,14 +1,14 @@
-"""The two-stage Miller buffer, sensor_buffer, with its beta-multiplier bias and start-up."""
+"""The two-stage Miller-compensated block with its beta-multiplier bias and start-up."""
 
 from __future__ import annotations
 
 from pathlib import Path
 
-from ondel.description import KIT, Block, Device, Net, Pin
+from ondel.description import KIT, NAME_PATTERN, Block, Device, Net, Pin
 from ondel.layout.floorplan import Segment, check_centroid, check_dummies, check_orientation
 from ondel.topologies import Part, SizingError, devices, read
 
-BLOCK = "sensor_buffer"
+NAME = "miller"
 
 PINS = (
     ("inp", "input", "left"),
@@ -75,9 +75,12 @@ TIES = {"nfet_01v8": "vss", "nfet_01v8_lvt": "vss", "pfet_01v8": "vdd", "pfet_01
 def load_sizing(path: Path) -> dict:
     path = Path(path)
     table = read(path)
-    if table.get("block") != BLOCK:
-        raise SizingError(f"{path}: block = {table.get('block')!r}, but this topology builds {BLOCK}")
-    return {"block": BLOCK, "devices": devices(path, table, PARTS)}
+    if table.get("topology") != NAME:
+        raise SizingError(f"{path}: topology = {table.get('topology')!r}, but this module builds the {NAME} topology")
+    block = table.get("block")
+    if not isinstance(block, str) or not NAME_PATTERN.match(block):
+        raise SizingError(f"{path}: block = {block!r} is not a SPICE identifier")
+    return {"block": block, "devices": devices(path, table, PARTS)}
 
 
 def _check_matching(placed: list[Device]) -> None:
@@ -100,8 +103,8 @@ def _check_matching(placed: list[Device]) -> None:
         raise SizingError(f"device RB: w = {widths['RB']:g} um, but RZ has w = {widths['RZ']:g} um; the bias tracks RZ only at the same width")
 
 
-def build(sizing: dict, cell: str = BLOCK) -> Block:
-    """The block, named after the topology unless another cell name is given."""
+def build(sizing: dict, cell: str | None = None) -> Block:
+    """The block, named after the sizing's block unless another cell name is given."""
     sized = sizing["devices"]
     for name in PARTS:
         if name not in sized:
@@ -137,4 +140,4 @@ def build(sizing: dict, cell: str = BLOCK) -> Block:
             placed.append(Device(f"{prefix}{index}", first.kind, terminals, finger, first.l, 1, group))
 
     pins = [Pin(Net(name), direction, side, "met1") for name, direction, side in PINS]
-    return Block(cell, pins, placed)
+    return Block(cell or sizing["block"], pins, placed)
