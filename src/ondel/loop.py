@@ -94,30 +94,39 @@ def loop_matrices(ops: dict[str, Bias], cc: float, rz: float, cload: float, wiri
     return g, c
 
 
-def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float) -> np.ndarray:
-    """The loop gain in unity gain, opened between out and inn by Tian's probe as the loop bench opens it.
+def loop_gain(frequencies: np.ndarray, ops: dict[str, Bias], cc: float, rz: float, cload: float, wiring: float,
+              feedback: float = 1.0) -> np.ndarray:
+    """The loop gain with out fed back to inn through an ideal divider of gain feedback, opened by Tian's
+    probe at the divider's output as the loop bench opens it.
 
     The probe's voltage and current injections are solved on the nodal model and combined by the
     bench's own formula, so M1's gate loads out and any reverse transmission is counted.
+
+    The divider is an ideal transformer: v(fb) = feedback*v(out), and out supplies feedback times
+    the current that leaves fb. It loads out with M1's gate scaled by feedback squared, and at
+    feedback = 1 it is a wire, so the unity-gain loop is exactly the one without it. fb is
+    eliminated, which leaves the probe's rows scaled by feedback.
     """
+    if not 0 < feedback <= 1:
+        raise ValueError(f"feedback = {feedback!r} must be greater than 0 and at most 1")
     g, c = loop_matrices(ops, cc, rz, cload, wiring)
     out, inn = LOOP_NODES.index("out"), LOOP_NODES.index("inn")
     size = len(LOOP_NODES)
     s = 2j * np.pi * np.asarray(frequencies)
 
-    # The probe's branch current is the last unknown: v(out) - v(inn) = V, leaving out and entering inn
+    # The probe's branch current is the last unknown: v(fb) - v(inn) = V, leaving fb and entering inn
     matrices = np.zeros((s.size, size + 1, size + 1), dtype=complex)
     matrices[:, :size, :size] = g[None] + s[:, None, None] * c[None]
-    matrices[:, out, size] = 1
+    matrices[:, out, size] = feedback
     matrices[:, inn, size] = -1
-    matrices[:, size, out] = 1
+    matrices[:, size, out] = feedback
     matrices[:, size, inn] = -1
     drives = np.zeros((size + 1, 2))
     drives[size, 0] = 1          # voltage injection
-    drives[out, 1] = 1           # current injection into out
+    drives[out, 1] = feedback    # current injection into fb, as out sees it through the divider
     solved = np.linalg.solve(matrices, np.broadcast_to(drives, (s.size, size + 1, 2)))
-    v1, i1 = solved[:, out, 0], solved[:, size, 0]
-    v2, i2 = solved[:, out, 1], solved[:, size, 1]
+    v1, i1 = feedback * solved[:, out, 0], solved[:, size, 0]
+    v2, i2 = feedback * solved[:, out, 1], solved[:, size, 1]
     ratio = 2 * (i1 * v2 - v1 * i2) + v1 + i2
     return ratio / (1 - ratio)
 
@@ -256,7 +265,7 @@ def predict(design: Design, spec: Spec, tables: Tables, point: Point, card: bool
         "rz_gm2": levels["rz"] * ops["M6"].gm,
     }
     for label, cload in (("", spec.cload), ("_min_load", spec.cload_min)):
-        gain = loop_gain(FREQUENCIES, ops, levels["cc"], levels["rz"], cload, wiring)
+        gain = loop_gain(FREQUENCIES, ops, levels["cc"], levels["rz"], cload, wiring, spec.feedback)
         found = loop_figures(FREQUENCIES, gain)
         if not label:
             figures["dc_gain_db"] = found["dc_gain_db"]
