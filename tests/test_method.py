@@ -432,6 +432,24 @@ def test_headroom_below_the_range_is_refused():
         evaluate(NFET, PFET, BUFFER, 0.7, 1.3, 1.0, limits=Limits(vgs2_max=1.2))
 
 
+def test_every_failing_constraint_at_a_point_is_named():
+    fast = Target(gbw=TWO_PI * 2e9, cl=5e-12, pm_deg=60.0)
+    ratio = 5e6 * NFET.gamma(0.5) / fast.gbw
+    with pytest.raises(Infeasible) as caught:
+        evaluate(NFET, PFET, fast, 0.5, 1.3, 0.5 * ratio, limits=Limits(vgs2_max=1.2, slew_rate=5e6))
+    said = str(caught.value)
+    for name in ("vgs2_max: vgs2 = 1.3 V", "phase_margin: bracket", "slew: x = "):
+        assert name in said, said
+
+
+def test_both_headroom_limits_below_their_ranges_are_named():
+    with pytest.raises(Infeasible) as caught:
+        minimise(NFET, PFET, BUFFER, limits=Limits(vgs1_max=0.25, vgs2_max=0.5))
+    said = str(caught.value)
+    assert "vgs1_max = 0.25 V is below the lower end 0.3 V" in said
+    assert "vgs2_max = 0.5 V is below the lower end 0.6 V" in said
+
+
 @pytest.mark.parametrize("width, area, largest", [(40.0, 10.0, "width1"), (10.0, 40.0, "area_input")])
 def test_largest_bound_sets_the_current(width, area, largest):
     # At 0.5 um the input area bound is area/0.5 um of width, so 10 um2 is 20 um against 40 um

@@ -26,10 +26,25 @@ def test_lengths_pick_the_least_current_that_meets_the_gain():
     refused = {"stage1_um": 4.0, "stage2_um": 4.0, "refused": "phase_margin"}
     for rows in ([cheap, good, dear, refused], [refused, dear, good, cheap]):
         assert size.pick_lengths(rows, 66.0, "ff_125") is good
-    with pytest.raises(SizeError, match="no pair of lengths reaches 80 dB of DC gain at ff_125: the best is 78.0 dB"):
+    with pytest.raises(SizeError, match="no pair of lengths reaches 80 dB of DC gain at ff_125: the best is 78.0 dB, at 2 um and 1 um$"):
         size.pick_lengths([cheap, good, dear], 80.0, "ff_125")
-    with pytest.raises(SizeError, match="every pair is infeasible, for example 4 um and 4 um: phase_margin"):
+    with pytest.raises(SizeError, match="every pair is infeasible: 4 um and 4 um: phase_margin$"):
         size.pick_lengths([refused], 66.0, "ff_125")
+
+
+def test_lengths_refusal_names_every_failing_pair():
+    short = {"stage1_um": 1.0, "stage2_um": 0.5, "current_ua": 48.0, "dc_gain_db": 62.0}
+    slew = {"stage1_um": 0.5, "stage2_um": 0.5, "refused": "slew: x never exceeds SR*Gamma1/GBW"}
+    margin = {"stage1_um": 4.0, "stage2_um": 4.0, "refused": "phase_margin: bracket never positive"}
+    for rows in ([short, slew, margin], [margin, slew, short]):
+        with pytest.raises(SizeError) as caught:
+            size.pick_lengths(rows, 66.0, "ff_125")
+        said = str(caught.value)
+        assert "the best is 62.0 dB, at 1 um and 0.5 um" in said
+        assert "2 of 3 pairs are infeasible" in said
+        assert "0.5 um and 0.5 um: slew: x never exceeds" in said and "4 um and 4 um: phase_margin:" in said
+    with pytest.raises(SizeError, match="no lengths were tried"):
+        size.pick_lengths([], 66.0, "ff_125")
 
 
 def test_worst_corner_is_the_most_current():

@@ -391,16 +391,19 @@ def _problem(stage1, stage2, target, objective, weights, limits, mirror=None) ->
         raise ValueError(f"mirror must be a Curve, not {type(mirror).__name__}")
     _check_limits_can_run(stage1, stage2, limits, mirror or stage2)
     problem = _Problem(stage1, stage2, target, objective, weights, limits, mirror)
-    for label, (low, high), name in (("stage1", problem.vgs1_range, "vgs1_max"),
-                                     ("stage2", problem.vgs2_range, "vgs2_max")):
-        if high < low:
-            raise Infeasible(f"{name} = {high:.6g} V is below the lower end {low:.6g} V of the {label} curve")
+    reasons = [f"{name} = {high:.6g} V is below the lower end {low:.6g} V of the {label} curve"
+               for label, (low, high), name in (("stage1", problem.vgs1_range, "vgs1_max"),
+                                                ("stage2", problem.vgs2_range, "vgs2_max"))
+               if high < low]
+    if reasons:
+        raise Infeasible("; ".join(reasons))
     return problem
 
 
 def _optimum(problem: _Problem, vgs1: float, vgs2: float, x: float, free_x: bool) -> Optimum:
     """The figures at one point, with I_tot the largest of the lower bounds."""
     target, limits = problem.target, problem.limits
+    reasons = []
     for label, vgs, curve, (low, high), limit in (
         ("vgs1", vgs1, problem.stage1, problem.vgs1_range, "vgs1_max"),
         ("vgs2", vgs2, problem.stage2, problem.vgs2_range, "vgs2_max"),
@@ -410,23 +413,26 @@ def _optimum(problem: _Problem, vgs1: float, vgs2: float, x: float, free_x: bool
             raise ValueError(f"{label} = {vgs:.6g} V is outside {curve.name}'s range "
                              f"{curve.vgs_min:.6g} to {curve.vgs_max:.6g} V")
         if vgs > high:
-            raise Infeasible(f"{limit}: {label} = {vgs:.6g} V is above {limit} = {high:.6g} V")
+            reasons.append(f"{limit}: {label} = {vgs:.6g} V is above {limit} = {high:.6g} V")
     _positive("x", x)
 
+    # Every constraint that fails here is named, not only the first
     one = problem.stage_figures(problem.stage1, vgs1)
     two = problem.stage_figures(problem.stage2, vgs2)
     where = f"at V_GS1 = {vgs1:.4g} V, V_GS2 = {vgs2:.4g} V, x = {x:.4g}"
     if not problem.tail_slew_ok(one)[0]:
-        raise Infeasible(f"gamma1_slew: Gamma1 = {one['gamma'][0]:.4g} 1/V is above 2*GBW/SR = "
-                         f"{2 * target.gbw / limits.slew_rate:.4g} 1/V {where}")
+        reasons.append(f"gamma1_slew: Gamma1 = {one['gamma'][0]:.4g} 1/V is above 2*GBW/SR = "
+                       f"{2 * target.gbw / limits.slew_rate:.4g} 1/V {where}")
     bounds = {name: float(value[0]) for name, value in problem.lower_bounds(one, two, x).items()}
     if not math.isfinite(bounds["phase_margin"]):
         bracket = _bracket(one["gamma"][0], one["omega_t"][0], one["xi"][0], two["gamma"][0], two["omega_t"][0],
                            x, target.gbw, target.t)
-        raise Infeasible(f"phase_margin: bracket 1 - t*GBW*C_1/g_m2 = {bracket:.4g} is not positive {where}")
+        reasons.append(f"phase_margin: bracket 1 - t*GBW*C_1/g_m2 = {bracket:.4g} is not positive {where}")
     if not math.isfinite(bounds.get("slew", 0.0)):
-        raise Infeasible(f"slew: x = {x:.4g} is not above SR*Gamma1/GBW = "
-                         f"{limits.slew_rate * one['gamma'][0] / target.gbw:.4g} {where}")
+        reasons.append(f"slew: x = {x:.4g} is not above SR*Gamma1/GBW = "
+                       f"{limits.slew_rate * one['gamma'][0] / target.gbw:.4g} {where}")
+    if reasons:
+        raise Infeasible("; ".join(reasons))
 
     i_tot = max(bounds.values())
     i1 = i_tot / (1 + x)
@@ -578,6 +584,7 @@ def minimise(stage1: Curve, stage2: Curve, target: Target, *, objective: str = "
     free_x = x is None
 
     best = None
+    refused: list[str] = []
     for start in _grid_starts(problem, x):
         candidates = [start]
         refined = _refine(problem, start, x)
@@ -586,12 +593,13 @@ def minimise(stage1: Curve, stage2: Curve, target: Target, *, objective: str = "
         for point in candidates:
             try:
                 found = _optimum(problem, *point, free_x=free_x)
-            except Infeasible:
+            except Infeasible as error:
+                refused.append(str(error))
                 continue
             if best is None or found.cost < best.cost:
                 best = found
     if best is None:
-        raise Infeasible("no start of the grid survives its own evaluation")
+        raise Infeasible("no start of the grid survives its own evaluation: " + "; ".join(dict.fromkeys(refused)))
     return best
 
 

@@ -72,16 +72,78 @@ class Stages:
         return 20 * math.log10(gains[0] / 2 * gains[1] / 2)
 
 
+def nominal_point(spec: Spec) -> Point:
+    return Point("tt" if "tt" in spec.corners else spec.corners[0], spec.temperatures[1])
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """Eq. 11's bracket 1 - f*tan(PM)*GBW*C_1/g_m2 at its most favourable over the tables."""
+
+    value: float             # at the specification's GBW
+    closes_hz: float         # the GBW at which it is zero
+    omega_t2: float          # rad/s
+    vgs2: float
+    length: float
+    point: str
+
+
+def best_bracket(spec: Spec, tables: Path, lengths: tuple[float, ...]) -> Bracket:
+    """The bracket of the exact form with the largest omega_T2 of stage 2 over V_GS2 and lengths, at the nominal point.
+
+    By Eq. 12 and 13a, C_1/g_m2 = xi1*Gamma1/(x*Gamma2*omega_T1) + 1/omega_T2, which is more than
+    1/omega_T2 at any x and V_GS1. The bracket can therefore never exceed 1 - t*GBW/omega_T2 at the best
+    omega_T2, so a GBW past omega_T2/t is out of reach of every sizing, and nothing nearer is refused.
+    """
+    point = nominal_point(spec)
+    t = target(spec).t
+    best = None
+    for length in lengths:
+        table = characterise.load_mos(tables, spec.design.stage2, length, point.process, point.temp)
+        curve = table.curve(STAGE2_VDS)
+        knots = table.vgs[(table.vgs >= curve.vgs_min) & (table.vgs <= curve.vgs_max)]
+        grid = np.union1d(knots, np.linspace(curve.vgs_min, curve.vgs_max, 401))
+        omega = np.array([curve.omega_t(float(vgs)) for vgs in grid])
+        index = int(np.argmax(omega))
+        if best is None or omega[index] > best[0]:
+            best = (float(omega[index]), float(grid[index]), length)
+    if best is None:
+        raise SizeError("no lengths to find the bracket of Eq. 11 over")
+    omega_t2, vgs2, length = best
+    gbw = 2 * math.pi * spec.design.gbw_hz
+    return Bracket(1 - t * gbw / omega_t2, omega_t2 / t / (2 * math.pi), omega_t2, vgs2, length, point.name)
+
+
+def check_bracket(spec: Spec, tables: Path, lengths: tuple[float, ...], report: Callable[[str], None]) -> Bracket:
+    """Refuse a GBW at which Eq. 11's bracket is not positive, before any length is tried.
+
+    This holds only because a Miller sizing must meet its crossover and margin rows at every point;
+    a block that could leave them unmet would have no such bound.
+    """
+    found = best_bracket(spec, tables, lengths)
+    said = (f"Eq. 11's bracket 1 - f*tan(PM)*GBW*C_1/g_m2 is at best {found.value:.4g} at GBW = "
+            f"{spec.design.gbw_hz * 1e-6:.4g} MHz ({spec.design.stage2} at L = {found.length:g} um and "
+            f"V_GS2 = {found.vgs2:.3g} V, {found.point}), and it closes at GBW = {found.closes_hz * 1e-6:.4g} MHz")
+    if not found.value > 0:
+        raise SizeError(f"phase_margin: {said}, so no current meets Eq. 11 at any length")
+    report(f"size: {said}")
+    return found
+
+
 def block_optimum(stages: Stages, spec: Spec) -> method.Optimum:
     return method.minimise(*stages.curves, target(spec), objective="exact", weights=(2.0, 1.0), limits=limits(spec),
                            mirror=stages.mirror)
 
 
 def choose_lengths(spec: Spec, tables: Path, candidates: tuple[float, ...], report: Callable[[str], None]) -> dict:
-    """Least supply current at the nominal point among the lengths whose DC gain holds at the hot, fast one."""
-    nominal = Point("tt" if "tt" in spec.corners else spec.corners[0], spec.temperatures[1])
+    """Least supply current at the nominal point among the lengths whose DC gain holds at the hot, fast one.
+
+    The DC gain row is held on the loop, so below unity feedback the block's own gain must be
+    1/f higher.
+    """
+    nominal = nominal_point(spec)
     hot_fast = Point("ff" if "ff" in spec.corners else spec.corners[0], spec.temperatures[2])
-    needed = spec.limits.dc_gain_db + spec.design.dc_gain_margin_db
+    needed = spec.limits.dc_gain_db + spec.design.dc_gain_margin_db - 20 * math.log10(spec.feedback)
     rows = []
     for first in candidates:
         for second in candidates:
@@ -108,15 +170,22 @@ def choose_lengths(spec: Spec, tables: Path, candidates: tuple[float, ...], repo
 def pick_lengths(rows: list[dict], needed: float, where: str) -> dict:
     """The least current among the rows whose DC gain reaches needed."""
     meeting = [row for row in rows if row.get("dc_gain_db", -math.inf) >= needed]
-    if not meeting:
-        best = max((row for row in rows if "dc_gain_db" in row), key=lambda row: row["dc_gain_db"], default=None)
-        if best:
-            said = f"the best is {best['dc_gain_db']:.1f} dB"
-        else:
-            first = rows[0] if rows else {"refused": "no lengths were tried"}
-            said = f"every pair is infeasible, for example {first.get('stage1_um', 0):g} um and {first.get('stage2_um', 0):g} um: {first['refused']}"
-        raise SizeError(f"no pair of lengths reaches {needed:g} dB of DC gain at {where}: {said}")
-    return min(meeting, key=lambda row: row["current_ua"])
+    if meeting:
+        return min(meeting, key=lambda row: row["current_ua"])
+
+    # Why each pair fails: too little gain, or a constraint of the method
+    if not rows:
+        raise SizeError(f"no pair of lengths reaches {needed:g} dB of DC gain at {where}: no lengths were tried")
+    said = []
+    best = max((row for row in rows if "dc_gain_db" in row), key=lambda row: row["dc_gain_db"], default=None)
+    if best:
+        said.append(f"the best is {best['dc_gain_db']:.1f} dB, at {best['stage1_um']:g} um and {best['stage2_um']:g} um")
+    refused = [row for row in rows if "refused" in row]
+    if refused:
+        every = "every pair is infeasible" if len(refused) == len(rows) else f"{len(refused)} of {len(rows)} pairs are infeasible"
+        said.append(every + ": " + "; ".join(f"{row['stage1_um']:g} um and {row['stage2_um']:g} um: {row['refused']}"
+                                             for row in refused))
+    raise SizeError(f"no pair of lengths reaches {needed:g} dB of DC gain at {where}: " + "; ".join(said))
 
 
 def worst_corner(rows: list[dict]) -> dict:
@@ -188,16 +257,20 @@ def size(spec: Spec, tables: Path, report: Callable[[str], None] = print) -> dic
     tables = Path(tables)
     try:
         candidates = _lengths_in(tables, spec)
+        check_bracket(spec, tables, candidates, report)
         lengths = choose_lengths(spec, tables, candidates, report)
         pair = (lengths["chosen"]["stage1_um"], lengths["chosen"]["stage2_um"])
         rows = []
+        refused = []
         for process in spec.corners:
             for temp in spec.temperatures:
                 point = Point(process, temp)
                 try:
                     row = corner_row(spec, Stages(spec, tables, pair, point), point)
                 except method.Infeasible as error:
-                    raise SizeError(f"{point.name}: {error}") from None
+                    refused.append(f"{point.name}: {error}")
+                    report(f"size: {point.name:7s} infeasible: {error}")
+                    continue
                 block = row["block"]
                 report(
                     f"size: {point.name:7s} block {block['cost_ua']:6.2f} uA (x = {block['x']:.2f}), "
@@ -205,6 +278,9 @@ def size(spec: Spec, tables: Path, report: Callable[[str], None] = print) -> dic
                     f"binds {', '.join(block['binding'])}"
                 )
                 rows.append(row)
+        if refused:
+            raise SizeError(f"{len(refused)} of {len(spec.corners) * len(spec.temperatures)} points are infeasible: "
+                            + "; ".join(refused))
     except (CharacteriseError, ValueError) as error:
         # ValueError covers a curve the method refuses, such as one with no interior V-hat
         raise SizeError(str(error)) from None
