@@ -67,10 +67,40 @@ corners, three temperatures, two supplies) and at both ends of the load range, r
 far as the supply row allows, and writes the devices, C_C by Eq. 6, R_Z by Eq. 2, RB, the operating
 point and the predicted figures to `designs/sensor_buffer/sizing.toml`. Each constraint is printed
 with its worst value, where it falls and whether it binds, as the search goes. A specification that
-no sizing meets is refused with the constraint that fails. signoff compares both committed files
+no sizing meets is refused with every constraint that fails. signoff compares both committed files
 with the ones that `make` rebuilds. `doc/method.rst` explains the method as we apply it, with a
 worked example, and `doc/sensor_buffer.rst` the sizing of the buffer. `make figures` redraws the
 method's figure.
+
+A specification names its block and its topology at the top, and the sizer copies both into
+`sizing.toml`:
+
+```
+block = "sensor_buffer"
+topology = "miller"
+```
+
+`miller` (`ondel.topologies.miller`) is the only topology so far, and a specification without a
+topology or with an unknown one is refused with the known names. The block may take any name that is
+a SPICE identifier. The tests size and build `tests/cases/spec_second.toml` (probe_buffer, 2 pF, 5 MHz)
+this way.
+
+The feedback factor f (`load.feedback`) sets the loop that is sized and predicted. The method sizes
+to f*tan(PM), as in the paper's appendix, and the loop model feeds out back to inn through an ideal
+divider of gain f, opened by Tian's probe at the divider's output. We model the divider as an ideal
+transformer, so M1's gate loads out by f squared and f = 1 is exactly the unity-gain loop. Below
+f = 1 every predicted loop figure is the loop's own, the DC gain row included, so the choice of lengths
+asks the block for 20*log10(1/f) dB more. Such a design must be measured with
+`benches/loop_feedback.spice` (see Benches), not in unity gain. By Eq. 7, f = 0.5 and 55 degrees put
+p3 at 0.71 GBW, which is only about 35 degrees in unity gain.
+
+Before any length is tried, `ondel size` bounds Eq. 11's bracket 1 - f*tan(PM)*GBW*C_1/g_m2 at the
+nominal point. C_1/g_m2 is never below 1/omega_T2, so the bracket is at most 1 - f*tan(PM)*GBW/omega_T2
+with the largest omega_T2 of stage 2 over V_GS2 and the characterised lengths. A specification whose
+GBW reaches omega_T2/(2*pi*f*tan(PM)) is refused with that bracket and the GBW at which it closes, and
+nothing short of it is refused. `make buffer` on this branch printed 1440 MHz for the buffer (pfet_01v8
+at 0.5 um, 71.6 degrees). The check is sound only because a Miller sizing must meet its crossover and
+margin rows at every point.
 
 `ondel size specs/sensor_buffer.toml --from designs/sensor_buffer/sizing.toml` skips the search and
 writes the sizing again from the search targets that the file records to every digit, in about 3 s.
@@ -99,7 +129,10 @@ make buffer                            # the same from the sizing that make sizi
 
 `ondel build` reads the sizer's `sizing.toml` in the design folder (or a sizing file named
 directly) and writes the block's netlist, whose second line names the command, its GDS and its LEF.
-`--name` gives the cell another name. Only the `[devices.NAME]` tables are read, one for each of M1
+The sizing's `topology` picks the module that wires the devices, and the cell is named after its
+`block`. `--name` gives the cell another name, as `make buffer` does for
+`tests/cases/sizing_small.toml` (`buffer_small`). A sizing with no topology or an unknown one is
+refused with the known names. Apart from `block` and `topology`, only the `[devices.NAME]` tables are read, one for each of M1
 to M7, CC, RZ, RB, MB1 to MB6 and MS1 to MS5, with the fields below. Every other table is left to
 the sizer.
 
@@ -169,6 +202,11 @@ gain by Tian's probe, load `{cload}` from the row), `startup` (supply ramp from 
 `offset` (unity gain, 30 mismatch samples) and `step` (a 0.5 V step around V_DD/2, no slew figure
 where the output does not settle). `benches/loop_open.spice` is a design deck of our own, the
 open-loop `.ac` that the tests hold the probe and the sizer's prediction against.
+`benches/loop_feedback.spice` is also ours: the loop bench with out fed back to inn through a divider
+of gain `{feedback}` around a mid-supply reference, probed at the divider's output. The divider is an
+`e` source with an `f` source that returns the divided current to out. `ondel.feedback.measure` puts
+the block's name on its `Xdut` line and refuses a run that does not print all of dc_gain_db, ugf_mhz,
+phase_margin_deg and supply_current_ua. At f = 1 it reads what `benches/loop.spice` reads.
 `benches/smallsignal_op.spice` is another, the operating point from which `ondel.smallsignal` builds a
 linear netlist for ngspice's `.pz` (see `doc/method.rst`).
 `ondel.bench` runs any deck outside signoff with the same models and start-up file.
