@@ -179,7 +179,7 @@ def test_crossover_and_supply_that_cannot_both_hold_are_refused_with_both_figure
     with pytest.raises(SizingError) as refused:
         search.least_sizing(Context(buffer), lambda line: None, None)
     text = str(refused.value)
-    assert "96.0 uA" in text and "10.57 MHz" in text and "bias" in text
+    assert "96.0 uA" in text and "10.25 MHz" in text and "bias" in text
 
 
 def test_supply_just_under_the_cap_is_sized(buffer, monkeypatch):

@@ -149,7 +149,7 @@ def test_file_truncated_between_rows_names_the_missing_table():
 
 def test_file_truncated_between_rows_names_the_missing_key(tmp_path):
     path = tmp_path / "spec.toml"
-    path.write_text((CASES / "spec_truncated_limits.toml").read_text() + "\n[design]\n[bias]\n")
+    path.write_text((CASES / "spec_truncated_limits.toml").read_text() + "\n[design]\n[bias]\n[stretch]\n")
     refused(path, r"key limits\.ugf_mhz is missing")
 
 
@@ -578,3 +578,43 @@ def test_bad_signoff_corners_are_refused(tmp_path, value, pattern):
 
 def test_single_signoff_corner_is_accepted(tmp_path):
     assert load(with_signoff(tmp_path, '{ ss_hh = ["ss", "high"] }')).signoff_corners == {"ss_hh": ("ss", "high")}
+
+
+# Stretch rows that the sizer buys
+
+def test_stretch_rows_are_read():
+    spec = load(COMMITTED)
+    assert spec.stretch.buy == ("slew", "light_load_margin")
+    assert spec.stretch.cload_light == pytest.approx(0.2e-12)
+    assert spec.design.crossover_reserve_pct == 2.5
+
+
+def test_an_unknown_stretch_row_is_refused(tmp_path):
+    path = variant(tmp_path, 'buy = ["slew", "light_load_margin"]', 'buy = ["slew", "noise"]')
+    refused(path, r"stretch\.buy holds 'noise', which is not one of slew, light_load_margin")
+
+
+def test_a_stretch_row_named_twice_is_refused(tmp_path):
+    refused(variant(tmp_path, 'buy = ["slew", "light_load_margin"]', 'buy = ["slew", "slew"]'), r"names 'slew' more than once")
+
+
+def test_no_stretch_row_is_bought_when_the_list_is_empty(tmp_path):
+    assert load(variant(tmp_path, 'buy = ["slew", "light_load_margin"]', "buy = []")).stretch.buy == ()
+
+
+@pytest.mark.parametrize("light, accepted", [(1.0, True), (1.01, False)])
+def test_the_light_load_lies_at_or_under_the_lightest_load_of_the_range(tmp_path, light, accepted):
+    path = variant(tmp_path, "cload_light_pf = 0.2 ", f"cload_light_pf = {light} ")
+    if accepted:
+        assert load(path).stretch.cload_light == pytest.approx(light * 1e-12)
+    else:
+        refused(path, r"stretch\.cload_light_pf = 1\.01 must be at most load\.cload_min_pf = 1")
+
+
+@pytest.mark.parametrize("reserve, accepted", [(99.9, True), (100, False), (-0.1, False)])
+def test_the_crossover_reserve_is_a_percentage(tmp_path, reserve, accepted):
+    path = variant(tmp_path, "crossover_reserve_pct = 2.5\n", f"crossover_reserve_pct = {reserve}\n")
+    if accepted:
+        assert load(path).design.crossover_reserve_pct == reserve
+    else:
+        refused(path, r"design\.crossover_reserve_pct")
