@@ -63,14 +63,38 @@ process corner and temperature of the specification, compares it with Eq. 21 and
 conventional split I_2 = 5*I_1, names the constraints that bind, and writes
 `designs/sensor_buffer/method.toml`. It then searches the targets that it gives the method until
 its own loop model of the sized buffer meets every constraint at the 42 points of the grid (seven
-corners, three temperatures, two supplies) and at both ends of the load range, raises the slew as
-far as the supply row allows, and writes the devices, C_C by Eq. 6, R_Z by Eq. 2, RB, the operating
-point and the predicted figures to `designs/sensor_buffer/sizing.toml`. Each constraint is printed
+corners, three temperatures, two supplies) and at both ends of the load range, and writes the
+devices, C_C by Eq. 6, R_Z by Eq. 2, RB, the operating point and the predicted figures to
+`designs/sensor_buffer/sizing.toml`. Each constraint is printed
 with its worst value, where it falls and whether it binds, as the search goes. A specification that
 no sizing meets is refused with every constraint that fails. signoff compares both committed files
 with the ones that `make` rebuilds. `doc/method.rst` explains the method as we apply it, with a
 worked example, and `doc/sensor_buffer.rst` the sizing of the buffer. `make figures` redraws the
 method's figure.
+
+The search works in order, and a later step never takes margin from an earlier one:
+
+1. The least sizing that meets every binding row at every grid point, predicted once with the
+   resistor model card's temperature coefficients and once with ngspice's flat resistor. The
+   slowest crossover keeps the specification's extraction reserve (`crossover_reserve_pct`) above the
+   row, and the hottest supply current keeps `supply_reserve_pct` under it.
+2. Its acceptance. The sizer builds the least sizing's netlist and runs the loop bench with RZ and
+   RB on the card resistor (as `ondel resistor-tc` does) at the slowest points (high resistor,
+   coldest, lowest supply) and the hottest (low resistor, hottest, highest supply), one ngspice run
+   each. Where the bench reads the crossover lower or the supply higher than predicted, that gap,
+   rounded up to 0.1%, joins the reserve and step 1 runs again, at most three times. The least
+   sizing is written as `[least]`, with its search targets in `[least.exact]`, the reserves in
+   `[reserves]` and each bench figure in `[[acceptance]]`.
+3. Only then does current left under the supply row buy the stretch rows that `[stretch] buy` names
+   (slew, and the margin at `cload_light_pf`). The method's slew bounds apply in this step alone, so
+   a stretch row never makes a specification infeasible. The sizer takes the least slew target that
+   meets every row bought, or the most that the supply row allows, and prints the rows it misses.
+   The shipped sizing's figures are in `[shipped]` beside `[least]`.
+
+Where the crossover at the slowest point and the supply current at the hottest cannot both hold, the
+sizer refuses the specification with both figures. The acceptance runs go to
+`build/BLOCK/acceptance/`. `ondel size SPEC --from sizing.toml --least --out DIR` writes the least
+sizing on its own, which `ondel build DIR` turns into a netlist.
 
 A specification names its block and its topology at the top, and the sizer copies both into
 `sizing.toml`:
