@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from ondel.description import Block, DescriptionError, Device, Net, Pin
@@ -156,3 +161,20 @@ def test_block_lists_ports_first_then_inner_nets():
     block = Block("order", [Pin(Net("s"), "inout"), Pin(Net("d"), "inout")], [nfet()])
     assert block.ports == ["s", "d"]
     assert [net.name for net in block.nets()] == ["s", "d", "g", "b"]
+
+
+def test_description_loads_without_the_characterisation():
+    # ondel.characterise imports this module through ondel.netlist
+    code = ("import sys\n"
+            "from ondel.description import Device, Net\n"
+            "Device('M1', 'nfet_01v8', {t: Net(t) for t in 'dgsb'}, 10.0, 0.5, 2).junctions\n"
+            "print('ondel.characterise' in sys.modules)\n"
+            "import ondel.netlist\n"
+            "print('ondel.characterise' in sys.modules)\n"
+            "import ondel.characterise\n"
+            "print('ondel.characterise' in sys.modules)\n")
+    source = Path(__file__).parents[1] / "src"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(source)})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["False", "False", "True"]

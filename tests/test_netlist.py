@@ -5,7 +5,7 @@ import pytest
 
 from ondel import netlist
 from ondel.characterise import Sweep
-from ondel.description import Block, DescriptionError, Device, Net, Pin
+from ondel.description import DIFFUSION_REACH, Block, DescriptionError, Device, Net, Pin
 from ondel.layout.primitives import mos
 
 CASES = Path(__file__).parent / "cases"
@@ -88,7 +88,8 @@ def test_passives_have_no_junctions():
 
 def test_diffusion_reach_is_the_drawn_one():
     drawn = mos.DIFF_OVER_LICON_END + mos.LICON + mos.LICON_TO_GATE
-    assert drawn == pytest.approx(Sweep.diffusion)
+    assert drawn == pytest.approx(DIFFUSION_REACH)
+    assert Sweep().diffusion == DIFFUSION_REACH
 
 
 def test_origin_names_the_writer_on_the_second_line():

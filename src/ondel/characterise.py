@@ -16,7 +16,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from ondel import netlist
-from ondel.description import RESISTOR_WIDTHS
+from ondel.description import DIFFUSION_REACH, RESISTOR_WIDTHS
 
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 TRANSISTORS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -67,8 +67,7 @@ class Sweep:
     vgs_stop: float = 1.8
     vgs_step: float = 0.01
     width: float = 5.0
-    # Source and drain reach 0.285 um past the gate in our drawn transistor
-    diffusion: float = 0.285
+    diffusion: float = DIFFUSION_REACH
     resistor_widths: tuple[float, ...] = RESISTOR_WIDTHS
     resistor_lengths: tuple[float, ...] = (10.0, 20.0)
     resistor_volts: float = 0.1

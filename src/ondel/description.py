@@ -13,6 +13,8 @@ DIRECTIONS = ("input", "output", "inout", "supply", "ground")
 SIDES = ("left", "right", "top", "bottom")
 PIN_LAYERS = ("li1", "met1", "met2", "met3", "met4")
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+# Source and drain reach 0.285 um past the gate in our drawn transistor, and the junctions follow the drawing
+DIFFUSION_REACH = 0.285
 
 
 class DescriptionError(ValueError):
@@ -180,20 +182,19 @@ class Device:
         """ad, as, pd and ps of a transistor, every strip counted whole as the kit's symbols count them."""
         if self.kit.family != "mos":
             raise DescriptionError(f"device {self.name}: a {self.kind} has no source or drain")
+        return finger_junctions(self.finger_width, self.nf)
 
-        # Imported here because ondel.characterise imports this module through ondel.netlist
-        from ondel.characterise import Sweep
 
-        reach = Sweep.diffusion
-        finger = self.finger_width
-        drains = (self.nf + 1) // 2
-        sources = (self.nf + 2) // 2
-        return {
-            "ad": drains * finger * reach,
-            "as": sources * finger * reach,
-            "pd": 2 * drains * (finger + reach),
-            "ps": 2 * sources * (finger + reach),
-        }
+def finger_junctions(finger: float, nf: int, reach: float = DIFFUSION_REACH) -> dict[str, float]:
+    """Junctions of nf fingers of one width, whose strips alternate from a source and are each counted whole."""
+    drains = (nf + 1) // 2
+    sources = (nf + 2) // 2
+    return {
+        "ad": drains * finger * reach,
+        "as": sources * finger * reach,
+        "pd": 2 * drains * (finger + reach),
+        "ps": 2 * sources * (finger + reach),
+    }
 
 
 @dataclass
