@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ondel import characterise
+from ondel import bench, characterise
 from ondel.characterise import CharacteriseError, Corner, Sweep
+from ondel.description import Device, Net
 
 ROOT = Path(__file__).parents[1]
 TABLES = ROOT / "build" / "char"
@@ -152,10 +153,16 @@ def test_one_corner_runs_and_reports(tmp_path):
     results = characterise.characterise(tmp_path, corners=["ss"], sweep=sweep, report=said.append)
     assert [result.corner for result in results] == ["ss"]
     assert said[-1].startswith("characterise: ss done in")
-    assert (tmp_path / "run" / "ss" / "deck.spice").read_text().count("set num_threads=1") == 1
+    folder = tmp_path / "run" / "ss"
+    assert (folder / "deck.spice").read_text().count("set num_threads=1") == 1
+    assert (folder / ".spiceinit").read_text() == characterise.SPICEINIT
+    assert {"set ngbehavior=hsa", "set num_threads=1"} <= set((folder / ".spiceinit").read_text().splitlines())
+    assert "Compatibility modes selected: hs a" in (folder / "ngspice.log").read_text()
     table = characterise.load_mos(tmp_path, "nfet_01v8", 1.0, "ss", 27)
     assert table.vds.tolist() == [0.9, 0.25]
     assert table.vsb.tolist() == [0.0, 0.2]
+    assert table.finger_nf.tolist() == [2, 64]
+    assert table.finger_ratio.shape == (2, 1, table.vgs.size)
 
 
 def test_wrdata_garbled_or_short(tmp_path):
@@ -271,3 +278,116 @@ def test_characterise_command_fails_when_ngspice_fails(monkeypatch, tmp_path, ca
     said = capsys.readouterr()
     assert "ngspice failed at corner tt" in said.err
     assert "characterise: tt failed" in said.out
+
+
+# Fingers
+
+def test_finger_devices_carry_the_netlist_junctions():
+    text = characterise.deck(characterise.CORNERS["tt"], Sweep(devices=("nfet_01v8",), lengths=(4.0,)), Path("kit.lib"))
+    for nf, name in ((1, "xnfet_01v8_0"), (2, "xnfet_01v8_0_f2"), (64, "xnfet_01v8_0_f64")):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        fields = dict(field.split("=") for field in line.split()[6:])
+        drawn = Device("M1", "nfet_01v8", {t: Net(t) for t in "dgsb"}, 5.0 * nf, 4.0, nf)
+        assert float(fields["w"]) == drawn.w and int(fields["nf"]) == nf
+        for key, value in drawn.junctions.items():
+            assert float(fields[key]) == pytest.approx(value, rel=1e-4), (nf, key)
+
+
+def test_finger_ratio_of_the_currents():
+    single = np.array([[1e-6, 2e-6, 4e-6]])
+    currents = np.array([[[1.9e-6, 4e-6, 8.4e-6]], [[6.4e-5, 1.28e-4, 2.56e-4]]])
+    ratio = characterise.per_finger_ratio((2, 32), currents, single, "here")
+    assert ratio[:, 0] == pytest.approx(np.array([[0.95, 1.0, 1.05], [2.0, 2.0, 2.0]]))
+    # pfet currents are negative
+    assert characterise.per_finger_ratio((2, 32), -currents, -single, "here") == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("counts, change, says", [
+    ((2, 32), lambda currents, single: (currents, single * np.array([1.0, 0.0, 1.0])), "here: the finger ratio is not finite"),
+    ((2, 32), lambda currents, single: (currents * 0, single), "here: the finger ratio is not finite"),
+    ((2, 32), lambda currents, single: (currents[:, :, :2], single), "finger currents for 2 finger counts"),
+    ((2,), lambda currents, single: (currents, single), "finger currents for 1 finger counts"),
+    ((1, 32), lambda currents, single: (currents, single), r"finger_nf \[1, 32\] is not a rising list"),
+    ((32, 2), lambda currents, single: (currents, single), r"finger_nf \[32, 2\] is not a rising list"),
+    ((), lambda currents, single: (currents, single), "expected one finger count or more"),
+])
+def test_finger_ratio_refuses_what_it_cannot_divide(counts, change, says):
+    currents, single = change(np.ones((2, 1, 3)), np.ones((1, 3)))
+    with pytest.raises(CharacteriseError, match=says):
+        characterise.per_finger_ratio(counts, currents, single, "here")
+
+
+def content(tables: Path) -> dict[str, np.ndarray]:
+    with np.load(tables / characterise.mos_table_name("nfet_01v8", 4.0, "sf", 27)) as archive:
+        return {key: archive[key] for key in archive.files}
+
+
+def changed(key: str, value):
+    return lambda table: {**table, key: value(table[key])}
+
+
+def dropped(key: str):
+    return lambda table: {name: value for name, value in table.items() if name != key}
+
+
+def poked(value: float):
+    def poke(ratio: np.ndarray) -> np.ndarray:
+        ratio = ratio.copy()
+        ratio[1, 2, 40] = value
+        return ratio
+    return changed("finger_ratio", poke)
+
+
+@pytest.mark.parametrize("change, says", [
+    (dropped("finger_nf"), "no finger_nf in the table"),
+    (dropped("finger_ratio"), "no finger_ratio in the table"),
+    (changed("finger_ratio", lambda ratio: ratio[:, :, :-1]), r"finger_ratio has shape \(2, 5, 180\), expected \(2, 5, 181\)"),
+    (changed("finger_ratio", lambda ratio: ratio[:1]), r"finger_ratio has shape \(1, 5, 181\), expected \(2, 5, 181\)"),
+    (changed("finger_ratio", lambda ratio: ratio.astype(str)), "finger_ratio holds a value that is not finite and positive"),
+    (poked(np.nan), "finger_ratio holds a value that is not finite and positive"),
+    (poked(0.0), "finger_ratio holds a value that is not finite and positive"),
+    (poked(-0.97), "finger_ratio holds a value that is not finite and positive"),
+    (changed("finger_nf", lambda counts: np.array([1, 64])), r"finger_nf \[1, 64\] is not a rising list of whole numbers from 2"),
+    (changed("finger_nf", lambda counts: np.array([64, 2])), r"finger_nf \[64, 2\] is not a rising list"),
+    (changed("finger_nf", lambda counts: np.array([2.5, 64])), r"finger_nf \[2.5, 64.0\] is not a rising list"),
+    (changed("finger_nf", lambda counts: np.array([[2, 64]])), r"finger_nf has shape \(1, 2\)"),
+    (changed("finger_nf", lambda counts: np.array(["2", "64"])), r"finger_nf has shape \(2,\)"),
+])
+def test_a_table_without_a_usable_finger_ratio_is_refused_by_name(tables, tmp_path, change, says):
+    name = characterise.mos_table_name("nfet_01v8", 4.0, "sf", 27)
+    np.savez(tmp_path / name, **change(content(tables)))
+    with pytest.raises(CharacteriseError, match=says) as refused:
+        characterise.load_mos(tmp_path, "nfet_01v8", 4.0, "sf", 27)
+    assert str(refused.value).startswith(f"{tmp_path / name}: ")
+
+
+def test_finger_ratio_just_inside_its_limits_loads(tables, tmp_path):
+    name = characterise.mos_table_name("nfet_01v8", 4.0, "sf", 27)
+    np.savez(tmp_path / name, **poked(1e-30)(changed("finger_nf", lambda counts: np.array([2, 3]))(content(tables))))
+    table = characterise.load_mos(tmp_path, "nfet_01v8", 4.0, "sf", 27)
+    assert table.finger_nf.tolist() == [2, 3]
+    assert table.finger_ratio[1, 2, 40] == 1e-30
+
+
+def without_hsa() -> str:
+    lines = characterise.SPICEINIT.splitlines()
+    assert "set ngbehavior=hsa" in lines
+    return "".join(line + "\n" for line in lines if line != "set ngbehavior=hsa")
+
+
+def test_hsa_moves_the_fingers_and_not_the_lone_finger(tmp_path):
+    # sf, 27 C: the same deck with and without signoff's ngspice mode
+    params = {"gate": "0.534", "drain": "0.99", "fingers": "78"}
+    text = bench.render(CASES / "finger_shift.spice", [], process="sf", temp=27, params=params)
+    found = {}
+    for mode, spiceinit in (("hsa", characterise.SPICEINIT), ("plain", without_hsa())):
+        folder = tmp_path / mode
+        folder.mkdir()
+        (folder / "fingers.spice").write_text(text)
+        (folder / ".spiceinit").write_text(spiceinit)
+        done = subprocess.run(["ngspice", "-b", "fingers.spice"], cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert ("Compatibility modes selected: hs a" in done.stdout) == (mode == "hsa")
+        found[mode] = bench.figures(done.stdout)
+    assert found["hsa"]["single_ua"] == pytest.approx(found["plain"]["single_ua"], rel=1e-6)
+    assert abs(found["hsa"]["many_ua"] / found["plain"]["many_ua"] - 1) > 0.01

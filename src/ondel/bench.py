@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ondel.characterise import library_path
+from ondel.characterise import SPICEINIT, library_path
 
 PASSIVES = ("typical", "low", "high")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -24,15 +24,6 @@ FAILURES = (
     re.compile(r"^Warning from checkvalid\b"),
     re.compile(r"\biteration limit reached\b", re.IGNORECASE),
 )
-
-
-# signoff's own start-up file: ngbehavior=hsa changes how the kit's multi-finger devices are binned
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 class BenchError(RuntimeError):

@@ -16,7 +16,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from ondel import netlist
-from ondel.description import DIFFUSION_REACH, RESISTOR_WIDTHS
+from ondel.description import DIFFUSION_REACH, RESISTOR_WIDTHS, finger_junctions
 
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 TRANSISTORS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -24,6 +24,16 @@ RAW = (
     "id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css",
     "cgso", "cgdo", "capbd", "capbs",
 )
+
+
+# signoff's own start-up file, which our tables and benches share. In hsa mode the kit's multi-finger
+# devices carry a different current per finger than lone fingers do.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
 class CharacteriseError(RuntimeError):
@@ -68,6 +78,8 @@ class Sweep:
     vgs_step: float = 0.01
     width: float = 5.0
     diffusion: float = DIFFUSION_REACH
+    # Wide devices at the unbiased V_DS rows, each finger as wide as the one-finger device
+    fingers: tuple[int, ...] = (2, 64)
     resistor_widths: tuple[float, ...] = RESISTOR_WIDTHS
     resistor_lengths: tuple[float, ...] = (10.0, 20.0)
     resistor_volts: float = 0.1
@@ -78,14 +90,6 @@ class Sweep:
     def rows(self) -> list[tuple[float, float]]:
         """(V_DS, V_SB) of every sweep, the unbiased ones first."""
         return [(vds, 0.0) for vds in self.vds] + [(self.body_vds, self.body_vsb)]
-
-    @property
-    def junction_area(self) -> float:
-        return self.width * self.diffusion
-
-    @property
-    def junction_perimeter(self) -> float:
-        return 2 * (self.width + self.diffusion)
 
     @property
     def points(self) -> int:
@@ -118,17 +122,26 @@ def library_path() -> Path:
     return path
 
 
-def _instance(device: str, index: int) -> str:
-    return f"x{device}_{index}"
+def _instance(device: str, index: int, nf: int = 1) -> str:
+    wide = f"_f{nf}" if nf > 1 else ""
+    return f"x{device}_{index}{wide}"
 
 
 def _vectors(device: str, index: int) -> list[str]:
     return [f"@m.{_instance(device, index)}.msky130_fd_pr__{device}[{name}]" for name in RAW]
 
 
+def _finger_vector(device: str, index: int, nf: int) -> str:
+    return f"@m.{_instance(device, index, nf)}.msky130_fd_pr__{device}[id]"
+
+
 def _mos_file(temp: float, vds: float, vsb: float = 0.0) -> str:
     body = f"_vsb{label(vsb)}" if vsb else ""
     return f"mos_t{label(temp)}_vds{label(vds)}{body}.dat"
+
+
+def _finger_file(temp: float, vds: float) -> str:
+    return f"fingers_t{label(temp)}_vds{label(vds)}.dat"
 
 
 def _resistor_file(temp: float) -> str:
@@ -159,21 +172,27 @@ def _capacitors(sweep: Sweep) -> list[dict]:
 def deck(corner: Corner, sweep: Sweep, library: Path) -> str:
     transistors = []
     transistor_vectors = []
+    finger_vectors = []
     if corner.transistors:
         for device in sweep.devices:
             polarity = device[0]
             for index, length in enumerate(sweep.lengths):
-                transistors.append(
-                    {
-                        "name": _instance(device, index),
-                        "model": f"sky130_fd_pr__{device}",
-                        "length": length,
-                        "gate": f"g{polarity}",
-                        "drain": f"d{polarity}",
-                        "bulk": f"b{polarity}",
-                    }
-                )
+                for nf in (1, *sweep.fingers):
+                    transistors.append(
+                        {
+                            "name": _instance(device, index, nf),
+                            "model": f"sky130_fd_pr__{device}",
+                            "width": sweep.width * nf,
+                            "length": length,
+                            "nf": nf,
+                            "gate": f"g{polarity}",
+                            "drain": f"d{polarity}",
+                            "bulk": f"b{polarity}",
+                            **finger_junctions(sweep.width, nf, sweep.diffusion),
+                        }
+                    )
                 transistor_vectors += _vectors(device, index)
+                finger_vectors += [_finger_vector(device, index, nf) for nf in sweep.fingers]
     resistors = _resistors(sweep) if corner.passives else []
     capacitors = _capacitors(sweep) if corner.passives else []
     resistor_vectors = [f"v{resistor['name']}#branch" for resistor in resistors]
@@ -186,10 +205,12 @@ def deck(corner: Corner, sweep: Sweep, library: Path) -> str:
         resistors=resistors,
         capacitors=capacitors,
         transistor_vectors=transistor_vectors,
+        finger_vectors=finger_vectors,
         resistor_vectors=resistor_vectors,
         mim_vectors=mim_vectors,
-        saved=transistor_vectors + resistor_vectors + mim_vectors,
+        saved=transistor_vectors + finger_vectors + resistor_vectors + mim_vectors,
         mos_file=_mos_file,
+        finger_file=_finger_file,
         resistor_file=_resistor_file,
         mim_file=_mim_file,
     )
@@ -257,6 +278,7 @@ def run_corner(corner: Corner, sweep: Sweep, out: Path, library: Path | None = N
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.spice").write_text(deck(corner, sweep, library))
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
     start = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
@@ -285,6 +307,11 @@ def _write_transistors(corner: Corner, sweep: Sweep, folder: Path, out: Path) ->
         for temp in sweep.temperatures
         for row in sweep.rows
     }
+    fingers = {
+        (temp, vds): read_wrdata(folder / _finger_file(temp, vds), _all_finger_vectors(sweep), sweep.points)
+        for temp in sweep.temperatures
+        for vds in sweep.vds
+    }
     for device in sweep.devices:
         for index, length in enumerate(sweep.lengths):
             names = _vectors(device, index)
@@ -295,6 +322,9 @@ def _write_transistors(corner: Corner, sweep: Sweep, folder: Path, out: Path) ->
                 }
                 vgs = data[temp, sweep.rows[0]]["scale"]
                 path = out / mos_table_name(device, length, corner.name, temp)
+                currents = [[fingers[temp, vds][_finger_vector(device, index, nf)] for vds in sweep.vds] for nf in sweep.fingers]
+                where = f"corner {corner.name}: {device} L={length:g} at {temp:g} C"
+                ratio = per_finger_ratio(sweep.fingers, np.array(currents), raw["id"][: len(sweep.vds)], where)
                 # The derived figures are stored for readers of the file; load_mos derives its own from the raw ones
                 derived = _derive(raw, sweep.width)
                 np.savez(
@@ -307,11 +337,43 @@ def _write_transistors(corner: Corner, sweep: Sweep, folder: Path, out: Path) ->
                     temp=np.array(float(temp)),
                     device=np.array(device),
                     corner=np.array(corner.name),
+                    finger_nf=np.array(sweep.fingers),
+                    finger_ratio=ratio,
                     **raw,
                     **derived,
                 )
                 written.append(path)
     return written
+
+
+def per_finger_ratio(counts: tuple[int, ...], currents: np.ndarray, single: np.ndarray, where: str) -> np.ndarray:
+    """I_D of nf fingers over nf times I_D of one, for each finger count, unbiased V_DS row and V_GS."""
+    counts = _finger_counts(np.array(counts), where)
+    if currents.shape != (counts.size, *single.shape):
+        raise CharacteriseError(f"{where}: {currents.shape} finger currents for {counts.size} finger counts of {single.shape}")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.abs(currents) / (counts[:, None, None] * np.abs(single)[None])
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise CharacteriseError(f"{where}: the finger ratio is not finite and positive at every V_GS")
+    return ratio
+
+
+def _finger_counts(counts: np.ndarray, where: str) -> np.ndarray:
+    if counts.ndim != 1 or counts.size == 0 or not np.issubdtype(counts.dtype, np.number):
+        raise CharacteriseError(f"{where}: finger_nf has shape {counts.shape}, expected one finger count or more")
+    whole = np.all(np.isfinite(counts)) and np.all(counts == np.round(counts))
+    if not whole or np.any(counts < 2) or np.any(np.diff(counts) <= 0):
+        raise CharacteriseError(f"{where}: finger_nf {counts.tolist()} is not a rising list of whole numbers from 2")
+    return counts.astype(int)
+
+
+def _all_finger_vectors(sweep: Sweep) -> list[str]:
+    return [
+        _finger_vector(device, index, nf)
+        for device in sweep.devices
+        for index in range(len(sweep.lengths))
+        for nf in sweep.fingers
+    ]
 
 
 def _all_vectors(sweep: Sweep) -> list[str]:
@@ -438,6 +500,9 @@ class MosTable:
     vds: np.ndarray
     raw: dict[str, np.ndarray]
     vsb: np.ndarray
+    # I_D of finger_nf fingers over finger_nf lone fingers, against V_GS at each row where V_SB is 0, in table order
+    finger_nf: np.ndarray
+    finger_ratio: np.ndarray
 
     def figure(self, name: str, vds: float, vsb: float = 0.0) -> np.ndarray:
         """A raw or derived figure against V_GS at one of the table's V_DS (and V_SB)."""
@@ -525,7 +590,22 @@ def load_mos(directory: Path, device: str, length: float, corner: str, temp: flo
     width = float(data["width"])
     if not width > 0:
         raise CharacteriseError(f"{path}: width {width:g} is not positive")
-    return MosTable(path, device, corner, float(temp), float(length), width, vgs, vds, {key: data[key] for key in RAW}, vsb)
+    finger_nf, finger_ratio = _fingers(path, data, vgs, vsb)
+    return MosTable(path, device, corner, float(temp), float(length), width, vgs, vds, {key: data[key] for key in RAW}, vsb,
+                    finger_nf, finger_ratio)
+
+
+def _fingers(path: Path, data: dict[str, np.ndarray], vgs: np.ndarray, vsb: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    for key in ("finger_nf", "finger_ratio"):
+        if key not in data:
+            raise CharacteriseError(f"{path}: no {key} in the table, which predates the finger ratio (run ondel characterise)")
+    counts, ratio = _finger_counts(data["finger_nf"], str(path)), data["finger_ratio"]
+    shape = (counts.size, int(np.count_nonzero(vsb == 0)), vgs.size)
+    if ratio.shape != shape:
+        raise CharacteriseError(f"{path}: finger_ratio has shape {ratio.shape}, expected {shape}")
+    if not np.issubdtype(ratio.dtype, np.number) or not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise CharacteriseError(f"{path}: finger_ratio holds a value that is not finite and positive")
+    return counts, ratio.astype(float)
 
 
 @dataclass(frozen=True)

@@ -4,6 +4,7 @@
 {%- if corner.transistors %}
 
 * Gate and drain of every nfet; the pfets see the same magnitudes, negated
+* Each type and length also has multi-finger devices of the same finger width, for the finger ratio
 vgs gn 0 0
 egp gp 0 gn 0 -1
 vds dn 0 {{ sweep.vds[0] }}
@@ -11,7 +12,7 @@ edp dp 0 dn 0 -1
 vbs bn 0 0
 ebp bp 0 bn 0 -1
 {%- for instance in transistors %}
-{{ instance.name }} {{ instance.drain }} {{ instance.gate }} 0 {{ instance.bulk }} {{ instance.model }} w={{ sweep.width | um }} l={{ instance.length | um }} nf=1 ad={{ sweep.junction_area | um }} as={{ sweep.junction_area | um }} pd={{ sweep.junction_perimeter | um }} ps={{ sweep.junction_perimeter | um }}
+{{ instance.name }} {{ instance.drain }} {{ instance.gate }} 0 {{ instance.bulk }} {{ instance.model }} w={{ instance.width | um }} l={{ instance.length | um }} nf={{ instance.nf }} ad={{ instance.ad | um }} as={{ instance["as"] | um }} pd={{ instance.pd | um }} ps={{ instance.ps | um }}
 {%- endfor %}
 {%- endif %}
 {%- if corner.passives %}
@@ -40,6 +41,9 @@ alter vds dc={{ vds }}
 alter vbs dc={{ -vsb }}
 dc vgs {{ sweep.vgs_start }} {{ sweep.vgs_stop }} {{ sweep.vgs_step }}
 wrdata {{ mos_file(temp, vds, vsb) }} {{ transistor_vectors | join(" ") }}
+{%- if not vsb %}
+wrdata {{ finger_file(temp, vds) }} {{ finger_vectors | join(" ") }}
+{%- endif %}
 {%- endfor %}
 {%- endif %}
 {%- if corner.passives %}

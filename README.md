@@ -72,6 +72,18 @@ with the ones that `make` rebuilds. `doc/method.rst` explains the method as we a
 worked example, and `doc/sensor_buffer.rst` the sizing of the buffer. `make figures` redraws the
 method's figure.
 
+Every corner runs in its own folder under `build/char/run`, with signoff's own start-up file
+(`.spiceinit`, which sets `ngbehavior=hsa`) written next to the deck, as the benches do. The mode
+matters for wide devices. In hsa mode a multi-finger transistor of the kit carries a different
+current per finger than the same number of lone fingers. The kit's subcircuits scale their corner
+shift of the threshold (`delvto`) with the device's total width, so the 78 fingers of M7 (nfet_01v8,
+5 um by 4 um each) carry 2.9% less than 78 lone fingers at sf and 27 C, and as much at tt, where
+the threshold is not shifted. A lone finger carries the same current in both modes at tt, sf and
+fs. At ss and ff, the corners that also move the oxide thickness and the poly and active widths,
+it does not: between V_GS = 0.3 and 0.9 V our tables moved by up to 3.8% in I_D and 11% in g_ds
+when they were first made in hsa mode, and we have not traced that part to its source. Tables and
+benches must therefore see the same mode.
+
 `ondel size specs/sensor_buffer.toml --from designs/sensor_buffer/sizing.toml` skips the search and
 writes the sizing again from the search targets that the file records to every digit, in about 3 s.
 It writes no `method.toml`.
