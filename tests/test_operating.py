@@ -397,41 +397,204 @@ def test_tail_at_the_cold_slow_lowest_supply(simulated, tables, buffer, design, 
     assert high - found["high_out_v"] > 0.01 * STEP
 
 
-# One finger of a wide device against the one-finger tables
+# A wide device against the one-finger tables and their finger factor
 
 FINGER_GATE = 0.534
 FINGER_DRAIN = 0.99
 FINGERS = 78
+FINGER_POINTS = {"tt": ("tt", 27.0), "sf": ("sf", 27.0), "ss_cold": ("ss", -40.0)}
 
 
 @pytest.fixture(scope="module")
 def fingers(tmp_path_factory) -> dict[str, dict[str, float]]:
-    """The sink group's output device at the sink diode's V_GS, at tt and at sf (27 C)."""
+    """The sink group's output device at the sink diode's V_GS, at tt and sf (27 C) and at ss (-40 C)."""
     folder = tmp_path_factory.mktemp("fingers")
     params = {"gate": f"{FINGER_GATE:g}", "drain": f"{FINGER_DRAIN:g}", "fingers": str(FINGERS)}
-    found = {}
-    for process in ("tt", "sf"):
-        text = bench.render(CASES / "finger_shift.spice", [], process=process, temp=27, params=params)
-        found[process] = bench.run(text, folder / process, "fingers")
-        found[process]["fingers_ua"] = found[process]["many_ua"] / FINGERS
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        running = {
+            name: pool.submit(bench.run, bench.render(CASES / "finger_shift.spice", [], process=process, temp=temp, params=params),
+                              folder / name, "fingers")
+            for name, (process, temp) in FINGER_POINTS.items()
+        }
+        found = {name: future.result() for name, future in running.items()}
+    for values in found.values():
+        values["fingers_ua"] = values["many_ua"] / FINGERS
     return found
 
 
-def finger_prediction(tables: Path, process: str) -> float:
-    device = Tables(tables, process, "typical", 27.0).device("nfet_01v8", 4.0)
-    return device.current_at(FINGER_GATE, 5.0, FINGER_DRAIN) * 1e6
+def sink(tables: Path, point: str) -> Device:
+    process, temp = FINGER_POINTS[point]
+    return Tables(tables, process, "typical", temp).device("nfet_01v8", 4.0)
 
 
-def test_the_one_finger_device_is_the_table(fingers, tables):
-    for process in ("tt", "sf"):
-        assert fingers[process]["single_ua"] == pytest.approx(finger_prediction(tables, process), rel=0.01), process
+def finger_prediction(tables: Path, point: str, nf: int = 1) -> float:
+    """uA of one finger of an nf-finger device."""
+    return sink(tables, point).current_at(FINGER_GATE, 5.0 * nf, FINGER_DRAIN, nf) / nf * 1e6
 
 
-def test_a_finger_of_a_wide_device_is_the_table_at_tt(fingers, tables):
-    assert fingers["tt"]["fingers_ua"] == pytest.approx(finger_prediction(tables, "tt"), rel=0.01)
+@pytest.mark.parametrize("point", ["tt", "sf"])
+def test_the_one_finger_device_is_the_table(fingers, tables, point):
+    assert fingers[point]["single_ua"] == pytest.approx(finger_prediction(tables, point), rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:finger_shift: away from tt the kit gives a finger of a wide "
-                                       "device up to 3% less current than the one-finger tables")
-def test_a_finger_of_a_wide_device_is_the_table_at_sf(fingers, tables):
-    assert fingers["sf"]["fingers_ua"] == pytest.approx(finger_prediction(tables, "sf"), rel=0.01)
+@pytest.mark.parametrize("point", ["tt", "sf"])
+def test_a_finger_of_a_wide_device_is_the_finger_aware_table(fingers, tables, point):
+    assert fingers[point]["fingers_ua"] == pytest.approx(finger_prediction(tables, point, FINGERS), rel=0.01)
+
+
+@pytest.mark.parametrize("point, sign", [("sf", -1), ("ss_cold", 1)])
+def test_finger_factor_is_the_ratio_that_ngspice_gives(fingers, tables, point, sign):
+    found = fingers[point]["many_ua"] / (FINGERS * fingers[point]["single_ua"])
+    factor = sink(tables, point).finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)
+    assert factor == pytest.approx(found, rel=0.002)
+    assert sign * (factor - 1) > 0.015
+
+
+def test_the_widest_device_is_the_one_finger_table_times_the_factor(fingers, tables):
+    device = sink(tables, "sf")
+    factor = device.finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)
+    assert factor == pytest.approx(0.971, abs=0.002)
+    predicted = FINGERS * device.current_at(FINGER_GATE, 5.0, FINGER_DRAIN) * factor * 1e6
+    assert fingers["sf"]["many_ua"] == pytest.approx(predicted, rel=0.005)
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:vgs_grid_interpolation: current_at interpolates I_D linearly "
+                                       "between the 10 mV V_GS points, which reads 1.0% high at V_GS = 0.534 V at "
+                                       "ss and -40 C, so the one-finger table misses this 0.5% check there")
+def test_the_widest_device_is_the_one_finger_table_times_the_factor_cold(fingers, tables):
+    device = sink(tables, "ss_cold")
+    factor = device.finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)
+    predicted = FINGERS * device.current_at(FINGER_GATE, 5.0, FINGER_DRAIN) * factor * 1e6
+    assert fingers["ss_cold"]["many_ua"] == pytest.approx(predicted, rel=0.005)
+
+
+# Finger factor from the tables
+
+def at_point(tables: Path, process: str, temp: float, kind: str = "nfet_01v8", length: float = 4.0) -> Device:
+    return Tables(tables, process, "typical", temp).device(kind, length)
+
+
+def test_one_finger_is_the_table(tables):
+    device = at_point(tables, "sf", 27)
+    for vgs in (0.0, 0.534, 1.8):
+        for vds in (0.15, 0.99, 1.5):
+            assert device.finger_factor(1, vgs, vds) == 1.0
+
+
+def test_at_tt_the_factor_is_one(tables):
+    for kind, length in (("nfet_01v8", 4.0), ("pfet_01v8", 1.0), ("nfet_01v8_lvt", 2.0), ("pfet_01v8_lvt", 0.5)):
+        for temp in (-40, 27, 125):
+            device = at_point(tables, "tt", temp, kind, length)
+            for nf in (2, 8, 78, 1000):
+                for vgs in (0.3, 0.6, 1.2):
+                    assert abs(device.finger_factor(nf, vgs, 0.5) - 1) < 1e-3, (kind, temp, nf, vgs)
+
+
+def test_the_factor_rises_at_ss_and_falls_at_ff_more_so_when_cold(tables):
+    factor = {(process, temp): at_point(tables, process, temp).finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)
+              for process in ("ss", "ff") for temp in (-40, 125)}
+    assert factor["ss", -40] > factor["ss", 125] > 1.005
+    assert factor["ff", -40] < factor["ff", 125] < 0.995
+    assert factor["ss", -40] == pytest.approx(1.02, abs=0.01)
+
+
+def test_the_factor_is_linear_in_one_over_nf_and_held_on_the_last_segment(tables):
+    device = at_point(tables, "sf", 27)
+    table = device.table
+    column = int(np.argmin(np.abs(table.vgs - 0.6)))
+    vgs = float(table.vgs[column])
+    plain = list(np.flatnonzero(table.vsb == 0))
+    row = plain.index(row_index(table, 0.9))
+    two, sixty_four = table.finger_ratio[:, row, column]
+    assert list(table.finger_nf) == [2, 64]
+
+    def line(nf: int) -> float:
+        return two + (sixty_four - two) * (1 / nf - 1 / 2) / (1 / 64 - 1 / 2)
+
+    assert device.finger_factor(2, vgs, 0.9) == pytest.approx(two, rel=1e-12)
+    assert device.finger_factor(64, vgs, 0.9) == pytest.approx(sixty_four, rel=1e-12)
+    for nf in (3, 24, 63, 65, 78, 1000):
+        assert device.finger_factor(nf, vgs, 0.9) == pytest.approx(line(nf), rel=1e-12), nf
+    assert device.finger_factor(78, vgs, 0.9) < device.finger_factor(64, vgs, 0.9) < device.finger_factor(24, vgs, 0.9) < 1
+
+
+def test_the_factor_follows_the_rows_as_the_current_does(tables):
+    device = at_point(tables, "sf", 27)
+    low, high = (device.finger_factor(FINGERS, 0.6, vds) for vds in (0.5, 0.9))
+    assert low != high
+    assert device.finger_factor(FINGERS, 0.6, 0.7) == pytest.approx((low + high) / 2, rel=1e-12)
+    assert device.finger_factor(FINGERS, 0.6, 0.1) == device.finger_factor(FINGERS, 0.6, 0.15)
+
+
+@pytest.mark.parametrize("nf", [0, -1, 2.5, 2.0, True, "2", None])
+def test_a_finger_count_that_is_not_whole_is_refused(tables, nf):
+    device = at_point(tables, "sf", 27)
+    width = 5.0 * FINGERS
+    calls = (
+        lambda: device.finger_factor(nf, FINGER_GATE, FINGER_DRAIN),
+        lambda: device.current_at(FINGER_GATE, width, FINGER_DRAIN, nf),
+        lambda: device.vgs_at(1e-8, FINGER_DRAIN, nf),
+        lambda: device.at_current(1e-8 * width, width, nf, FINGER_DRAIN),
+    )
+    for call in calls:
+        with pytest.raises(CharacteriseError, match=rf"nfet_01v8 L=4 sf 27 C: nf = .* must be a whole number of at least 1"):
+            call()
+
+
+def test_numpy_finger_counts_are_whole_numbers(tables):
+    device = at_point(tables, "sf", 27)
+    factor = device.finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)
+    assert device.finger_factor(np.int64(FINGERS), FINGER_GATE, FINGER_DRAIN) == factor
+
+
+# The device model with fingers
+
+@pytest.mark.parametrize("process, temp", [("sf", 27), ("ss", -40)])
+def test_vgs_and_current_with_fingers_invert_each_other(tables, process, temp):
+    device = at_point(tables, process, temp)
+    table = device.table
+    width = 5.0 * FINGERS
+    for vgs in (float(table.vgs[column]) for column in (55, 60, 80)):
+        for vds in (0.5, 0.9):
+            current = device.current_at(vgs, width, vds, FINGERS)
+            found = device.vgs_at(current / width, vds, FINGERS)
+            assert found == pytest.approx(vgs, rel=1e-6)
+            assert device.current_at(found, width, vds, FINGERS) == pytest.approx(current, rel=1e-6)
+            # The one-finger answer is a millivolt or so away
+            assert abs(device.vgs_at(current / width, vds) - vgs) > 2e-4
+
+
+def test_a_wide_device_at_a_current(tables):
+    device = at_point(tables, "sf", 27)
+    table = device.table
+    row = row_index(table, 0.9)
+    width = 5.0 * FINGERS
+    current = 30e-6
+    wide = device.at_current(current, width, FINGERS, 0.9)
+    lone = device.at_current(current, width, 1, 0.9)
+    factor = device.finger_factor(FINGERS, wide.vgs, 0.9)
+    assert wide.vgs == pytest.approx(device.vgs_at(current / width, 0.9, FINGERS), abs=1e-9)
+    assert wide.vgs - lone.vgs == pytest.approx(-math.log(factor) / (lone.gm / current), rel=0.05)
+    assert wide.current == current
+    for name, value in (("gm", wide.gm), ("gds", wide.gds), ("gmbs", wide.gmbs)):
+        assert value == pytest.approx(row_figure(table, row, name, wide.vgs) * width * factor, rel=1e-6), name
+    for terminals in ("gg", "gd", "dd", "sg"):
+        wanted = row_figure(table, row, "c" + terminals, wide.vgs) * width
+        assert wide.capacitance(terminals[0], terminals[1]) == pytest.approx(wanted, rel=1e-6, abs=1e-22), terminals
+    assert wide.cgso == pytest.approx(row_figure(table, row, "cgso", wide.vgs) * width, rel=1e-6)
+    assert wide.cdb == pytest.approx(row_figure(table, row, "capbd", wide.vgs) * width * 39 / 78, rel=1e-6)
+    assert wide.csb == pytest.approx(row_figure(table, row, "capbs", wide.vgs) * width * 40 / 78, rel=1e-6)
+
+
+def test_beta_multiplier_with_fingers(tables):
+    beta = Tables(tables, "sf", "typical", 27).device("nfet_01v8", 2.0)
+    width, k, resistance = 40.0, 8, 138e3
+    plain = operating.solve_beta_multiplier(beta, beta, width, k, resistance)
+    current = operating.solve_beta_multiplier(beta, beta, width, k, resistance, diode_nf=8, ratioed_nf=64)
+    ratioed = current / (k * width)
+    loop = (beta.vgs_at(current / width, 0.5, 8) - beta.vgs_at(ratioed, 0.5, 64) - beta.body_shift(ratioed, current * resistance)
+            - current * resistance)
+    assert abs(loop) < 1e-6
+    # At sf the ratioed side's 64 fingers lose more per finger than the diode's 8, and the current settles 0.2% lower
+    assert 0.001 < 1 - current / plain < 0.004
+    assert operating.solve_beta_multiplier(beta, beta, width, k, resistance, diode_nf=1, ratioed_nf=1) == plain

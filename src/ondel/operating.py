@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,8 @@ from ondel.characterise import CharacteriseError, MosTable
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 MAX_SHARE = 2.5     # above the highest V_DS row, extrapolate at most 1.5 top steps further
+FINGER_STEPS = 50
+FINGER_TOLERANCE = 1e-12    # V
 
 # res_xhigh_po temperature coefficients of the kit's model card, which ngspice does not apply: the
 # body's tc1 is -1.47e-3 - 5e-7*rsheet, with the sheet resistance of the corner, the heads' as printed
@@ -106,6 +109,11 @@ class Device:
         self.figures = [self._raw(row) for row in unbiased]
         self.ladders = [self._ladder(figure) for figure in self.figures]
 
+        # Finger ratios in the order of vds_rows
+        plain = [int(row) for row in range(table.vds.size) if table.vsb[row] == 0]
+        self.finger_ratio = table.finger_ratio[:, [plain.index(row) for row in unbiased], :]
+        self.finger_inverse = 1 / table.finger_nf.astype(float)
+
         # The body effect, from the sweep with the source above the bulk and the unbiased one at its V_DS
         biased = [int(row) for row in range(table.vds.size) if table.vsb[row] > 0]
         self.body = None
@@ -156,9 +164,58 @@ class Device:
         values["vgs"] = vgs
         return values
 
-    def vgs_at(self, density: float, vds: float) -> float:
-        """V_GS that carries density (A/um) at V_DS, interpolated between the rows."""
+    def vgs_at(self, density: float, vds: float, nf: int = 1) -> float:
+        """V_GS at which nf fingers carry density (A/um) at V_DS, interpolated between the rows."""
+        return self._finger_vgs(density, vds, nf)[0]
+
+    def _one_finger_vgs(self, density: float, vds: float) -> float:
         return sum(weight * self._vgs(index, density) for index, weight in self._weights(vds))
+
+    def _finger_vgs(self, density: float, vds: float, nf: int) -> tuple[float, float]:
+        """V_GS at which nf fingers carry density, and the finger factor there.
+
+        F changes little over the millivolt or two by which it moves V_GS, so a plain fixed-point
+        iteration settles in a few steps.
+        """
+        self._check_fingers(nf)
+        vgs = self._one_finger_vgs(density, vds)
+        factor = self.finger_factor(nf, vgs, vds)
+        if nf == 1:
+            return vgs, factor
+        for _ in range(FINGER_STEPS):
+            following = self._one_finger_vgs(density / factor, vds)
+            factor = self.finger_factor(nf, following, vds)
+            if abs(following - vgs) < FINGER_TOLERANCE:
+                return following, factor
+            vgs = following
+        raise CharacteriseError(f"{self.name}: V_GS of {nf} fingers at {density:.3g} A/um did not settle")
+
+    def _check_fingers(self, nf: int) -> None:
+        if isinstance(nf, bool) or not isinstance(nf, numbers.Integral) or nf < 1:
+            raise CharacteriseError(f"{self.name}: nf = {nf!r} must be a whole number of at least 1")
+
+    def finger_factor(self, nf: int, vgs: float, vds: float) -> float:
+        """Current of nf fingers over nf lone fingers at V_GS and V_DS.
+
+        The kit scales its corner shift of the threshold with the device's total width, so F is
+        close to linear in 1/nf. We interpolate in 1/nf through F(1) = 1 and the measured finger
+        counts, and past the widest count we go on along the last segment.
+        """
+        self._check_fingers(nf)
+        if nf == 1:
+            return 1.0
+        weights = self._weights(vds)
+        measured = [
+            sum(weight * float(np.interp(vgs, self.table.vgs, ratio[index])) for index, weight in weights)
+            for ratio in self.finger_ratio
+        ]
+        inverse = np.concatenate((self.finger_inverse[::-1], [1.0]))
+        factor = np.array(measured[::-1] + [1.0])
+        point = 1 / int(nf)
+        if point >= inverse[0]:
+            return float(np.interp(point, inverse, factor))
+        slope = (factor[1] - factor[0]) / (inverse[1] - inverse[0])
+        return float(factor[0] + slope * (point - inverse[0]))
 
     def _weights(self, vds: float) -> list[tuple[int, float]]:
         """The two V_DS rows around vds and their weights: held below the lowest row, and extrapolated
@@ -172,10 +229,15 @@ class Device:
         return [(upper - 1, 1 - share), (upper, share)]
 
     def at_current(self, current: float, width: float, nf: int, vds: float) -> Bias:
-        """The device of total width and nf fingers carrying current, at V_DS (interpolated between rows)."""
+        """The device of total width and nf fingers carrying current, at V_DS (interpolated between rows).
+
+        The figures are those of one finger at the V_GS where nf fingers carry the current. The
+        finger factor there scales the conductances and leaves the charges and junctions alone.
+        """
         if not current > 0 or not width > 0:
             raise CharacteriseError(f"{self.name}: current {current:g} A and width {width:g} um must be positive")
-        density = current / width
+        _, factor = self._finger_vgs(current / width, vds, nf)
+        density = current / width / factor
         weights = self._weights(vds)
         rows = [(self._row_at_current(index, density), weight) for index, weight in weights]
         values = {name: sum(weight * row[name] for row, weight in rows) for name in rows[0][0]}
@@ -187,9 +249,9 @@ class Device:
             vgs=values["vgs"],
             vds=vds,
             current=current,
-            gm=values["gm"] * width,
-            gmbs=values["gmbs"] * width,
-            gds=values["gds"] * width,
+            gm=values["gm"] * width * factor,
+            gmbs=values["gmbs"] * width * factor,
+            gds=values["gds"] * width * factor,
             charges=charges,
             cgso=values["cgso"] * width,
             cgdo=values["cgdo"] * width,
@@ -208,12 +270,13 @@ class Device:
     def max_density(self) -> float:
         return float(min(row["id"][-1] for row in self.figures) / self.table.width)
 
-    def current_at(self, vgs: float, width: float, vds: float) -> float:
-        """I_D at a given V_GS, for a mirror output."""
+    def current_at(self, vgs: float, width: float, vds: float, nf: int = 1) -> float:
+        """I_D of nf fingers at a given V_GS, for a mirror output."""
+        factor = self.finger_factor(nf, vgs, vds)
         logs = [(math.log(np.interp(vgs, self.table.vgs, self.figures[index]["id"]) / self.table.width), weight)
                 for index, weight in self._weights(vds)]
         density = math.exp(sum(weight * value for value, weight in logs))
-        return float(density * width)
+        return float(density * width * factor)
 
 
 class Tables:
@@ -249,17 +312,19 @@ class Tables:
 
 
 def solve_beta_multiplier(diode: Device, ratioed: Device, width: float, k: float, resistance: float,
-                          mirror_ratio: float = 1.0, diode_vds: float = 0.5, ratioed_vds: float = 0.5) -> float:
+                          mirror_ratio: float = 1.0, diode_vds: float = 0.5, ratioed_vds: float = 0.5,
+                          diode_nf: int = 1, ratioed_nf: int = 1) -> float:
     """Current of the ratioed branch, where V_GS(diode) = I*R + V_GS(K*W) with its source I*R above the bulk.
 
     The difference is a few tens of millivolts, so each V_DS is given: a millivolt of drain-induced
-    barrier lowering moves the current by about 2%.
+    barrier lowering moves the current by about 2%. Each side's fingers are given as well, since the
+    kit's finger factor moves V_GS by a millivolt or so away from tt.
     """
     def mismatch(log_current: float) -> float:
         current = math.exp(log_current)
         density = current / (k * width)
-        one = diode.vgs_at(current * mirror_ratio / width, diode_vds)
-        two = ratioed.vgs_at(density, ratioed_vds) + ratioed.body_shift(density, current * resistance)
+        one = diode.vgs_at(current * mirror_ratio / width, diode_vds, diode_nf)
+        two = ratioed.vgs_at(density, ratioed_vds, ratioed_nf) + ratioed.body_shift(density, current * resistance)
         return one - two - current * resistance
 
     top = min(diode.max_density() * width / mirror_ratio, ratioed.max_density() * k * width)

@@ -1,6 +1,6 @@
 Sink-group nfet of sensor_buffer with one finger and with many fingers, each 5 um by 4 um
-* Read by tests/test_operating.py. Both devices sit at the same V_GS and V_DS; many_ua is the
-* current of the wide device, single_ua that of the one-finger device.
+* Read by tests/test_operating.py and tests/test_characterise.py. Both devices sit at the same
+* V_GS and V_DS; many_ua is the current of the wide device, single_ua that of the one-finger device.
 vgate gate 0 dc {gate}
 vmany many 0 dc {drain}
 vsingle single 0 dc {drain}

@@ -84,6 +84,15 @@ it does not: between V_GS = 0.3 and 0.9 V our tables moved by up to 3.8% in I_D 
 when they were first made in hsa mode, and we have not traced that part to its source. Tables and
 benches must therefore see the same mode.
 
+Each transistor table also holds the finger ratio, the current of 2 and of 64 fingers over that of
+as many lone fingers, against V_GS at every V_DS row with the source on the bulk. The device model
+(`ondel.operating.Device`) turns it into a finger factor F(nf), interpolated in 1/nf through
+F(1) = 1 and the two measured counts and carried on along the last segment above 64 fingers. F is
+close to linear in 1/nf, above 1 where the corner makes the device slower than tt and below 1
+where it makes it faster, and furthest from 1 when cold. `current_at`, `vgs_at` and `at_current`
+take the number of fingers and apply F to I_D, g_m, g_mbs and g_ds, but not to the charges or
+junctions. With one finger they read the plain table.
+
 `ondel size specs/sensor_buffer.toml --from designs/sensor_buffer/sizing.toml` skips the search and
 writes the sizing again from the search targets that the file records to every digit, in about 3 s.
 It writes no `method.toml`.
