@@ -459,9 +459,6 @@ def test_the_widest_device_is_the_one_finger_table_times_the_factor(fingers, tab
     assert fingers["sf"]["many_ua"] == pytest.approx(predicted, rel=0.005)
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:vgs_grid_interpolation: current_at interpolates I_D linearly "
-                                       "between the 10 mV V_GS points, which reads 1.0% high at V_GS = 0.534 V at "
-                                       "ss and -40 C, so the one-finger table misses this 0.5% check there")
 def test_the_widest_device_is_the_one_finger_table_times_the_factor_cold(fingers, tables):
     device = sink(tables, "ss_cold")
     factor = device.finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)

@@ -207,7 +207,7 @@ def operating_point(design: Design, spec: Spec, tables: Tables, point: Point, ca
     for _ in range(4):
         i_tail = kinds["M5"].current_at(nbias, devices["M5"].w, tail_vds, devices["M5"].nf) * i_bias / diode
         i_1 = i_tail / 2
-        vgs1 = source_follower_vgs(kinds["M1"], i_1 / devices["M1"].w, 0.25, common)
+        vgs1 = source_follower_vgs(kinds["M1"], i_1 / devices["M1"].w, 0.25, common, nf=devices["M1"].nf)
         tail_vds = max(common - vgs1, 1e-3)
     i_2 = kinds["M7"].current_at(nbias, devices["M7"].w, vdd - common, devices["M7"].nf) * i_bias / diode
     mirror = kinds["M3"].at_current(i_1, devices["M3"].w, devices["M3"].nf, 0.9)

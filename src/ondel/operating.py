@@ -273,10 +273,18 @@ class Device:
     def current_at(self, vgs: float, width: float, vds: float, nf: int = 1) -> float:
         """I_D of nf fingers at a given V_GS, for a mirror output."""
         factor = self.finger_factor(nf, vgs, vds)
-        logs = [(math.log(np.interp(vgs, self.table.vgs, self.figures[index]["id"]) / self.table.width), weight)
-                for index, weight in self._weights(vds)]
+        logs = [(self._log_density(index, vgs), weight) for index, weight in self._weights(vds)]
         density = math.exp(sum(weight * value for value, weight in logs))
         return float(density * width * factor)
+
+    def _log_density(self, index: int, vgs: float) -> float:
+        """log(I_D/W) of one V_DS row at vgs, interpolated in the log where the current rises, so
+        that it is the exact inverse of vgs_at; a straight line in I_D reads up to 1% high between
+        10 mV steps in weak inversion."""
+        logs, steps = self.ladders[index]
+        if steps[0] <= vgs <= steps[-1]:
+            return float(np.interp(vgs, steps, logs))
+        return math.log(np.interp(vgs, self.table.vgs, self.figures[index]["id"]) / self.table.width)
 
 
 class Tables:
@@ -337,9 +345,9 @@ def solve_beta_multiplier(diode: Device, ratioed: Device, width: float, k: float
     return math.exp(brentq(mismatch, low, high, xtol=1e-9))
 
 
-def source_follower_vgs(device: Device, density: float, vds: float, gate: float, bulk: float = 0.0) -> float:
+def source_follower_vgs(device: Device, density: float, vds: float, gate: float, bulk: float = 0.0, nf: int = 1) -> float:
     """V_GS of a device whose source floats below a gate at a fixed voltage, with its body effect."""
-    plain = device.vgs_at(density, vds)
+    plain = device.vgs_at(density, vds, nf)
     vgs = plain
     for _ in range(40):
         following = plain + device.body_shift(density, max(gate - vgs - bulk, 0.0))
