@@ -337,7 +337,8 @@ def solve_beta_multiplier(diode: Device, ratioed: Device, width: float, k: float
 
     top = min(diode.max_density() * width / mirror_ratio, ratioed.max_density() * k * width)
     bottom = max(diode.min_density() * width / mirror_ratio, ratioed.min_density() * k * width)
-    low, high = math.log(1.01 * bottom), math.log(0.99 * top)
+    # The finger factor moves the density that V_GS is read at by a few percent either way
+    low, high = math.log(1.1 * bottom), math.log(0.9 * top)
     if mismatch(low) <= 0 or mismatch(high) >= 0:
         raise CharacteriseError(
             f"the beta multiplier of {diode.name} has no operating point within the tables with RB = {resistance:.4g} Ohm"
