@@ -253,7 +253,7 @@ def least_netlist(tmp_path_factory, buffer, tables) -> Path:
     folder = tmp_path_factory.mktemp("least")
     result = search.size_from(buffer, tables, SIZING, report=lambda line: None, least=True)
     sizing = folder / "sizing.toml"
-    sizing.write_text(written.devices_text(buffer.block, result["design"], "the least sizing of a test"))
+    sizing.write_text(written.devices_text(buffer.block, buffer.topology, result["design"], "the least sizing of a test"))
     topology = topologies.topology(sizing)
     return netlist.write(topology.build(topology.load_sizing(sizing), buffer.block), folder / f"{buffer.block}.spice")
 

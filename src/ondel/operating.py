@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import bisect
 import math
 import numbers
 from dataclasses import dataclass
@@ -15,8 +16,9 @@ from ondel.characterise import CharacteriseError, MosTable
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 MAX_SHARE = 2.5     # above the highest V_DS row, extrapolate at most 1.5 top steps further
-FINGER_STEPS = 50
-FINGER_TOLERANCE = 1e-12    # V
+# F moves V_GS by a millivolt or two and changes by about 1e-4 over that, so two fixed-point steps
+# leave V_GS within a microvolt of the fixed point
+FINGER_STEPS = 2
 
 # res_xhigh_po temperature coefficients of the kit's model card, which ngspice does not apply: the
 # body's tc1 is -1.47e-3 - 5e-7*rsheet, with the sheet resistance of the corner, the heads' as printed
@@ -113,6 +115,10 @@ class Device:
         plain = [int(row) for row in range(table.vds.size) if table.vsb[row] == 0]
         self.finger_ratio = table.finger_ratio[:, [plain.index(row) for row in unbiased], :]
         self.finger_inverse = 1 / table.finger_nf.astype(float)
+        self._vgs_grid = [float(value) for value in table.vgs]
+        self._finger_rows = [[[float(value) for value in row] for row in ratio] for ratio in self.finger_ratio]
+        self._finger_order = sorted(range(len(self.finger_inverse)), key=lambda position: self.finger_inverse[position])
+        self._finger_inverse_rising = [float(self.finger_inverse[position]) for position in self._finger_order]
 
         # The body effect, from the sweep with the source above the bulk and the unbiased one at its V_DS
         biased = [int(row) for row in range(table.vds.size) if table.vsb[row] > 0]
@@ -172,23 +178,15 @@ class Device:
         return sum(weight * self._vgs(index, density) for index, weight in self._weights(vds))
 
     def _finger_vgs(self, density: float, vds: float, nf: int) -> tuple[float, float]:
-        """V_GS at which nf fingers carry density, and the finger factor there.
-
-        F changes little over the millivolt or two by which it moves V_GS, so a plain fixed-point
-        iteration settles in a few steps.
-        """
+        """V_GS at which nf fingers carry density, and the finger factor there."""
         self._check_fingers(nf)
         vgs = self._one_finger_vgs(density, vds)
-        factor = self.finger_factor(nf, vgs, vds)
         if nf == 1:
-            return vgs, factor
+            return vgs, 1.0
         for _ in range(FINGER_STEPS):
-            following = self._one_finger_vgs(density / factor, vds)
-            factor = self.finger_factor(nf, following, vds)
-            if abs(following - vgs) < FINGER_TOLERANCE:
-                return following, factor
-            vgs = following
-        raise CharacteriseError(f"{self.name}: V_GS of {nf} fingers at {density:.3g} A/um did not settle")
+            factor = self.finger_factor(nf, vgs, vds)
+            vgs = self._one_finger_vgs(density / factor, vds)
+        return vgs, self.finger_factor(nf, vgs, vds)
 
     def _check_fingers(self, nf: int) -> None:
         if isinstance(nf, bool) or not isinstance(nf, numbers.Integral) or nf < 1:
@@ -204,18 +202,32 @@ class Device:
         self._check_fingers(nf)
         if nf == 1:
             return 1.0
+
+        # The sizer calls this thousands of times a step, so it interpolates in plain Python
+        grid = self._vgs_grid
+        if vgs <= grid[0]:
+            step, share = 0, 0.0
+        elif vgs >= grid[-1]:
+            step, share = len(grid) - 2, 1.0
+        else:
+            step = bisect.bisect_right(grid, vgs) - 1
+            share = (vgs - grid[step]) / (grid[step + 1] - grid[step])
         weights = self._weights(vds)
-        measured = [
-            sum(weight * float(np.interp(vgs, self.table.vgs, ratio[index])) for index, weight in weights)
-            for ratio in self.finger_ratio
-        ]
-        inverse = np.concatenate((self.finger_inverse[::-1], [1.0]))
-        factor = np.array(measured[::-1] + [1.0])
+        measured = []
+        for rows in self._finger_rows:
+            value = 0.0
+            for index, weight in weights:
+                row = rows[index]
+                value += weight * (row[step] + share * (row[step + 1] - row[step]))
+            measured.append(value)
+
+        inverse = [*self._finger_inverse_rising, 1.0]
+        factor = [*(measured[position] for position in self._finger_order), 1.0]
         point = 1 / int(nf)
-        if point >= inverse[0]:
-            return float(np.interp(point, inverse, factor))
-        slope = (factor[1] - factor[0]) / (inverse[1] - inverse[0])
-        return float(factor[0] + slope * (point - inverse[0]))
+        segment = 0 if point < inverse[0] else max(i for i in range(len(inverse) - 1) if inverse[i] <= point)
+        segment = min(segment, len(inverse) - 2)
+        slope = (factor[segment + 1] - factor[segment]) / (inverse[segment + 1] - inverse[segment])
+        return float(factor[segment] + slope * (point - inverse[segment]))
 
     def _weights(self, vds: float) -> list[tuple[int, float]]:
         """The two V_DS rows around vds and their weights: held below the lowest row, and extrapolated

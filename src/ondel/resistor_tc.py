@@ -470,7 +470,8 @@ def acceptance_bench(specification: specs.Spec, tables: str | Path, folder: str 
         place = folder / f"attempt{number}"
         place.mkdir(parents=True, exist_ok=True)
         sizing = place / "sizing.toml"
-        sizing.write_text(written.devices_text(specification.block, design, "Written by ondel size for its card bench"))
+        sizing.write_text(written.devices_text(specification.block, specification.topology, design,
+                                              "Written by ondel size for its card bench"))
         try:
             topology = topologies.topology(sizing)
             block = topology.build(topology.load_sizing(sizing), specification.block)

@@ -100,13 +100,23 @@ def search_design(context: Context, optimum: method.Optimum, gbw: float) -> Desi
     return complete(sized, context.nominal, compensation, method.eq2_rz(sized.gm2, sized.c2, compensation), {"gbw": gbw})
 
 
-def attempt(context: Context, targets: Targets, headroom: bool = False) -> Attempt:
+def attempt(context: Context, targets: Targets, headroom: bool = False, flat: bool = False) -> Attempt:
+    """The method's optimum at targets, as devices, predicted with the card resistor and, if asked,
+    with the flat one as well."""
     spec = context.spec
     goal = method.Target(gbw=targets.gbw, cl=spec.cload, pm_deg=targets.pm_deg, f=spec.feedback)
     optimum = method.minimise(*context.stages.curves, goal, objective="exact", weights=(2.0, 1.0),
                               limits=_limits(spec, targets), mirror=context.stages.mirror)
     design = search_design(context, optimum, targets.gbw)
-    return Attempt(targets, optimum, design, predict_both(design, context, headroom))
+    if flat:
+        return Attempt(targets, optimum, design, predict_both(design, context, headroom))
+    return Attempt(targets, optimum, design, [predict(design, spec, context.at(point), point, headroom=headroom)
+                                              for point in context.points])
+
+
+def with_flat(context: Context, found: Attempt) -> Attempt:
+    flat = [predict(found.design, context.spec, context.at(point), point, card=False) for point in context.points]
+    return replace(found, predictions=[p for p in found.predictions if p.card] + flat)
 
 
 def predict_both(design: Design, context: Context, headroom: bool = False) -> list[Prediction]:
@@ -216,6 +226,9 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
     start_vgs1 = spec.vdd_min / 2 - floor_tail
     targets = Targets(2 * math.pi * spec.design.gbw_hz, spec.design.phase_margin_deg, start_vgs1, slew)
     cold_slow = is_cold_slow(spec)
+    # The card's figures steer the search, and the flat resistor's are checked once they hold; where
+    # the flat margin falls short, the floor that the card's margin is held to rises by the deficit
+    margin_floor = floor_pm
     said: list[str] = []
     for _ in range(MAX_SETTLE):
         found = _try(context, targets)
@@ -228,9 +241,21 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
                f"{found.optimum.cost * 1e6:.1f} uA, binds {', '.join(found.optimum.binding)}")
         ugf_ok = floor_ugf <= ugf <= floor_ugf * CROSSOVER_BAND
         tail_ok = tail >= floor_tail and (tail <= floor_tail + TAIL_BAND or not vgs1_bound)
-        margin_ok = margin >= floor_pm and (margin <= floor_pm + MARGIN_BAND or targets.settled)
+        margin_ok = margin >= margin_floor and (margin <= margin_floor + MARGIN_BAND or targets.settled)
         if ugf_ok and tail_ok and margin_ok:
-            return found
+            both = with_flat(context, found)
+            flat_ugf = both.worst("ugf_mhz")[0]
+            flat_margin = _margin(both)
+            if flat_ugf >= floor_ugf and flat_margin >= floor_pm and both.worst("tail_vds_v", where=cold_slow)[0] >= floor_tail:
+                return both
+            report(f"size: with the flat resistor: crossover {flat_ugf:.2f} MHz, margin {flat_margin:.1f} deg")
+            if flat_ugf < floor_ugf:
+                targets.gbw *= floor_ugf * (1 + (CROSSOVER_BAND - 1) / 2) / flat_ugf
+                continue
+            if flat_margin < floor_pm:
+                margin_floor += floor_pm - flat_margin + MARGIN_BAND / 4
+                targets.settled = False
+                margin_ok = False
         said = []
         if not ugf_ok:
             said.append(f"crossover {ugf:.2f} MHz against {floor_ugf:.4g} MHz")
@@ -239,8 +264,8 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
             said.append(f"tail V_DS {tail:.3f} V against {floor_tail:g} V")
             targets.vgs1_max = min(start_vgs1, targets.vgs1_max + tail - floor_tail - TAIL_BAND / 2)
         if ugf_ok and tail_ok:
-            said.append(f"phase margin {margin:.1f} degrees against {floor_pm:g}")
-            targets.pm_deg, targets.x_min = _margin_targets(context, targets, floor_pm)
+            said.append(f"phase margin {margin:.1f} degrees against {margin_floor:g}")
+            targets.pm_deg, targets.x_min = _margin_targets(context, targets, margin_floor)
             targets.settled = True
     raise SizingError(f"the search did not settle in {MAX_SETTLE} steps: {'; '.join(said)}")
 

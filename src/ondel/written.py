@@ -343,9 +343,10 @@ def device_lines(design: Design) -> list[str]:
     return lines
 
 
-def devices_text(block: str, design: Design, origin: str) -> str:
+def devices_text(block: str, topology: str, design: Design, origin: str) -> str:
     """A sizing with the devices alone, which ondel build reads as it reads a whole one."""
-    return "\n".join([f"# {origin}", f'block = "{block}"', *device_lines(design), "", topologies.END]) + "\n"
+    return "\n".join([f"# {origin}", f'block = "{block}"', f'topology = "{topology}"', *device_lines(design), "",
+                      topologies.END]) + "\n"
 
 
 def _least(lines: list[str], result: dict, spec: Spec) -> None:
