@@ -34,7 +34,7 @@ def attempt(reserves: Reserves, spec, supply: float = 80.0, slew: float = 3.0, l
 
 
 def fake_settle(spec, supply: float = 80.0, calls: list | None = None):
-    def settle(context, slew, report=lambda line: None, reserves=None):
+    def settle(context, slew, report=lambda line: None, reserves=None, start=None):
         reserves = reserves or Reserves.of(spec)
         if calls is not None:
             calls.append(reserves)
@@ -192,7 +192,7 @@ def test_supply_just_under_the_cap_is_sized(buffer, monkeypatch):
 
 def stretch_settle(spec, slew_per_knob: float, supply_per_knob: float):
     """Slew and supply both rising with the nominal slew given to the method."""
-    def settle(context, slew, report=lambda line: None, reserves=None):
+    def settle(context, slew, report=lambda line: None, reserves=None, start=None):
         knob = (slew or 0.0) * 1e-6
         return attempt(reserves or Reserves.of(spec), spec, supply=80.0 + supply_per_knob * knob,
                        slew=3.0 + slew_per_knob * knob, light=60.0)

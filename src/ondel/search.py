@@ -33,6 +33,7 @@ class Targets:
     slew: float | None       # V/s at the nominal point, or no slew constraint
     x_min: float = method.Limits.x_min
     settled: bool = False    # the margin knobs were chosen by the ladder, which leaves the margins where they fall
+    margin_floor: float = 0.0    # deg that the card's margin is held to, raised where the flat resistor's falls short
 
 
 @dataclass
@@ -215,20 +216,24 @@ def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[f
 
 
 def settle(context: Context, slew: float | None, report: Callable[[str], None] = lambda line: None,
-           reserves: Reserves | None = None) -> Attempt:
+           reserves: Reserves | None = None, start: Targets | None = None) -> Attempt:
     """Move the method's GBW, V_GS1 limit and floor under x until the slowest crossover, the tail's
-    headroom and the worst margin sit just on their floors."""
+    headroom and the worst margin sit just on their floors, from start where it is given."""
     spec = context.spec
     reserves = reserves or Reserves.of(spec)
     floor_ugf = reserves.crossover_floor(spec)
     floor_pm = spec.design.phase_margin_worst_deg
     floor_tail = spec.design.tail_vds_min_v
     start_vgs1 = spec.vdd_min / 2 - floor_tail
-    targets = Targets(2 * math.pi * spec.design.gbw_hz, spec.design.phase_margin_deg, start_vgs1, slew)
+    if start is None:
+        targets = Targets(2 * math.pi * spec.design.gbw_hz, spec.design.phase_margin_deg, start_vgs1, slew)
+    else:
+        targets = replace(start, slew=slew)
     cold_slow = is_cold_slow(spec)
     # The card's figures steer the search, and the flat resistor's are checked once they hold; where
     # the flat margin falls short, the floor that the card's margin is held to rises by the deficit
-    margin_floor = floor_pm
+    margin_floor = max(floor_pm, targets.margin_floor)
+    targets.margin_floor = margin_floor
     said: list[str] = []
     for _ in range(MAX_SETTLE):
         found = _try(context, targets)
@@ -254,6 +259,7 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
                 continue
             if flat_margin < floor_pm:
                 margin_floor += floor_pm - flat_margin + MARGIN_BAND / 4
+                targets.margin_floor = margin_floor
                 targets.settled = False
                 margin_ok = False
         said = []
@@ -411,7 +417,7 @@ def stretch(context: Context, least: Attempt, reserves: Reserves, report: Callab
 
     def tried(slew: float) -> Attempt | None:
         try:
-            found = settle(context, slew, reserves=reserves)
+            found = settle(context, slew, reserves=reserves, start=least.targets)
         except SizingError:
             found = None
         fits = found is not None and found.worst("supply_current_ua", pick=max)[0] <= cap
