@@ -369,8 +369,9 @@ def least_sizing(context: Context, report: Callable[[str], None] = print,
     spec = context.spec
     reserves = Reserves.of(spec)
     found: list[Check] = []
+    least = None
     for number in range(1, ACCEPT_TRIES + 1):
-        least = settle(context, None, report, reserves)
+        least = settle(context, None, report, reserves, start=least.targets if least else None)
         _hold_supply(spec, least, reserves, report)
         if bench is None:
             return least, reserves, []
