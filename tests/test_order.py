@@ -290,3 +290,11 @@ def test_a_garbled_least_section_is_refused(cut, says, buffer, tables, tmp_path)
     broken.write_text(head + tail)
     with pytest.raises(SizingError, match=says):
         search.size_from(buffer, tables, broken, report=lambda line: None, least=True)
+
+
+def test_stretch_that_buys_nothing_ships_the_least_sizing(buffer, monkeypatch):
+    # Every larger slew target fits the supply row but comes out with less slew at the worst point
+    monkeypatch.setattr(search, "settle", stretch_settle(buffer, slew_per_knob=-0.01, supply_per_knob=0.1))
+    least = attempt(Reserves.of(buffer), buffer, slew=3.0, light=60.0)
+    shipped, _ = search.stretch(Context(buffer), least, Reserves.of(buffer), lambda line: None)
+    assert shipped is least

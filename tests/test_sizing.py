@@ -35,8 +35,9 @@ def context(buffer, tables, committed) -> search.Context:
 
 @pytest.fixture(scope="module")
 def predictions(buffer, context, committed) -> list[Prediction]:
+    """The committed devices at every point, with the card resistor and then the flat one, as written."""
     design = written.load_design(SIZING)
-    return [loop.predict(design, buffer, context.at(point), point) for point in context.points]
+    return search.predict_both(design, context, headroom=True)
 
 
 # Hand-made grid for the constraints
@@ -347,10 +348,11 @@ def test_rb_is_drawn_as_rz_is(committed, buffer):
 
 
 def test_committed_predictions_are_the_written_ones(predictions, committed):
-    assert len(predictions) == len(committed["point"]) == 42
+    assert len(predictions) == len(committed["point"]) == 84
     for found, stored in zip(predictions, committed["point"]):
         point = found.point
         assert (point.corner, point.temp, point.vdd) == (stored["corner"], stored["temp_c"], stored["vdd_v"])
+        assert stored["resistor"] == ("card" if found.card else "flat")
         for figure, value in found.figures.items():
             assert value == pytest.approx(stored[figure], rel=1e-3, abs=1e-9), (point.name, figure)
         assert found.blocked == stored["blocked"], point.name
@@ -519,7 +521,8 @@ def test_written_constraints_and_points_read_back(searched):
 # Headroom at the cold, slow, lowest supply
 
 def cold_slow(predictions, vdd=1.62):
-    return [found for found in predictions if found.point.process == "ss" and found.point.temp == -40 and found.point.vdd == vdd]
+    return [found for found in predictions
+            if found.card and found.point.process == "ss" and found.point.temp == -40 and found.point.vdd == vdd]
 
 
 def test_tail_keeps_its_floor_at_half_the_supply(predictions):
@@ -557,8 +560,8 @@ def test_supply_row_out_of_reach_is_refused(tmp_path, tables, committed):
     said = []
     with pytest.raises(SizingError) as caught:
         search.size_block(specification, tables, lengths_of(committed), report=said.append)
-    assert str(caught.value).startswith("supply_current: ")
-    assert "above 10 uA less 5% (9.5 uA)" in str(caught.value)
+    assert str(caught.value).startswith("supply_current and crossover: ")
+    assert "above 10 uA less its reserve (9.5 uA)" in str(caught.value)
     assert not any("V/us at the nominal point" in line for line in said)
 
 

@@ -393,6 +393,12 @@ def least_sizing(context: Context, report: Callable[[str], None] = print,
     return least, reserves, found
 
 
+def _bought(spec: Spec, found: Attempt) -> tuple[float, ...]:
+    """The worst figure of each stretch row bought, in the specification's order, to compare sizings by."""
+    figures = {"slew": "slew_v_per_us", "light_load_margin": "phase_margin_deg_light_load"}
+    return tuple(found.worst(figures[row])[0] for row in spec.stretch.buy)
+
+
 def _stretch_missed(spec: Spec, found: Attempt) -> list[str]:
     """The stretch rows that the specification buys and that found misses."""
     missed = []
@@ -431,7 +437,7 @@ def stretch(context: Context, least: Attempt, reserves: Reserves, report: Callab
     found = tried(high)
     if found is not None:
         if _stretch_missed(spec, found):
-            return found, high
+            return (found if _bought(spec, found) > _bought(spec, least) else least), high
         meeting = found
     low, top = 0.0, high
     for _ in range(SLEW_STEPS):
@@ -440,7 +446,10 @@ def stretch(context: Context, least: Attempt, reserves: Reserves, report: Callab
         if found is None:
             top = middle
         elif _stretch_missed(spec, found):
-            fitting, low = found, middle
+            low = middle
+            # A larger slew target is no gain where the rows it buys come out no better
+            if _bought(spec, found) > _bought(spec, fitting):
+                fitting = found
         else:
             meeting, top = found, middle
     return meeting or fitting, high
@@ -522,13 +531,13 @@ def summary(spec: Spec, context: Context, design: Design, predictions: list[Pred
     found = Attempt(None, None, design, predictions)
     nominal = predict(design, spec, context.nominal, nominal_point(spec), card=True, headroom=False)
     figures = {"supply_tt_ua": nominal.figures["supply_current_ua"]}
-    for key, figure, pick, card_only in (("supply_worst", "supply_current_ua", max, False),
-                                         ("crossover_slowest", "ugf_mhz", min, True),
-                                         ("slew", "slew_v_per_us", min, False),
-                                         ("light_load_margin", "phase_margin_deg_light_load", min, False)):
+    for key, unit, figure, pick, card_only in (("supply_worst", "ua", "supply_current_ua", max, False),
+                                               ("crossover_slowest", "mhz", "ugf_mhz", min, True),
+                                               ("slew", "v_per_us", "slew_v_per_us", min, False),
+                                               ("light_load_margin", "deg", "phase_margin_deg_light_load", min, False)):
         chosen = Attempt(None, None, design, [p for p in predictions if p.card or not card_only])
         value, where = chosen.worst_prediction(figure, pick=pick)
-        figures[key] = value
+        figures[f"{key}_{unit}"] = value
         figures[f"{key}_at"] = where.where
     return figures
 
