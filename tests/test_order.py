@@ -156,7 +156,9 @@ def test_a_measured_gap_becomes_the_reserve_and_the_second_attempt_is_accepted(b
     least, reserves, rows = search.least_sizing(Context(buffer), lambda line: None, measure)
     assert len(calls) == 2
     assert reserves.crossover_gap == pytest.approx(gap)
-    assert all(row.met for row in rows)
+    assert [row.attempt for row in rows] == [1] * 4 + [2] * 4
+    assert all(row.met for row in rows if row.attempt == 2)
+    assert not all(row.met for row in rows if row.attempt == 1)
 
 
 def test_a_gap_that_keeps_growing_is_reported_after_three_attempts(buffer, monkeypatch):
@@ -170,7 +172,8 @@ def test_a_gap_that_keeps_growing_is_reported_after_three_attempts(buffer, monke
 
     least, reserves, rows = search.least_sizing(Context(buffer), said.append, measure)
     assert len(calls) == search.ACCEPT_TRIES
-    assert not all(row.met for row in rows)
+    assert len(rows) == 4 * search.ACCEPT_TRIES
+    assert not all(row.met for row in rows if row.attempt == search.ACCEPT_TRIES)
     assert any("did not accept the least sizing in 3 attempts" in line for line in said)
 
 

@@ -305,6 +305,7 @@ class Check:
     predicted: float
     measured: float
     bound: float
+    attempt: int = 1
 
     @property
     def gap(self) -> float:
@@ -323,7 +324,7 @@ class Check:
 Bench = Callable[[Design, list[Point], int], dict[Point, dict[str, float]]]
 
 
-def checks(spec: Spec, found: Attempt, measured: dict[Point, dict[str, float]]) -> list[Check]:
+def checks(spec: Spec, found: Attempt, measured: dict[Point, dict[str, float]], attempt: int = 1) -> list[Check]:
     """The card bench's crossover at the slowest points and supply at the hottest, each against the
     card prediction and against the row less its extraction reserve."""
     extraction = Reserves.of(spec)
@@ -338,7 +339,7 @@ def checks(spec: Spec, found: Attempt, measured: dict[Point, dict[str, float]]) 
                 raise SizingError(f"the card bench gave no {figure} at {point.name}")
             if point not in cards:
                 raise SizingError(f"no prediction at {point.name}, which the card bench ran")
-            rows.append(Check(point, figure, cards[point][figure], float(measured[point][figure]), bound))
+            rows.append(Check(point, figure, cards[point][figure], float(measured[point][figure]), bound, attempt))
     return rows
 
 
@@ -369,13 +370,15 @@ def least_sizing(context: Context, report: Callable[[str], None] = print,
     spec = context.spec
     reserves = Reserves.of(spec)
     found: list[Check] = []
+    every: list[Check] = []
     least = None
     for number in range(1, ACCEPT_TRIES + 1):
         least = settle(context, None, report, reserves, start=least.targets if least else None)
         _hold_supply(spec, least, reserves, report)
         if bench is None:
             return least, reserves, []
-        found = checks(spec, least, bench(least.design, slowest_points(spec) + hottest_points(spec), number))
+        found = checks(spec, least, bench(least.design, slowest_points(spec) + hottest_points(spec), number), number)
+        every += found
         for row in found:
             report(f"size: card bench {row.figure} at {row.point.name}: {row.measured:.4g} against {row.predicted:.4g} "
                    f"predicted (gap {row.gap * 100:+.2f}%), {'meets' if row.met else 'misses'} {row.bound:.4g}")
@@ -383,14 +386,14 @@ def least_sizing(context: Context, report: Callable[[str], None] = print,
         supply_gap = max(reserves.supply_gap, _gap(found, "supply_current_ua"))
         if all(row.met for row in found) and (crossover_gap, supply_gap) == (reserves.crossover_gap, reserves.supply_gap):
             report(f"size: the card bench accepts the least sizing (attempt {number})")
-            return least, reserves, found
+            return least, reserves, every
         reserves = replace(reserves, crossover_gap=crossover_gap, supply_gap=supply_gap)
         report(f"size: reserves now {100 * (reserves.crossover_extraction + crossover_gap):.1f}% on the crossover and "
                f"{100 * (reserves.supply_extraction + supply_gap):.1f}% on the supply")
     missed = "; ".join(f"{row.figure} {row.measured:.4g} at {row.point.name} against {row.bound:.4g}" for row in found if not row.met)
     report(f"size: warning: the card bench did not accept the least sizing in {ACCEPT_TRIES} attempts"
            + (f" ({missed})" if missed else ", because the measured gap still grew"))
-    return least, reserves, found
+    return least, reserves, every
 
 
 def _bought(spec: Spec, found: Attempt) -> tuple[float, ...]:
@@ -630,7 +633,7 @@ def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[s
     for row in table.get("acceptance", []):
         try:
             point = Point(row["corner"], *spec.signoff_corners[row["corner"]], row["temp_c"], row["vdd_v"])
-            bench_rows.append(Check(point, row["figure"], row["predicted"], row["bench"], row["bound"]))
+            bench_rows.append(Check(point, row["figure"], row["predicted"], row["bench"], row["bound"], row["attempt"]))
         except (KeyError, TypeError):
             raise SizingError(f"{written}: an [[acceptance]] row is garbled: {row!r}") from None
     extraction = Reserves.of(spec)

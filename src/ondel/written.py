@@ -370,6 +370,7 @@ def _least(lines: list[str], result: dict, spec: Spec) -> None:
     lines.append(f"supply_gap_pct = {round(reserves.supply_gap * 100, 6)!r}")
     for row in result["checks"]:
         lines.append("\n[[acceptance]]")
+        lines.append(f"attempt = {row.attempt}")
         _entries(lines, "acceptance", {
             "corner": row.point.corner, "temp_c": row.point.temp, "vdd_v": row.point.vdd, "figure": row.figure,
             "predicted": row.predicted, "bench": row.measured, "bound": row.bound, "gap_pct": row.gap * 100,
