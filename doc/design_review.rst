@@ -242,3 +242,74 @@ from "Design review of the plan", its review of the load range and slew rate.
        hold on stand-ins that clip and stick. The sizer lists the 21 grid points at 1.62 V as
        blocked at one step extreme or both. At ss_ll the step bench prints no slew on the
        schematic, and a test holds the headroom case at ss, -40 C, 1.62 V.
+
+Fourth review
+-------------
+
+A fourth review took the sizer's order of work once the layout was signed off, with the resistor
+temperature-coefficient bench of the sizing of that time and short ngspice runs of the kit's
+multi-finger devices. Its figures are the reviewer's own, from "Design review of the plan", its
+review of the sizer's order of work. The last column names our runs, all of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - MB6 (one finger) is copied by M5 (24 fingers) and M7 (78), and MB2 (64) works against MB1
+       (8). One finger factor for a whole group moves only V_GS, so the prediction at ff_hh,
+       -40 C, 1.62 V stays at 10.42 MHz against 9.93 MHz on the card bench.
+     - high
+     - The tables hold the current of 2 and of 64 fingers over as many lone ones, and the device
+       model takes F(nf) per type, corner and temperature at each device's own V_GS and V_DS.
+       Every mirror then scales by F(nf_out)/F(nf_diode) and the beta multiplier's K by
+       F(64)/F(8), at the finger counts of each candidate.
+     - ``tests/test_operating.py`` holds ngspice's current of M7's 78 fingers against the
+       one-finger table times F(78) within 0.5%, at sf and 27 C (F = 0.971) and at ss and -40 C
+       (F above 1). In the acceptance of ``make sizing`` the card bench read the crossover at
+       ff_hh, -40 C, 1.62 V 0.57% under the prediction, where the sizing before this change was
+       read 4.9% under it.
+   * - U2
+     - A factor per corner misses the temperature and the sign of the error. The card bench read
+       the supply current 1.9% under the prediction at ff_hh, -40 C and 2.3% over it at ss_hh,
+       -40 C.
+     - high
+     - F carries its sign for each corner, type and temperature, and is accepted only where
+       prediction and card bench agree within 1% at the points of the resistor bench away from
+       tt.
+     - The resistor bench now runs six points away from tt (ss_hh, ff_hh, sf and fs at -40 C and
+       1.62 V, ff_ll and ss_ll at 125 C and 1.98 V), and ``tests/test_resistor_tc.py`` holds the
+       crossover and the supply current there within 1% of the prediction. ``resistor_tc.md``
+       gives the figures of the committed sizing, and the one that stays apart is listed in
+       ``signoff/pending`` with its figure.
+   * - U3
+     - The order alone does not close the 9.93 MHz. Above the doublet the loop crosses at
+       g_m1(g_m2*R_Z - 1)/C_L = g_m1/C_C by Eq. 2, so the slew bought with I_2 took nothing from
+       it.
+     - high
+     - The least sizing keeps a reserve on the crossover at the slowest point and on the supply at
+       the hottest: extraction from the specification plus the worst gap that the card bench
+       measures, and the card bench at the two cold points is the step's acceptance.
+     - ``ondel size`` runs the card bench at ss_hh and ff_hh, -40 C, 1.62 V and at ff_ll and
+       ss_ll, 125 C, 1.98 V, and writes every run in ``[[acceptance]]`` of ``sizing.toml``. The
+       first attempt read the crossover 2.0% under the prediction at ss_hh, so the reserve became
+       4.5%, and the second attempt was accepted at 10.83 and 10.53 MHz. The least sizing draws
+       94.7 uA predicted at ss_ll, 125 C, 1.98 V, more than the 85 to 89 uA that the review
+       expected, because it must also hold the 1 pF margin with the flat resistor, which the
+       search did not check before (53.3 degrees at ss_hh, 125 C, 1.98 V on the way). Nothing is
+       left for the stretch rows. ``tests/test_order.py`` holds the order on stand-ins of the
+       search.
+   * - U4
+     - With f below 1 the method sizes to f*tan(PM), but the loop held and measured was unity
+       gain. f = 0.5 and 55 degrees put p3 at 0.71 GBW, about 35 degrees in unity gain.
+     - high
+     - The loop model and a loop bench of ours (``benches/loop_feedback.spice``) take the
+       feedback factor through an ideal divider.
+     - ``tests/test_any_spec.py`` sizes ``tests/cases/spec_half_feedback.toml`` (f = 0.5) and
+       measures it on the feedback bench at tt: 7.855 MHz and 69.34 degrees against 7.939 MHz and
+       69.07 degrees predicted.

@@ -252,8 +252,10 @@ furthest apart, and the last line gives the grid's worst point for the row. A co
 apart where the two differ by more than 3 degrees of margin or 10% of the other figures (for the
 DC gain, 10% of the gain itself, 0.83 dB).
 
-The run is ``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on the committed sizing, whose
-``values.csv`` is kept as ``tests/fixtures/sensor_buffer_schematic_values.csv``. The tables were
+Now that the buffer has a layout, sign-off holds its rows after extraction, so the schematic run is
+``signoff run build/schematic_run.toml --only spec`` of 2026-12-25 on the committed sizing, where
+``build/schematic_run.toml`` is a copy of ``signoff/sensor_buffer.toml`` whose sensor_buffer cell
+names no layout. Its ``values.csv`` is kept as ``tests/fixtures/sensor_buffer_schematic_values.csv``. The tables were
 written by ``ondel agreement specs/sensor_buffer.toml --values
 tests/fixtures/sensor_buffer_schematic_values.csv``, and ``tests/test_agreement.py`` holds every
 figure to the same limits on the same run.
@@ -266,14 +268,14 @@ Crossover, 5 pF (MHz)
 ===========  ==================  =========  =========  ============
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ============
-tt           tt -40 C 1.62 V     13.79      13.48      +0.31 (2.3%)
-ss_hh        ss_hh 125 C 1.98 V  15.37      15.89      -0.52 (3.3%)
-ff_ll        ff_ll -40 C 1.62 V  16.62      15.93      +0.69 (4.3%)
-ss_ll        ss_ll 125 C 1.98 V  20.22      20.76      -0.54 (2.6%)
-ff_hh        ff_hh -40 C 1.62 V  12.00      11.35      +0.65 (5.7%)
-sf           sf -40 C 1.62 V     13.73      12.76      +0.98 (7.7%)
-fs           fs 125 C 1.98 V     17.60      18.46      -0.86 (4.6%)
-worst point  ff_hh -40 C 1.62 V  12.00      11.35      +0.65 (5.7%)
+tt           tt 125 C 1.98 V     17.37      17.65      -0.28 (1.6%)
+ss_hh        ss_hh -40 C 1.62 V  12.31      12.07      +0.24 (2.0%)
+ff_ll        ff_ll 125 C 1.98 V  19.41      19.80      -0.39 (2.0%)
+ss_ll        ss_ll -40 C 1.62 V  15.89      15.73      +0.16 (1.0%)
+ff_hh        ff_hh 125 C 1.98 V  15.74      16.16      -0.42 (2.6%)
+sf           sf -40 C 1.62 V     12.91      12.64      +0.27 (2.2%)
+fs           fs 125 C 1.98 V     17.79      18.16      -0.37 (2.0%)
+worst point  ff_hh -40 C 1.62 V  11.85      11.79      +0.06 (0.5%)
 ===========  ==================  =========  =========  ============
 
 Phase margin, 5 pF (deg)
@@ -282,31 +284,31 @@ Phase margin, 5 pF (deg)
 ===========  ==================  =========  =========  ==========
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ==========
-tt           tt -40 C 1.62 V     66.57      66.93      -0.35
-ss_hh        ss_hh -40 C 1.62 V  71.85      72.38      -0.53
-ff_ll        ff_ll 125 C 1.62 V  62.01      62.39      -0.38
-ss_ll        ss_ll -40 C 1.62 V  60.02      60.54      -0.52
-ff_hh        ff_hh -40 C 1.62 V  72.35      72.72      -0.37
-sf           sf 27 C 1.62 V      66.01      66.32      -0.30
-fs           fs -40 C 1.62 V     66.92      67.46      -0.54
-worst point  ss_ll -40 C 1.62 V  60.02      60.54      -0.52
+tt           tt -40 C 1.62 V     73.91      74.16      -0.26
+ss_hh        ss_hh 125 C 1.98 V  79.54      79.24      +0.30
+ff_ll        ff_ll -40 C 1.62 V  68.33      68.81      -0.48
+ss_ll        ss_ll 125 C 1.62 V  69.77      70.08      -0.31
+ff_hh        ff_hh -40 C 1.62 V  78.67      79.10      -0.42
+sf           sf -40 C 1.62 V     72.77      72.20      +0.57
+fs           fs 27 C 1.62 V      74.54      74.90      -0.36
+worst point  ss_ll -40 C 1.62 V  68.24      68.45      -0.21
 ===========  ==================  =========  =========  ==========
 
 Phase margin, 1 pF (deg)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-===========  ==================  =========  =========  ============
+===========  ==================  =========  =========  ==========
 Corner       Where               Predicted  Simulated  Difference
-===========  ==================  =========  =========  ============
-tt           tt 27 C 1.62 V      78.32      80.48      -2.17
-ss_hh        ss_hh 27 C 1.98 V   75.25      73.91      +1.34
-ff_ll        ff_ll -40 C 1.98 V  78.63      82.02      -3.39, apart
-ss_ll        ss_ll -40 C 1.62 V  81.12      81.87      -0.75
-ff_hh        ff_hh -40 C 1.98 V  82.60      88.04      -5.44, apart
-sf           sf -40 C 1.98 V     81.29      87.46      -6.16, apart
-fs           fs -40 C 1.98 V     82.27      79.90      +2.38
-worst point  fs 125 C 1.98 V     67.60      65.36      +2.24
-===========  ==================  =========  =========  ============
+===========  ==================  =========  =========  ==========
+tt           tt -40 C 1.62 V     78.77      79.88      -1.11
+ss_hh        ss_hh -40 C 1.62 V  75.52      77.64      -2.12
+ff_ll        ff_ll 125 C 1.62 V  71.60      72.37      -0.77
+ss_ll        ss_ll -40 C 1.62 V  76.87      78.62      -1.75
+ff_hh        ff_hh 125 C 1.98 V  66.24      65.23      +1.01
+sf           sf 125 C 1.62 V     70.60      71.60      -1.01
+fs           fs -40 C 1.62 V     75.74      76.82      -1.07
+worst point  ss_hh 125 C 1.98 V  64.26      64.28      -0.02
+===========  ==================  =========  =========  ==========
 
 DC gain (dB)
 ~~~~~~~~~~~~
@@ -314,14 +316,14 @@ DC gain (dB)
 ===========  ==================  =========  =========  ====================
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ====================
-tt           tt 125 C 1.62 V     75.63      76.36      -0.73 (8.1%)
-ss_hh        ss_hh 125 C 1.62 V  76.05      76.70      -0.65 (7.2%)
-ff_ll        ff_ll 125 C 1.62 V  75.15      75.97      -0.82 (9.0%)
-ss_ll        ss_ll 125 C 1.62 V  75.67      76.50      -0.82 (9.0%)
-ff_hh        ff_hh 125 C 1.62 V  75.44      76.14      -0.70 (7.7%)
-sf           sf 27 C 1.62 V      74.03      75.06      -1.03 (11.2%), apart
-fs           fs 27 C 1.62 V      76.35      76.78      -0.43 (4.8%)
-worst point  sf -40 C 1.62 V     73.25      73.03      +0.22 (2.6%)
+tt           tt 125 C 1.62 V     74.91      75.97      -1.06 (11.5%), apart
+ss_hh        ss_hh 125 C 1.62 V  75.50      76.43      -0.93 (10.2%), apart
+ff_ll        ff_ll 125 C 1.62 V  74.17      75.40      -1.23 (13.2%), apart
+ss_ll        ss_ll 125 C 1.62 V  74.60      75.84      -1.23 (13.2%), apart
+ff_hh        ff_hh 125 C 1.62 V  75.01      75.92      -0.92 (10.0%), apart
+sf           sf -40 C 1.62 V     72.83      71.65      +1.18 (14.6%), apart
+fs           fs 125 C 1.62 V     75.67      76.36      -0.69 (7.6%)
+worst point  sf -40 C 1.62 V     72.83      71.65      +1.18 (14.6%), apart
 ===========  ==================  =========  =========  ====================
 
 Supply current (uA)
@@ -330,18 +332,20 @@ Supply current (uA)
 ===========  ==================  =========  =========  ============
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ============
-tt           tt -40 C 1.62 V     35.42      34.96      +0.47 (1.3%)
-ss_hh        ss_hh -40 C 1.98 V  32.47      33.01      -0.54 (1.6%)
-ff_ll        ff_ll -40 C 1.62 V  41.92      40.62      +1.30 (3.2%)
-ss_ll        ss_ll -40 C 1.98 V  44.25      44.70      -0.45 (1.0%)
-ff_hh        ff_hh -40 C 1.62 V  30.87      29.89      +0.99 (3.3%)
-sf           sf -40 C 1.62 V     35.44      33.72      +1.72 (5.1%)
-fs           fs -40 C 1.98 V     37.60      38.77      -1.17 (3.0%)
-worst point  ss_ll 125 C 1.98 V  74.72      75.36      -0.64 (0.9%)
+tt           tt -40 C 1.62 V     35.11      34.85      +0.27 (0.8%)
+ss_hh        ss_hh 27 C 1.62 V   39.89      39.58      +0.31 (0.8%)
+ff_ll        ff_ll -40 C 1.62 V  40.91      40.60      +0.31 (0.8%)
+ss_ll        ss_ll -40 C 1.62 V  42.00      41.67      +0.33 (0.8%)
+ff_hh        ff_hh 27 C 1.62 V   39.01      38.73      +0.27 (0.7%)
+sf           sf -40 C 1.62 V     33.98      33.71      +0.26 (0.8%)
+fs           fs -40 C 1.62 V     36.28      36.01      +0.28 (0.8%)
+worst point  ss_ll 125 C 1.98 V  75.17      74.90      +0.27 (0.4%)
 ===========  ==================  =========  =========  ============
 
-Over all 42 points the largest differences are 0.98 MHz (7.7%) of crossover, 0.54 degrees of margin
-at 5 pF, 6.16 degrees at 1 pF, 1.03 dB of DC gain and 1.72 uA (5.1%) of supply current.
+Over all 42 points the largest differences are 0.42 MHz (2.6%) of crossover, 0.57 degrees of margin
+at 5 pF, 2.12 degrees at 1 pF, 1.23 dB of DC gain and 0.33 uA (0.8%) of supply current. Before the
+tables were made in sign-off's ngspice mode and the device model took the finger factor, the same
+comparison on the sizing of that time gave 7.7%, 0.54 degrees, 6.16 degrees, 1.03 dB and 5.1%.
 
 Three causes were found and mended in the loop model. On the sizing before these changes they
 brought the largest 1 pF difference from 16.7 to 5.5 degrees and the DC gain's from 3.3 to 1.0 dB
@@ -360,16 +364,19 @@ model against the loop bench (``ondel.bench`` on ``benches/loop.spice``, 1 pF) a
   degrees at 1 pF at the same point, and is now left out of the comparison (it stays in the sizer's
   constraints).
 
-Two cases stay listed. At the ff and sf corners the 1 pF margin is predicted 3.4 to 6.2 degrees low
-at 12 of the 42 points (``ondel:miss:finger_shift``). The kit gives a finger of a wide transistor
-less current than a lone finger away from tt, for example 2.9% less for the 78 fingers of M7 at sf
-and 27 C (``tests/cases/finger_shift.spice``, run by ``tests/test_operating.py``), while the tables
-are characterised on one finger. The mirror ratios and g_m come out a
-few percent high, and at 1 pF, where the crossover sits near the mirror pole, that costs margin in
-the prediction. At tt the kit shows no such shift. The DC gain at sf, 27 C and 1.62 V is predicted
-1.03 dB low (``ondel:miss:dc_gain_pair_gds``), because the input pair's g_ds, read between the
-0.15 and 0.25 V rows, is 11% above the value that an ``.op`` of the loop bench prints there (run of
-2026-12-25).
+On the sizing before this one the 1 pF margin was predicted 3.4 to 6.2 degrees low at 12 of the 42
+points, at the ff and sf corners. In sign-off's ngspice mode the kit gives a finger of a wide
+transistor a different current from a lone finger away from tt, for example 2.9% less for the 78
+fingers of M7 at sf and 27 C (``tests/cases/finger_shift.spice``, run by
+``tests/test_operating.py``), and the tables then held one finger only, so the mirror ratios came
+out a few percent off. The device model now takes the finger factor, and the largest 1 pF
+difference is the 2.12 degrees above.
+
+One case stays listed. The DC gain is predicted 0.9 to 1.23 dB low at 125 C and 1.62 V at five
+corners and 1.18 dB high at sf, -40 C, 1.62 V (``ondel:miss:dc_gain_pair_gds``). At 1.62 V the input
+pair's V_DS falls between the 0.15 and 0.25 V rows of the tables, and on the sizing before this one
+an ``.op`` of the loop bench put its g_ds 11% under the interpolated value at sf, 27 C. We have not
+repeated that ``.op`` on this sizing. The worst DC gain is still 11.6 dB above the row.
 
 Poles and zeros against ngspice
 -------------------------------

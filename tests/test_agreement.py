@@ -91,11 +91,8 @@ def test_the_table_names_each_corner_and_the_worst_point():
 
 RUN = Path(__file__).parent / "fixtures" / "sensor_buffer_schematic_values.csv"
 MISSES = {
-    "phase_margin_min_load": "ondel:miss:finger_shift: the kit gives a finger of a wide device up to 3% less current "
-                             "than the one-finger tables at the ff and sf corners, so the 1 pF margin is predicted "
-                             "up to 6 degrees low there",
-    "dc_gain": "ondel:miss:dc_gain_pair_gds: at sf, 27 C, 1.62 V the input pair's g_ds, read between the 0.15 V and "
-               "0.25 V rows, is 11% high and the DC gain is predicted 1.03 dB low",
+    "dc_gain": "ondel:miss:dc_gain_pair_gds: at 1.62 V the input pair's V_DS falls between the 0.15 V and 0.25 V rows, "
+               "and the DC gain is predicted up to 1.23 dB low at 125 C and 1.18 dB high at sf, -40 C",
 }
 
 

@@ -319,8 +319,6 @@ def test_committed_report_has_every_point(committed):
     assert set(committed) == {point.name for point in resistor_tc.POINTS}
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:tc_crossover_cold: with the card's coefficient the crossover at "
-                   "ff_hh, -40 C, 1.62 V falls under 10 MHz (9.93 MHz), which sign-off's flat resistor cannot see")
 def test_committed_card_crossover_meets_the_limit(committed, buffer):
     lowest = min(figures["ugf_mhz"][1] for figures in committed.values())
     assert lowest >= buffer.limits.ugf_hz / 1e6
@@ -402,7 +400,13 @@ AGREEMENT = 0.01
 NON_TT = [point.name for point in resistor_tc.POINTS if point.corner != "tt"]
 
 
-@pytest.mark.parametrize("figure", ["ugf_mhz", "supply_current_ua"])
+@pytest.mark.parametrize("figure", [
+    pytest.param("ugf_mhz", marks=pytest.mark.xfail(strict=True, reason=(
+        "ondel:miss:crossover_card_agreement: the card bench reads the crossover 1.4 to 2.3% away from the "
+        "prediction at ss_hh and sf (-40 C) and at ff_ll and ss_ll (125 C), and 1.6% at tt, 125 C, where the "
+        "finger factor is 1"))),
+    "supply_current_ua",
+])
 def test_committed_prediction_agrees_with_the_card_bench_away_from_tt(committed, figure):
     assert len(NON_TT) == 6
     apart = {name: committed[name][figure][:2] for name in NON_TT

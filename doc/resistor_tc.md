@@ -9,53 +9,65 @@ The card resistor leaves out the kit's voltage coefficients.
 
 | point | figure | predicted (card) | card bench | flat bench | card - flat |
 |---|---|---|---|---|---|
-| tt -40 C 1.8 V | R_Z (kOhm) | 14.571 | 14.571 | 12.438 | +2.133 |
-| tt -40 C 1.8 V | g_m2 (uS) | 432.9 | 431.0 | 485.1 | -54.1 |
-| tt -40 C 1.8 V | R_Z*g_m2 | 6.308 | 6.280 | 6.034 | +0.246 |
-| tt -40 C 1.8 V | crossover (MHz) | 12.77 | 12.59 | 14.16 | -1.57 |
-| tt -40 C 1.8 V | phase margin (deg) | 67.19 | 68.82 | 67.74 | +1.08 |
-| tt -40 C 1.8 V | supply current (uA) | 31.17 | 30.85 | 36.20 | -5.35 |
-| tt 27 C 1.8 V | R_Z (kOhm) | 12.380 | 12.380 | 12.442 | -0.061 |
-| tt 27 C 1.8 V | g_m2 (uS) | 496.7 | 492.5 | 490.6 | +1.9 |
-| tt 27 C 1.8 V | R_Z*g_m2 | 6.149 | 6.098 | 6.104 | -0.006 |
-| tt 27 C 1.8 V | crossover (MHz) | 15.80 | 15.76 | 15.70 | +0.06 |
-| tt 27 C 1.8 V | phase margin (deg) | 65.91 | 67.41 | 67.43 | -0.02 |
-| tt 27 C 1.8 V | supply current (uA) | 47.22 | 46.75 | 46.51 | +0.23 |
-| tt 125 C 1.8 V | R_Z (kOhm) | 9.707 | 9.707 | 12.418 | -2.712 |
-| tt 125 C 1.8 V | g_m2 (uS) | 618.4 | 614.4 | 510.0 | +104.4 |
-| tt 125 C 1.8 V | R_Z*g_m2 | 6.003 | 5.964 | 6.334 | -0.370 |
-| tt 125 C 1.8 V | crossover (MHz) | 20.26 | 20.50 | 17.41 | +3.09 |
-| tt 125 C 1.8 V | phase margin (deg) | 65.42 | 66.69 | 68.01 | -1.32 |
-| tt 125 C 1.8 V | supply current (uA) | 80.36 | 79.93 | 62.29 | +17.64 |
-| ss_hh -40 C 1.62 V | R_Z (kOhm) | 16.892 | 16.892 | 14.300 | +2.592 |
-| ss_hh -40 C 1.62 V | g_m2 (uS) | 368.5 | 371.6 | 426.0 | -54.4 |
-| ss_hh -40 C 1.62 V | R_Z*g_m2 | 6.225 | 6.277 | 6.093 | +0.185 |
-| ss_hh -40 C 1.62 V | crossover (MHz) | 10.10 | 10.24 | 11.68 | -1.43 |
-| ss_hh -40 C 1.62 V | phase margin (deg) | 71.74 | 73.26 | 72.38 | +0.88 |
-| ss_hh -40 C 1.62 V | supply current (uA) | 25.70 | 26.03 | 30.81 | -4.78 |
-| ff_hh -40 C 1.62 V | R_Z (kOhm) | 16.892 | 16.892 | 14.300 | +2.592 |
-| ff_hh -40 C 1.62 V | g_m2 (uS) | 375.3 | 365.7 | 420.5 | -54.9 |
-| ff_hh -40 C 1.62 V | R_Z*g_m2 | 6.340 | 6.177 | 6.014 | +0.163 |
-| ff_hh -40 C 1.62 V | crossover (MHz) | 10.42 | 9.93 | 11.35 | -1.43 |
-| ff_hh -40 C 1.62 V | phase margin (deg) | 72.13 | 73.56 | 72.72 | +0.84 |
-| ff_hh -40 C 1.62 V | supply current (uA) | 26.01 | 25.25 | 29.89 | -4.64 |
-| ff_ll 125 C 1.98 V | R_Z (kOhm) | 8.411 | 8.411 | 10.558 | -2.147 |
-| ff_ll 125 C 1.98 V | g_m2 (uS) | 703.4 | 693.9 | 586.9 | +106.9 |
-| ff_ll 125 C 1.98 V | R_Z*g_m2 | 5.917 | 5.836 | 6.197 | -0.361 |
-| ff_ll 125 C 1.98 V | crossover (MHz) | 24.03 | 24.13 | 20.78 | +3.35 |
-| ff_ll 125 C 1.98 V | phase margin (deg) | 60.24 | 61.46 | 62.88 | -1.42 |
-| ff_ll 125 C 1.98 V | supply current (uA) | 94.84 | 93.28 | 74.09 | +19.18 |
-| ss_ll 125 C 1.98 V | R_Z (kOhm) | 8.411 | 8.411 | 10.558 | -2.147 |
-| ss_ll 125 C 1.98 V | g_m2 (uS) | 687.3 | 689.2 | 584.0 | +105.2 |
-| ss_ll 125 C 1.98 V | R_Z*g_m2 | 5.781 | 5.797 | 6.166 | -0.369 |
-| ss_ll 125 C 1.98 V | crossover (MHz) | 23.32 | 24.04 | 20.76 | +3.28 |
-| ss_ll 125 C 1.98 V | phase margin (deg) | 59.49 | 60.78 | 62.22 | -1.44 |
-| ss_ll 125 C 1.98 V | supply current (uA) | 94.18 | 94.85 | 75.36 | +19.48 |
+| tt -40 C 1.8 V | R_Z (kOhm) | 14.346 | 14.346 | 12.246 | +2.100 |
+| tt -40 C 1.8 V | g_m2 (uS) | 308.2 | 307.4 | 343.4 | -36.0 |
+| tt -40 C 1.8 V | R_Z*g_m2 | 4.421 | 4.410 | 4.205 | +0.205 |
+| tt -40 C 1.8 V | crossover (MHz) | 13.01 | 12.96 | 14.27 | -1.31 |
+| tt -40 C 1.8 V | phase margin (deg) | 74.87 | 76.31 | 75.13 | +1.18 |
+| tt -40 C 1.8 V | supply current (uA) | 30.92 | 30.71 | 36.06 | -5.36 |
+| tt 27 C 1.8 V | R_Z (kOhm) | 12.189 | 12.189 | 12.249 | -0.060 |
+| tt 27 C 1.8 V | g_m2 (uS) | 350.0 | 348.0 | 346.8 | +1.2 |
+| tt 27 C 1.8 V | R_Z*g_m2 | 4.266 | 4.242 | 4.248 | -0.006 |
+| tt 27 C 1.8 V | crossover (MHz) | 15.52 | 15.62 | 15.57 | +0.05 |
+| tt 27 C 1.8 V | phase margin (deg) | 73.68 | 75.07 | 75.09 | -0.02 |
+| tt 27 C 1.8 V | supply current (uA) | 46.86 | 46.55 | 46.32 | +0.23 |
+| tt 125 C 1.8 V | R_Z (kOhm) | 9.557 | 9.557 | 12.226 | -2.669 |
+| tt 125 C 1.8 V | g_m2 (uS) | 427.0 | 425.1 | 358.2 | +66.9 |
+| tt 125 C 1.8 V | R_Z*g_m2 | 4.081 | 4.063 | 4.379 | -0.316 |
+| tt 125 C 1.8 V | crossover (MHz) | 19.01 | 19.31 | 17.08 | +2.23 |
+| tt 125 C 1.8 V | phase margin (deg) | 72.84 | 74.08 | 75.63 | -1.55 |
+| tt 125 C 1.8 V | supply current (uA) | 79.89 | 79.57 | 61.97 | +17.59 |
+| ss_hh -40 C 1.62 V | R_Z (kOhm) | 16.631 | 16.631 | 14.080 | +2.552 |
+| ss_hh -40 C 1.62 V | g_m2 (uS) | 270.7 | 267.7 | 303.7 | -36.1 |
+| ss_hh -40 C 1.62 V | R_Z*g_m2 | 4.501 | 4.452 | 4.277 | +0.175 |
+| ss_hh -40 C 1.62 V | crossover (MHz) | 11.03 | 10.83 | 12.07 | -1.24 |
+| ss_hh -40 C 1.62 V | phase margin (deg) | 78.33 | 79.73 | 78.78 | +0.95 |
+| ss_hh -40 C 1.62 V | supply current (uA) | 26.06 | 25.86 | 30.63 | -4.77 |
+| ff_hh -40 C 1.62 V | R_Z (kOhm) | 16.631 | 16.631 | 14.080 | +2.552 |
+| ff_hh -40 C 1.62 V | g_m2 (uS) | 266.0 | 265.0 | 301.7 | -36.7 |
+| ff_hh -40 C 1.62 V | R_Z*g_m2 | 4.424 | 4.407 | 4.248 | +0.159 |
+| ff_hh -40 C 1.62 V | crossover (MHz) | 10.59 | 10.53 | 11.79 | -1.26 |
+| ff_hh -40 C 1.62 V | phase margin (deg) | 78.48 | 80.04 | 79.10 | +0.94 |
+| ff_hh -40 C 1.62 V | supply current (uA) | 25.33 | 25.16 | 29.82 | -4.66 |
+| ff_ll 125 C 1.98 V | R_Z (kOhm) | 8.282 | 8.282 | 10.395 | -2.113 |
+| ff_ll 125 C 1.98 V | g_m2 (uS) | 478.1 | 476.8 | 408.9 | +67.9 |
+| ff_ll 125 C 1.98 V | R_Z*g_m2 | 3.959 | 3.949 | 4.250 | -0.301 |
+| ff_ll 125 C 1.98 V | crossover (MHz) | 21.68 | 22.18 | 19.80 | +2.38 |
+| ff_ll 125 C 1.98 V | phase margin (deg) | 68.33 | 69.54 | 71.39 | -1.85 |
+| ff_ll 125 C 1.98 V | supply current (uA) | 93.33 | 92.97 | 73.81 | +19.16 |
+| ss_ll 125 C 1.98 V | R_Z (kOhm) | 8.282 | 8.282 | 10.395 | -2.113 |
+| ss_ll 125 C 1.98 V | g_m2 (uS) | 473.0 | 470.6 | 404.4 | +66.2 |
+| ss_ll 125 C 1.98 V | R_Z*g_m2 | 3.917 | 3.897 | 4.204 | -0.307 |
+| ss_ll 125 C 1.98 V | crossover (MHz) | 21.58 | 21.89 | 19.61 | +2.28 |
+| ss_ll 125 C 1.98 V | phase margin (deg) | 67.72 | 68.86 | 70.78 | -1.92 |
+| ss_ll 125 C 1.98 V | supply current (uA) | 94.71 | 94.30 | 74.90 | +19.39 |
+| sf -40 C 1.62 V | R_Z (kOhm) | 14.346 | 14.346 | 12.246 | +2.100 |
+| sf -40 C 1.62 V | g_m2 (uS) | 295.1 | 290.3 | 327.0 | -36.8 |
+| sf -40 C 1.62 V | R_Z*g_m2 | 4.234 | 4.164 | 4.005 | +0.159 |
+| sf -40 C 1.62 V | crossover (MHz) | 11.62 | 11.39 | 12.64 | -1.24 |
+| sf -40 C 1.62 V | phase margin (deg) | 72.83 | 73.55 | 72.20 | +1.35 |
+| sf -40 C 1.62 V | supply current (uA) | 28.88 | 28.66 | 33.71 | -5.05 |
+| fs -40 C 1.62 V | R_Z (kOhm) | 14.346 | 14.346 | 12.246 | +2.100 |
+| fs -40 C 1.62 V | g_m2 (uS) | 305.6 | 306.2 | 344.3 | -38.1 |
+| fs -40 C 1.62 V | R_Z*g_m2 | 4.384 | 4.393 | 4.216 | +0.176 |
+| fs -40 C 1.62 V | crossover (MHz) | 12.91 | 12.83 | 14.20 | -1.37 |
+| fs -40 C 1.62 V | phase margin (deg) | 74.38 | 75.98 | 74.95 | +1.04 |
+| fs -40 C 1.62 V | supply current (uA) | 30.88 | 30.66 | 36.01 | -5.35 |
 
 ## Extremes over these points
 
 | figure | limit | card bench | flat bench |
 |---|---|---|---|
-| lowest crossover (MHz) | at least 10 | 9.93 at ff_hh -40 C 1.62 V | 11.35 at ff_hh -40 C 1.62 V |
-| lowest phase margin (deg) | at least 55 | 60.78 at ss_ll 125 C 1.98 V | 62.22 at ss_ll 125 C 1.98 V |
-| highest supply current (uA) | at most 100 | 94.85 at ss_ll 125 C 1.98 V | 75.36 at ss_ll 125 C 1.98 V |
+| lowest crossover (MHz) | at least 10 | 10.53 at ff_hh -40 C 1.62 V | 11.79 at ff_hh -40 C 1.62 V |
+| lowest phase margin (deg) | at least 55 | 68.86 at ss_ll 125 C 1.98 V | 70.78 at ss_ll 125 C 1.98 V |
+| highest supply current (uA) | at most 100 | 94.30 at ss_ll 125 C 1.98 V | 74.90 at ss_ll 125 C 1.98 V |
