@@ -8,13 +8,13 @@ Vinp inp 0 pwl(0 0 10u {supply/2})
 Xdut inp out out vdd 0 sensor_buffer
 Cload out 0 5p
 
-* At the default reltol the trapezoidal steps jumped, 8.7 us into the ramp at ff_ll, -40 C, 1.62 V on
-* the extracted layout, to a state with the output at -0.93 V that sources 5 mA into vdd. Gear
-* integration, 2 ns steps and reltol = 1e-4 each give the clean start, so the run holds the last.
-.option reltol=1e-4
-
 .control
 set num_threads=1
+
+* At the default reltol the trapezoidal steps jumped, 8.7 us into the ramp at ff_ll, -40 C, 1.62 V on
+* the extracted layout, to a state with the output at -0.93 V that sources 5 mA into vdd. Gear
+* integration, 2 ns steps and reltol = 1e-4 each gave the clean start, so the run holds the last.
+option reltol=1e-4
 tran 10n 40u 0 10n
 
 let ramp = 10u

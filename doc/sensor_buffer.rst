@@ -9,6 +9,10 @@ CC in series with the nulling resistor RZ closes the Miller loop. Every size com
 ``ondel build`` turns that into ``designs/sensor_buffer/sensor_buffer.spice``, the layout and its
 LEF (``designs/sensor_buffer/sensor_buffer.lef``). Sign-off holds the extracted layout to every row.
 
+The sizing described here is the one that ``ondel size`` wrote on 2026-12-25 in the order of work
+that README.md gives under "Sizing", and the layout is the one that ``ondel build`` draws from it
+(commit 1894be4). Where we compare with the sizing before, we name it so.
+
 Ports
 -----
 
@@ -63,32 +67,32 @@ Circuit
      - tail
    * - M6
      - pfet_01v8
-     - 47.7 / 0.5, 10
+     - 24.525 / 0.5, 5
      - second stage
    * - M7
      - nfet_01v8
-     - 390 / 4, 78
+     - 190 / 4, 38
      - second-stage sink
    * - CC
      - cap_mim_m3_1
-     - 23.04 x 23.04
-     - Miller capacitor, 1.08 pF, bottom plate (met3) on out
+     - 28.595 x 28.595
+     - Miller capacitor, 1.65 pF, bottom plate (met3) on out
    * - RZ
      - res_xhigh_po
-     - 1.41 x 8.39
-     - nulling resistor, 12.4 kOhm, from the first-stage output to CC's top plate
+     - 1.41 x 8.26
+     - nulling resistor, 12.25 kOhm, from the first-stage output to CC's top plate
    * - MB1, MB2
      - nfet_01v8
      - 40 / 2, 8 and 320 / 2, 64
      - beta multiplier, K = 8
    * - RB
      - res_xhigh_po
-     - 1.41 x 105.13
-     - beta multiplier resistor, 155 kOhm, RZ's width and orientation
+     - 1.41 x 65.41
+     - beta multiplier resistor, 96.7 kOhm, RZ's width and orientation
    * - MB3, MB4, MB5
      - pfet_01v8
      - 10 / 4, 2
-     - bias mirror; MB5 copies the core current into MB6
+     - bias mirror, MB5 copies the core current into MB6
    * - MB6
      - nfet_01v8
      - 5 / 4, 1
@@ -112,70 +116,180 @@ centroid them. The dummies sit in the netlist already, so that LVS and the layou
 
 The input pair is nfet_01v8_lvt, not the nfet_01v8 of the plan. With nfet_01v8 the tail keeps its
 0.2 V at ss, -40 C and 1.62 V only with the pair deep in weak inversion, over 300 um wide at L =
-1 um. The sizer's loop model then showed, and ngspice confirmed (47.8 degrees against 70.8 degrees
-for a 40 um pair on the same netlist), that such a pair's own charges feed the output back into the
-mirror and the first-stage output and cost 12 to 26 degrees of margin. The low-threshold pair keeps
-the tail at 0.24 V there. Its mismatch is worse than nfet_01v8's, so the input area is 64 um2 per
-device against the mirror's 25 um2 (the offset run below gives 1.69 mV). The
-mirror is 1 um long while M6 is 0.5 um, so that M6, sized to the mirror's V_GS, is a quarter of
-the gate area that a shared length would give it, which keeps C_1 small.
+1 um. On an earlier sizing the loop model showed, and ngspice confirmed (47.8 degrees against
+70.8 degrees for a 40 um pair on the same netlist), that such a pair's own charges feed the output
+back into the mirror and the first-stage output and cost 12 to 26 degrees of margin. The
+low-threshold pair keeps about 0.22 V on the tail there. Its mismatch is worse than
+nfet_01v8's, so the input area is 64 um2 per device against the mirror's 25 um2 (the offset runs
+below give 1.68 mV on the schematic and 1.38 mV after extraction). The mirror is 1 um long while
+M6 is 0.5 um, so that M6, sized to the mirror's V_GS, is a quarter of the gate area that a shared
+length would give it, which keeps C_1 small.
 
 Bias and start-up
 -----------------
 
 MB1 to MB4 and RB form a beta multiplier with K = 8 in weak inversion. MB2's source sits I_B*RB
 above the bulk, so its V_GS includes the body effect, and the sizer solves V_GS(MB1) - V_GS(MB2) =
-I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V. I_B is 0.44 uA at tt,
-27 C. MB5 copies it into MB6, the diode of the sink group, and M5 and M7 mirror MB6 at 24 and 78
-fingers for 10.5 uA in the tail and 34.0 uA in M7. The core and its copy are 4 um long, because a
-shorter mirror lets the bias follow the supply and the supply row is the one that binds.
+I_B*RB with the characterised tables, including a sweep at V_SB = 0.2 V, and with the finger factor
+of MB1's 8 and MB2's 64 fingers. I_B is 0.709 uA at tt, 27 C and 1.8 V. MB5 copies it into MB6, the
+diode of the sink group, and M5 and M7 mirror MB6 at 24 and 38 fingers for 17.0 uA in the tail and
+26.9 uA in M7. The core and its copy are 4 um long, because a shorter mirror lets the bias follow
+the supply and the supply row is one that binds.
 
-The bias follows T/RB, so every g_m that it feeds scales with 1/RB and R_Z*g_m2 stays between 5.6 and 6.7 over
-the grid. GBW still moves with RB*C_C, so the nominal crossover sits near 15 MHz to keep 10 MHz at
-the slowest point. With the model card's temperature coefficient for RB the bias spans 0.55 to
-2.03 times its tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer
-evaluates crossover, supply current and slew on the card's span itself. The body's tc1 is
--1.47e-3 - 5e-7*R_s per kelvin with the corner's sheet resistance (1700, 2000 or 2300 Ohm), as the
-combined library that the benches load writes it. The kit's reference model file writes the same
-term with a factor that is zero at the typical corner, which would give -1.47e-3; we follow the
-library that ngspice reads.
+The bias follows T/RB, so every g_m that it feeds scales with 1/RB, and the sizer's R_Z*g_m2 stays
+between 3.8 and 4.7 over the grid with either resistor. GBW still moves with RB*C_C. The search's
+GBW target is therefore 16.27 MHz, and the predicted crossover at tt, 27 C and 1.8 V is 15.52 MHz,
+so that the slowest point keeps the 10.46 MHz that the crossover row and its reserves ask for (see
+Sizing). With the model card's temperature coefficient for RB the bias spans 0.56 to 2.02 times its
+tt, 27 C value over the grid. ngspice does not apply that coefficient, so the sizer predicts every
+point once on the card's span and once with ngspice's flat resistor, which sign-off sees. The body's
+tc1 is -1.47e-3 - 5e-7*R_s per kelvin with the corner's sheet resistance (1700, 2000 or 2300 Ohm),
+as the combined library that the benches load writes it. The kit's reference model file writes the
+same term with a factor that is zero at the typical corner, which would give -1.47e-3. We follow
+the library that ngspice reads.
 
-The beta multiplier also rests at zero current. MS1 to MS3 pull the start node up weakly (0.19 uA
-at tt and 1.62 V in ngspice), and while it is high MS5 pulls the mirror gate pbias down, which turns
-on MB3, MB4 and MB5 at once, so the core and the sink diode both get current. Once nbias rises, MS4
-pulls the start node to vss and MS5 turns off. An earlier version injected into the core's diode
-instead of pulling pbias to ground, and at ss_hh, -40 C and 1.62 V it took 21.3 us after the ramp
-to charge the 12 pF of gate on nbias, past the 20 us row.
+The beta multiplier also rests at zero current. MS1 to MS3 pull the start node up weakly, and while
+it is high MS5 pulls the mirror gate pbias down, which turns on MB3, MB4 and MB5 at once, so the
+core and the sink diode both get current. Once nbias rises, MS4 pulls the start node to vss and MS5
+turns off. In the running buffer the pull-up then draws 0.19 uA (an ``.op`` of
+``designs/sensor_buffer/sensor_buffer.spice`` at tt, 27 C and 1.62 V through ``ondel.bench`` on
+2026-12-25). An earlier version injected into the core's diode instead of pulling pbias to ground,
+and at ss_hh, -40 C and 1.62 V it took 21.3 us after the ramp to charge the 12 pF of gate that
+nbias carried then, past the 20 us row.
+
+The start-up bench runs at ``.option reltol=1e-4`` (``benches/startup.spice``). In the first
+sign-off run on this layout, at the default reltol, the bench printed no settle time at ff_ll,
+-40 C and 1.62 V. The trapezoidal steps had jumped 8.7 us into the ramp to an unphysical state with
+the output at -0.93 V, sourcing 5 mA into vdd. Gear integration, 2 ns steps and reltol = 1e-4 each
+gave the clean start, and the bench keeps the last. With it the spec group of commit 1894be4 reads
+0 us at that point, with 41.4 uA of supply at the end of the run.
 
 Headroom at 1.62 V
 ------------------
 
-With the input at V_DD/2 = 0.81 V, the sizer predicts 0.237 V on the tail at ss_ll, -40 C and
+With the input at V_DD/2 = 0.81 V, the sizer predicts 0.220 V on the tail at ss_ll, -40 C and
 1.62 V, the worst of the ss points, against the 0.2 V it must keep. The prediction includes the
 pair's body effect from the V_SB sweep, and takes the lower of the two values with and without the
-resistor card's temperature coefficient, because less bias at the cold point leaves more V_DS. The step bench's extremes are another matter. At V_DD/2 -
-0.25 V the tail falls under its saturation voltage, and at V_DD/2 + 0.25 V the pair's drains
-(held near V_DD - V_SG of the mirror) leave it too little V_DS. The sizer lists 21 of the 42 grid
-points as blocked at one extreme or both, every point at 1.62 V among them. Such points are listed,
-not bought with current. An lvt mirror and M6 would lift the mirror node by about 0.5 V. The lvt
-pfet is now drawn and signed off as a primitive, so that choice is open to the designers.
+resistor card's temperature coefficient, because less bias at the cold point leaves more V_DS. The
+row is held at the ss points only. At fs, -40 C and 1.62 V the flat resistor gives 0.2185 V, which
+also keeps the 0.2 V.
+
+The step bench's extremes are another matter. At V_DD/2 - 0.25 V the tail falls under its
+saturation voltage, and at V_DD/2 + 0.25 V the pair's drains (held near V_DD - V_SG of the mirror)
+leave it too little V_DS. The sizer lists 21 of the 42 grid points as blocked at one extreme or
+both, and they are the 21 points at 1.62 V. Such points are listed, not bought with current. An
+lvt mirror and M6 would lift the mirror node by about 0.5 V. The lvt pfet is now drawn and signed
+off as a primitive, so that choice is open to the designers.
 
 Sizing
 ------
 
-``ondel size`` first finds the method's optimum (see ``method.rst``), then searches the targets that
-it gives the method: the GBW, the Eq. 7 margin, the floor under x = I_2/I_1 and the limit on
+``ondel size`` first finds the method's optimum (see ``doc/method.rst``), then searches the targets
+that it gives the method: the GBW, the Eq. 7 margin, the floor under x = I_2/I_1 and the limit on
 V_GS1. At each step it turns the optimum into devices and predicts the loop at all 42 points of the
-grid (7 corners, -40, 27 and 125 C, 1.62 and 1.98 V) and at 5 pF and 1 pF. The loop model is the
-full nodal solve of the mirror, first-stage output, CC and RZ, output and tail nodes, with every
-transistor's g_m, g_mbs, g_ds and BSIM4's non-reciprocal charges from the tables, and 20 fF of
-wiring on the first-stage output. The loop is opened as the loop bench opens it, by both injections
-of Tian's probe, so M1's gate loads the output. Once the least-current sizing meets every constraint, the slew
-that the method is given is raised as far as the supply row allows, less 5% for extraction.
-A separate step then writes C_C by Eq. 6, R_Z by Eq. 2 at 5 pF and the devices, and predicts the
-written sizing once more.
+grid (7 corners, -40, 27 and 125 C, 1.62 and 1.98 V) and at 5 pF and 1 pF, once with the resistor
+card's coefficients and once with ngspice's flat resistor. The loop model is the full nodal solve
+of the mirror, first-stage output, CC and RZ, output and tail nodes, with every transistor's g_m,
+g_mbs, g_ds and BSIM4's non-reciprocal charges from the tables, and 20 fF of wiring on the
+first-stage output. The loop is opened as the loop bench opens it, by both injections of Tian's
+probe, so M1's gate loads the output. The tables are made in sign-off's ngspice mode, and each
+transistor carries the finger factor of its own finger count, so that a mirror of 38 fingers on a
+diode of one is predicted as the kit runs it.
 
-The constraints of ``make sizing`` of 2026-12-25, from ``designs/sensor_buffer/sizing.toml``:
+The search works in three steps, and a later step never takes margin from an earlier one. It first
+finds the least sizing that meets every binding row, with reserves on the two rows that the layout
+and the card resistor move. The card bench then has to accept it. Only after that may current left
+under the supply row buy the stretch rows (slew, and the margin at 0.2 pF). This time the stretch
+step found no slew target under the supply row that buys more slew, so the shipped sizing is the
+least sizing, and ``[least]`` and ``[shipped]`` in ``sizing.toml`` are the same.
+
+The reserves of this run, from ``[reserves]`` of ``sizing.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - for extraction
+     - gap measured by the card bench
+     - sized to
+   * - crossover, at least 10 MHz
+     - 2.5%
+     - 2.0%
+     - at least 10.46 MHz at the slowest point
+   * - supply current, at most 100 uA
+     - 5%
+     - 0%
+     - at most 95 uA at the hottest point
+
+The card bench builds the least sizing's netlist, puts RZ and RB on the card resistor and runs the
+loop bench at the two slowest points and the two hottest, one ngspice run each. It asks for the
+row plus the extraction reserve (10.25 MHz and 95 uA). The runs, from ``[[acceptance]]``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - point
+     - figure
+     - predicted
+     - card bench
+     - met
+   * - 1
+     - ss_hh, -40 C, 1.62 V
+     - crossover (MHz)
+     - 10.76
+     - 10.55, 2.0% under
+     - yes
+   * - 1
+     - ff_hh, -40 C, 1.62 V
+     - crossover (MHz)
+     - 10.32
+     - 10.25
+     - no
+   * - 1
+     - ff_ll, 125 C, 1.98 V
+     - supply current (uA)
+     - 90.34
+     - 90.01
+     - yes
+   * - 1
+     - ss_ll, 125 C, 1.98 V
+     - supply current (uA)
+     - 91.69
+     - 91.30
+     - yes
+   * - 2
+     - ss_hh, -40 C, 1.62 V
+     - crossover (MHz)
+     - 11.03
+     - 10.83
+     - yes
+   * - 2
+     - ff_hh, -40 C, 1.62 V
+     - crossover (MHz)
+     - 10.59
+     - 10.53
+     - yes
+   * - 2
+     - ff_ll, 125 C, 1.98 V
+     - supply current (uA)
+     - 93.33
+     - 92.97
+     - yes
+   * - 2
+     - ss_ll, 125 C, 1.98 V
+     - supply current (uA)
+     - 94.71
+     - 94.30
+     - yes
+
+The first attempt read the crossover at ff_hh right at the bound, not above it, and 2.0% under the
+prediction at ss_hh. That gap joined the reserve, and the second attempt was accepted. The bench
+read the supply current under the prediction at both hot points, so the supply reserve gained
+nothing.
+
+The constraints of the accepted sizing, from the ``[[constraint]]`` rows of ``sizing.toml``. A
+point marked (card) was predicted with the card resistor, one marked (flat) with ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -186,56 +300,136 @@ The constraints of ``make sizing`` of 2026-12-25, from ``designs/sensor_buffer/s
      - at
      - binds
    * - crossover
-     - at least 10 MHz
-     - 10.10 MHz
-     - ss_hh, -40 C, 1.62 V
+     - at least 10.46 MHz
+     - 10.59 MHz
+     - ff_hh, -40 C, 1.62 V (card)
      - yes
    * - phase margin, 5 pF
      - at least 58 degrees
-     - 58.4 degrees
-     - ss_ll, 125 C, 1.62 V
-     - yes
+     - 66.4 degrees
+     - ss_ll, 125 C, 1.62 V (card)
+     -
    * - phase margin, 1 pF
      - at least 58 degrees
-     - 68.5 degrees
-     - ff_hh, 125 C, 1.98 V
+     - 59.55 degrees
+     - ss_hh, 125 C, 1.98 V (flat)
      -
    * - supply current
      - at most 95 uA
-     - 94.8 uA
-     - ff_ll, 125 C, 1.98 V
+     - 94.71 uA
+     - ss_ll, 125 C, 1.98 V (card)
      - yes
    * - tail V_DS
      - at least 0.2 V
-     - 0.237 V
-     - ss_ll, -40 C, 1.62 V
+     - 0.220 V
+     - ss_ll, -40 C, 1.62 V (card)
      -
    * - DC gain at ff, 125 C
      - at least 66 dB
-     - 74.7 dB
-     - ff_ll, 125 C, 1.62 V
+     - 73.19 dB
+     - ff_ll, 125 C, 1.62 V (card)
      -
    * - input and mirror area
      - 64 and 25 um2
      - 64.0 and 25.02 um2
      -
      - yes
-   * - slew
+   * - slew (stretch)
      - at least 5 V/us
-     - 3.11 V/us
-     - ss_hh, -40 C, 1.62 V
+     - 2.195 V/us
+     - ff_hh, -40 C, 1.62 V (card)
+     - missed
+   * - phase margin, 0.2 pF (stretch)
+     - at least 55 degrees
+     - 22.87 degrees
+     - ss_hh, 125 C, 1.98 V (flat)
      - missed
 
-The slew cannot hold together with the supply row. The bias is at its lowest at the cold, high-R
-point and at its highest at the hot, low-R one, 3.7 times apart on the card's span, so 5 V/us at
-the one would take far more than 95 uA at the other. The sizer sizes to the supply row and prints
-the best slew, which is the 3.11 V/us above. The slew row is a stretch row.
+The least and the shipped sizing side by side, with the sizing before as the previous version of
+these notes gave it. Predicted figures are ``[least]`` and ``[shipped]`` of ``sizing.toml``. The
+card bench is ``ondel resistor-tc`` of 2026-12-25 (``doc/resistor_tc.md``), whose figures at the
+acceptance points equal those of the second attempt. After extraction is the spec group of
+``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on commit 1894be4 (see Figures after
+extraction). The sizing before was read by the resistor bench of its time and signed off on the
+layout of commit 1179842.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least sizing
+     - shipped sizing
+     - sizing before
+   * - supply current at tt, 27 C, 1.8 V, predicted (card)
+     - 46.86 uA
+     - 46.86 uA
+     - not given
+   * - supply current at tt, 27 C, 1.8 V, card bench
+     - 46.55 uA
+     - 46.55 uA
+     - not given
+   * - highest supply current, predicted (card)
+     - 94.71 uA at ss_ll, 125 C, 1.98 V
+     - 94.71 uA at ss_ll, 125 C, 1.98 V
+     - 94.8 uA at ff_ll, 125 C, 1.98 V
+   * - highest supply current, card bench
+     - 94.30 uA at ss_ll, 125 C, 1.98 V
+     - 94.30 uA at ss_ll, 125 C, 1.98 V
+     - 94.9 uA at ss_ll, 125 C, 1.98 V
+   * - lowest crossover at -40 C, predicted (card)
+     - 10.59 MHz at ff_hh, 1.62 V
+     - 10.59 MHz at ff_hh, 1.62 V
+     - 10.10 MHz at ss_hh, 1.62 V (10.42 MHz at ff_hh)
+   * - lowest crossover at -40 C, card bench
+     - 10.53 MHz at ff_hh, 1.62 V
+     - 10.53 MHz at ff_hh, 1.62 V
+     - 9.93 MHz at ff_hh, 1.62 V
+   * - slew, predicted (card)
+     - 2.195 V/us at ff_hh, -40 C, 1.62 V
+     - 2.195 V/us at ff_hh, -40 C, 1.62 V
+     - 3.11 V/us at ss_hh, -40 C, 1.62 V
+   * - slew, after extraction
+     - 2.35 V/us at ff_ll, none at ss_ll
+     - 2.35 V/us at ff_ll, none at ss_ll
+     - 4.02 V/us at ff_ll, none at ss_ll
+   * - margin at 0.2 pF, predicted (flat)
+     - 22.87 degrees at ss_hh, 125 C, 1.98 V
+     - 22.87 degrees at ss_hh, 125 C, 1.98 V
+     - not predicted
+   * - margin at 0.2 pF, after extraction
+     - 37.54 degrees at ff_hh, missed
+     - 37.54 degrees at ff_hh, missed
+     - 56.7 degrees at ff_hh, met
+
+The least sizing spends the whole supply row. It draws 94.71 uA predicted at ss_ll, 125 C and 1.98 V
+with the card resistor, and the card bench reads 94.30 uA there, so nothing is left under the 95 uA
+for the stretch step to buy. The sizing before reached about the same current (94.8 uA) only after
+its slew step had spent what its least sizing left. Two things take that room now. The least sizing
+must hold the 58 degree floor at 1 pF with the flat resistor as well as with the card, which the
+search did not check before. On the way it saw 53.3 degrees at ss_hh, 125 C and 1.98 V with the flat
+resistor, a figure of the search's print-out of 2026-12-25 that doc/design_review.rst records under
+"Fourth review" (U3). Its final targets are an Eq. 7 margin of 84 degrees and a floor of 3.15 under
+x, where the sizing before had 80 degrees and 0.05. The slowest crossover also keeps 4.5% above the
+row, where the sizing before was sized to 10 MHz itself.
+
+Both stretch rows miss. The slew into 5 pF is M7's current over C_L + C_C.
+The least sizing puts x at 3.15 and C_C at 1.65 pF, where the sizing before had 6.50 and 1.08 pF
+(its ``sizing.toml`` at commit 1bb8435), so M7 carries 26.9 uA at tt, 27 C and 1.8 V against 34.0 uA
+before. The predicted slew falls from 3.11 to 2.195 V/us, and after extraction from 4.02 to 2.35
+V/us. The 0.2 pF margin, which the sizing before met after extraction at 56.7 degrees, is now 37.54
+degrees at ff_hh, and six of the seven corners fall under 55 degrees. A 5 V/us slew cannot hold with
+the supply row at all. The bias is lowest at the cold, high-R point and highest at the hot, low-R
+one, 3.6 times apart on the card's span, so 5 V/us at the one would take far more than 95 uA at the
+other.
 
 Schematic figures
 -----------------
 
-``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 held the schematic to every row
-(``spec/table.md``), with ngspice 45, the loop rows at all 7 corners and the 6 grid points:
+``signoff run build/schematic_run.toml --only spec`` of 2026-12-25 held the schematic of this sizing
+to every row. ``build/schematic_run.toml`` is a copy of ``signoff/sensor_buffer.toml`` whose
+sensor_buffer cell names no layout, and the run's values are kept as
+``tests/fixtures/sensor_buffer_schematic_values.csv``. It ran ngspice 45, the loop rows at the 42
+grid points and the stretch row at 0.2 pF at each corner's own temperature and supply.
 
 .. list-table::
    :header-rows: 1
@@ -246,23 +440,23 @@ Schematic figures
      - at
    * - dc_gain
      - at least 60 dB
-     - 73.0 dB
+     - 71.65 dB
      - sf, -40 C, 1.62 V
    * - ugf, 5 pF
      - at least 10 MHz
-     - 11.35 MHz
+     - 11.79 MHz
      - ff_hh, -40 C, 1.62 V
    * - phase_margin, 5 pF
      - at least 55 degrees
-     - 60.5 degrees
+     - 68.45 degrees
      - ss_ll, -40 C, 1.62 V
    * - phase_margin_min_load, 1 pF
      - at least 55 degrees
-     - 65.4 degrees
-     - fs, 125 C, 1.98 V
+     - 64.28 degrees
+     - ss_hh, 125 C, 1.98 V
    * - supply_current
      - at most 100 uA
-     - 75.4 uA
+     - 74.90 uA
      - ss_ll, 125 C, 1.98 V
    * - startup
      - at most 20 us
@@ -270,90 +464,97 @@ Schematic figures
      - every point
    * - offset_sigma
      - at most 2 mV
-     - 1.69 mV
+     - 1.68 mV
      - tt, 30 samples
    * - phase_margin_no_load, 0.2 pF (stretch)
      - at least 55 degrees
-     - 47.6 degrees, missed
-     - ss_hh
-   * - slew (stretch)
-     - at least 5 V/us
-     - 4.21 V/us, missed, and no figure at ss_ll, where the output stays 16.4 mV off
-     - ff_ll
+     - 33.44 degrees, missed at six of seven corners
+     - ss_hh (125 C, 1.62 V)
 
-The supply current in ngspice peaks at 75.4 uA, well under the sizer's 94.8 uA, because ngspice
-leaves RB at its 27 C value: on silicon RB falls by about 22% at 125 C and the current rises with
-it. The loop at 0.2 pF misses its stretch row at two of the seven corners (ss_hh and ff_hh). It
-lost 5.4 degrees against the sizing before the loop model was mended (the two sign-off runs of
-2026-12-25). The mended model crosses
-lower at 5 pF, because M1's gate now loads the output, so the search raised g_m1 by 4% to keep
-10 MHz at the slowest point, while g_m2 stayed where the slew put it, and nothing in the sizer
-holds the 0.2 pF margin.
+The kept values hold no slew figure. The supply current in ngspice peaks at 74.90 uA, well under
+the sizer's 94.71 uA, because ngspice leaves RB at its 25 C value. On silicon RB falls by about 22%
+at 125 C and the current rises with it (see Resistor temperature coefficient).
+
+At 0.2 pF the sizer is pessimistic. At the four corners whose point lies on the sizer's grid it
+predicts, with the flat resistor, 8.6 to 10.2 degrees less than the schematic gives, for example
+27.1 against 36.1 degrees at ff_hh, 125 C and 1.62 V. Those predictions carry the 20 fF of wiring on
+the first-stage output, which the schematic lacks, and we have not separated its share. The
+agreement tables in ``doc/method.rst`` do not cover this load.
 
 Layout
 ------
 
 .. image:: sensor_buffer_layout.png
 
-The layout is 135.42 um by 86.12 um, 11662 um2 against the 15000 um2 of the area row (the
-sign-off runs of commits 1179842 and 76ced06 under "Figures after extraction"). It is drawn by
-``ondel build`` from the same block as the netlist, and ``make figures`` redraws the picture from
-the GDS. From the bottom up the rows hold the sink group (M5, MB6 and M7 in islands of at most 26
-fingers, over three rows), the beta multiplier with MS4 and MS5, RZ and RB along x in one guard
-ring, the input pair and the PMOS row (mirror, M6, the bias core and MS1 to MS3). Devices of one kind
-side by side share a tap ring, and each matched group has its two dummies at its ends. M1 and M2
-are cut into two-finger units in the order ABBAABBA, so their centroids meet, and the mirror is
-interdigitated.
+The layout is 114.85 um by 110.19 um, 12655 um2 against the 15000 um2 of the area row. The size was
+measured on ``build/sensor_buffer/sensor_buffer.gds`` with KLayout's Python module, and the area is
+the figure of the sign-off run under Figures after extraction. It is drawn by ``ondel build`` from
+the same block as the netlist, and ``make figures`` redraws the picture from the GDS.
+
+The floorplan packs the rows to about a square. From the bottom up, the sink group takes five rows
+(the dummy MDS1, M5's 24 fingers, MB6, and M7 as two islands of 19 fingers), and the beta
+multiplier three more, sharing its first row with MDS2 and its last with MS4 and MS5. Above them
+come RZ and RB along x in one guard ring, the input pair beside the mirror, M6 beside the bias core,
+and MS1 to MS3 at the top. Devices of one kind side by side share a tap ring, and each matched group
+has its two dummies at its ends. M1 and M2 are cut into two-finger units in the order ABBAABBA, so
+their centroids meet, and the mirror is interdigitated.
 
 Every terminal reaches the channel over or under its row by a straight met2 stub, and each net has
 one met1 track in a channel. Nets that reach several channels climb a met2 trunk beside the rows.
-CC sits over the lowest rows, at the end where RZ is, with its bottom plate (out) facing the
-devices below. Putting RZ at the left end of its ring and CC beside it took the wiring on the
-first-stage output from 61.2 to 46.1 fF and on the node between RZ and CC from 62.0 to 59.9 fF,
-and the worst margin at 5 pF from 57.4 to 58.3 degrees. These figures are ``ondel wiring`` on
-``signoff extract`` of the layouts of commits c5eadcc and 1179842, and ``signoff sim`` of the loop
-bench at ss_ll, 27 C and 1.62 V on each.
+CC sits over the lowest rows at the left, the end where RZ is, with its bottom plate (out) facing
+the devices below. On the previous layout, moving RZ to the left end of its ring and CC beside it
+took the wiring on the first-stage output from 61.2 to 46.1 fF and the worst margin at 5 pF from
+57.4 to 58.3 degrees (``ondel wiring`` and ``signoff sim`` on the layouts of commits c5eadcc and
+1179842). That study has not been repeated on this layout.
 
-Magic's extraction of the committed layout gives these wiring capacitances on the nodes that the
-loop is sensitive to, each the sum of its capacitance to ground and to other nets. ``ondel wiring``
-printed them from the netlist of signoff's pex step
-(``build/signoff/sensor_buffer/netlists/sensor_buffer.spice``) in the sign-off run of commit 76ced06
-on a clean clone, whose layout is that of commit 1179842:
+Magic's extraction of this layout gives the wiring capacitances below on the nodes that the loop is
+sensitive to, each the sum of its capacitance to ground and to other nets. They come from
+``signoff extract signoff/sensor_buffer.toml sensor_buffer --to /tmp/ex`` of 2026-12-25 and
+``ondel wiring /tmp/ex/sensor_buffer.spice --nets first,comp,out,mirror,tail`` on its netlist. That
+netlist is the same, byte for byte, as the one that the sign-off run under Figures after extraction
+simulated.
 
 .. list-table::
    :header-rows: 1
 
    * - node
      - wiring
+     - previous layout
      - the sizer's allowance
    * - first (first-stage output)
+     - 43.2 fF
      - 46.1 fF
      - 20 fF
    * - comp (between RZ and CC)
+     - 87.6 fF
      - 59.9 fF
      - none
    * - out
+     - 188.3 fF
      - 224.8 fF
      - none, beside the 1 pF to 5 pF load
    * - mirror
+     - 36.1 fF
      - 39.2 fF
      - none
    * - tail
+     - 73.3 fF
      - 68.7 fF
      - none
 
-The whole buffer holds 1113.9 fF of wiring in 89 capacitors, and the report of the same run gives
-1113.9 fF as ``sensor_buffer.wiring_fF``.
+The whole buffer holds 944.9 fF of wiring in 102 capacitors, against 1113.9 fF in 89 on the previous
+layout. The previous column is ``ondel wiring`` on the netlist of the sign-off run of commit
+76ced06, whose layout is that of commit 1179842.
 
 The buffer is extracted with wiring capacitance only. With wire resistance as well Magic gave
-107,264 resistors, and one loop run at tt had not finished after 11 minutes.
+107,264 resistors on an earlier layout, and one loop run at tt had not finished after 11 minutes.
 
 Figures after extraction
 ------------------------
 
-``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on the layout of commit 1179842 held the
-extracted layout to every row, and the run on a clean clone of commit 76ced06 gave the same figures. The schematic column is the schematic sign-off run above
-(``tests/fixtures/sensor_buffer_schematic_values.csv``).
+The spec group of ``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on commit 1894be4 held
+the extracted layout to every row. The step bench's slew per corner is read from the same run's
+logs. The schematic column is the schematic run above.
 
 .. list-table::
    :header-rows: 1
@@ -365,29 +566,29 @@ extracted layout to every row, and the run on a clean clone of commit 76ced06 ga
      - worst on the schematic
    * - dc_gain
      - at least 60 dB
-     - 72.7 dB
+     - 71.17 dB
      - sf, -40 C, 1.62 V
-     - 73.0 dB
+     - 71.65 dB
    * - ugf, 5 pF
      - at least 10 MHz
-     - 10.74 MHz
+     - 11.25 MHz
      - ss_hh, -40 C, 1.62 V
-     - 11.35 MHz
+     - 11.79 MHz
    * - phase_margin, 5 pF
      - at least 55 degrees
-     - 58.3 degrees
-     - ss_ll, 27 C, 1.62 V
-     - 60.5 degrees
+     - 66.05 degrees
+     - ss_ll, -40 C, 1.62 V
+     - 68.45 degrees
    * - phase_margin_min_load, 1 pF
      - at least 55 degrees
-     - 63.2 degrees
+     - 57.53 degrees
      - ff_hh, 125 C, 1.98 V
-     - 65.4 degrees
+     - 64.28 degrees
    * - supply_current
      - at most 100 uA
-     - 75.1 uA
+     - 74.67 uA
      - ff_ll, 125 C, 1.98 V
-     - 75.4 uA
+     - 74.90 uA
    * - startup
      - at most 20 us
      - 0 us
@@ -395,44 +596,66 @@ extracted layout to every row, and the run on a clean clone of commit 76ced06 ga
      - 0 us
    * - offset_sigma
      - at most 2 mV
-     - 1.61 mV
+     - 1.38 mV
      - tt, 30 samples
-     - 1.69 mV
+     - 1.68 mV
    * - area
      - at most 15000 um2
-     - 11662 um2
+     - 12655 um2
      -
      - no layout
    * - phase_margin_no_load, 0.2 pF (stretch)
      - at least 55 degrees
-     - 56.7 degrees, met
-     - ff_hh
-     - 47.6 degrees, missed
+     - 37.54 degrees, missed at six of seven corners
+     - ff_hh (125 C, 1.62 V)
+     - 33.44 degrees, missed
    * - slew (stretch)
      - at least 5 V/us
-     - 4.02 V/us, missed, and no figure at ss_ll, where the output stays 16.1 mV off
-     - ff_ll
-     - 4.21 V/us
+     - 2.35 V/us, missed, and no figure at ss_ll, where the output stays 23.1 mV off
+     - ff_ll (-40 C, 1.98 V)
+     - not kept
 
-Point by point, extraction costs 1.7 to 3.6 degrees of margin at 5 pF and 0.3 to 8.3 degrees at
-1 pF, and 0.07 to 1.6 MHz of crossover. The wiring on the first-stage output, more than twice the
-sizer's allowance, accounts for a good part of it: taking 15 fF off that node gave 0.9 degrees back
-at ss_ll (the two layouts above). The supply current moves by up to
-1.5 uA either way, which wiring capacitance cannot do. Magic extracts every finger as a transistor
-of its own, and in sign-off's ngspice mode one-finger devices carry a slightly different current
-from the multi-finger instances of the schematic (``ondel:miss:finger_shift``), so the mirror ratios
-move. The 0.2 pF margin moves by up to 10 degrees either way, under both effects. Note that the
-output carries 224.8 fF of its own wiring, which more than doubles the load of that stretch row.
+Every binding row holds. The 1 pF margin has the least room, 2.5 degrees over the row at ff_hh,
+125 C and 1.98 V.
+
+Point by point, extraction costs 2.0 to 4.1 degrees of margin at 5 pF and 2.3 to 9.7 degrees at 1 pF
+(the most at sf, -40 C and 1.98 V), from 1.42 MHz of crossover lost to 0.16 MHz gained, and up to
+0.48 dB of DC gain. At tt, where the supply current does not move, the 1 pF margin still loses 5.7
+to 6.5 degrees, so there the loss comes from the wiring. The output carries 188.3 fF of its own,
+which is close to the whole 0.2 pF of the stretch row's load.
+
+The supply current moves by up to 1.3 uA either way, which wiring capacitance cannot do. Magic
+extracts every finger as a transistor of its own, so the extracted netlist holds one-finger devices
+and carries no finger factor, while the schematic's multi-finger instances in sign-off's ngspice
+mode do. At tt, where the factor is 1, the two agree within 0.02 uA. Away from tt the extracted
+layout draws 0.6 to 1.3 uA more at ff and sf and as much less at ss and fs, so the mirror ratios
+move with the corner.
+
+The crossover loses the most at fs and ss, where the extracted layout draws less current. At ss_hh,
+-40 C and 1.62 V it loses 0.82 MHz, or 6.8%, and the grid's slowest point moves there from ff_hh.
+That is well over the 2.5% extraction reserve, which came from an earlier layout's 2.3% at ff_hh,
+where this layout loses only 0.5%. No run has put the card resistor and the extracted layout
+together. Scaling the card bench's 10.83 MHz at ss_hh by the extracted over the schematic crossover
+there gives about 10.1 MHz, so at that point the reserves are close to used up.
+
+The step bench reads less slew than the sizer predicts. With the flat resistor that sign-off sees,
+the sizer gives 3.99 V/us at ff_ll, -40 C and 1.98 V, where the bench reads 2.35 V/us, and the bench
+reads 35 to 41% under the sizer at the three corner points on the sizer's grid where it prints a
+figure. We have not traced that gap. It does not change the verdict, as the row misses either way.
 
 Prediction against ngspice
 --------------------------
 
-``method.rst`` holds the sizer's predictions of the written design against this sign-off run at
-every corner. With the card's coefficient and the wiring left out, so that both see the same
-circuit, they differ by at most 7.7% of crossover, 0.54 degrees of margin at 5 pF, 1.0 dB of DC gain
-and 5.1% of supply current. At 1 pF the prediction is up to 6.2 degrees low at the ff and sf
-corners, where the kit gives a finger of a wide device less current than the one-finger tables
-(``ondel:miss:finger_shift``).
+``doc/method.rst`` holds the sizer's predictions of the written design against the schematic run
+above at every corner, under "Predictions at every corner". With ngspice's flat resistor and the
+wiring left out, so that both see the same circuit, they differ by at most 0.42 MHz (2.6%) of
+crossover, 0.57 degrees of margin at 5 pF, 2.12 degrees at 1 pF, 1.23 dB of DC gain and 0.33 uA
+(0.8%) of supply current. On the sizing before, whose tables were not yet made in sign-off's ngspice
+mode with the finger factor, the same comparison gave 7.7%, 0.54 degrees, 6.16 degrees, 1.03 dB and
+5.1%. The tables now carry the finger factor, so the 1 pF case that was listed as
+``ondel:miss:finger_shift`` is closed and gone from ``signoff/pending``. The DC gain stays listed as
+``ondel:miss:dc_gain_pair_gds``. It is predicted up to 1.23 dB low at 125 C and 1.62 V and 1.18 dB
+high at sf, -40 C and 1.62 V, where the input pair's V_DS falls between two rows of the tables.
 
 Resistor temperature coefficient
 --------------------------------
@@ -443,79 +666,115 @@ heads keep their coefficient, and they are about 1% of R_Z. On silicon the body 
 card, with tc1 = -2.47e-3/K at the typical corner, so RB is 17% higher at -40 C and 22% lower at
 125 C, and the bias follows it.
 
-``ondel resistor-tc designs/sensor_buffer`` (``make resistor-tc``) runs the loop bench twice at seven
-points at 5 pF: tt at -40, 27 and 125 C, the sizer's slowest point (ss_hh, -40 C, 1.62 V), sign-off's
-own slowest point (ff_hh, -40 C, 1.62 V) and the two points of highest supply current (ff_ll and
-ss_ll at 125 C and 1.98 V). The first run is the block as sign-off sees it. For the second we swap
-the model of XRZ and XRB in a copy of the netlist for a subcircuit of our own, in which the
-characterised heads and body are two linear resistors whose models carry the card's tc1 and tc2
-for that resistor corner, with the kit's end capacitances to the substrate. It leaves out the kit's
-voltage coefficients, which move R_Z by about 0.05% at the block's voltages. R_Z is read from a lone
-copy of RZ at 1 uA in the same deck, and g_m2 is M6's g_m in the same .op. A lone card resistor
-agrees with the sizer's card value within 0.5% at -40 C and 125 C. The full table, from the run of
-2026-12-25 on the committed sizing, is in ``resistor_tc.md``, and these are the figures that the
+``ondel resistor-tc designs/sensor_buffer`` (``make resistor-tc``) runs the loop bench twice at
+nine points at 5 pF. These are tt at -40, 27 and 125 C and 1.8 V, the four corners ss_hh, ff_hh, sf
+and fs at -40 C and 1.62 V, and the two points of highest supply current (ff_ll and ss_ll at 125 C
+and 1.98 V). The first run is the block as sign-off sees it. For the second we swap the model of
+XRZ and XRB in a copy of the netlist for a subcircuit of our own, in which the characterised heads
+and body are two linear resistors whose models carry the card's tc1 and tc2 for that resistor
+corner, with the kit's end capacitances to the substrate. It leaves out the kit's voltage
+coefficients. R_Z is read from a lone copy of RZ at 1 uA in the same deck, and it equals the sizer's
+card value to the printed digit at every point. g_m2 is M6's g_m in the same ``.op``. The full table
+of the run of 2026-12-25 on this sizing is in ``doc/resistor_tc.md``. These are the figures that the
 datasheet must qualify:
 
 .. list-table::
    :header-rows: 1
 
    * - point
-     - figure
-     - sign-off (flat)
-     - card resistor
-     - sizer (card)
+     - crossover, flat (MHz)
+     - crossover, card (MHz)
+     - crossover, predicted with the card (MHz)
+     - supply, flat (uA)
+     - supply, card (uA)
+     - supply, predicted with the card (uA)
    * - tt, -40 C, 1.8 V
-     - supply current
-     - 36.2 uA
-     - 30.9 uA
-     - 31.2 uA
-   * - ss_hh, -40 C, 1.62 V
-     - crossover
-     - 11.68 MHz
-     - 10.24 MHz
-     - 10.10 MHz
-   * - ff_hh, -40 C, 1.62 V
-     - crossover
-     - 11.35 MHz
-     - 9.93 MHz
-     - 10.42 MHz
+     - 14.27
+     - 12.96
+     - 13.01
+     - 36.06
+     - 30.71
+     - 30.92
+   * - tt, 27 C, 1.8 V
+     - 15.57
+     - 15.62
+     - 15.52
+     - 46.32
+     - 46.55
+     - 46.86
    * - tt, 125 C, 1.8 V
-     - supply current
-     - 62.3 uA
-     - 79.9 uA
-     - 80.4 uA
+     - 17.08
+     - 19.31
+     - 19.01
+     - 61.97
+     - 79.57
+     - 79.89
+   * - ss_hh, -40 C, 1.62 V
+     - 12.07
+     - 10.83
+     - 11.03
+     - 30.63
+     - 25.86
+     - 26.06
+   * - ff_hh, -40 C, 1.62 V
+     - 11.79
+     - 10.53
+     - 10.59
+     - 29.82
+     - 25.16
+     - 25.33
+   * - sf, -40 C, 1.62 V
+     - 12.64
+     - 11.39
+     - 11.62
+     - 33.71
+     - 28.66
+     - 28.88
+   * - fs, -40 C, 1.62 V
+     - 14.20
+     - 12.83
+     - 12.91
+     - 36.01
+     - 30.66
+     - 30.88
    * - ff_ll, 125 C, 1.98 V
-     - supply current
-     - 74.1 uA
-     - 93.3 uA
-     - 94.8 uA
+     - 19.80
+     - 22.18
+     - 21.68
+     - 73.81
+     - 92.97
+     - 93.33
    * - ss_ll, 125 C, 1.98 V
-     - supply current
-     - 75.4 uA
-     - 94.9 uA
-     - 94.2 uA
-   * - ss_ll, 125 C, 1.98 V
-     - phase margin
-     - 62.2 degrees
-     - 60.8 degrees
-     - 59.5 degrees
+     - 19.61
+     - 21.89
+     - 21.58
+     - 74.90
+     - 94.30
+     - 94.71
 
 At the hot end sign-off understates the supply current by about a quarter. At ss_ll, 125 C and
-1.98 V the block draws 94.9 uA with the card resistor against the 75.4 uA that sign-off reports,
-which is still under the 100 uA row but leaves little for extraction. The crossover is 3.3 MHz
-higher there and the margin 1.4 degrees lower, with 60.8 degrees left.
+1.98 V the block draws 94.30 uA with the card resistor against the 74.90 uA of the flat one, still
+under the 100 uA row. The crossover is 2.3 MHz higher there and the margin 1.9 degrees lower, with
+68.86 degrees left, the lowest of the nine points.
 
-At the cold end sign-off overstates the crossover by about 1.4 MHz. At ss_hh, -40 C and 1.62 V the
-card resistor gives 10.24 MHz, as the sizer predicted. At ff_hh, -40 C and 1.62 V, which sign-off
-reports at 11.35 MHz, the loop crosses at 9.93 MHz, under the 10 MHz row, where the sizer predicted
-10.42 MHz. The sizer is optimistic there for the reason that makes it pessimistic at 1 pF: away from
-tt a finger of a wide device carries less current than the one-finger tables say. The test that
-holds the card crossover to the row stays in as the expected failure ``ondel:miss:tc_crossover_cold``.
-The supply current at the cold points is about 5 uA lower than sign-off's and the margin about
-0.9 degrees higher, so neither row is at risk there.
+At the cold end sign-off overstates the crossover by 1.2 to 1.4 MHz. The lowest card crossover is
+10.53 MHz at ff_hh, -40 C and 1.62 V, over the 10 MHz row, where the sizing before read 9.93 MHz.
+The test that holds the card crossover to the row (``test_committed_card_crossover_meets_the_limit``
+in ``tests/test_resistor_tc.py``) passed in a pytest run of 2026-12-25, so the expected failure
+``ondel:miss:tc_crossover_cold`` is closed. The supply current at the cold points is about 5 uA
+lower than on the flat resistor and the margin about 1 degree higher, so neither row is at risk
+there.
 
-R_Z*g_m2 does not hold exactly as T/RB suggests. When the card resistor falls by 22% at 125 C, g_m2
-rises by 25% (tt, 1.8 V), short of the 28% that 1/RB would give, because M6 is not deep in weak
-inversion. With the card resistor R_Z*g_m2 goes from 6.28 at -40 C to 5.96 at 125 C, where the flat
-resistor gives 6.03 and 6.33, so the zero drifts the other way from what sign-off shows. Over the
-seven points the card resistor moves the margin by at most 1.4 degrees.
+The sizer's predictions with the card agree with the card bench within 0.8% of supply current at
+all six points away from tt. The crossover is 1.4 to 2.3% apart at four of them (ss_hh and sf at
+-40 C, ff_ll and ss_ll at 125 C), and 0.57% at ff_hh and 0.62% at fs. It is also 1.6% apart at tt,
+125 C, where the finger factor is 1, so the finger factor does not explain the whole gap. The
+crossover's agreement stays listed as ``ondel:miss:crossover_card_agreement``. The acceptance step
+measures this gap at the two slow points and keeps it as reserve, which is where the 2.0% in the
+crossover's 4.5% comes from.
+
+R_Z*g_m2 does not hold exactly as T/RB suggests. When the card resistor falls by 22% from 27 C to
+125 C, g_m2 rises by 22% (tt, 1.8 V), short of the 28% that 1/RB would give, because M6 is not deep
+in weak inversion. With the card resistor R_Z*g_m2 goes from 4.41 at -40 C to 4.06 at 125 C, where
+the flat resistor gives 4.21 and 4.38, so the zero drifts the other way from what sign-off shows.
+Over the nine points the card resistor moves the margin by at most 1.9 degrees.

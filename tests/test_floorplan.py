@@ -240,7 +240,7 @@ def test_pair_without_both_dummies_is_refused():
 
 def test_long_device_is_cut_into_even_islands():
     cut = [fingers for device, fingers in islands(built(COMMITTED), "sink") if device == "M7"]
-    assert sum(cut) == 78
+    assert sum(cut) == tomllib.loads(COMMITTED.read_text())["devices"]["M7"]["nf"]
     assert max(cut) <= MAX_FINGERS
     assert max(cut) - min(cut) <= 1
     assert len(cut) == -(-78 // MAX_FINGERS)

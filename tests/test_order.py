@@ -283,7 +283,7 @@ def test_least_sizing_draws_less_than_the_shipped_one(committed):
 ])
 def test_a_garbled_least_section_is_refused(cut, says, buffer, tables, tmp_path):
     text = SIZING.read_text()
-    start = text.index("[least.exact]")
+    start = text.index("\n[least.exact]")
     head, tail = text[:start], text[start:]
     if cut == "gbw_rad_per_s = ":
         tail = tail.replace("gbw_rad_per_s = ", "gbw_rad_per_s = 'fast' # ", 1)

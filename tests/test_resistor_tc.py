@@ -370,7 +370,7 @@ def test_hot_card_bench_stays_where_the_sizer_predicts(hot):
 def test_hot_prediction_lies_between_the_committed_grid_supplies(tables, buffer):
     """The committed sizing holds 1.62 V and 1.98 V at tt, 125 C, and the 1.8 V prediction must lie between."""
     rows = [row for row in tomllib.loads((DESIGN / "sizing.toml").read_text())["point"]
-            if row["corner"] == "tt" and row["temp_c"] == 125.0]
+            if row["corner"] == "tt" and row["temp_c"] == 125.0 and row["resistor"] == "card"]
     assert len(rows) == 2
     low, high = sorted(row["supply_current_ua"] for row in rows)
     predicted = resistor_tc.predict(resistor_tc.load_design(DESIGN / "sizing.toml"), buffer, tables, HOT)

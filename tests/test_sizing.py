@@ -364,12 +364,7 @@ def test_committed_predictions_are_the_written_ones(predictions, committed):
 def searched(buffer, context, committed) -> dict:
     """One attempt at the committed search targets, predicted and rendered as ondel size writes it."""
     targets = committed["search"]
-    found = search.attempt(context, search.Targets(
-        gbw=2 * math.pi * targets["gbw_mhz"] * 1e6,
-        pm_deg=targets["eq7_phase_margin_deg"],
-        vgs1_max=targets["vgs1_max_v"],
-        slew=targets["slew_nominal_v_per_us"] * 1e6,
-    ))
+    found = search.attempt(context, search._targets(committed, ("search", "exact"), SIZING))
     design = written.devices_from_optimum(found.optimum, buffer, context.nominal, context.lengths, found.targets.gbw)
     points = [loop.predict(design, buffer, context.at(point), point) for point in context.points]
     result = {

@@ -33,7 +33,6 @@ class Targets:
     slew: float | None       # V/s at the nominal point, or no slew constraint
     x_min: float = method.Limits.x_min
     settled: bool = False    # the margin knobs were chosen by the ladder, which leaves the margins where they fall
-    margin_floor: float = 0.0    # deg that the card's margin is held to, raised where the flat resistor's falls short
 
 
 @dataclass
@@ -101,23 +100,14 @@ def search_design(context: Context, optimum: method.Optimum, gbw: float) -> Desi
     return complete(sized, context.nominal, compensation, method.eq2_rz(sized.gm2, sized.c2, compensation), {"gbw": gbw})
 
 
-def attempt(context: Context, targets: Targets, headroom: bool = False, flat: bool = False) -> Attempt:
-    """The method's optimum at targets, as devices, predicted with the card resistor and, if asked,
-    with the flat one as well."""
+def attempt(context: Context, targets: Targets, headroom: bool = False) -> Attempt:
+    """The method's optimum at targets, as devices, predicted with the card resistor and with the flat one."""
     spec = context.spec
     goal = method.Target(gbw=targets.gbw, cl=spec.cload, pm_deg=targets.pm_deg, f=spec.feedback)
     optimum = method.minimise(*context.stages.curves, goal, objective="exact", weights=(2.0, 1.0),
                               limits=_limits(spec, targets), mirror=context.stages.mirror)
     design = search_design(context, optimum, targets.gbw)
-    if flat:
-        return Attempt(targets, optimum, design, predict_both(design, context, headroom))
-    return Attempt(targets, optimum, design, [predict(design, spec, context.at(point), point, headroom=headroom)
-                                              for point in context.points])
-
-
-def with_flat(context: Context, found: Attempt) -> Attempt:
-    flat = [predict(found.design, context.spec, context.at(point), point, card=False) for point in context.points]
-    return replace(found, predictions=[p for p in found.predictions if p.card] + flat)
+    return Attempt(targets, optimum, design, predict_both(design, context, headroom))
 
 
 def predict_both(design: Design, context: Context, headroom: bool = False) -> list[Prediction]:
@@ -230,10 +220,6 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
     else:
         targets = replace(start, slew=slew)
     cold_slow = is_cold_slow(spec)
-    # The card's figures steer the search, and the flat resistor's are checked once they hold; where
-    # the flat margin falls short, the floor that the card's margin is held to rises by the deficit
-    margin_floor = max(floor_pm, targets.margin_floor)
-    targets.margin_floor = margin_floor
     said: list[str] = []
     for _ in range(MAX_SETTLE):
         found = _try(context, targets)
@@ -246,22 +232,9 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
                f"{found.optimum.cost * 1e6:.1f} uA, binds {', '.join(found.optimum.binding)}")
         ugf_ok = floor_ugf <= ugf <= floor_ugf * CROSSOVER_BAND
         tail_ok = tail >= floor_tail and (tail <= floor_tail + TAIL_BAND or not vgs1_bound)
-        margin_ok = margin >= margin_floor and (margin <= margin_floor + MARGIN_BAND or targets.settled)
+        margin_ok = margin >= floor_pm and (margin <= floor_pm + MARGIN_BAND or targets.settled)
         if ugf_ok and tail_ok and margin_ok:
-            both = with_flat(context, found)
-            flat_ugf = both.worst("ugf_mhz")[0]
-            flat_margin = _margin(both)
-            if flat_ugf >= floor_ugf and flat_margin >= floor_pm and both.worst("tail_vds_v", where=cold_slow)[0] >= floor_tail:
-                return both
-            report(f"size: with the flat resistor: crossover {flat_ugf:.2f} MHz, margin {flat_margin:.1f} deg")
-            if flat_ugf < floor_ugf:
-                targets.gbw *= floor_ugf * (1 + (CROSSOVER_BAND - 1) / 2) / flat_ugf
-                continue
-            if flat_margin < floor_pm:
-                margin_floor += floor_pm - flat_margin + MARGIN_BAND / 4
-                targets.margin_floor = margin_floor
-                targets.settled = False
-                margin_ok = False
+            return found
         said = []
         if not ugf_ok:
             said.append(f"crossover {ugf:.2f} MHz against {floor_ugf:.4g} MHz")
@@ -270,8 +243,8 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
             said.append(f"tail V_DS {tail:.3f} V against {floor_tail:g} V")
             targets.vgs1_max = min(start_vgs1, targets.vgs1_max + tail - floor_tail - TAIL_BAND / 2)
         if ugf_ok and tail_ok:
-            said.append(f"phase margin {margin:.1f} degrees against {margin_floor:g}")
-            targets.pm_deg, targets.x_min = _margin_targets(context, targets, margin_floor)
+            said.append(f"phase margin {margin:.1f} degrees against {floor_pm:g}")
+            targets.pm_deg, targets.x_min = _margin_targets(context, targets, floor_pm)
             targets.settled = True
     raise SizingError(f"the search did not settle in {MAX_SETTLE} steps: {'; '.join(said)}")
 

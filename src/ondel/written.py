@@ -373,6 +373,8 @@ def _least(lines: list[str], result: dict, spec: Spec) -> None:
         lines.append(f"attempt = {row.attempt}")
         _entries(lines, "acceptance", {
             "corner": row.point.corner, "temp_c": row.point.temp, "vdd_v": row.point.vdd, "figure": row.figure,
-            "predicted": row.predicted, "bench": row.measured, "bound": row.bound, "gap_pct": row.gap * 100,
-            "met": row.met,
+            "gap_pct": row.gap * 100, "met": row.met,
         })
+        # Every digit, so that ondel size --from writes the same gaps again
+        lines += [f"{key} = {float(value)!r}" for key, value in
+                  (("predicted", row.predicted), ("bench", row.measured), ("bound", row.bound))]
