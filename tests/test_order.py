@@ -178,15 +178,15 @@ def test_a_gap_that_keeps_growing_is_reported_after_three_attempts(buffer, monke
 
 
 def test_crossover_and_supply_that_cannot_both_hold_are_refused_with_both_figures(buffer, monkeypatch):
-    monkeypatch.setattr(search, "settle", fake_settle(buffer, supply=96.0))
+    monkeypatch.setattr(search, "settle", fake_settle(buffer, supply=98.6))
     with pytest.raises(SizingError) as refused:
         search.least_sizing(Context(buffer), lambda line: None, None)
     text = str(refused.value)
-    assert "96.0 uA" in text and "10.25 MHz" in text and "bias" in text
+    assert "98.6 uA" in text and "10.25 MHz" in text and "bias" in text
 
 
 def test_supply_just_under_the_cap_is_sized(buffer, monkeypatch):
-    monkeypatch.setattr(search, "settle", fake_settle(buffer, supply=94.9))
+    monkeypatch.setattr(search, "settle", fake_settle(buffer, supply=98.4))
     least, reserves, rows = search.least_sizing(Context(buffer), lambda line: None, None)
     assert rows == []
 
@@ -214,7 +214,7 @@ def test_stretch_that_the_supply_cannot_pay_for_is_sized_and_missed(buffer, monk
     monkeypatch.setattr(search, "settle", stretch_settle(buffer, slew_per_knob=0.1, supply_per_knob=5.0))
     least = attempt(Reserves.of(buffer), buffer, slew=3.0, light=60.0)
     shipped, _ = search.stretch(Context(buffer), least, Reserves.of(buffer), lambda line: None)
-    assert shipped.worst("supply_current_ua", pick=max)[0] <= 95.0
+    assert shipped.worst("supply_current_ua", pick=max)[0] <= 98.5
     assert search._stretch_missed(buffer, shipped) == ["slew"]
 
 

@@ -90,7 +90,7 @@ def test_constraint_limits_are_the_specification(buffer):
         ("crossover", "min", pytest.approx(10.25)),
         ("phase_margin", "min", pytest.approx(58.0)),
         ("phase_margin_min_load", "min", pytest.approx(58.0)),
-        ("supply_current", "max", pytest.approx(95.0)),
+        ("supply_current", "max", pytest.approx(98.5)),
         ("tail_vds", "min", pytest.approx(0.2)),
         ("dc_gain", "min", pytest.approx(66.0)),
         ("area_input", "min", pytest.approx(64.0)),
@@ -116,10 +116,11 @@ FIGURE_CASES = [
     ("phase_margin_min_load", "ff_hh_hot_high", "phase_margin_deg_min_load", 58.01, True, True),
     ("phase_margin_min_load", "ff_hh_hot_high", "phase_margin_deg_min_load", 58.99, True, True),
     ("phase_margin_min_load", "ff_hh_hot_high", "phase_margin_deg_min_load", 59.01, True, False),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 95.01, False, False),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 94.99, True, True),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 94.06, True, True),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 94.04, True, False),
+    # the row's 100 uA less the specification's 1.5% extraction reserve, binding within 1% of that
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 98.51, False, False),
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 98.49, True, True),
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 97.52, True, True),
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 97.51, True, False),
     ("tail_vds", "ss_ll_cold", "tail_vds_v", 0.1999, False, False),
     ("tail_vds", "ss_ll_cold", "tail_vds_v", 0.2001, True, True),
     ("tail_vds", "ss_ll_cold", "tail_vds_v", 0.2049, True, True),
@@ -556,7 +557,7 @@ def test_supply_row_out_of_reach_is_refused(tmp_path, tables, committed):
     with pytest.raises(SizingError) as caught:
         search.size_block(specification, tables, lengths_of(committed), report=said.append)
     assert str(caught.value).startswith("supply_current and crossover: ")
-    assert "above 10 uA less its reserve (9.5 uA)" in str(caught.value)
+    assert "above 10 uA less its reserve (9.8 uA)" in str(caught.value)
     assert not any("V/us at the nominal point" in line for line in said)
 
 

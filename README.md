@@ -143,7 +143,7 @@ Before any length is tried, `ondel size` bounds Eq. 11's bracket 1 - f*tan(PM)*G
 nominal point. C_1/g_m2 is never below 1/omega_T2, so the bracket is at most 1 - f*tan(PM)*GBW/omega_T2
 with the largest omega_T2 of stage 2 over V_GS2 and the characterised lengths. A specification whose
 GBW reaches omega_T2/(2*pi*f*tan(PM)) is refused with that bracket and the GBW at which it closes, and
-nothing short of it is refused. `make buffer` on this branch printed 1440 MHz for the buffer (pfet_01v8
+nothing short of it is refused. `make sizing` of 2026-12-25 printed 1440 MHz for the buffer (pfet_01v8
 at 0.5 um, 71.6 degrees). The check is sound only because a Miller sizing must meet its crossover and
 margin rows at every point.
 
