@@ -268,14 +268,14 @@ Crossover, 5 pF (MHz)
 ===========  ==================  =========  =========  ============
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ============
-tt           tt 125 C 1.98 V     17.37      17.65      -0.28 (1.6%)
-ss_hh        ss_hh -40 C 1.62 V  12.31      12.07      +0.24 (2.0%)
-ff_ll        ff_ll 125 C 1.98 V  19.41      19.80      -0.39 (2.0%)
-ss_ll        ss_ll -40 C 1.62 V  15.89      15.73      +0.16 (1.0%)
-ff_hh        ff_hh 125 C 1.98 V  15.74      16.16      -0.42 (2.6%)
-sf           sf -40 C 1.62 V     12.91      12.64      +0.27 (2.2%)
-fs           fs 125 C 1.98 V     17.79      18.16      -0.37 (2.0%)
-worst point  ff_hh -40 C 1.62 V  11.85      11.79      +0.06 (0.5%)
+tt           tt 125 C 1.98 V     18.12      18.39      -0.26 (1.4%)
+ss_hh        ss_hh -40 C 1.62 V  12.52      12.22      +0.29 (2.4%)
+ff_ll        ff_ll 125 C 1.98 V  20.67      21.05      -0.37 (1.8%)
+ss_ll        ss_ll -40 C 1.62 V  16.88      16.63      +0.25 (1.5%)
+ff_hh        ff_hh 125 C 1.98 V  16.04      16.45      -0.41 (2.5%)
+sf           sf -40 C 1.62 V     13.43      13.16      +0.27 (2.0%)
+fs           fs 125 C 1.98 V     18.56      18.91      -0.35 (1.8%)
+worst point  ff_hh -40 C 1.62 V  12.03      11.90      +0.13 (1.1%)
 ===========  ==================  =========  =========  ============
 
 Phase margin, 5 pF (deg)
@@ -284,14 +284,14 @@ Phase margin, 5 pF (deg)
 ===========  ==================  =========  =========  ==========
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ==========
-tt           tt -40 C 1.62 V     73.91      74.16      -0.26
-ss_hh        ss_hh 125 C 1.98 V  79.54      79.24      +0.30
-ff_ll        ff_ll -40 C 1.62 V  68.33      68.81      -0.48
-ss_ll        ss_ll 125 C 1.62 V  69.77      70.08      -0.31
-ff_hh        ff_hh -40 C 1.62 V  78.67      79.10      -0.42
-sf           sf -40 C 1.62 V     72.77      72.20      +0.57
-fs           fs 27 C 1.62 V      74.54      74.90      -0.36
-worst point  ss_ll -40 C 1.62 V  68.24      68.45      -0.21
+tt           tt -40 C 1.62 V     69.99      70.30      -0.30
+ss_hh        ss_hh -40 C 1.62 V  75.15      75.46      -0.30
+ff_ll        ff_ll -40 C 1.62 V  63.98      64.54      -0.55
+ss_ll        ss_ll 125 C 1.62 V  65.21      65.51      -0.30
+ff_hh        ff_hh -40 C 1.62 V  75.27      75.77      -0.50
+sf           sf 125 C 1.98 V     72.08      71.66      +0.41
+fs           fs 27 C 1.62 V      70.32      70.79      -0.47
+worst point  ss_ll -40 C 1.62 V  63.86      64.15      -0.29
 ===========  ==================  =========  =========  ==========
 
 Phase margin, 1 pF (deg)
@@ -300,14 +300,14 @@ Phase margin, 1 pF (deg)
 ===========  ==================  =========  =========  ==========
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ==========
-tt           tt -40 C 1.62 V     78.77      79.88      -1.11
-ss_hh        ss_hh -40 C 1.62 V  75.52      77.64      -2.12
-ff_ll        ff_ll 125 C 1.62 V  71.60      72.37      -0.77
-ss_ll        ss_ll -40 C 1.62 V  76.87      78.62      -1.75
-ff_hh        ff_hh 125 C 1.98 V  66.24      65.23      +1.01
-sf           sf 125 C 1.62 V     70.60      71.60      -1.01
-fs           fs -40 C 1.62 V     75.74      76.82      -1.07
-worst point  ss_hh 125 C 1.98 V  64.26      64.28      -0.02
+tt           tt -40 C 1.62 V     84.69      86.09      -1.40
+ss_hh        ss_hh -40 C 1.62 V  82.98      85.74      -2.77
+ff_ll        ff_ll -40 C 1.62 V  83.25      84.50      -1.25
+ss_ll        ss_ll -40 C 1.62 V  79.95      81.92      -1.97
+ff_hh        ff_hh -40 C 1.62 V  87.81      89.58      -1.77
+sf           sf 27 C 1.62 V      80.05      81.45      -1.39
+fs           fs -40 C 1.62 V     80.63      82.55      -1.92
+worst point  ss_hh 125 C 1.98 V  65.20      65.57      -0.37
 ===========  ==================  =========  =========  ==========
 
 DC gain (dB)
@@ -316,14 +316,14 @@ DC gain (dB)
 ===========  ==================  =========  =========  ====================
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ====================
-tt           tt 125 C 1.62 V     74.91      75.97      -1.06 (11.5%), apart
-ss_hh        ss_hh 125 C 1.62 V  75.50      76.43      -0.93 (10.2%), apart
-ff_ll        ff_ll 125 C 1.62 V  74.17      75.40      -1.23 (13.2%), apart
-ss_ll        ss_ll 125 C 1.62 V  74.60      75.84      -1.23 (13.2%), apart
-ff_hh        ff_hh 125 C 1.62 V  75.01      75.92      -0.92 (10.0%), apart
-sf           sf -40 C 1.62 V     72.83      71.65      +1.18 (14.6%), apart
-fs           fs 125 C 1.62 V     75.67      76.36      -0.69 (7.6%)
-worst point  sf -40 C 1.62 V     72.83      71.65      +1.18 (14.6%), apart
+tt           tt 125 C 1.62 V     75.38      76.23      -0.85 (9.3%)
+ss_hh        ss_hh 125 C 1.62 V  75.86      76.61      -0.75 (8.3%)
+ff_ll        ff_ll 125 C 1.62 V  74.78      75.77      -0.98 (10.7%), apart
+ss_ll        ss_ll 125 C 1.62 V  75.27      76.25      -0.98 (10.7%), apart
+ff_hh        ff_hh 125 C 1.62 V  75.30      76.08      -0.78 (8.6%)
+sf           sf 27 C 1.62 V      73.72      74.73      -1.01 (11.0%), apart
+fs           fs 27 C 1.62 V      76.21      76.78      -0.57 (6.4%)
+worst point  sf -40 C 1.62 V     73.17      72.55      +0.62 (7.4%)
 ===========  ==================  =========  =========  ====================
 
 Supply current (uA)
@@ -332,18 +332,18 @@ Supply current (uA)
 ===========  ==================  =========  =========  ============
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ============
-tt           tt -40 C 1.62 V     35.11      34.85      +0.27 (0.8%)
-ss_hh        ss_hh 27 C 1.62 V   39.89      39.58      +0.31 (0.8%)
-ff_ll        ff_ll -40 C 1.62 V  40.91      40.60      +0.31 (0.8%)
-ss_ll        ss_ll -40 C 1.62 V  42.00      41.67      +0.33 (0.8%)
-ff_hh        ff_hh 27 C 1.62 V   39.01      38.73      +0.27 (0.7%)
-sf           sf -40 C 1.62 V     33.98      33.71      +0.26 (0.8%)
-fs           fs -40 C 1.62 V     36.28      36.01      +0.28 (0.8%)
-worst point  ss_ll 125 C 1.98 V  75.17      74.90      +0.27 (0.4%)
+tt           tt -40 C 1.62 V     36.40      36.11      +0.29 (0.8%)
+ss_hh        ss_hh 27 C 1.62 V   41.41      41.07      +0.34 (0.8%)
+ff_ll        ff_ll -40 C 1.62 V  42.33      42.01      +0.33 (0.8%)
+ss_ll        ss_ll -40 C 1.62 V  43.57      43.21      +0.36 (0.8%)
+ff_hh        ff_hh 27 C 1.62 V   40.42      40.13      +0.30 (0.7%)
+sf           sf -40 C 1.62 V     35.15      34.87      +0.28 (0.8%)
+fs           fs -40 C 1.62 V     37.67      37.38      +0.30 (0.8%)
+worst point  ss_ll 125 C 1.98 V  77.99      77.72      +0.27 (0.3%)
 ===========  ==================  =========  =========  ============
 
-Over all 42 points the largest differences are 0.42 MHz (2.6%) of crossover, 0.57 degrees of margin
-at 5 pF, 2.12 degrees at 1 pF, 1.23 dB of DC gain and 0.33 uA (0.8%) of supply current. Before the
+Over all 42 points the largest differences are 0.41 MHz (2.5%) of crossover, 0.55 degrees of margin
+at 5 pF, 2.77 degrees at 1 pF, 1.01 dB of DC gain and 0.36 uA (0.8%) of supply current. Before the
 tables were made in sign-off's ngspice mode and the device model took the finger factor, the same
 comparison on the sizing of that time gave 7.7%, 0.54 degrees, 6.16 degrees, 1.03 dB and 5.1%.
 
@@ -370,13 +370,14 @@ transistor a different current from a lone finger away from tt, for example 2.9%
 fingers of M7 at sf and 27 C (``tests/cases/finger_shift.spice``, run by
 ``tests/test_operating.py``), and the tables then held one finger only, so the mirror ratios came
 out a few percent off. The device model now takes the finger factor, and the largest 1 pF
-difference is the 2.12 degrees above.
+difference is the 2.77 degrees above.
 
-One case stays listed. The DC gain is predicted 0.9 to 1.23 dB low at 125 C and 1.62 V at five
-corners and 1.18 dB high at sf, -40 C, 1.62 V (``ondel:miss:dc_gain_pair_gds``). At 1.62 V the input
-pair's V_DS falls between the 0.15 and 0.25 V rows of the tables, and on the sizing before this one
-an ``.op`` of the loop bench put its g_ds 11% under the interpolated value at sf, 27 C. We have not
-repeated that ``.op`` on this sizing. The worst DC gain is still 11.6 dB above the row.
+One case stays listed. The DC gain is predicted 0.57 to 1.01 dB low at 1.62 V at every corner's
+farthest point, three of them more than 10% of the gain apart (``ondel:miss:dc_gain_pair_gds``). At
+1.62 V the input pair's V_DS falls between the 0.15 and 0.25 V rows of the tables, and on the sizing
+before this one an ``.op`` of the loop bench put its g_ds 11% under the interpolated value at sf,
+27 C. We have not repeated that ``.op`` on this sizing. The worst DC gain is still 12.5 dB above
+the row.
 
 Poles and zeros against ngspice
 -------------------------------

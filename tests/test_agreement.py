@@ -92,7 +92,7 @@ def test_the_table_names_each_corner_and_the_worst_point():
 RUN = Path(__file__).parent / "fixtures" / "sensor_buffer_schematic_values.csv"
 MISSES = {
     "dc_gain": "ondel:miss:dc_gain_pair_gds: at 1.62 V the input pair's V_DS falls between the 0.15 V and 0.25 V rows, "
-               "and the DC gain is predicted up to 1.23 dB low at 125 C and 1.18 dB high at sf, -40 C",
+               "and the DC gain is predicted up to 1.01 dB low (sf, 27 C; ff_ll and ss_ll at 125 C)",
 }
 
 

@@ -402,9 +402,9 @@ NON_TT = [point.name for point in resistor_tc.POINTS if point.corner != "tt"]
 
 @pytest.mark.parametrize("figure", [
     pytest.param("ugf_mhz", marks=pytest.mark.xfail(strict=True, reason=(
-        "ondel:miss:crossover_card_agreement: the card bench reads the crossover 1.4 to 2.3% away from the "
-        "prediction at ss_hh and sf (-40 C) and at ff_ll and ss_ll (125 C), and 1.6% at tt, 125 C, where the "
-        "finger factor is 1"))),
+        "ondel:miss:crossover_card_agreement: the card bench reads the crossover 1.0 to 2.3% away from the "
+        "prediction at all six points away from tt, low when cold and high when hot, and 1.4% high at tt, 125 C, "
+        "where the finger factor is 1"))),
     "supply_current_ua",
 ])
 def test_committed_prediction_agrees_with_the_card_bench_away_from_tt(committed, figure):

@@ -6,13 +6,13 @@ XM2 first inp tail vss sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=8 ad=4.56 as=5.7 
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=25.02 L=1 nf=6 ad=3.5653 as=4.7538 pd=26.73 ps=35.64
 XM4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 W=25.02 L=1 nf=6 ad=3.5653 as=4.7538 pd=26.73 ps=35.64
 XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=120 L=4 nf=24 ad=17.1 as=18.525 pd=126.84 ps=137.41
-XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 W=24.525 L=0.5 nf=5 ad=4.1938 as=4.1938 pd=31.14 ps=31.14
-XM7 out nbias vss vss sky130_fd_pr__nfet_01v8 W=190 L=4 nf=38 ad=27.075 as=28.5 pd=200.83 ps=211.4
-XCC comp out sky130_fd_pr__cap_mim_m3_1 W=28.595 L=28.595
-XRZ first comp vss sky130_fd_pr__res_xhigh_po_1p41 L=8.26
+XM6 out first vdd vdd sky130_fd_pr__pfet_01v8 W=37 L=0.5 nf=8 ad=5.2725 as=6.5906 pd=39.28 ps=49.1
+XM7 out nbias vss vss sky130_fd_pr__nfet_01v8 W=295 L=4 nf=59 ad=42.75 as=42.75 pd=317.1 ps=317.1
+XCC comp out sky130_fd_pr__cap_mim_m3_1 W=25.21 L=25.21
+XRZ first comp vss sky130_fd_pr__res_xhigh_po_1p41 L=7.89
 XMB1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.7 as=7.125 pd=42.28 ps=52.85
 XMB2 pbias ncore nsrc vss sky130_fd_pr__nfet_01v8 W=320 L=2 nf=64 ad=45.6 as=47.025 pd=338.24 ps=348.81
-XRB nsrc vss vss sky130_fd_pr__res_xhigh_po_1p41 L=65.41
+XRB nsrc vss vss sky130_fd_pr__res_xhigh_po_1p41 L=83.475
 XMB3 ncore pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=1.425 as=2.85 pd=10.57 ps=21.14
 XMB4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=1.425 as=2.85 pd=10.57 ps=21.14
 XMB5 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=2 ad=1.425 as=2.85 pd=10.57 ps=21.14
