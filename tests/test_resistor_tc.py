@@ -420,3 +420,51 @@ def test_agreement_check_finds_the_point_apart_in_either_order(order):
     names = list(rows)[::order]
     apart = [name for name in names if abs(rows[name][1] / rows[name][0] - 1) > AGREEMENT]
     assert apart == ["ff_hh -40 C 1.62 V"]
+
+
+# The extracted layout on the card resistor, the closest we get to silicon
+
+EXTRACTED_NAMES = (
+    (re.compile(r"^X\S+(?= comp first \S+ sky130_fd_pr__res_xhigh_po_)", re.IGNORECASE), "XRZ"),
+    (re.compile(r"^X\S+(?= \S+ nsrc \S+ sky130_fd_pr__res_xhigh_po_)", re.IGNORECASE), "XRB"),
+    (re.compile(r"^X\S+(?= out first vdd vdd sky130_fd_pr__pfet_01v8 )", re.IGNORECASE), "XM6"),
+)
+
+
+def name_extracted(text: str) -> str:
+    """The extracted netlist with RZ, RB and one finger of M6 under the names the card bench swaps and reads."""
+    lines = text.splitlines()
+    for pattern, name in EXTRACTED_NAMES:
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        assert found, f"no instance for {name} in the extracted netlist"
+        lines[found[0]] = pattern.sub(name, lines[found[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_names_are_found_by_their_nets():
+    text = ("X7 out first vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5\n"
+            "X52 comp first vss sky130_fd_pr__res_xhigh_po_1p41 l=7.89\n"
+            "X91 vss nsrc vss sky130_fd_pr__res_xhigh_po_1p41 l=83.475\n")
+    named = name_extracted(text)
+    assert "XRZ comp first vss" in named and "XRB vss nsrc vss" in named and "XM6 out first vdd vdd" in named
+    with pytest.raises(AssertionError, match="no instance for XRB"):
+        name_extracted(text.replace(" nsrc ", " other "))
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:extracted_card_crossover: the extracted layout on the card resistor "
+                   "crosses at 9.995 MHz at ss_hh, -40 C, 1.62 V, because extraction costs 6.8% of crossover there and "
+                   "the reserve holds the 2.5% measured at ff_hh")
+def test_extracted_layout_on_the_card_resistor_crosses_above_the_row(tmp_path, tables, buffer):
+    import shutil
+    import subprocess
+
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH, so the layout cannot be extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/sensor_buffer.toml", "sensor_buffer", "--to", str(tmp_path / "pex")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    named = tmp_path / "sensor_buffer_named.spice"
+    named.write_text(name_extracted((tmp_path / "pex" / "sensor_buffer.spice").read_text()))
+    cold = [loop.Point("ss_hh", "ss", "high", -40.0, 1.62), loop.Point("ff_hh", "ff", "high", -40.0, 1.62)]
+    runs = resistor_tc.card_runs(named, "sensor_buffer", tables, tmp_path / "card", cold, say=lambda line: None)
+    assert min(runs[point]["ugf_mhz"] for point in cold) >= buffer.limits.ugf_hz / 1e6
