@@ -269,10 +269,11 @@ review of the sizer's order of work. The last column names our runs, all of 2026
        model takes F(nf) per type, corner and temperature at each device's own V_GS and V_DS.
        Every mirror then scales by F(nf_out)/F(nf_diode) and the beta multiplier's K by
        F(64)/F(8), at the finger counts of each candidate.
-     - ``tests/test_operating.py`` holds ngspice's current of M7's 78 fingers against the
-       one-finger table times F(78) within 0.5%, at sf and 27 C (F = 0.971) and at ss and -40 C
-       (F above 1). In the acceptance of ``make sizing`` the card bench read the crossover at
-       ff_hh, -40 C, 1.62 V 0.57% under the prediction, where the sizing before this change was
+     - ``tests/test_operating.py`` holds ngspice's current of a 78-finger device of M7's kind
+       against the one-finger table times F(78) within 0.5%, at sf and 27 C (F = 0.971) and at
+       ss and -40 C (F above 1), and it passed in a pytest run of 2026-12-25. In the accepted
+       attempt of ``ondel size`` the card bench read the crossover at ff_hh, -40 C, 1.62 V 1.0%
+       under the prediction (10.52 against 10.63 MHz), where the sizing before this change was
        read 4.9% under it.
    * - U2
      - A factor per corner misses the temperature and the sign of the error. The card bench read
@@ -284,9 +285,12 @@ review of the sizer's order of work. The last column names our runs, all of 2026
        tt.
      - The resistor bench now runs six points away from tt (ss_hh, ff_hh, sf and fs at -40 C and
        1.62 V, ff_ll and ss_ll at 125 C and 1.98 V), and ``tests/test_resistor_tc.py`` holds the
-       crossover and the supply current there within 1% of the prediction. ``resistor_tc.md``
-       gives the figures of the committed sizing, and the one that stays apart is listed in
-       ``signoff/pending`` with its figure.
+       crossover and the supply current there within 1% of the prediction. On the shipped sizing
+       (``doc/resistor_tc.md``, 2026-12-25) the supply current agrees within 0.8% at all six
+       points. The crossover is 1.0 to 2.3% apart at all six, the bench lower when cold and
+       higher when hot, and 1.4% at tt, 125 C, where the finger factor is 1. That case is an
+       expected failure, listed in ``signoff/pending`` as
+       ``ondel:miss:crossover_card_agreement``.
    * - U3
      - The order alone does not close the 9.93 MHz. Above the doublet the loop crosses at
        g_m1(g_m2*R_Z - 1)/C_L = g_m1/C_C by Eq. 2, so the slew bought with I_2 took nothing from
@@ -297,12 +301,18 @@ review of the sizer's order of work. The last column names our runs, all of 2026
        measures, and the card bench at the two cold points is the step's acceptance.
      - ``ondel size`` runs the card bench at ss_hh and ff_hh, -40 C, 1.62 V and at ff_ll and
        ss_ll, 125 C, 1.98 V, and writes every run in ``[[acceptance]]`` of ``sizing.toml``. The
-       first attempt read the crossover 2.0% under the prediction at ss_hh, so the reserve became
-       4.5%, and the second attempt was accepted at 10.83 and 10.53 MHz. The least sizing draws
-       94.7 uA predicted at ss_ll, 125 C, 1.98 V, more than the 85 to 89 uA that the review
-       expected, because it must also hold the 1 pF margin with the flat resistor, which the
-       search did not check before (53.3 degrees at ss_hh, 125 C, 1.98 V on the way). Nothing is
-       left for the stretch rows. ``tests/test_order.py`` holds the order on stand-ins of the
+       first attempt read 10.13 MHz at ff_hh, under the 10.25 MHz bound, and the crossover 2.24%
+       under the prediction at ss_hh, so the reserve became 2.5% for extraction plus 2.3%. The
+       second attempt was accepted at 10.85 and 10.52 MHz. The supply reserve is the 1.5% that
+       extraction was measured to move the supply current, and the bench read the supply 0.35 to
+       0.43% under the prediction, so it gained nothing. The least sizing draws 96.55 uA
+       predicted at ss_ll, 125 C, 1.98 V, more than the 85 to 89 uA that the review expected,
+       because the search now holds the 1 pF margin with the flat resistor as well as with the
+       card's, which the sizer before this change did not check, and that floor binds (58.94 degrees at ss_hh, 125 C, 1.98 V, from
+       the least sizing written again by ``ondel size --from ... --least``). The
+       stretch step spent the 1.95 uA left under the 98.5 uA cap on slew. The shipped sizing
+       draws 98.26 uA there, with 2.83 V/us of slew against the least sizing's 2.75 V/us,
+       both short of 5 V/us. ``tests/test_order.py`` holds the order on stand-ins of the
        search.
    * - U4
      - With f below 1 the method sizes to f*tan(PM), but the loop held and measured was unity
@@ -311,5 +321,5 @@ review of the sizer's order of work. The last column names our runs, all of 2026
      - The loop model and a loop bench of ours (``benches/loop_feedback.spice``) take the
        feedback factor through an ideal divider.
      - ``tests/test_any_spec.py`` sizes ``tests/cases/spec_half_feedback.toml`` (f = 0.5) and
-       measures it on the feedback bench at tt: 7.855 MHz and 69.34 degrees against 7.939 MHz and
-       69.07 degrees predicted.
+       measures it on the feedback bench at tt: 7.760 MHz and 72.66 degrees against 7.825 MHz and
+       72.37 degrees predicted (``pytest tests/test_any_spec.py -k half`` of 2026-12-25).

@@ -230,11 +230,12 @@ def test_unity_feedback_gives_the_committed_predictions(tables):
     buffer = spec.load(SPEC)
     design = written.load_design(SIZING)
     stored = tomllib.loads(SIZING.read_text())["point"]
-    assert len(stored) == 42
+    assert len(stored) == 84
     for row in stored:
         process, passives = buffer.signoff_corners[row["corner"]]
         point = loop.Point(row["corner"], process, passives, row["temp_c"], row["vdd_v"])
-        found = loop.predict(design, buffer, Tables(tables, process, passives, point.temp), point)
+        found = loop.predict(design, buffer, Tables(tables, process, passives, point.temp), point,
+                             card=row["resistor"] == "card")
         for figure, value in found.figures.items():
             assert size._toml_value(value) == size._toml_value(row[figure]), (point.name, figure)
 

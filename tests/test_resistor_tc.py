@@ -452,7 +452,7 @@ def test_extracted_names_are_found_by_their_nets():
 
 
 @pytest.mark.xfail(strict=True, reason="ondel:miss:extracted_card_crossover: the extracted layout on the card resistor "
-                   "crosses at 9.995 MHz at ss_hh, -40 C, 1.62 V, because extraction costs 6.8% of crossover there and "
+                   "crosses at 9.995 MHz at ss_hh, -40 C, 1.62 V, because extraction costs 7.6% of crossover there and "
                    "the reserve holds the 2.5% measured at ff_hh")
 def test_extracted_layout_on_the_card_resistor_crosses_above_the_row(tmp_path, tables, buffer):
     import shutil

@@ -522,7 +522,7 @@ def test_committed_design_and_bias_values():
     loaded = load(COMMITTED)
     design, bias = loaded.design, loaded.bias
     assert (design.mirror_length_um, design.min_input_area_um2, design.min_mirror_area_um2) == (1.0, 64.0, 25.0)
-    assert (design.phase_margin_worst_deg, design.wiring_ff, design.supply_reserve_pct) == (58.0, 20.0, 5.0)
+    assert (design.phase_margin_worst_deg, design.wiring_ff, design.supply_reserve_pct) == (58.0, 20.0, 1.5)
     assert (design.step_v, design.finger_max_um, design.resistor_width_um) == (0.5, 5.0, 1.41)
     assert (bias.nfet, bias.pfet, bias.ratio, bias.beta_k) == ("nfet_01v8", "pfet_01v8", 24.0, 8)
     assert all(type(getattr(bias, key)) is int for key, kind in NEW_KEYS["bias"].items() if kind == "count")

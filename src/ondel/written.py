@@ -60,12 +60,14 @@ class Design:
     notes: dict[str, float] = field(default_factory=dict)
 
 
+# Sizes are rounded to 6 decimals after the grid step, so that 1578 steps are 7.89 um and not 7.890000000000001,
+# which a written sizing could not hold exactly
 def _grid_up(value: float) -> float:
-    return math.ceil(value / GRID - 1e-9) * GRID
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 6)
 
 
 def _grid_round(value: float) -> float:
-    return max(GRID, round(value / GRID) * GRID)
+    return max(GRID, round(round(value / GRID) * GRID, 6))
 
 
 def _fingers(width: float, finger_max: float, even: bool) -> tuple[float, int]:
