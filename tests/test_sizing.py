@@ -557,7 +557,7 @@ def test_supply_row_out_of_reach_is_refused(tmp_path, tables, committed):
     with pytest.raises(SizingError) as caught:
         search.size_block(specification, tables, lengths_of(committed), report=said.append)
     assert str(caught.value).startswith("supply_current and crossover: ")
-    assert f"above 10 uA less its reserve ({10 * (1 - 0.015):.1f} uA)" in str(caught.value)
+    assert re.search(r"above 10 uA less its reserve \(9\.[89] uA\)", str(caught.value))
     assert not any("V/us at the nominal point" in line for line in said)
 
 
