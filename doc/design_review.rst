@@ -242,3 +242,84 @@ from "Design review of the plan", its review of the load range and slew rate.
        hold on stand-ins that clip and stick. The sizer lists the 21 grid points at 1.62 V as
        blocked at one step extreme or both. At ss_ll the step bench prints no slew on the
        schematic, and a test holds the headroom case at ss, -40 C, 1.62 V.
+
+Fourth review
+-------------
+
+A fourth review took the sizer's order of work once the layout was signed off, with the resistor
+temperature-coefficient bench of the sizing of that time and short ngspice runs of the kit's
+multi-finger devices. Its figures are the reviewer's own, from "Design review of the plan", its
+review of the sizer's order of work. The last column names our runs, all of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - MB6 (one finger) is copied by M5 (24 fingers) and M7 (78), and MB2 (64) works against MB1
+       (8). One finger factor for a whole group moves only V_GS, so the prediction at ff_hh,
+       -40 C, 1.62 V stays at 10.42 MHz against 9.93 MHz on the card bench.
+     - high
+     - The tables hold the current of 2 and of 64 fingers over as many lone ones, and the device
+       model takes F(nf) per type, corner and temperature at each device's own V_GS and V_DS.
+       Every mirror then scales by F(nf_out)/F(nf_diode) and the beta multiplier's K by
+       F(64)/F(8), at the finger counts of each candidate.
+     - ``tests/test_operating.py`` holds ngspice's current of a 78-finger device of M7's kind
+       against the one-finger table times F(78) within 0.5%, at sf and 27 C (F = 0.971) and at
+       ss and -40 C (F above 1), and it passed in a pytest run of 2026-12-25. In the accepted
+       attempt of ``ondel size`` the card bench read the crossover at ff_hh, -40 C, 1.62 V 1.0%
+       under the prediction (10.52 against 10.63 MHz), where the sizing before this change was
+       read 4.9% under it.
+   * - U2
+     - A factor per corner misses the temperature and the sign of the error. The card bench read
+       the supply current 1.9% under the prediction at ff_hh, -40 C and 2.3% over it at ss_hh,
+       -40 C.
+     - high
+     - F carries its sign for each corner, type and temperature, and is accepted only where
+       prediction and card bench agree within 1% at the points of the resistor bench away from
+       tt.
+     - The resistor bench now runs six points away from tt (ss_hh, ff_hh, sf and fs at -40 C and
+       1.62 V, ff_ll and ss_ll at 125 C and 1.98 V), and ``tests/test_resistor_tc.py`` holds the
+       crossover and the supply current there within 1% of the prediction. On the shipped sizing
+       (``doc/resistor_tc.md``, 2026-12-25) the supply current agrees within 0.8% at all six
+       points. The crossover is 1.0 to 2.3% apart at all six, the bench lower when cold and
+       higher when hot, and 1.4% at tt, 125 C, where the finger factor is 1. That case is an
+       expected failure, listed in ``signoff/pending`` as
+       ``ondel:miss:crossover_card_agreement``.
+   * - U3
+     - The order alone does not close the 9.93 MHz. Above the doublet the loop crosses at
+       g_m1(g_m2*R_Z - 1)/C_L = g_m1/C_C by Eq. 2, so the slew bought with I_2 took nothing from
+       it.
+     - high
+     - The least sizing keeps a reserve on the crossover at the slowest point and on the supply at
+       the hottest: extraction from the specification plus the worst gap that the card bench
+       measures, and the card bench at the two cold points is the step's acceptance.
+     - ``ondel size`` runs the card bench at ss_hh and ff_hh, -40 C, 1.62 V and at ff_ll and
+       ss_ll, 125 C, 1.98 V, and writes every run in ``[[acceptance]]`` of ``sizing.toml``. The
+       first attempt read 10.13 MHz at ff_hh, under the 10.25 MHz bound, and the crossover 2.24%
+       under the prediction at ss_hh, so the reserve became 2.5% for extraction plus 2.3%. The
+       second attempt was accepted at 10.85 and 10.52 MHz. The supply reserve is the 1.5% that
+       extraction was measured to move the supply current, and the bench read the supply 0.35 to
+       0.43% under the prediction, so it gained nothing. The least sizing draws 96.55 uA
+       predicted at ss_ll, 125 C, 1.98 V, more than the 85 to 89 uA that the review expected,
+       because the search now holds the 1 pF margin with the flat resistor as well as with the
+       card's, which the sizer before this change did not check, and that floor binds (58.94 degrees at ss_hh, 125 C, 1.98 V, from
+       the least sizing written again by ``ondel size --from ... --least``). The
+       stretch step spent the 1.95 uA left under the 98.5 uA cap on slew. The shipped sizing
+       draws 98.26 uA there, with 2.83 V/us of slew against the least sizing's 2.75 V/us,
+       both short of 5 V/us. ``tests/test_order.py`` holds the order on stand-ins of the
+       search.
+   * - U4
+     - With f below 1 the method sizes to f*tan(PM), but the loop held and measured was unity
+       gain. f = 0.5 and 55 degrees put p3 at 0.71 GBW, about 35 degrees in unity gain.
+     - high
+     - The loop model and a loop bench of ours (``benches/loop_feedback.spice``) take the
+       feedback factor through an ideal divider.
+     - ``tests/test_any_spec.py`` sizes ``tests/cases/spec_half_feedback.toml`` (f = 0.5) and
+       measures it on the feedback bench at tt: 7.760 MHz and 72.66 degrees against 7.825 MHz and
+       72.37 degrees predicted (``pytest tests/test_any_spec.py -k half`` of 2026-12-25).

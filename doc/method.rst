@@ -252,8 +252,10 @@ furthest apart, and the last line gives the grid's worst point for the row. A co
 apart where the two differ by more than 3 degrees of margin or 10% of the other figures (for the
 DC gain, 10% of the gain itself, 0.83 dB).
 
-The run is ``signoff run signoff/sensor_buffer.toml`` of 2026-12-25 on the committed sizing, whose
-``values.csv`` is kept as ``tests/fixtures/sensor_buffer_schematic_values.csv``. The tables were
+Now that the buffer has a layout, sign-off holds its rows after extraction, so the schematic run is
+``signoff run build/schematic_run.toml --only spec`` of 2026-12-25 on the committed sizing, where
+``build/schematic_run.toml`` is a copy of ``signoff/sensor_buffer.toml`` whose sensor_buffer cell
+names no layout. Its ``values.csv`` is kept as ``tests/fixtures/sensor_buffer_schematic_values.csv``. The tables were
 written by ``ondel agreement specs/sensor_buffer.toml --values
 tests/fixtures/sensor_buffer_schematic_values.csv``, and ``tests/test_agreement.py`` holds every
 figure to the same limits on the same run.
@@ -266,14 +268,14 @@ Crossover, 5 pF (MHz)
 ===========  ==================  =========  =========  ============
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ============
-tt           tt -40 C 1.62 V     13.79      13.48      +0.31 (2.3%)
-ss_hh        ss_hh 125 C 1.98 V  15.37      15.89      -0.52 (3.3%)
-ff_ll        ff_ll -40 C 1.62 V  16.62      15.93      +0.69 (4.3%)
-ss_ll        ss_ll 125 C 1.98 V  20.22      20.76      -0.54 (2.6%)
-ff_hh        ff_hh -40 C 1.62 V  12.00      11.35      +0.65 (5.7%)
-sf           sf -40 C 1.62 V     13.73      12.76      +0.98 (7.7%)
-fs           fs 125 C 1.98 V     17.60      18.46      -0.86 (4.6%)
-worst point  ff_hh -40 C 1.62 V  12.00      11.35      +0.65 (5.7%)
+tt           tt 125 C 1.98 V     18.12      18.39      -0.26 (1.4%)
+ss_hh        ss_hh -40 C 1.62 V  12.52      12.22      +0.29 (2.4%)
+ff_ll        ff_ll 125 C 1.98 V  20.67      21.05      -0.37 (1.8%)
+ss_ll        ss_ll -40 C 1.62 V  16.88      16.63      +0.25 (1.5%)
+ff_hh        ff_hh 125 C 1.98 V  16.04      16.45      -0.41 (2.5%)
+sf           sf -40 C 1.62 V     13.43      13.16      +0.27 (2.0%)
+fs           fs 125 C 1.98 V     18.56      18.91      -0.35 (1.8%)
+worst point  ff_hh -40 C 1.62 V  12.03      11.90      +0.13 (1.1%)
 ===========  ==================  =========  =========  ============
 
 Phase margin, 5 pF (deg)
@@ -282,31 +284,31 @@ Phase margin, 5 pF (deg)
 ===========  ==================  =========  =========  ==========
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ==========
-tt           tt -40 C 1.62 V     66.57      66.93      -0.35
-ss_hh        ss_hh -40 C 1.62 V  71.85      72.38      -0.53
-ff_ll        ff_ll 125 C 1.62 V  62.01      62.39      -0.38
-ss_ll        ss_ll -40 C 1.62 V  60.02      60.54      -0.52
-ff_hh        ff_hh -40 C 1.62 V  72.35      72.72      -0.37
-sf           sf 27 C 1.62 V      66.01      66.32      -0.30
-fs           fs -40 C 1.62 V     66.92      67.46      -0.54
-worst point  ss_ll -40 C 1.62 V  60.02      60.54      -0.52
+tt           tt -40 C 1.62 V     69.99      70.30      -0.30
+ss_hh        ss_hh -40 C 1.62 V  75.15      75.46      -0.30
+ff_ll        ff_ll -40 C 1.62 V  63.98      64.54      -0.55
+ss_ll        ss_ll 125 C 1.62 V  65.21      65.51      -0.30
+ff_hh        ff_hh -40 C 1.62 V  75.27      75.77      -0.50
+sf           sf 125 C 1.98 V     72.08      71.66      +0.41
+fs           fs 27 C 1.62 V      70.32      70.79      -0.47
+worst point  ss_ll -40 C 1.62 V  63.86      64.15      -0.29
 ===========  ==================  =========  =========  ==========
 
 Phase margin, 1 pF (deg)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-===========  ==================  =========  =========  ============
+===========  ==================  =========  =========  ==========
 Corner       Where               Predicted  Simulated  Difference
-===========  ==================  =========  =========  ============
-tt           tt 27 C 1.62 V      78.32      80.48      -2.17
-ss_hh        ss_hh 27 C 1.98 V   75.25      73.91      +1.34
-ff_ll        ff_ll -40 C 1.98 V  78.63      82.02      -3.39, apart
-ss_ll        ss_ll -40 C 1.62 V  81.12      81.87      -0.75
-ff_hh        ff_hh -40 C 1.98 V  82.60      88.04      -5.44, apart
-sf           sf -40 C 1.98 V     81.29      87.46      -6.16, apart
-fs           fs -40 C 1.98 V     82.27      79.90      +2.38
-worst point  fs 125 C 1.98 V     67.60      65.36      +2.24
-===========  ==================  =========  =========  ============
+===========  ==================  =========  =========  ==========
+tt           tt -40 C 1.62 V     84.69      86.09      -1.40
+ss_hh        ss_hh -40 C 1.62 V  82.98      85.74      -2.77
+ff_ll        ff_ll -40 C 1.62 V  83.25      84.50      -1.25
+ss_ll        ss_ll -40 C 1.62 V  79.95      81.92      -1.97
+ff_hh        ff_hh -40 C 1.62 V  87.81      89.58      -1.77
+sf           sf 27 C 1.62 V      80.05      81.45      -1.39
+fs           fs -40 C 1.62 V     80.63      82.55      -1.92
+worst point  ss_hh 125 C 1.98 V  65.20      65.57      -0.37
+===========  ==================  =========  =========  ==========
 
 DC gain (dB)
 ~~~~~~~~~~~~
@@ -314,14 +316,14 @@ DC gain (dB)
 ===========  ==================  =========  =========  ====================
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ====================
-tt           tt 125 C 1.62 V     75.63      76.36      -0.73 (8.1%)
-ss_hh        ss_hh 125 C 1.62 V  76.05      76.70      -0.65 (7.2%)
-ff_ll        ff_ll 125 C 1.62 V  75.15      75.97      -0.82 (9.0%)
-ss_ll        ss_ll 125 C 1.62 V  75.67      76.50      -0.82 (9.0%)
-ff_hh        ff_hh 125 C 1.62 V  75.44      76.14      -0.70 (7.7%)
-sf           sf 27 C 1.62 V      74.03      75.06      -1.03 (11.2%), apart
-fs           fs 27 C 1.62 V      76.35      76.78      -0.43 (4.8%)
-worst point  sf -40 C 1.62 V     73.25      73.03      +0.22 (2.6%)
+tt           tt 125 C 1.62 V     75.38      76.23      -0.85 (9.3%)
+ss_hh        ss_hh 125 C 1.62 V  75.86      76.61      -0.75 (8.3%)
+ff_ll        ff_ll 125 C 1.62 V  74.78      75.77      -0.98 (10.7%), apart
+ss_ll        ss_ll 125 C 1.62 V  75.27      76.25      -0.98 (10.7%), apart
+ff_hh        ff_hh 125 C 1.62 V  75.30      76.08      -0.78 (8.6%)
+sf           sf 27 C 1.62 V      73.72      74.73      -1.01 (11.0%), apart
+fs           fs 27 C 1.62 V      76.21      76.78      -0.57 (6.4%)
+worst point  sf -40 C 1.62 V     73.17      72.55      +0.62 (7.4%)
 ===========  ==================  =========  =========  ====================
 
 Supply current (uA)
@@ -330,18 +332,20 @@ Supply current (uA)
 ===========  ==================  =========  =========  ============
 Corner       Where               Predicted  Simulated  Difference
 ===========  ==================  =========  =========  ============
-tt           tt -40 C 1.62 V     35.42      34.96      +0.47 (1.3%)
-ss_hh        ss_hh -40 C 1.98 V  32.47      33.01      -0.54 (1.6%)
-ff_ll        ff_ll -40 C 1.62 V  41.92      40.62      +1.30 (3.2%)
-ss_ll        ss_ll -40 C 1.98 V  44.25      44.70      -0.45 (1.0%)
-ff_hh        ff_hh -40 C 1.62 V  30.87      29.89      +0.99 (3.3%)
-sf           sf -40 C 1.62 V     35.44      33.72      +1.72 (5.1%)
-fs           fs -40 C 1.98 V     37.60      38.77      -1.17 (3.0%)
-worst point  ss_ll 125 C 1.98 V  74.72      75.36      -0.64 (0.9%)
+tt           tt -40 C 1.62 V     36.40      36.11      +0.29 (0.8%)
+ss_hh        ss_hh 27 C 1.62 V   41.41      41.07      +0.34 (0.8%)
+ff_ll        ff_ll -40 C 1.62 V  42.33      42.01      +0.33 (0.8%)
+ss_ll        ss_ll -40 C 1.62 V  43.57      43.21      +0.36 (0.8%)
+ff_hh        ff_hh 27 C 1.62 V   40.42      40.13      +0.30 (0.7%)
+sf           sf -40 C 1.62 V     35.15      34.87      +0.28 (0.8%)
+fs           fs -40 C 1.62 V     37.67      37.38      +0.30 (0.8%)
+worst point  ss_ll 125 C 1.98 V  77.99      77.72      +0.27 (0.3%)
 ===========  ==================  =========  =========  ============
 
-Over all 42 points the largest differences are 0.98 MHz (7.7%) of crossover, 0.54 degrees of margin
-at 5 pF, 6.16 degrees at 1 pF, 1.03 dB of DC gain and 1.72 uA (5.1%) of supply current.
+Over all 42 points the largest differences are 0.41 MHz (2.5%) of crossover, 0.55 degrees of margin
+at 5 pF, 2.77 degrees at 1 pF, 1.01 dB of DC gain and 0.36 uA (0.8%) of supply current. Before the
+tables were made in sign-off's ngspice mode and the device model took the finger factor, the same
+comparison on the sizing of that time gave 7.7%, 0.54 degrees, 6.16 degrees, 1.03 dB and 5.1%.
 
 Three causes were found and mended in the loop model. On the sizing before these changes they
 brought the largest 1 pF difference from 16.7 to 5.5 degrees and the DC gain's from 3.3 to 1.0 dB
@@ -360,16 +364,20 @@ model against the loop bench (``ondel.bench`` on ``benches/loop.spice``, 1 pF) a
   degrees at 1 pF at the same point, and is now left out of the comparison (it stays in the sizer's
   constraints).
 
-Two cases stay listed. At the ff and sf corners the 1 pF margin is predicted 3.4 to 6.2 degrees low
-at 12 of the 42 points (``ondel:miss:finger_shift``). The kit gives a finger of a wide transistor
-less current than a lone finger away from tt, for example 2.9% less for the 78 fingers of M7 at sf
-and 27 C (``tests/cases/finger_shift.spice``, run by ``tests/test_operating.py``), while the tables
-are characterised on one finger. The mirror ratios and g_m come out a
-few percent high, and at 1 pF, where the crossover sits near the mirror pole, that costs margin in
-the prediction. At tt the kit shows no such shift. The DC gain at sf, 27 C and 1.62 V is predicted
-1.03 dB low (``ondel:miss:dc_gain_pair_gds``), because the input pair's g_ds, read between the
-0.15 and 0.25 V rows, is 11% above the value that an ``.op`` of the loop bench prints there (run of
-2026-12-25).
+On the sizing before this one the 1 pF margin was predicted 3.4 to 6.2 degrees low at 12 of the 42
+points, at the ff and sf corners. In sign-off's ngspice mode the kit gives a finger of a wide
+transistor a different current from a lone finger away from tt, for example 2.9% less for the 78
+fingers of M7 at sf and 27 C (``tests/cases/finger_shift.spice``, run by
+``tests/test_operating.py``), and the tables then held one finger only, so the mirror ratios came
+out a few percent off. The device model now takes the finger factor, and the largest 1 pF
+difference is the 2.77 degrees above.
+
+One case stays listed. The DC gain is predicted 0.57 to 1.01 dB low at 1.62 V at every corner's
+farthest point, three of them more than 10% of the gain apart (``ondel:miss:dc_gain_pair_gds``). At
+1.62 V the input pair's V_DS falls between the 0.15 and 0.25 V rows of the tables, and on the sizing
+before this one an ``.op`` of the loop bench put its g_ds 11% under the interpolated value at sf,
+27 C. We have not repeated that ``.op`` on this sizing. The worst DC gain is still 12.5 dB above
+the row.
 
 Poles and zeros against ngspice
 -------------------------------

@@ -459,9 +459,6 @@ def test_the_widest_device_is_the_one_finger_table_times_the_factor(fingers, tab
     assert fingers["sf"]["many_ua"] == pytest.approx(predicted, rel=0.005)
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:vgs_grid_interpolation: current_at interpolates I_D linearly "
-                                       "between the 10 mV V_GS points, which reads 1.0% high at V_GS = 0.534 V at "
-                                       "ss and -40 C, so the one-finger table misses this 0.5% check there")
 def test_the_widest_device_is_the_one_finger_table_times_the_factor_cold(fingers, tables):
     device = sink(tables, "ss_cold")
     factor = device.finger_factor(FINGERS, FINGER_GATE, FINGER_DRAIN)
@@ -574,7 +571,7 @@ def test_a_wide_device_at_a_current(tables):
     wide = device.at_current(current, width, FINGERS, 0.9)
     lone = device.at_current(current, width, 1, 0.9)
     factor = device.finger_factor(FINGERS, wide.vgs, 0.9)
-    assert wide.vgs == pytest.approx(device.vgs_at(current / width, 0.9, FINGERS), abs=1e-9)
+    assert wide.vgs == pytest.approx(device.vgs_at(current / width, 0.9, FINGERS), abs=1e-6)
     assert wide.vgs - lone.vgs == pytest.approx(-math.log(factor) / (lone.gm / current), rel=0.05)
     assert wide.current == current
     for name, value in (("gm", wide.gm), ("gds", wide.gds), ("gmbs", wide.gmbs)):

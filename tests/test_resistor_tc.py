@@ -319,8 +319,6 @@ def test_committed_report_has_every_point(committed):
     assert set(committed) == {point.name for point in resistor_tc.POINTS}
 
 
-@pytest.mark.xfail(strict=True, reason="ondel:miss:tc_crossover_cold: with the card's coefficient the crossover at "
-                   "ff_hh, -40 C, 1.62 V falls under 10 MHz (9.93 MHz), which sign-off's flat resistor cannot see")
 def test_committed_card_crossover_meets_the_limit(committed, buffer):
     lowest = min(figures["ugf_mhz"][1] for figures in committed.values())
     assert lowest >= buffer.limits.ugf_hz / 1e6
@@ -372,7 +370,7 @@ def test_hot_card_bench_stays_where_the_sizer_predicts(hot):
 def test_hot_prediction_lies_between_the_committed_grid_supplies(tables, buffer):
     """The committed sizing holds 1.62 V and 1.98 V at tt, 125 C, and the 1.8 V prediction must lie between."""
     rows = [row for row in tomllib.loads((DESIGN / "sizing.toml").read_text())["point"]
-            if row["corner"] == "tt" and row["temp_c"] == 125.0]
+            if row["corner"] == "tt" and row["temp_c"] == 125.0 and row["resistor"] == "card"]
     assert len(rows) == 2
     low, high = sorted(row["supply_current_ua"] for row in rows)
     predicted = resistor_tc.predict(resistor_tc.load_design(DESIGN / "sizing.toml"), buffer, tables, HOT)
@@ -394,3 +392,79 @@ def test_command_with_a_garbled_point_fails(tmp_path, capsys):
     assert cli.main(["resistor-tc", str(DESIGN), "--point", "ff_hh:-40", "--out", str(tmp_path)]) == 1
     assert "not CORNER:TEMP:VDD" in capsys.readouterr().err
     assert not (tmp_path / "resistor_tc.md").exists()
+
+
+# The finger factor's acceptance: prediction and card bench within 1% at the six points away from tt
+
+AGREEMENT = 0.01
+NON_TT = [point.name for point in resistor_tc.POINTS if point.corner != "tt"]
+
+
+@pytest.mark.parametrize("figure", [
+    pytest.param("ugf_mhz", marks=pytest.mark.xfail(strict=True, reason=(
+        "ondel:miss:crossover_card_agreement: the card bench reads the crossover 1.0 to 2.3% away from the "
+        "prediction at all six points away from tt, low when cold and high when hot, and 1.4% high at tt, 125 C, "
+        "where the finger factor is 1"))),
+    "supply_current_ua",
+])
+def test_committed_prediction_agrees_with_the_card_bench_away_from_tt(committed, figure):
+    assert len(NON_TT) == 6
+    apart = {name: committed[name][figure][:2] for name in NON_TT
+             if abs(committed[name][figure][1] / committed[name][figure][0] - 1) > AGREEMENT}
+    assert not apart, apart
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_check_finds_the_point_apart_in_either_order(order):
+    rows = {"ss_hh -40 C 1.62 V": (10.0, 10.05), "ff_hh -40 C 1.62 V": (10.0, 9.85)}
+    names = list(rows)[::order]
+    apart = [name for name in names if abs(rows[name][1] / rows[name][0] - 1) > AGREEMENT]
+    assert apart == ["ff_hh -40 C 1.62 V"]
+
+
+# The extracted layout on the card resistor, the closest we get to silicon
+
+EXTRACTED_NAMES = (
+    (re.compile(r"^X\S+(?= comp first \S+ sky130_fd_pr__res_xhigh_po_)", re.IGNORECASE), "XRZ"),
+    (re.compile(r"^X\S+(?= \S+ nsrc \S+ sky130_fd_pr__res_xhigh_po_)", re.IGNORECASE), "XRB"),
+    (re.compile(r"^X\S+(?= out first vdd vdd sky130_fd_pr__pfet_01v8 )", re.IGNORECASE), "XM6"),
+)
+
+
+def name_extracted(text: str) -> str:
+    """The extracted netlist with RZ, RB and one finger of M6 under the names the card bench swaps and reads."""
+    lines = text.splitlines()
+    for pattern, name in EXTRACTED_NAMES:
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        assert found, f"no instance for {name} in the extracted netlist"
+        lines[found[0]] = pattern.sub(name, lines[found[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def test_extracted_names_are_found_by_their_nets():
+    text = ("X7 out first vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5\n"
+            "X52 comp first vss sky130_fd_pr__res_xhigh_po_1p41 l=7.89\n"
+            "X91 vss nsrc vss sky130_fd_pr__res_xhigh_po_1p41 l=83.475\n")
+    named = name_extracted(text)
+    assert "XRZ comp first vss" in named and "XRB vss nsrc vss" in named and "XM6 out first vdd vdd" in named
+    with pytest.raises(AssertionError, match="no instance for XRB"):
+        name_extracted(text.replace(" nsrc ", " other "))
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:extracted_card_crossover: the extracted layout on the card resistor "
+                   "crosses at 9.995 MHz at ss_hh, -40 C, 1.62 V, because extraction costs 7.6% of crossover there and "
+                   "the reserve holds the 2.5% measured at ff_hh")
+def test_extracted_layout_on_the_card_resistor_crosses_above_the_row(tmp_path, tables, buffer):
+    import shutil
+    import subprocess
+
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH, so the layout cannot be extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/sensor_buffer.toml", "sensor_buffer", "--to", str(tmp_path / "pex")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    named = tmp_path / "sensor_buffer_named.spice"
+    named.write_text(name_extracted((tmp_path / "pex" / "sensor_buffer.spice").read_text()))
+    cold = [loop.Point("ss_hh", "ss", "high", -40.0, 1.62), loop.Point("ff_hh", "ff", "high", -40.0, 1.62)]
+    runs = resistor_tc.card_runs(named, "sensor_buffer", tables, tmp_path / "card", cold, say=lambda line: None)
+    assert min(runs[point]["ugf_mhz"] for point in cold) >= buffer.limits.ugf_hz / 1e6

@@ -35,8 +35,9 @@ def context(buffer, tables, committed) -> search.Context:
 
 @pytest.fixture(scope="module")
 def predictions(buffer, context, committed) -> list[Prediction]:
+    """The committed devices at every point, with the card resistor and then the flat one, as written."""
     design = written.load_design(SIZING)
-    return [loop.predict(design, buffer, context.at(point), point) for point in context.points]
+    return search.predict_both(design, context, headroom=True)
 
 
 # Hand-made grid for the constraints
@@ -60,6 +61,7 @@ COMFORTABLE = {
     "tail_vds_v": 0.3,
     "dc_gain_db": 75.0,
     "slew_v_per_us": 7.0,
+    "phase_margin_deg_light_load": 60.0,
 }
 
 
@@ -85,25 +87,27 @@ def rows_of(buffer, predictions, design=None) -> dict[str, search.Constraint]:
 def test_constraint_limits_are_the_specification(buffer):
     rows = search.constraints(buffer, hand_design(), hand_grid())
     assert [(row.name, row.sense, row.limit) for row in rows] == [
-        ("crossover", "min", pytest.approx(10.0)),
+        ("crossover", "min", pytest.approx(10.25)),
         ("phase_margin", "min", pytest.approx(58.0)),
         ("phase_margin_min_load", "min", pytest.approx(58.0)),
-        ("supply_current", "max", pytest.approx(95.0)),
+        ("supply_current", "max", pytest.approx(98.5)),
         ("tail_vds", "min", pytest.approx(0.2)),
         ("dc_gain", "min", pytest.approx(66.0)),
         ("area_input", "min", pytest.approx(64.0)),
         ("area_mirror", "min", pytest.approx(25.0)),
         ("slew", "min", pytest.approx(5.0)),
+        ("light_load_margin", "min", pytest.approx(55.0)),
     ]
     assert all(row.met and not row.binding for row in rows)
 
 
 FIGURE_CASES = [
     # name, point, figure, value, met, binding
-    ("crossover", "ss_hh_cold", "ugf_mhz", 9.99, False, False),
-    ("crossover", "ss_hh_cold", "ugf_mhz", 10.01, True, True),
-    ("crossover", "ss_hh_cold", "ugf_mhz", 10.19, True, True),
-    ("crossover", "ss_hh_cold", "ugf_mhz", 10.21, True, False),
+    # the row's 10 MHz and the specification's 2.5% extraction reserve
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.24, False, False),
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.26, True, True),
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.45, True, True),
+    ("crossover", "ss_hh_cold", "ugf_mhz", 10.46, True, False),
     ("phase_margin", "ss_ll_cold", "phase_margin_deg", 57.99, False, False),
     ("phase_margin", "ss_ll_cold", "phase_margin_deg", 58.01, True, True),
     ("phase_margin", "ss_ll_cold", "phase_margin_deg", 58.99, True, True),
@@ -112,10 +116,11 @@ FIGURE_CASES = [
     ("phase_margin_min_load", "ff_hh_hot_high", "phase_margin_deg_min_load", 58.01, True, True),
     ("phase_margin_min_load", "ff_hh_hot_high", "phase_margin_deg_min_load", 58.99, True, True),
     ("phase_margin_min_load", "ff_hh_hot_high", "phase_margin_deg_min_load", 59.01, True, False),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 95.01, False, False),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 94.99, True, True),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 94.06, True, True),
-    ("supply_current", "ff_ll_hot", "supply_current_ua", 94.04, True, False),
+    # the row's 100 uA less the specification's 1.5% extraction reserve, binding within 1% of that
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 98.51, False, False),
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 98.49, True, True),
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 97.52, True, True),
+    ("supply_current", "ff_ll_hot", "supply_current_ua", 97.51, True, False),
     ("tail_vds", "ss_ll_cold", "tail_vds_v", 0.1999, False, False),
     ("tail_vds", "ss_ll_cold", "tail_vds_v", 0.2001, True, True),
     ("tail_vds", "ss_ll_cold", "tail_vds_v", 0.2049, True, True),
@@ -127,6 +132,9 @@ FIGURE_CASES = [
     ("slew", "tt_cold", "slew_v_per_us", 4.99, False, False),
     ("slew", "tt_cold", "slew_v_per_us", 5.0, True, True),
     ("slew", "tt_cold", "slew_v_per_us", 5.01, True, False),
+    ("light_load_margin", "ff_ll_hot", "phase_margin_deg_light_load", 54.99, False, False),
+    ("light_load_margin", "ff_ll_hot", "phase_margin_deg_light_load", 55.0, True, True),
+    ("light_load_margin", "ff_ll_hot", "phase_margin_deg_light_load", 55.01, True, False),
 ]
 
 
@@ -134,7 +142,7 @@ FIGURE_CASES = [
 def test_constraint_at_its_limit(buffer, name, label, figure, value, met, binding):
     rows = rows_of(buffer, hand_grid({label: {figure: value}}))
     row = rows[name]
-    assert (row.value, row.at) == (pytest.approx(value), POINTS[label].name)
+    assert (row.value, row.at) == (pytest.approx(value), POINTS[label].name + " (card)")
     assert (row.met, row.binding) == (met, binding)
     others = [other for other in rows.values() if other.name != name]
     assert all(other.met and not other.binding for other in others)
@@ -161,7 +169,7 @@ def test_tail_headroom_is_held_at_the_cold_slow_low_supply_points_only(buffer):
     away = {label: {"tail_vds_v": 0.05} for label in ("tt_cold", "ss_hh_cold_high", "ss_hh_warm", "ff_ll_hot")}
     row = rows_of(buffer, hand_grid(away))["tail_vds"]
     assert row.met and row.value == pytest.approx(0.3)
-    assert row.at in (POINTS["ss_hh_cold"].name, POINTS["ss_ll_cold"].name)
+    assert row.at in (POINTS["ss_hh_cold"].name + " (card)", POINTS["ss_ll_cold"].name + " (card)")
 
 
 def test_dc_gain_is_held_at_the_hot_fast_points_only(buffer):
@@ -169,7 +177,7 @@ def test_dc_gain_is_held_at_the_hot_fast_points_only(buffer):
     row = rows_of(buffer, hand_grid(away))["dc_gain"]
     assert row.met and row.value == pytest.approx(75.0)
     row = rows_of(buffer, hand_grid({"ff_ll_hot": {"dc_gain_db": 65.9}}))["dc_gain"]
-    assert not row.met and row.at == POINTS["ff_ll_hot"].name
+    assert not row.met and row.at == POINTS["ff_ll_hot"].name + " (card)"
 
 
 @pytest.mark.parametrize("order", [list(POINTS), list(reversed(POINTS))], ids=["forward", "reversed"])
@@ -179,16 +187,16 @@ def test_constraint_takes_the_worse_of_two_points_in_either_order(buffer, order)
         "ss_ll_cold": {"tail_vds_v": 0.21, "ugf_mhz": 11.0, "supply_current_ua": 90.0},
     }
     rows = rows_of(buffer, hand_grid(changes, order))
-    assert (rows["tail_vds"].value, rows["tail_vds"].at) == (pytest.approx(0.21), POINTS["ss_ll_cold"].name)
-    assert (rows["crossover"].value, rows["crossover"].at) == (pytest.approx(10.5), POINTS["ss_hh_cold"].name)
-    assert (rows["supply_current"].value, rows["supply_current"].at) == (pytest.approx(90.0), POINTS["ss_ll_cold"].name)
+    assert (rows["tail_vds"].value, rows["tail_vds"].at) == (pytest.approx(0.21), POINTS["ss_ll_cold"].name + " (card)")
+    assert (rows["crossover"].value, rows["crossover"].at) == (pytest.approx(10.5), POINTS["ss_hh_cold"].name + " (card)")
+    assert (rows["supply_current"].value, rows["supply_current"].at) == (pytest.approx(90.0), POINTS["ss_ll_cold"].name + " (card)")
 
 
 @pytest.mark.parametrize("label", ["tt_cold", "tt_hot"])
 def test_margin_that_is_not_a_number_is_missed(buffer, label):
     rows = rows_of(buffer, hand_grid({label: {"phase_margin_deg": math.nan}}))
     row = rows["phase_margin"]
-    assert math.isnan(row.value) and row.at == POINTS[label].name
+    assert math.isnan(row.value) and row.at == POINTS[label].name + " (card)"
     assert not row.met and not row.binding
 
 
@@ -341,10 +349,11 @@ def test_rb_is_drawn_as_rz_is(committed, buffer):
 
 
 def test_committed_predictions_are_the_written_ones(predictions, committed):
-    assert len(predictions) == len(committed["point"]) == 42
+    assert len(predictions) == len(committed["point"]) == 84
     for found, stored in zip(predictions, committed["point"]):
         point = found.point
         assert (point.corner, point.temp, point.vdd) == (stored["corner"], stored["temp_c"], stored["vdd_v"])
+        assert stored["resistor"] == ("card" if found.card else "flat")
         for figure, value in found.figures.items():
             assert value == pytest.approx(stored[figure], rel=1e-3, abs=1e-9), (point.name, figure)
         assert found.blocked == stored["blocked"], point.name
@@ -356,12 +365,7 @@ def test_committed_predictions_are_the_written_ones(predictions, committed):
 def searched(buffer, context, committed) -> dict:
     """One attempt at the committed search targets, predicted and rendered as ondel size writes it."""
     targets = committed["search"]
-    found = search.attempt(context, search.Targets(
-        gbw=2 * math.pi * targets["gbw_mhz"] * 1e6,
-        pm_deg=targets["eq7_phase_margin_deg"],
-        vgs1_max=targets["vgs1_max_v"],
-        slew=targets["slew_nominal_v_per_us"] * 1e6,
-    ))
+    found = search.attempt(context, search._targets(committed, ("search", "exact"), SIZING))
     design = written.devices_from_optimum(found.optimum, buffer, context.nominal, context.lengths, found.targets.gbw)
     points = [loop.predict(design, buffer, context.at(point), point) for point in context.points]
     result = {
@@ -513,7 +517,8 @@ def test_written_constraints_and_points_read_back(searched):
 # Headroom at the cold, slow, lowest supply
 
 def cold_slow(predictions, vdd=1.62):
-    return [found for found in predictions if found.point.process == "ss" and found.point.temp == -40 and found.point.vdd == vdd]
+    return [found for found in predictions
+            if found.card and found.point.process == "ss" and found.point.temp == -40 and found.point.vdd == vdd]
 
 
 def test_tail_keeps_its_floor_at_half_the_supply(predictions):
@@ -551,8 +556,8 @@ def test_supply_row_out_of_reach_is_refused(tmp_path, tables, committed):
     said = []
     with pytest.raises(SizingError) as caught:
         search.size_block(specification, tables, lengths_of(committed), report=said.append)
-    assert str(caught.value).startswith("supply_current: ")
-    assert "above 10 uA less 5% (9.5 uA)" in str(caught.value)
+    assert str(caught.value).startswith("supply_current and crossover: ")
+    assert re.search(r"above 10 uA less its reserve \(9\.[89] uA\)", str(caught.value))
     assert not any("V/us at the nominal point" in line for line in said)
 
 

@@ -60,12 +60,14 @@ class Design:
     notes: dict[str, float] = field(default_factory=dict)
 
 
+# Sizes are rounded to 6 decimals after the grid step, so that 1578 steps are 7.89 um and not 7.890000000000001,
+# which a written sizing could not hold exactly
 def _grid_up(value: float) -> float:
-    return math.ceil(value / GRID - 1e-9) * GRID
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 6)
 
 
 def _grid_round(value: float) -> float:
-    return max(GRID, round(value / GRID) * GRID)
+    return max(GRID, round(round(value / GRID) * GRID, 6))
 
 
 def _fingers(width: float, finger_max: float, even: bool) -> tuple[float, int]:
@@ -305,17 +307,8 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
         "rz_kohm": design.rz * 1e-3,
         "rb_kohm": design.rb * 1e-3,
     })
-    for name, sized in design.devices.items():
-        lines.append(f"\n[devices.{name}]")
-        lines.append(f'kind = "{sized.kind}"')
-        lines.append(f"w = {_size_text(sized.w)}")
-        lines.append(f"l = {_size_text(sized.l)}")
-        if sized.kind.endswith(("fet_01v8", "fet_01v8_lvt")):
-            lines.append(f"nf = {sized.nf}")
-        if sized.group:
-            lines.append(f'group = "{sized.group}"')
-        if sized.count != 1:
-            lines.append(f"count = {sized.count}")
+    _least(lines, result, spec)
+    lines += device_lines(design)
     for row in rows:
         lines.append("\n[[constraint]]")
         _entries(lines, "constraint", {
@@ -328,8 +321,62 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
         lines.append("\n[[point]]")
         _entries(lines, "point", {
             "corner": point.corner, "temp_c": point.temp, "vdd_v": point.vdd,
+            "resistor": "card" if prediction.card else "flat",
             **prediction.figures,
             "blocked": prediction.blocked,
         })
     lines.append("\n" + topologies.END)
     return "\n".join(lines) + "\n"
+
+
+def device_lines(design: Design) -> list[str]:
+    lines = []
+    for name, sized in design.devices.items():
+        lines.append(f"\n[devices.{name}]")
+        lines.append(f'kind = "{sized.kind}"')
+        lines.append(f"w = {_size_text(sized.w)}")
+        lines.append(f"l = {_size_text(sized.l)}")
+        if sized.kind.endswith(("fet_01v8", "fet_01v8_lvt")):
+            lines.append(f"nf = {sized.nf}")
+        if sized.group:
+            lines.append(f'group = "{sized.group}"')
+        if sized.count != 1:
+            lines.append(f"count = {sized.count}")
+    return lines
+
+
+def devices_text(block: str, topology: str, design: Design, origin: str) -> str:
+    """A sizing with the devices alone, which ondel build reads as it reads a whole one."""
+    return "\n".join([f"# {origin}", f'block = "{block}"', f'topology = "{topology}"', *device_lines(design), "",
+                      topologies.END]) + "\n"
+
+
+def _least(lines: list[str], result: dict, spec: Spec) -> None:
+    """The least sizing's targets and figures beside the shipped one's, the reserves and the card bench."""
+    from ondel.size import _entries, _table
+
+    if "least" not in result:
+        return
+    least = result["least"].targets
+    for name in ("least", "shipped"):
+        _table(lines, name, result["summary"][name])
+    lines.append("\n[least.exact]")
+    exact = {"gbw_rad_per_s": least.gbw, "eq7_phase_margin_deg": least.pm_deg, "vgs1_max_v": least.vgs1_max,
+             "x_min": least.x_min}
+    lines += [f"{key} = {float(value)!r}" for key, value in exact.items()]
+    reserves = result["reserves"]
+    lines.append("\n[reserves]")
+    lines.append(f"crossover_extraction_pct = {spec.design.crossover_reserve_pct!r}")
+    lines.append(f"crossover_gap_pct = {round(reserves.crossover_gap * 100, 6)!r}")
+    lines.append(f"supply_extraction_pct = {spec.design.supply_reserve_pct!r}")
+    lines.append(f"supply_gap_pct = {round(reserves.supply_gap * 100, 6)!r}")
+    for row in result["checks"]:
+        lines.append("\n[[acceptance]]")
+        lines.append(f"attempt = {row.attempt}")
+        _entries(lines, "acceptance", {
+            "corner": row.point.corner, "temp_c": row.point.temp, "vdd_v": row.point.vdd, "figure": row.figure,
+            "gap_pct": row.gap * 100, "met": row.met,
+        })
+        # Every digit, so that ondel size --from writes the same gaps again
+        lines += [f"{key} = {float(value)!r}" for key, value in
+                  (("predicted", row.predicted), ("bench", row.measured), ("bound", row.bound))]

@@ -45,6 +45,7 @@ tail_vds_min_v = 0.2
 phase_margin_worst_deg = 58
 wiring_ff = 20
 supply_reserve_pct = 5
+crossover_reserve_pct = 2.5
 step_v = 0.5
 finger_max_um = 5
 resistor_width_um = 1.41
@@ -63,3 +64,7 @@ sink_length_um = 4
 core_fingers = 2
 core_finger_um = 5
 core_length_um = 4
+
+[stretch]
+buy = ["slew", "light_load_margin"]
+cload_light_pf = 0.2
