@@ -239,3 +239,21 @@ def test_run_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
     with pytest.raises(BenchError, match="ngspice is not on PATH"):
         bench.run(plain(DECK.read_text()), tmp_path)
+
+
+# Figures that a run must print
+
+@pytest.mark.parametrize("found, says", [
+    ({"gain": 1.0}, "printed no width"),
+    ({"gain": float("nan"), "width": 1.0}, "gain = nan is not a number"),
+    ({"gain": 1.0, "width": 0.0}, "width = 0 is not positive"),
+    ({"gain": 1.0, "width": -1e-12}, "width = -1e-12 is not positive"),
+])
+def test_required_figures_refuse_what_is_missing_or_wrong(found, says):
+    with pytest.raises(bench.BenchError, match=says):
+        bench.required(found, ("gain", "width"), ("width",), "here")
+
+
+def test_required_figures_keep_only_the_names_asked_for():
+    found = {"gain": -3.0, "width": 1e-12, "other": 7.0}
+    assert bench.required(found, ("gain", "width"), ("width",), "here") == {"gain": -3.0, "width": 1e-12}

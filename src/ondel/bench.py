@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -140,3 +141,19 @@ def run(text: str, folder: str | Path, name: str = "bench", timeout: float | Non
     if not found:
         raise BenchError(f"{deck}: printed no figures")
     return found
+
+
+def required(found: dict[str, float], names: tuple[str, ...], positive: tuple[str, ...], where: str,
+             error: type[Exception] = BenchError) -> dict[str, float]:
+    """The figures a run must print, each a finite number, and positive where it can only be."""
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise error(f"{where}: printed no {name}")
+        value = found[name]
+        if not math.isfinite(value):
+            raise error(f"{where}: {name} = {value} is not a number")
+        if name in positive and not value > 0:
+            raise error(f"{where}: {name} = {value:g} is not positive")
+        figures[name] = value
+    return figures

@@ -41,17 +41,7 @@ def _feedback(value: float) -> float:
 
 def read(found: dict[str, float], where: str) -> dict[str, float]:
     """The four figures of a run, each a finite number, and positive where it can only be."""
-    figures = {}
-    for name in FIGURES:
-        if name not in found:
-            raise FeedbackError(f"{where}: printed no {name}")
-        value = found[name]
-        if not math.isfinite(value):
-            raise FeedbackError(f"{where}: {name} = {value} is not a number")
-        if name in POSITIVE and not value > 0:
-            raise FeedbackError(f"{where}: {name} = {value:g} is not positive")
-        figures[name] = value
-    return figures
+    return bench.required(found, FIGURES, POSITIVE, where, FeedbackError)
 
 
 def measure(netlists: list[str | Path], block: str, folder: str | Path, *, feedback: float, cload: float,

@@ -193,17 +193,7 @@ def loop_deck(loop_text: str, rz: Resistor, m6_model: str) -> str:
 
 def read_figures(found: dict[str, float], where: str) -> dict[str, float]:
     """The figures a run must print, each a finite number and positive where it can only be."""
-    figures = {}
-    for name in REQUIRED:
-        if name not in found:
-            raise ResistorTcError(f"{where}: printed no {name}")
-        value = found[name]
-        if not math.isfinite(value):
-            raise ResistorTcError(f"{where}: {name} = {value} is not a number")
-        if name in POSITIVE and not value > 0:
-            raise ResistorTcError(f"{where}: {name} = {value:g} is not positive")
-        figures[name] = value
-    return figures
+    return bench.required(found, REQUIRED, POSITIVE, where, ResistorTcError)
 
 
 def simulate(text: str, folder: Path, where: str, timeout: float = TIMEOUT_S) -> dict[str, float]:
@@ -382,17 +372,8 @@ def run(design: str | Path, tables: str | Path, out: str | Path, specification: 
         say(f"{where}: {_describe(figures)} ({time.monotonic() - start:.1f} s)")
         return figures
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(point, kind): pool.submit(one, point, kind) for point in points for kind in KINDS}
-        predictions = {point: predict(sized, specification, tables, point) for point in points}
-        failures, runs = [], {}
-        for key, future in futures.items():
-            try:
-                runs[key] = future.result()
-            except ResistorTcError as error:
-                failures.append(str(error))
-    if failures:
-        raise ResistorTcError("; ".join(failures))
+    predictions = {point: predict(sized, specification, tables, point) for point in points}
+    runs = _gather(jobs, {(point, kind): (lambda point=point, kind=kind: one(point, kind)) for point in points for kind in KINDS})
 
     results = [Result(point, predictions[point], runs[(point, "card")], runs[(point, "flat")]) for point in points]
     path = out / "resistor_tc.md"
@@ -445,17 +426,22 @@ def card_runs(netlist: str | Path, block: str, tables: str | Path, out: str | Pa
         say(f"size: card bench at {point.name}: {_describe(figures)}")
         return figures
 
+    return _gather(jobs, {point: (lambda point=point: one(point)) for point in points})
+
+
+def _gather(jobs: int, runs: dict) -> dict:
+    """Every run at most jobs at a time, and every failure named, not the first alone."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {point: pool.submit(one, point) for point in points}
-        failures, runs = [], {}
-        for point, future in futures.items():
+        futures = {key: pool.submit(run) for key, run in runs.items()}
+        failures, found = [], {}
+        for key, future in futures.items():
             try:
-                runs[point] = future.result()
+                found[key] = future.result()
             except ResistorTcError as error:
                 failures.append(str(error))
     if failures:
         raise ResistorTcError("; ".join(failures))
-    return runs
+    return found
 
 
 def acceptance_bench(specification: specs.Spec, tables: str | Path, folder: str | Path,
