@@ -371,3 +371,22 @@ def test_deck_takes_the_block_name():
 def test_missing_or_garbled_figure_fails(found, says):
     with pytest.raises(FeedbackError, match=says):
         feedback.read(found, "stand-in")
+
+
+# The order of work on a specification of its own
+
+def test_second_spec_is_sized_with_its_stretch_rows_missed_and_printed(built):
+    found = built["second"]
+    table = tomllib.loads((found["folder"] / "sizing.toml").read_text())
+    assert "slew" in table["missed"]
+    assert not set(table["missed"]) - {"slew", "light_load_margin"}
+    assert "slew" in found["said"] and "MISSED" in found["said"]
+
+
+def test_second_spec_writes_its_least_sizing_and_its_acceptance(built):
+    found = built["second"]
+    table = tomllib.loads((found["folder"] / "sizing.toml").read_text())
+    assert table["least"]["supply_worst_ua"] <= table["shipped"]["supply_worst_ua"]
+    corners = {row["corner"] for row in table["acceptance"]}
+    assert corners == {"ss_hh", "ff_ll"}
+    assert all(row["met"] for row in table["acceptance"] if row["attempt"] == max(r["attempt"] for r in table["acceptance"]))
