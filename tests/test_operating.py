@@ -571,6 +571,7 @@ def test_a_wide_device_at_a_current(tables):
     wide = device.at_current(current, width, FINGERS, 0.9)
     lone = device.at_current(current, width, 1, 0.9)
     factor = device.finger_factor(FINGERS, wide.vgs, 0.9)
+    # Two fixed-point steps of the finger factor leave V_GS within a microvolt of its fixed point
     assert wide.vgs == pytest.approx(device.vgs_at(current / width, 0.9, FINGERS), abs=1e-6)
     assert wide.vgs - lone.vgs == pytest.approx(-math.log(factor) / (lone.gm / current), rel=0.05)
     assert wide.current == current

@@ -2,10 +2,13 @@
 
 import dataclasses
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from ondel import search
+from ondel import netlist, resistor_tc, search, topologies, written
 from ondel.loop import Point, Prediction
 from ondel.search import Attempt, Check, Reserves, Targets
 from ondel.written import SizingError
@@ -42,19 +45,10 @@ def fake_settle(spec, supply: float = 80.0, calls: list | None = None):
     return settle
 
 
-def bench(crossover_gap: float, supply_gap: float = 0.0, growing: float = 0.0):
-    """Card figures a fixed fraction off the prediction, on the unsafe side; growing adds to the gap each call."""
-    state = {"calls": 0}
-
+def bench(floor: float, crossover_gap: float):
+    """Card figures with the crossover a fixed fraction under floor and the supply at 80 uA."""
     def measure(design, points, number):
-        state["calls"] += 1
-        gap = crossover_gap + growing * (state["calls"] - 1)
-        found = {}
-        for point in points:
-            found[point] = {"ugf_mhz": measure.floor * (1 - gap), "supply_current_ua": 80.0 * (1 + supply_gap)}
-        return found
-
-    measure.state = state
+        return {point: {"ugf_mhz": floor * (1 - crossover_gap), "supply_current_ua": 80.0} for point in points}
     return measure
 
 
@@ -135,8 +129,7 @@ def test_checks_refuse_a_bench_that_skipped_a_point(buffer):
 def test_a_bench_that_meets_the_prediction_accepts_at_once(buffer, monkeypatch):
     calls = []
     monkeypatch.setattr(search, "settle", fake_settle(buffer, calls=calls))
-    measure = bench(0.0)
-    measure.floor = Reserves.of(buffer).crossover_floor(buffer)
+    measure = bench(Reserves.of(buffer).crossover_floor(buffer), 0.0)
     least, reserves, rows = search.least_sizing(Context(buffer), lambda line: None, measure)
     assert len(calls) == 1 and reserves == Reserves.of(buffer)
     assert all(row.met for row in rows) and len(rows) == 4
@@ -226,12 +219,6 @@ def test_stretch_is_skipped_when_nothing_is_bought(buffer, monkeypatch):
 
 
 # The committed least and shipped sizings against the card bench
-
-import re
-import tomllib
-from pathlib import Path
-
-from ondel import netlist, resistor_tc, topologies, written
 
 ROOT = Path(__file__).parents[1]
 SIZING = ROOT / "designs" / "sensor_buffer" / "sizing.toml"
