@@ -244,8 +244,16 @@ it prints every net, largest first.
 
 The benches in `benches/` are plain ngspice decks that signoff runs at every corner: `loop` (loop
 gain by Tian's probe, load `{cload}` from the row), `startup` (supply ramp from 0 V in 10 us),
-`offset` (unity gain, 30 mismatch samples) and `step` (a 0.5 V step around V_DD/2, no slew figure
-where the output does not settle). `benches/loop_open.spice` is a design deck of our own, the
+`offset` (unity gain, 30 mismatch samples), `step` (a 0.5 V step around V_DD/2, no slew figure
+where the output does not settle), `psrr` (an AC source on vdd in unity gain, read at 10 Hz, 10 kHz
+and 1 MHz), `cmrr` (one AC source in series with both inputs while the loop holds the DC point, read
+at 10 Hz and 10 kHz) and `noise` (`.noise` referred to the input in unity gain, densities at 1 kHz and
+100 kHz and the total from 10 Hz to 1 MHz). Every bench but `loop` loads the output with 5 pF.
+`benches/rejection_dc.spice` is a design deck of our own that reads the same two rejections from
+the output's slope in DC sweeps of the supply and of both inputs. `ondel.crosscheck` runs it, and a
+hand value of the 100 kHz noise from the input pair's g_m and the drain-current noise of lone copies
+of M1 and M3 at their bias, and the tests hold the three benches to them at tt.
+`benches/loop_open.spice` is a design deck of our own, the
 open-loop `.ac` that the tests hold the probe and the sizer's prediction against.
 `benches/loop_feedback.spice` is also ours: the loop bench with out fed back to inn through a divider
 of gain `{feedback}` around a mid-supply reference, probed at the divider's output. The divider is an
