@@ -702,6 +702,93 @@ At ss_ll (-40 C, 1.62 V) the output ends 18.4 mV from its target, outside the 5 
 step) in which the bench reads a slew. The sizer lists that point as blocked at both extremes of the
 step (see Headroom at 1.62 V).
 
+Rejection and noise
+-------------------
+
+Three benches measure the stretch rows on supply rejection, common-mode rejection and noise, each
+with the buffer in unity gain into 5 pF. ``benches/psrr.spice`` puts a 1 V AC source on vdd, so the
+output carries A_dd/(1 + A_dm), the inverse of the PSRR. ``benches/cmrr.spice`` puts one AC source in
+series with each input while the loop holds the DC point, so the output carries
+A_cm/(1 + A_dm - A_cm/2), the inverse of the CMRR to within 1/A_dm. ``benches/noise.spice`` runs
+``.noise`` from the input source to out from 10 Hz to 1 MHz and reads the densities at 1 kHz and
+100 kHz between their neighbouring points. The table gives the sign-off run of 2026-12-25 on commit
+b4527f6 ("SIGNOFF PASS sensor_buffer: 8 passed; not applicable: goals"), on the extracted layout.
+The figures at 10 kHz and 1 MHz, and the total noise, are read from the same run's logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - PSRR at 10 Hz, 10 kHz, 1 MHz (dB)
+     - CMRR at 10 Hz, 10 kHz (dB)
+     - noise at 1 kHz, 100 kHz (nV/rtHz)
+     - noise, 10 Hz to 1 MHz (uV)
+   * - tt
+     - 79.8, 63.9, 24.2
+     - 91.1, 91.0
+     - 96.1, 24.5
+     - 24.9
+   * - ss_hh
+     - 80.2, 62.3, 22.6
+     - 85.1, 85.0
+     - 107.3, 30.0
+     - 30.5
+   * - ff_ll
+     - 80.7, 65.7, 25.9
+     - 90.1, 90.1
+     - 89.6, 20.4
+     - 20.9
+   * - ss_ll
+     - 65.8, 62.4, 25.3
+     - 70.6, 70.6
+     - 90.5, 20.9
+     - 21.4
+   * - ff_hh
+     - 91.7, 62.5, 22.7
+     - 78.3, 78.3
+     - 106.9, 29.7
+     - 30.2
+   * - sf
+     - 73.6, 63.6, 24.2
+     - 84.2, 84.3
+     - 95.9, 24.4
+     - 24.9
+   * - fs
+     - 83.5, 63.9, 24.1
+     - 84.7, 84.6
+     - 96.4, 24.5
+     - 25.0
+
+All four rows are met at every corner. The worst figures are 65.79 dB of PSRR (row: 60 dB) and
+70.56 dB of CMRR (row: 70 dB), both at ss_ll (-40 C, 1.62 V), and 107.3 and 29.97 nV/rtHz of noise
+(rows: 300 and 50 nV/rtHz) at ss_hh (125 C, 1.62 V). The CMRR has only 0.56 dB of room at ss_ll.
+There the input pair's gate-source voltage at the cold, slow corner leaves 0.23 V across the tail
+M5 and 0.23 V across M1, against 0.36 and 0.39 V at tt, so M5's output conductance rises by 40% and
+the pair's by 30%, and the common-mode gain with them. Both rejections are nominal figures. The
+bench runs without mismatch, so the CMRR of a sample, which mismatch of the pair and the mirror sets
+in silicon, will be lower. That is not measured here.
+
+The DC rejection swings from 65.8 to 91.7 dB between corners, while the figure at 10 kHz stays
+within 62.3 to 65.7 dB. We have not traced the cause of that swing.
+
+The noise at 100 kHz is mostly white. At tt, ngspice's own breakdown of the noise by device gives
+the pair 63% of the power there and the mirror 37%, with flicker noise 13% of the total. The density
+falls to its white floor of about 23 nV/rtHz near 1 MHz, and flicker noise equals the white part near
+15 kHz. Note that the textbook 4kT(2/3)/g_m per device gives only 16.6 nV/rtHz at tt. The kit's
+BSIM4 thermal-noise model (tnoimod = 1) gives the lvt pair 1.5 times that density at its bias (g_m/I_D
+of 21 per volt).
+
+Each bench is held to a second method at tt, 27 C and 1.8 V on the schematic (``tests/test_rejection.py``).
+``benches/rejection_dc.spice`` reads the output's slope in DC sweeps of the supply and of a shift of
+both inputs, over 0.1 V each. It gives 79.73 dB of PSRR and 90.98 dB of CMRR, 0.07 dB under the AC
+benches. The hand value of the noise at 100 kHz counts the drain-current noise of both pair devices
+and both mirror devices, each read from a lone copy of M1 or M3 biased at its own terminal voltages,
+and refers it to the input through the pair's g_m of 136.9 uS from the operating point. It gives
+24.44 nV/rtHz against the bench's 24.46 nV/rtHz. The bounds are 0.5 dB and 10%, so a factor of 2, a
+sign swapped in dB or a mirror left out would fail. Each bench also reads its closed-form answer on a
+behavioural stand-in: a set supply gain, a set common-mode gain, and a 10 kOhm resistor's 4kTR shaped
+by a 10 kHz pole.
+
 Prediction against ngspice
 --------------------------
 
