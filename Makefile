@@ -5,8 +5,9 @@ VENV := build/venv
 # The source tree comes first on the path, so a patched copy of the project runs its own code
 ONDEL := PYTHONPATH=src $(VENV)/bin/python -m ondel
 PYTEST := PYTHONPATH=src $(VENV)/bin/python -m pytest -p no:cacheprovider
+JOBS ?= 2
 
-.PHONY: all venv primitives characterise method sizing buffer designs figures resistor-tc test pytest check-method signoff clean
+.PHONY: all venv primitives characterise method sizing buffer designs figures resistor-tc crossings test pytest check-method signoff clean
 
 all: primitives buffer
 
@@ -53,6 +54,11 @@ figures: characterise buffer
 resistor-tc: characterise
 	$(ONDEL) resistor-tc designs/sensor_buffer --tables build/char --out build/resistor_tc
 	cp build/resistor_tc/resistor_tc.md doc/resistor_tc.md
+
+# Every crossing of corner, passive corner, temperature and supply on the extracted layout, outside CI
+crossings: primitives buffer
+	signoff extract signoff/sensor_buffer.toml sensor_buffer --to build/crossings/extracted
+	$(ONDEL) crossings build/crossings/extracted/sensor_buffer.spice --jobs $(JOBS)
 
 test: pytest signoff
 

@@ -11,6 +11,8 @@ from pathlib import Path
 from ondel.characterise import SPICEINIT, library_path
 
 PASSIVES = ("typical", "low", "high")
+RESCAP = (("typical", "typical"), ("low", "low"), ("high", "high"), ("low", "high"), ("high", "low"))
+PARAMETERS = {"typical": "nom", "low": "low", "high": "high"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 DEFINED = re.compile(r"(?im)^\s*\.(?:cs)?param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=")
@@ -31,18 +33,28 @@ class BenchError(RuntimeError):
     """A deck that could not be rendered, run or read."""
 
 
-def header(process: str = "tt", passives: str = "typical", mismatch: bool = False) -> str:
+def header(process: str = "tt", passives: str = "typical", mismatch: bool = False, *,
+           resistor: str | None = None, capacitor: str | None = None) -> str:
     """The kit's models at one transistor corner with one resistor and capacitor corner.
 
-    The combined library ties the passive corners to the typical transistors (ll, hh), so we
-    include its parameter and model files ourselves, as its sections do.
+    passives sets both passive corners, and resistor or capacitor, where given, overrides its own.
+    The kit's rescap files pair typical only with typical, so a split corner is low with high or
+    high with low. The combined library ties the passive corners to the typical transistors (ll, hh,
+    lh, hl), so we include its parameter and model files ourselves, as its sections do.
     """
     if process not in PROCESSES:
         raise BenchError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
     if passives not in PASSIVES:
         raise BenchError(f"passive corner {passives!r} is not one of {', '.join(PASSIVES)}")
+    resistor = passives if resistor is None else resistor
+    capacitor = passives if capacitor is None else capacitor
+    for device, corner in (("resistor", resistor), ("capacitor", capacitor)):
+        if corner not in PASSIVES:
+            raise BenchError(f"{device} corner {corner!r} is not one of {', '.join(PASSIVES)}")
+    if (resistor, capacitor) not in RESCAP:
+        raise BenchError(f"the kit has no res_{resistor}__cap_{capacitor} corner, "
+                         "its typical resistor goes only with the typical MiM")
     root = library_path().parent
-    res_cap = {"typical": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}[passives]
     switch = 1 if mismatch else 0
     lines = [
         f".param MC_MM_SWITCH={switch}",
@@ -51,22 +63,22 @@ def header(process: str = "tt", passives: str = "typical", mismatch: bool = Fals
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {root}/continuous/parameters_fet_{process}.spice",
-        f".include {root}/continuous/parameters_res_{res_cap[0]}.spice",
-        f".include {root}/continuous/parameters_cap_{res_cap[0]}.spice",
+        f".include {root}/continuous/parameters_res_{PARAMETERS[resistor]}.spice",
+        f".include {root}/continuous/parameters_cap_{PARAMETERS[capacitor]}.spice",
     ]
     lines += [f".include {root}/continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     lines += [
         f".include {root}/corners/{process}.spice",
         f".include {root}/corners/{process}/specialized_cells.spice",
-        f".include {root}/rescap/res_{res_cap[1]}__cap_{res_cap[1]}.spice",
-        f".include {root}/rescap/res_{res_cap[1]}__cap_{res_cap[1]}__lin.spice",
+        f".include {root}/rescap/res_{resistor}__cap_{capacitor}.spice",
+        f".include {root}/rescap/res_{resistor}__cap_{capacitor}__lin.spice",
     ]
     return "\n".join(lines)
 
 
 def render(deck: str | Path, netlists: list[str | Path], *, process: str = "tt", passives: str = "typical",
            vdd: float = 1.8, temp: float = 27, params: dict[str, str] | None = None, mismatch: bool = False,
-           seed: int = 1) -> str:
+           seed: int = 1, resistor: str | None = None, capacitor: str | None = None) -> str:
     """A bench deck with the models, corner, parameters and netlists after its title line, as signoff runs it.
 
     The deck's {vdd} and {cload} stay ngspice parameter expressions, set here by .param lines.
@@ -89,7 +101,7 @@ def render(deck: str | Path, netlists: list[str | Path], *, process: str = "tt",
         if name not in values and name not in defined:
             raise BenchError(f"{path}: no value for {{{name}}}")
     inserted = [
-        header(process, passives, mismatch),
+        header(process, passives, mismatch, resistor=resistor, capacitor=capacitor),
         f".option seed={seed}",
         f".temp {temp:g}",
         *(f".param {name}={value}" for name, value in values.items()),

@@ -198,6 +198,27 @@ def _resistor_tc(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _crossings(arguments: argparse.Namespace) -> int:
+    from ondel import crossings
+
+    command = " ".join(["ondel crossings", str(arguments.netlist), f"--limits {arguments.limits}",
+                        f"--tables {arguments.tables}", f"--out {arguments.out}", f"--doc {arguments.doc}",
+                        f"--jobs {arguments.jobs}"])
+    try:
+        summaries, results, path = crossings.run(arguments.netlist, arguments.limits, arguments.tables, arguments.out,
+                                                 arguments.doc, arguments.jobs, command)
+    except crossings.CrossingsError as error:
+        print(f"ondel crossings: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}, {path.with_suffix('.png')} and {arguments.out / 'crossings.csv'}")
+    misses = sum(len(summary.misses) for summary in summaries)
+    failed = sum(outcome.failure is not None for outcomes in results.values() for outcome in outcomes.values())
+    if misses or failed:
+        print(f"ondel crossings: {misses} misses and {failed} failed runs, listed in {path}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _wiring(arguments: argparse.Namespace) -> int:
     from ondel import wiring
 
@@ -274,6 +295,16 @@ def main(argv: list[str] | None = None) -> int:
     tc.add_argument("--jobs", type=_count, default=2, help="ngspice processes at a time, at most 2 (default 2)")
     tc.add_argument("--timeout", type=_seconds, default=600.0, help="seconds allowed to each ngspice run (default 600)")
     tc.set_defaults(run=_resistor_tc)
+
+    cross = commands.add_parser("crossings", help="the loop and start-up benches at every crossing of corner, passive corner, "
+                                "temperature and supply, on the kit's resistor and on the card's")
+    cross.add_argument("netlist", type=Path, help="the block's netlist, as Magic extracted it")
+    cross.add_argument("--limits", type=Path, default=Path("signoff/sensor_buffer.limits.toml"))
+    cross.add_argument("--tables", type=Path, default=Path("build/char"))
+    cross.add_argument("--out", type=Path, default=Path("build/crossings"), help="CSV, run folders and failed runs")
+    cross.add_argument("--doc", type=Path, default=Path("doc/crossings.rst"), help="the report, its PNG beside it")
+    cross.add_argument("--jobs", type=_count, default=2, help="workers, each running one ngspice process (default 2)")
+    cross.set_defaults(run=_crossings)
 
     wires = commands.add_parser("wiring", help="capacitance on each net of a netlist that Magic extracted, to ground and to other nets")
     wires.add_argument("netlist", type=Path)

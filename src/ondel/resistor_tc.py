@@ -116,31 +116,48 @@ class Resistor:
     length: float
 
 
+def _resistor(line: str, word: str) -> Resistor:
+    match = RESISTOR_LINE.match(line.strip())
+    if not match:
+        raise ResistorTcError(f"{word} is not a res_xhigh_po instance with L=: {line.strip()!r}")
+    try:
+        length = float(match["length"])
+    except ValueError:
+        raise ResistorTcError(f"{word}: L={match['length']} is not a number") from None
+    width = float(f"{match['whole']}.{match['fraction']}")
+    return Resistor(match["instance"], match["model"], width, length)
+
+
 def resistors(text: str, instances: tuple[str, ...] = SWAPPED) -> dict[str, Resistor]:
     """The named res_xhigh_po instances of a netlist, each found exactly once."""
     found: dict[str, list[Resistor]] = {name.upper(): [] for name in instances}
     for line in text.splitlines():
         word = line.split(maxsplit=1)[0].upper() if line.strip() else ""
-        if word not in found:
-            continue
-        match = RESISTOR_LINE.match(line.strip())
-        if not match:
-            raise ResistorTcError(f"{word} is not a res_xhigh_po instance with L=: {line.strip()!r}")
-        try:
-            length = float(match["length"])
-        except ValueError:
-            raise ResistorTcError(f"{word}: L={match['length']} is not a number") from None
-        width = float(f"{match['whole']}.{match['fraction']}")
-        found[word].append(Resistor(match["instance"], match["model"], width, length))
+        if word in found:
+            found[word].append(_resistor(line, word))
     for name, rows in found.items():
         if len(rows) != 1:
             raise ResistorTcError(f"the netlist has {len(rows)} instances named {name}, not one")
     return {name: rows[0] for name, rows in found.items()}
 
 
-def swap(text: str, instances: tuple[str, ...] = SWAPPED, command: str = "ondel resistor-tc") -> str:
-    """The netlist with the named resistors on the card model and every other line as it was."""
-    chosen = resistors(text, instances)
+def every_resistor(text: str) -> dict[str, Resistor]:
+    """Every res_xhigh_po instance of a netlist, whatever its name, as Magic's extraction numbers them."""
+    found: dict[str, Resistor] = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith(("*", ".")) or "res_xhigh_po" not in stripped.lower():
+            continue
+        word = stripped.split(maxsplit=1)[0].upper()
+        if word in found:
+            raise ResistorTcError(f"the netlist has two instances named {word}")
+        found[word] = _resistor(stripped, word)
+    if not found:
+        raise ResistorTcError("the netlist has no res_xhigh_po instance")
+    return found
+
+
+def _swapped(text: str, chosen: dict[str, Resistor], command: str) -> str:
     lines = []
     for line in text.splitlines():
         word = line.split(maxsplit=1)[0].upper() if line.strip() else ""
@@ -148,8 +165,19 @@ def swap(text: str, instances: tuple[str, ...] = SWAPPED, command: str = "ondel 
             resistor = chosen[word]
             line = re.sub(re.escape(resistor.model), card_model(resistor.width), line, count=1, flags=re.IGNORECASE)
         lines.append(line)
-    names = " and ".join(resistor.instance for resistor in chosen.values())
+    names = ", ".join(resistor.instance for resistor in chosen.values())
+    names = " and ".join(names.rsplit(", ", 1))
     return f"* Written by {command}: a copy of the block with {names} on the card resistor\n" + "\n".join(lines) + "\n"
+
+
+def swap(text: str, instances: tuple[str, ...] = SWAPPED, command: str = "ondel resistor-tc") -> str:
+    """The netlist with the named resistors on the card model and every other line as it was."""
+    return _swapped(text, resistors(text, instances), command)
+
+
+def swap_every(text: str, command: str = "ondel crossings") -> str:
+    """The netlist with every res_xhigh_po instance on the card model and every other line as it was."""
+    return _swapped(text, every_resistor(text), command)
 
 
 def second_stage_model(text: str) -> str:
