@@ -277,7 +277,7 @@ def test_report_lists_every_miss_and_failure(rows):
     assert first.endswith("It ran 3 points and 9 runs with 4 jobs in 2 min 5 s.")
     assert "printed no settle_us, final error 412 mV" in text
     assert "deck: Error: the loop gain at 1 Hz is not positive" in text
-    assert "4 runs failed" not in text and "1 runs failed" in text
+    assert "1 run failed." in text and "1 miss of a row at a point" in text
     assert "none, a point has no figure" in text
     assert ".. image:: crossings.png" in text
     assert "(with uncommitted changes)" in crossings.report(summaries, chosen, results, provenance(True), "x.png")
@@ -357,5 +357,5 @@ def test_stand_in_that_wakes_late_fails_the_loop_and_misses_startup(tmp_path, ta
     assert "the loop gain at 1 Hz is not positive" in (kept / "loop_5p.log").read_text()
     text = (tmp_path / "crossings.rst").read_text()
     assert f"{kept / 'loop_5p.spice'}: Error: the loop gain at 1 Hz is not positive" in text
-    assert "2 runs failed" in text
+    assert "2 runs failed." in text
     assert "     - at most 20 us\n     - ss res low cap high -40 C 1.62 V flat\n     - 20.92 us" in text

@@ -403,6 +403,10 @@ def _figure_text(row: Row, verdict: Verdict) -> str:
     return f"{verdict.value:.4g} {row.unit}".rstrip()
 
 
+def _count(number: int, one: str, many: str) -> str:
+    return f"{number} {one if number == 1 else many}"
+
+
 def _paragraph(text: str) -> list[str]:
     return [*textwrap.wrap(text, 100, break_on_hyphens=False, break_long_words=False), ""]
 
@@ -511,14 +515,15 @@ def report(summaries: list[Summary], chosen: list[Point], results: dict[Point, d
     if not misses and not failures:
         lines.append("None. Every row holds at every point, and every run printed its figures.")
     if misses:
-        lines += [f"{len(misses)} row and point pairs miss their limit.", ""]
+        lines += [f"{_count(len(misses), 'miss', 'misses')} of a row at a point, each in a line below.", ""]
         lines += _table(["row", "limit", "point", "figure"],
                         [[row.label, row.limit_text(), point.name, _figure_text(row, verdict)]
                          for row, point, verdict in misses])
     elif failures:
         lines.append("No row misses its limit where its run printed figures.")
     if failures:
-        lines += ["", f"{len(failures)} runs failed. Their decks and logs are kept in build/crossings/failed.", ""]
+        kept = "Each message names the kept copy of its deck, with the log beside it."
+        lines += ["", f"{_count(len(failures), 'run', 'runs')} failed. {kept}", ""]
         lines += _table(["point", "run", "failure"], [[point.name, run, message] for point, run, message in failures])
     elif misses:
         lines += ["", "No run failed."]
@@ -532,7 +537,7 @@ def report(summaries: list[Summary], chosen: list[Point], results: dict[Point, d
         *_paragraph(
             f"The {' and the '.join(shown)} at every point of the run above, against their limits. Flat points "
             "come first, then card points, each in the order transistor corner, passive corner, temperature and "
-            "supply. A cross on the limit line marks a point without a figure."),
+            "supply. A ring marks a miss, and a cross on the limit line a point without a figure."),
     ]
     return "\n".join(lines) + "\n"
 
@@ -557,9 +562,13 @@ def plot(summaries: list[Summary], chosen: list[Point], results: dict[Point, dic
             where = [(index, judge(row, results[point][row.run])) for index, point in enumerate(chosen, 1)
                      if point.kind == kind]
             shown = [(index, verdict.value) for index, verdict in where if verdict.value is not None]
+            missed = [(index, verdict.value) for index, verdict in where
+                      if verdict.status == "miss" and verdict.value is not None]
             lost = [index for index, verdict in where if verdict.value is None]
             if shown:
                 axis.plot(*zip(*shown), marker, ms=2.5, color=colour, label=f"{kind} resistor")
+            if missed:
+                axis.plot(*zip(*missed), "o", ms=9, markerfacecolor="none", color="black", label=f"{kind}: miss")
             if lost:
                 axis.plot(lost, [row.limit] * len(lost), "x", color="black", label=f"{kind}: no figure")
         axis.axhline(row.limit, color="black", linestyle="--", linewidth=0.8, label=row.limit_text())
