@@ -349,7 +349,7 @@ def test_stand_in_that_wakes_late_fails_the_loop_and_misses_startup(tmp_path, ta
                      "--out", str(tmp_path / "out"), "--doc", str(tmp_path / "crossings.rst"), "--jobs", "1"])
     captured = capsys.readouterr()
     assert code == 1
-    assert "ondel crossings: 1 misses and 2 failed runs" in captured.err
+    assert "ondel crossings: 1 miss and 2 failed runs, listed in " in captured.err
     assert "gain failed, ugf failed, pm failed/failed, supply failed, startup 20.9 us" in captured.out
 
     kept = tmp_path / "out" / "failed" / f"{COLD.tag}_loop_5p"

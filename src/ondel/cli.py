@@ -214,7 +214,8 @@ def _crossings(arguments: argparse.Namespace) -> int:
     misses = sum(len(summary.misses) for summary in summaries)
     failed = sum(outcome.failure is not None for outcomes in results.values() for outcome in outcomes.values())
     if misses or failed:
-        print(f"ondel crossings: {misses} misses and {failed} failed runs, listed in {path}", file=sys.stderr)
+        counted = f"{misses} {'miss' if misses == 1 else 'misses'} and {failed} failed {'run' if failed == 1 else 'runs'}"
+        print(f"ondel crossings: {counted}, listed in {path}", file=sys.stderr)
         return 1
     return 0
 
