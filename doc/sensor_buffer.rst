@@ -670,6 +670,13 @@ Every binding row holds. The least room is on the 1 pF margin, 6.1 degrees over 
 stretch rows miss. The 0.2 pF margin is 48.05 degrees at ff_hh and 49.06 degrees at ss_hh (both
 125 C and 1.62 V), and the other five corners read 60.3 to 80.6 degrees. The slew is given below.
 
+The crossing study ("Crossing study of sensor_buffer") runs the loop and start-up benches on the
+same extracted layout at every combination of transistor corner, passive corner, temperature and
+supply, 150 points with the kit's resistor and 100 more with the card resistor at -40 and 125 C.
+Every binding row holds at all of them but one. With the card resistor at ss, high resistor, high
+MiM, -40 C and 1.62 V the crossover is 9.995 MHz, the point of the miss in "Resistor temperature
+coefficient" below.
+
 Point by point, extraction costs 1.7 to 3.5 degrees of margin at 5 pF and 0.8 to 9.0 degrees at
 1 pF (the most at sf, -40 C and 1.98 V), from 1.57 MHz of crossover lost (fs, -40 C, 1.98 V) to
 0.03 MHz gained, and up to 0.39 dB of DC gain. At tt, where the supply current moves by 0.03 uA at

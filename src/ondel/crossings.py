@@ -515,7 +515,7 @@ def report(summaries: list[Summary], chosen: list[Point], results: dict[Point, d
     if not misses and not failures:
         lines.append("None. Every row holds at every point, and every run printed its figures.")
     if misses:
-        lines += [f"{_count(len(misses), 'miss', 'misses')} of a row at a point, each in a line below.", ""]
+        lines += [f"{_count(len(misses), 'miss', 'misses')} of a row at a point, listed below.", ""]
         lines += _table(["row", "limit", "point", "figure"],
                         [[row.label, row.limit_text(), point.name, _figure_text(row, verdict)]
                          for row, point, verdict in misses])

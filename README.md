@@ -271,6 +271,15 @@ that carries the model card's tc1 and tc2, and writes both next to the sizer's p
 `build/resistor_tc/resistor_tc.md`. The make target copies that report to `doc/resistor_tc.md`.
 `--point CORNER:TEMP:VDD` runs other points instead.
 
+`make crossings` (outside CI) runs the crossing study on the extracted layout: the loop bench at
+5 pF and 1 pF and the start-up bench at every transistor corner, each of the kit's five passive
+corners, -40, 27 and 125 C and both supply ends, and again with RZ and RB on the card resistor at
+-40 and 125 C, 250 points in all. `JOBS` sets how many ngspice processes run at once (2 by default),
+each worker reusing one run folder, and a failed run's deck and log are kept in
+`build/crossings/failed/`. `ondel crossings` judges every binding row at every point, writes every
+figure to `build/crossings/crossings.csv` as it arrives and the worst points to `doc/crossings.rst`,
+and exits with an error when a row misses or a run fails. The study takes about 5 minutes on 4 cores.
+
 Every transistor line carries ad, as, pd and ps from the drawn geometry. A device with nf fingers
 of width w_f has int((nf+1)/2) drain strips and int((nf+2)/2) source strips, each reaching 0.285 um
 past its gate, so for example ad = int((nf+1)/2)*w_f*0.285 and pd = 2*int((nf+1)/2)*(w_f + 0.285),
