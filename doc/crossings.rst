@@ -1,4 +1,4 @@
-Written by ``ondel crossings build/crossings/extracted/sensor_buffer.spice --limits signoff/sensor_buffer.limits.toml --tables build/char --out build/crossings --doc doc/crossings.rst --jobs 4`` on 2026-12-25 at commit 31ddb7a (clean tree) from ``build/crossings/extracted/sensor_buffer.spice`` (sha256 9cf2b46d19a6). It ran 250 points and 750 runs with 4 jobs in 5 min 15 s.
+Written by ``ondel crossings build/crossings/extracted/sensor_buffer.spice --limits signoff/sensor_buffer.limits.toml --tables build/char --out build/crossings --doc doc/crossings.rst --jobs 4`` on 2026-12-25 at commit 91b909c (clean tree) from ``build/crossings/extracted/sensor_buffer.spice`` (sha256 9cf2b46d19a6). It ran 250 points and 750 runs with 4 jobs in 5 min 21 s.
 
 Crossing study of sensor_buffer
 ===============================
@@ -99,7 +99,7 @@ Results
 Misses and failures
 -------------------
 
-1 miss of a row at a point, each in a line below.
+1 miss of a row at a point, listed below.
 
 .. list-table::
    :header-rows: 1
