@@ -38,12 +38,15 @@ method: sizing
 buffer: sizing
 	$(ONDEL) build build/sensor_buffer --out build/sensor_buffer
 	$(ONDEL) build tests/cases/sizing_small.toml --name buffer_small --out build/buffer_small
+	$(ONDEL) size specs/classab_buffer.toml --tables build/char --out build/classab_buffer
+	$(ONDEL) build build/classab_buffer --out build/classab_buffer
 
 # Refresh the committed views after a change to their generators
 designs: primitives buffer
-	mkdir -p designs/primitives designs/sensor_buffer
+	mkdir -p designs/primitives designs/sensor_buffer designs/classab_buffer
 	cp build/primitives/*.spice designs/primitives/
 	cp build/sensor_buffer/method.toml build/sensor_buffer/sizing.toml build/sensor_buffer/sensor_buffer.spice build/sensor_buffer/sensor_buffer.lef designs/sensor_buffer/
+	cp build/classab_buffer/sizing.toml build/classab_buffer/classab_buffer.spice designs/classab_buffer/
 
 # Figures of the design notes, from the committed method file and the buffer's layout
 figures: characterise buffer

@@ -323,3 +323,14 @@ review of the sizer's order of work. The last column names our runs, all of 2026
      - ``tests/test_any_spec.py`` sizes ``tests/cases/spec_half_feedback.toml`` (f = 0.5) and
        measures it on the feedback bench at tt: 7.760 MHz and 72.66 degrees against 7.825 MHz and
        72.37 degrees predicted (``pytest tests/test_any_spec.py -k half`` of 2026-12-25).
+   * - U5
+     - Every class-AB loop and supply row is stretch, so a bracket refusal built from them would
+       let a stretch row make the variant infeasible, and the first step would have no row to
+       hold.
+     - medium
+     - ``specs/classab_buffer.toml`` names a budget (10 MHz and 55 degrees at 5 pF, 100 uA) that
+       the sizer holds. Eq. 11's bracket refuses a specification only through that budget, and
+       the sizer prints the worst predicted figure of each budget row at the seven corner points,
+       missed or not.
+     - ``tests/test_classab_sizer.py`` refuses a GBW of 3000 MHz at the bracket, and the sizing of
+       ``make buffer`` prints each budget row with its worst point.

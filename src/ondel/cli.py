@@ -48,6 +48,27 @@ def _size(arguments: argparse.Namespace) -> int:
     from ondel import resistor_tc, search, size, spec, written
     from ondel.characterise import CharacteriseError
 
+    try:
+        topology = spec.topology_of(arguments.spec)
+    except spec.SpecError as error:
+        print(f"ondel size: {error}", file=sys.stderr)
+        return 1
+    if topology == "classab":
+        from ondel import classab
+
+        if arguments.least or arguments.search_from:
+            print("ondel size: --from and --least apply to the miller topology only", file=sys.stderr)
+            return 1
+        try:
+            specification = classab.load_spec(arguments.spec)
+            written_to = classab.size_block(arguments.spec, arguments.tables,
+                                            arguments.out or Path("designs") / specification.block)
+        except (spec.SpecError, classab.ClassabError, CharacteriseError) as error:
+            print(f"ondel size: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {written_to}")
+        return 0
+
     if arguments.least and not arguments.search_from:
         print("ondel size: --least needs --from, the sizing whose least sizing is written", file=sys.stderr)
         return 1

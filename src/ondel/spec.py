@@ -239,6 +239,18 @@ def _value(path: Path, field: str, value: object, kind: str) -> object:
     return float(value)
 
 
+def topology_of(path: str | Path) -> str:
+    """The topology that a specification names, refused by name where it is missing or unknown."""
+    path = Path(path)
+    document = _read(path)
+    if "topology" not in document:
+        raise SpecError(f"{path}: key topology is missing (known topologies: {known()})")
+    topology = document["topology"]
+    if not isinstance(topology, str) or topology not in TOPOLOGIES:
+        raise SpecError(f"{path}: topology = {topology!r} is not a known topology (known topologies: {known()})")
+    return topology
+
+
 def load(path: str | Path) -> Spec:
     path = Path(path)
     document = _read(path)
