@@ -125,14 +125,14 @@ def test_half_feedback_loop_agrees_with_the_prediction(built, tables):
 
 def test_spec_without_a_topology_is_refused(tmp_path):
     path = written_with(tmp_path, 'topology = "miller"\n', "")
-    with pytest.raises(SpecError, match=r"spec\.toml: key topology is missing \(known topologies: miller\)$"):
+    with pytest.raises(SpecError, match=r"spec\.toml: key topology is missing \(known topologies: miller, classab\)$"):
         spec.load(path)
 
 
 @pytest.mark.parametrize("value, shown", [('"nokit"', "'nokit'"), ('"Miller"', "'Miller'"), ("1", "1")])
 def test_spec_with_an_unknown_topology_is_refused(tmp_path, value, shown):
     path = written_with(tmp_path, 'topology = "miller"', f"topology = {value}")
-    with pytest.raises(SpecError, match=rf"spec\.toml: topology = {shown} is not a known topology \(known topologies: miller\)$"):
+    with pytest.raises(SpecError, match=rf"spec\.toml: topology = {shown} is not a known topology \(known topologies: miller, classab\)$"):
         spec.load(path)
 
 
@@ -145,7 +145,7 @@ def test_build_refuses_a_sizing_without_a_topology(tmp_path, capsys):
     path = tmp_path / "sizing.toml"
     path.write_text(SIZING.read_text().replace('topology = "miller"\n', ""))
     assert cli.main(["build", str(path), "--out", str(tmp_path / "out")]) == 1
-    assert capsys.readouterr().err == f"ondel build: {path}: names no topology (known topologies: miller)\n"
+    assert capsys.readouterr().err == f"ondel build: {path}: names no topology (known topologies: miller, classab)\n"
     assert not (tmp_path / "out").exists()
 
 

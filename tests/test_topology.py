@@ -354,7 +354,7 @@ def test_build_refuses_an_unknown_topology(design, capsys):
     sizing.write_text(sizing.read_text().replace('topology = "miller"', 'topology = "nokit"'))
     assert cli.main(["build", "designs/sensor_buffer"]) == 1
     said = capsys.readouterr().err
-    assert "topology = 'nokit' is not a known topology (known topologies: miller)" in said
+    assert "topology = 'nokit' is not a known topology (known topologies: miller, classab)" in said
     assert not (design.parent.parent / "build").exists()
 
 
@@ -363,7 +363,7 @@ def test_build_refuses_a_sizing_without_a_topology(design, capsys):
     sizing.write_text(sizing.read_text().replace('topology = "miller"\n', ""))
     assert cli.main(["build", "designs/sensor_buffer"]) == 1
     assert capsys.readouterr().err == ("ondel build: designs/sensor_buffer/sizing.toml: names no topology "
-                                       "(known topologies: miller)\n")
+                                       "(known topologies: miller, classab)\n")
 
 
 # Kinds of the input pair

@@ -111,6 +111,17 @@ def _build(arguments: argparse.Namespace) -> int:
         return 1
 
     out = arguments.out or Path("build") / block.name
+    # A topology without a layout gets its netlist alone. Its origin line leaves out ondel size,
+    # because such a sizing may still be written by other means.
+    if not topology.LAYOUT:
+        try:
+            path = netlist.write(block, out / f"{block.name}.spice", "ondel build from the sizing.toml")
+        except OSError as error:
+            print(f"ondel build: cannot write into {out} ({error.strerror})", file=sys.stderr)
+            return 1
+        print(f"wrote {path} only, as the {topology.NAME} topology has no layout in this release")
+        return 0
+
     try:
         drawn = layout.draw(block, topology.SEGMENTS)
         layout.check(drawn, topology.PLACEMENT_RULES)

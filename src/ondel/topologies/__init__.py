@@ -10,11 +10,14 @@ from pathlib import Path
 from types import ModuleType
 from typing import Mapping
 
-from ondel.description import KIT
+from ondel.description import KIT, NAME_PATTERN, Device, Net
 from ondel.files import read_text
 
 # Module of each topology that a specification or a sizing may name
-TOPOLOGIES = {"miller": "ondel.topologies.miller"}
+TOPOLOGIES = {"miller": "ondel.topologies.miller", "classab": "ondel.topologies.classab"}
+
+# Rail that ties every terminal of a dummy
+TIES = {"nfet_01v8": "vss", "nfet_01v8_lvt": "vss", "pfet_01v8": "vdd", "pfet_01v8_lvt": "vdd"}
 
 DEVICE_HEADER = re.compile(r"^\s*\[\s*devices\s*\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\]")
 END = "# end of sizing.toml"
@@ -84,6 +87,18 @@ def topology(path: Path) -> ModuleType:
     return importlib.import_module(TOPOLOGIES[name])
 
 
+def load(path: Path, name: str, parts: Mapping[str, Part]) -> dict:
+    """The block name and the checked devices of a sizing written for the named topology."""
+    path = Path(path)
+    table = read(path)
+    if table.get("topology") != name:
+        raise SizingError(f"{path}: topology = {table.get('topology')!r}, but this module builds the {name} topology")
+    block = table.get("block")
+    if not isinstance(block, str) or not NAME_PATTERN.match(block):
+        raise SizingError(f"{path}: block = {block!r} is not a SPICE identifier")
+    return {"block": block, "devices": devices(path, table, parts)}
+
+
 def _number(where: str, key: str, value: object) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizingError(f"{where}: {key} = {value!r} is not a number")
@@ -140,3 +155,67 @@ def devices(path: Path, table: dict, parts: Mapping[str, Part]) -> dict[str, dic
         device["group"] = part.group
         checked[name] = device
     return checked
+
+
+def place(parts: Mapping[str, Part], sized: Mapping[str, dict]) -> list[Device]:
+    """The sized devices in the topology's order, each passive repeated count times."""
+    for name in parts:
+        if name not in sized:
+            raise SizingError(f"device {name} is missing")
+
+    placed: list[Device] = []
+    for name, part in parts.items():
+        size = sized[name]
+        terminals = {terminal: Net(net) for terminal, net in zip(KIT[part.kind].terminals, part.nets)}
+        if part.transistor:
+            placed.append(Device(name, size["kind"], terminals, size["w"], size["l"], size["nf"], part.group))
+            continue
+
+        # Passives in parallel are repeated instances, CC, CC2, CC3 and on
+        for index in range(1, size["count"] + 1):
+            copy = name if index == 1 else f"{name}{index}"
+            placed.append(Device(copy, size["kind"], terminals, size["w"], size["l"], group=part.group))
+    return placed
+
+
+def check_groups(placed: list[Device]) -> None:
+    """Every device of a matching group has the kind, length and finger width of the group's first."""
+    firsts: dict[str, Device] = {}
+    for device in placed:
+        if device.group is None:
+            continue
+        first = firsts.setdefault(device.group, device)
+        if device.kind != first.kind:
+            raise SizingError(f"device {device.name}: a {device.kind}, but the {device.group} group has {first.kind} from {first.name}")
+        if abs(device.l - first.l) > 1e-9 or abs(device.finger_width - first.finger_width) > 1e-9:
+            raise SizingError(
+                f"device {device.name}: l = {device.l:g} um and {device.finger_width:g} um fingers, but the"
+                f" {device.group} group has l = {first.l:g} um and {first.finger_width:g} um fingers from {first.name}"
+            )
+
+
+def check_alike(sized: Mapping[str, dict], name: str, reference: str, keys: tuple[str, ...], reason: str) -> None:
+    """name has reference's value of every key, or the sizing is refused with the reason."""
+    for key in keys:
+        value, wanted = sized[name][key], sized[reference][key]
+        if abs(value - wanted) > 1e-9:
+            unit = " um" if key in ("w", "l") else ""
+            raise SizingError(f"device {name}: {key} = {value:g}{unit}, but {reference} has {key} = {wanted:g}{unit}; {reason}")
+
+
+def dummies(placed: list[Device], prefixes: Mapping[str, str]) -> list[Device]:
+    """Two dummies of each group, one finger of the group's first device, every terminal on its rail."""
+    firsts: dict[str, Device] = {}
+    for device in placed:
+        if device.group is not None:
+            firsts.setdefault(device.group, device)
+
+    made: list[Device] = []
+    for group, prefix in prefixes.items():
+        first = firsts[group]
+        tie = Net(TIES[first.kind])
+        terminals = {terminal: tie for terminal in KIT[first.kind].terminals}
+        finger = round(first.finger_width, 6)
+        for index in (1, 2):
+            made.append(Device(f"{prefix}{index}", first.kind, terminals, finger, first.l, 1, group))
+    return made

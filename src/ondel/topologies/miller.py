@@ -4,11 +4,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ondel.description import KIT, NAME_PATTERN, Block, Device, Net, Pin
+from ondel.description import Block, Device, Net, Pin
 from ondel.layout.floorplan import Segment, check_centroid, check_dummies, check_orientation
-from ondel.topologies import Part, SizingError, devices, read
+from ondel.topologies import Part, check_alike, check_groups, dummies, load, place
 
 NAME = "miller"
+LAYOUT = True
 
 PINS = (
     ("inp", "input", "left"),
@@ -69,75 +70,26 @@ PLACEMENT_RULES = (
     (check_orientation, "RB", "RZ"),
 )
 
-TIES = {"nfet_01v8": "vss", "nfet_01v8_lvt": "vss", "pfet_01v8": "vdd", "pfet_01v8_lvt": "vdd"}
-
 
 def load_sizing(path: Path) -> dict:
-    path = Path(path)
-    table = read(path)
-    if table.get("topology") != NAME:
-        raise SizingError(f"{path}: topology = {table.get('topology')!r}, but this module builds the {NAME} topology")
-    block = table.get("block")
-    if not isinstance(block, str) or not NAME_PATTERN.match(block):
-        raise SizingError(f"{path}: block = {block!r} is not a SPICE identifier")
-    return {"block": block, "devices": devices(path, table, PARTS)}
+    return load(path, NAME, PARTS)
 
 
-def _check_matching(placed: list[Device]) -> None:
+def _check_matching(placed: list[Device], sized: dict[str, dict]) -> None:
     """Matched devices share length and finger width, and RB is drawn as RZ is."""
-    firsts: dict[str, Device] = {}
-    for device in placed:
-        if device.group is None:
-            continue
-        first = firsts.setdefault(device.group, device)
-        if device.kind != first.kind:
-            raise SizingError(f"device {device.name}: a {device.kind}, but the {device.group} group has {first.kind} from {first.name}")
-        if abs(device.l - first.l) > 1e-9 or abs(device.finger_width - first.finger_width) > 1e-9:
-            raise SizingError(
-                f"device {device.name}: l = {device.l:g} um and {device.finger_width:g} um fingers, but the"
-                f" {device.group} group has l = {first.l:g} um and {first.finger_width:g} um fingers from {first.name}"
-            )
-
-    widths = {device.name: device.w for device in placed if device.name in ("RZ", "RB")}
-    if abs(widths["RB"] - widths["RZ"]) > 1e-9:
-        raise SizingError(f"device RB: w = {widths['RB']:g} um, but RZ has w = {widths['RZ']:g} um; the bias tracks RZ only at the same width")
+    check_groups(placed)
+    check_alike(sized, "RB", "RZ", ("w",), "the bias tracks RZ only at the same width")
 
 
 def build(sizing: dict, cell: str | None = None) -> Block:
     """The block, named after the sizing's block unless another cell name is given."""
-    sized = sizing["devices"]
-    for name in PARTS:
-        if name not in sized:
-            raise SizingError(f"device {name} is missing")
-
-    placed: list[Device] = []
-    firsts: dict[str, Device] = {}
-    for name, part in PARTS.items():
-        size = sized[name]
-        terminals = {terminal: Net(net) for terminal, net in zip(KIT[part.kind].terminals, part.nets)}
-        if part.transistor:
-            device = Device(name, size["kind"], terminals, size["w"], size["l"], size["nf"], part.group)
-            placed.append(device)
-            if part.group:
-                firsts.setdefault(part.group, device)
-            continue
-
-        # Passives in parallel are repeated instances, CC, CC2, CC3 and on
-        for index in range(1, size["count"] + 1):
-            copy = name if index == 1 else f"{name}{index}"
-            placed.append(Device(copy, size["kind"], terminals, size["w"], size["l"], group=part.group))
+    placed = place(PARTS, sizing["devices"])
 
     # Kit rules are checked first, as the devices are made, so that an off-grid size is not reported as a mismatch
-    _check_matching(placed)
+    _check_matching(placed, sizing["devices"])
 
     # Dummies: one finger each, every terminal on vss (nfet) or vdd (pfet)
-    for group, prefix in DUMMIES.items():
-        first = firsts[group]
-        tie = Net(TIES[first.kind])
-        terminals = {terminal: tie for terminal in KIT[first.kind].terminals}
-        finger = round(first.finger_width, 6)
-        for index in (1, 2):
-            placed.append(Device(f"{prefix}{index}", first.kind, terminals, finger, first.l, 1, group))
+    placed += dummies(placed, DUMMIES)
 
     pins = [Pin(Net(name), direction, side, "met1") for name, direction, side in PINS]
     return Block(cell or sizing["block"], pins, placed)
