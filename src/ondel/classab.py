@@ -31,7 +31,10 @@ BETA_FINGER = (5.0, 2.0)    # um wide and long, MB1, and every beta-group finger
 CORE_FINGER = (5.0, 4.0)    # MB3, MB4 and every pbias mirror
 VREF_FINGER = (5.0, 4.0)    # MV3, MV4, MQT2
 WIRING = 40e-15             # F on the gates of the output pair
+HOLD_TRIES = 3
+HOLD_STEP = 1.02            # above the slowest point's shortfall, so the model's last digits do not decide
 INPUT_GAMMA = 16.0          # 1/V at most on the input pairs, where the pfet can still match the nfet
+OUTPUT_GAMMA = 7.0         # 1/V at most on each output device, so its V_GS leaves room for two devices above its gate
 CONTROL_GAMMA = 12.0        # 1/V, class-AB control
 CASCODE_GAMMA = 6.0         # 1/V, the folded cascodes, small so their gates add little to the summing nodes
 
@@ -302,9 +305,9 @@ def size(spec: AbSpec, tables: Path, report: Callable[[str], None] = print) -> S
     input_vgs = matched_vgs(found["input_n"], INPUT_GAMMA)
     held = replace(found["input_n"], vgs_min=input_vgs - 0.01, vgs_max=input_vgs + 0.01)
     limits = method.Limits(min_width=spec.min_width, min_area_input=spec.min_input_area)
+    output = replace(found["output"], vgs_min=matched_vgs(found["output_n"], OUTPUT_GAMMA))
     try:
-        optimum = method.minimise(held, found["output"], target(spec), objective="exact", weights=weights,
-                                  limits=limits)
+        optimum = method.minimise(held, output, target(spec), objective="exact", weights=weights, limits=limits)
     except method.Infeasible as error:
         raise ClassabError(f"the method finds no sizing: {error}") from None
     report(f"size: the method's optimum: I_1 {optimum.i1 * 1e6:.2f} uA, I_2 {optimum.i2 * 1e6:.2f} uA, "
@@ -589,11 +592,28 @@ def size_block(spec_path: str | Path, tables: str | Path, out: str | Path, repor
     """Size the block, predict it at the seven corner points against the budget, and write sizing.toml."""
     spec = load_spec(spec_path)
     tables = Path(tables)
+
+    # The budget's crossover is held at the slowest point by raising the nominal GBW, at most HOLD_TRIES times
+    # while the supply budget holds; where the two collide, the last sizing within the supply budget is kept
+    kept = None
     try:
-        sizing = size(spec, tables, report)
-        predictions = {}
-        for point in points(spec):
-            predictions[point.corner] = predict(spec, sizing.devices, tables, point)
+        for attempt in range(1, HOLD_TRIES + 1):
+            sizing = size(spec, tables, report)
+            predictions = {point.corner: predict(spec, sizing.devices, tables, point) for point in points(spec)}
+            hottest, supply = worst_point(predictions, "supply_current_ua", max)
+            if kept is not None and supply > spec.budget.supply_current_a * 1e6:
+                report(f"size: attempt {attempt} draws {supply:.4g} uA at {hottest}, over the supply budget, so the "
+                       f"crossover and the supply budget collide and attempt {attempt - 1} is kept")
+                spec, sizing, predictions = kept
+                break
+            kept = (spec, sizing, predictions)
+            corner, slowest = worst_point(predictions, "ugf_mhz", min)
+            if slowest >= spec.budget.crossover_hz * 1e-6 or attempt == HOLD_TRIES:
+                break
+            raised = spec.gbw_hz * spec.budget.crossover_hz * 1e-6 / slowest * HOLD_STEP
+            report(f"size: attempt {attempt}: the crossover is {slowest:.3g} MHz at {corner}, so GBW goes from "
+                   f"{spec.gbw_hz * 1e-6:.4g} to {raised * 1e-6:.4g} MHz")
+            spec = replace(spec, gbw_hz=raised)
     except CharacteriseError as error:
         raise ClassabError(str(error)) from None
     for corner, figures in predictions.items():

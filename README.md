@@ -165,6 +165,16 @@ the start-up branch out of the topology and must fail `spec:startup`. mim_shorte
 plates with a via stack in the drawer, and fails the LVS of the primitive MiM cells and, as
 mim_shorted_block, of sensor_buffer.
 
+## The class-AB variant
+
+`classab_buffer` is the rail-to-rail class-AB buffer, shipped as a netlist with its corner benches
+and no layout in this release (see `doc/classab_buffer.rst`). `ondel size specs/classab_buffer.toml`
+sizes it by the same method, with the output pair (nfet_01v8_lvt and pfet_01v8_lvt at the same g_m/I_D)
+as stage 2, and writes `sizing.toml` with its predictions at the seven sign-off corners.
+`ondel build` on that sizing writes `classab_buffer.spice` only. Every class-AB row of the
+specification is stretch, so the specification names a budget (crossover and margin at 5 pF, supply
+current) that the sizer holds, and `make buffer` prints the worst predicted figure of each.
+
 ## Building the buffer
 
 ```
