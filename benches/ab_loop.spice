@@ -15,9 +15,10 @@ vcommon inp 0 dc {supply/2}
 Xdut inp inn out vdd vss classab_buffer
 cload out 0 5p
 
-* A starting guess for the operating point, as in the sensor buffer's benches, since the class-AB
-* output has the same voltage-dependent RZ bodies on its two Miller paths
-.nodeset v(out)={supply/2}
+* A starting guess for the operating point at out and the output pair's gates, since the class-AB output
+* has the sensor buffer's voltage-dependent RZ body on each of its two Miller paths. Without the gates the
+* g_m sweep stopped with RZ's body out of range at fs.
+.nodeset v(out)={supply/2} v(xdut.pg)={supply-0.65} v(xdut.ng)=0.65
 
 * Probe, both injections at out
 vinject out inn dc 0 ac 1
@@ -25,6 +26,10 @@ iinject 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+
+* At the default gmin of 1e-12 S, gmin stepping drove RZ's voltage-dependent body out of range at fs and
+* stopped the run with an error. 1e-10 S (0.2 nA at the supply) lets it converge at every corner.
+option gmin=1e-10
 
 op
 let supply_current_ua = -i(vsupply)*1e6

@@ -3,7 +3,7 @@ Quiescent current of the class-AB output stage of classab_buffer, in unity gain 
 .param supply = {vdd}
 
 * Design value of the output devices' current in uA, kept equal to the sizing's by a test
-.param iq_design_ua = 20
+.param iq_design_ua = 24.78
 .csparam design = {iq_design_ua}
 
 * Supply and input
@@ -15,12 +15,17 @@ vcommon inp 0 dc {supply/2}
 Xdut inp out out vdd vss classab_buffer
 cload out 0 5p
 
-* A starting guess for the operating point, as in the sensor buffer's benches, since the class-AB
-* output has the same voltage-dependent RZ bodies on its two Miller paths
-.nodeset v(out)={supply/2}
+* A starting guess for the operating point at out and the output pair's gates, since the class-AB output
+* has the sensor buffer's voltage-dependent RZ body on each of its two Miller paths. Without the gates the
+* g_m sweep stopped with RZ's body out of range at fs.
+.nodeset v(out)={supply/2} v(xdut.pg)={supply-0.65} v(xdut.ng)=0.65
 
 .control
 set num_threads=1
+
+* At the default gmin of 1e-12 S, gmin stepping drove RZ's voltage-dependent body out of range at fs and
+* stopped the run with an error. 1e-10 S (0.2 nA at the supply) lets it converge at every corner.
+option gmin=1e-10
 op
 
 * Output devices' drain currents in uA

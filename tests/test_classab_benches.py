@@ -148,14 +148,14 @@ def test_quiescent_current_of_a_known_imbalance(tmp_path):
     # The mean of the two, over the deck's design value
     mean = (sensed["sense_top_ua"] + sensed["sense_bottom_ua"]) / 2
     assert found["iq_ua"] == pytest.approx(mean, rel=1e-3)
-    assert classab_benches.design_current_ua() == 20
-    assert found["iq_ratio"] == pytest.approx(found["iq_ua"] / 20, rel=1e-9)
-    classab_benches.agree_quiescent(found, sensed, 20)
+    design = classab_benches.design_current_ua()
+    assert found["iq_ratio"] == pytest.approx(found["iq_ua"] / design, rel=1e-9)
+    classab_benches.agree_quiescent(found, sensed, design)
 
 
 def test_quiescent_ratio_follows_the_design_value(tmp_path):
     deck = tmp_path / "ab_quiescent.spice"
-    deck.write_text(re.sub(r"(?m)^\.param iq_design_ua = 20$", ".param iq_design_ua = 40",
+    deck.write_text(re.sub(r"(?m)^\.param iq_design_ua = [0-9.]+$", ".param iq_design_ua = 40",
                            (BENCHES / "ab_quiescent.spice").read_text()))
     assert classab_benches.design_current_ua(deck) == 40
     found = classab_benches.measure("ab_quiescent", [CASES / "classab_output_pair.spice"], tmp_path / "run", deck=deck)
@@ -166,7 +166,7 @@ def test_quiescent_ratio_follows_the_design_value(tmp_path):
                                   ".param iq_design_ua = -20"])
 def test_missing_or_garbled_design_value_fails(tmp_path, line):
     deck = tmp_path / "ab_quiescent.spice"
-    deck.write_text(re.sub(r"(?m)^\.param iq_design_ua = 20$", line, (BENCHES / "ab_quiescent.spice").read_text()))
+    deck.write_text(re.sub(r"(?m)^\.param iq_design_ua = [0-9.]+$", line, (BENCHES / "ab_quiescent.spice").read_text()))
     with pytest.raises(ClassabError, match="iq_design_ua"):
         classab_benches.design_current_ua(deck)
 
@@ -244,7 +244,7 @@ def test_deck_follows_the_bench_conventions(name):
     assert lines[0].strip() and not lines[0].startswith((".", "*"))
     assert re.search(r"(?m)^\.param supply = \{vdd\}$", text)
     assert re.search(r"(?m)^set num_threads=1$", text)
-    assert re.search(r"(?m)^\.nodeset v\(out\)=\{supply/2\}$", text)
+    assert re.search(r"(?m)^\.nodeset v\(out\)=\{supply/2\} v\(xdut\.pg\)=\{supply-0\.65\} v\(xdut\.ng\)=0\.65$", text)
     assert not re.search(r"(?im)^\s*\.(lib|temp|option|include)\b", text)
     assert re.search(r"(?m)^Xdut inp (inn|out) out vdd vss classab_buffer$", text)
     assert "{cload}" not in text

@@ -119,8 +119,6 @@ def test_margin_prediction_at_tt_against_the_loop_bench(sizing, measured):
 
 
 def test_quiescent_bench_holds_the_sizing_design_value(sizing):
-    text = QUIESCENT.read_text()
-    design = [line for line in text.splitlines() if line.strip().startswith(".param iq_design_ua")]
-    assert len(design) == 1, "ab_quiescent.spice must set iq_design_ua once"
-    value = float(design[0].split("=", 1)[1].split()[0])
-    assert value == pytest.approx(sizing["currents"]["quiescent_ua"], abs=0.05)
+    from ondel import classab_benches
+
+    assert classab_benches.design_current_ua(QUIESCENT) == pytest.approx(sizing["currents"]["quiescent_ua"], abs=0.005)

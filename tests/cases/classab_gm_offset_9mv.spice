@@ -6,4 +6,7 @@ Bgm vss node I = (50u + 10u*tanh((v(inp) - 0.8)/50m))*(v(inp) + 4.5m*(1 + tanh((
 Rnode node vss 1g
 Cnode node vss 1p
 Eout out vss node vss 1
+* Nets pg and ng, which the benches' starting guess names
+Rpgtie pg vss 1meg
+Rngtie ng vss 1meg
 .ends classab_buffer

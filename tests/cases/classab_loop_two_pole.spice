@@ -18,4 +18,7 @@ cinput inn vss 1p
 
 * Supply current
 isupply vdd vss dc 25u
+* Nets pg and ng, which the benches' starting guess names
+Rpgtie pg vss 1meg
+Rngtie ng vss 1meg
 .ends classab_buffer

@@ -6,4 +6,6 @@ Vgate vdd pg dc 0.6
 XMOP out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1
 XMON out out vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1
 Idraw out vss dc 5u
+* Nets pg and ng, which the benches' starting guess names
+Rngtie ng vss 1meg
 .ends classab_buffer

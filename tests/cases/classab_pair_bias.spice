@@ -7,4 +7,7 @@ Bfeed vdd nd I = 2u + 10u*v(inp)
 XMN1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1
 Ifeed pd vss dc 5u
 XMP1 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+* Nets pg and ng, which the benches' starting guess names
+Rpgtie pg vss 1meg
+Rngtie ng vss 1meg
 .ends classab_buffer

@@ -3,4 +3,7 @@
 * with s the logistic function
 .subckt classab_buffer inp inn out vdd vss
 Bout out vss V = v(inp) - 25m*ln(1 + exp((v(inp) - v(vdd) + 0.3)/25m)) + 25m*ln(1 + exp((0.25 - v(inp))/25m))
+* Nets pg and ng, which the benches' starting guess names
+Rpgtie pg vss 1meg
+Rngtie ng vss 1meg
 .ends classab_buffer
