@@ -16,7 +16,7 @@ from typing import Callable
 import numpy as np
 from scipy.optimize import brentq
 
-from ondel import characterise, method, spec as specs, written
+from ondel import characterise, loop, method, spec as specs, written
 from ondel.characterise import CharacteriseError
 from ondel.loop import FREQUENCIES, loop_figures
 from ondel.operating import Tables, solve_beta_multiplier, thermal_voltage
@@ -450,23 +450,14 @@ def size(spec: AbSpec, tables: Path, report: Callable[[str], None] = print) -> S
 
 # Prediction at a corner point
 
-@dataclass(frozen=True)
-class Point:
-    corner: str
-    process: str
-    passives: str
-    temp: float
-    vdd: float
-
-
-def points(spec: AbSpec) -> list[Point]:
+def points(spec: AbSpec) -> list[loop.Point]:
     """The seven sign-off corners at their own temperature and supply, as the class-AB rows are judged."""
     own = {"tt": (27.0, 1.8), "ss_hh": (125.0, 1.62), "ff_ll": (-40.0, 1.98), "ss_ll": (-40.0, 1.62),
            "ff_hh": (125.0, 1.62), "sf": (27.0, 1.8), "fs": (27.0, 1.8)}
     missing = [name for name in spec.signoff_corners if name not in own]
     if missing:
         raise ClassabError(f"no temperature and supply for the sign-off corner {missing[0]}")
-    return [Point(name, *spec.signoff_corners[name], *own[name]) for name in spec.signoff_corners]
+    return [loop.Point(name, *spec.signoff_corners[name], *own[name]) for name in spec.signoff_corners]
 
 
 def _bias_of(at: Tables, device: dict, current: float, vds: float):
@@ -493,7 +484,7 @@ def loop_of(frequencies: np.ndarray, gm1: float, g1: float, c1: float, rz: float
     return np.array(gains)
 
 
-def predict(spec: AbSpec, devices: dict[str, dict], tables: Path, point: Point) -> dict[str, float]:
+def predict(spec: AbSpec, devices: dict[str, dict], tables: Path, point: loop.Point) -> dict[str, float]:
     """Crossover, margin, DC gain, quiescent and supply current at one point, with the kit's flat resistor."""
     at = Tables(tables, point.process, point.passives, point.temp)
     diode = at.device("nfet_01v8", BETA_FINGER[1])
