@@ -7,7 +7,7 @@ ONDEL := PYTHONPATH=src $(VENV)/bin/python -m ondel
 PYTEST := PYTHONPATH=src $(VENV)/bin/python -m pytest -p no:cacheprovider
 JOBS ?= 2
 
-.PHONY: all venv primitives characterise method sizing buffer designs figures resistor-tc crossings test pytest check-method signoff clean
+.PHONY: all venv primitives characterise method sizing buffer designs figures resistor-tc crossings datasheet datasheet-check test pytest check-method signoff clean
 
 all: primitives buffer
 
@@ -63,7 +63,20 @@ crossings: primitives buffer
 	signoff extract signoff/sensor_buffer.toml sensor_buffer --to build/crossings/extracted
 	$(ONDEL) crossings build/crossings/extracted/sensor_buffer.spice --jobs $(JOBS)
 
-test: pytest signoff
+# The datasheets from the last sign-off run, and CI's check that the committed pages hold its figures
+DATASHEETS := sensor_buffer classab_buffer
+
+datasheet: venv
+	for block in $(DATASHEETS); do \
+		$(ONDEL) datasheet $$block --run build/signoff/sensor_buffer --out doc/datasheet || exit 1; \
+		mkdir -p tests/fixtures/datasheet/$$block; \
+		cp build/datasheet/$$block/values.csv build/datasheet/$$block/figures.csv build/datasheet/$$block/provenance.txt tests/fixtures/datasheet/$$block/; \
+	done
+
+datasheet-check: signoff
+	for block in $(DATASHEETS); do $(ONDEL) datasheet $$block --run build/signoff/sensor_buffer --out doc/datasheet --check || exit 1; done
+
+test: pytest signoff datasheet-check
 
 pytest: primitives buffer
 	$(PYTEST) -q

@@ -266,6 +266,44 @@ def _wiring(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def _datasheet(arguments: argparse.Namespace) -> int:
+    import shutil
+
+    from ondel import datasheet
+    from ondel.characterise import CharacteriseError
+
+    work = arguments.work or Path("build/datasheet") / arguments.block
+    try:
+        if arguments.source:
+            found = arguments.source
+        else:
+            found = datasheet.collect(arguments.signoff_run, arguments.block, work, arguments.tables)
+        text = datasheet.page(arguments.block, found)
+    except (datasheet.DatasheetError, CharacteriseError) as error:
+        print(f"ondel datasheet: {error}", file=sys.stderr)
+        return 1
+    page = arguments.out / f"{arguments.block}.rst"
+    if arguments.check:
+        if not page.is_file():
+            print(f"ondel datasheet: no committed page {page}", file=sys.stderr)
+            return 1
+        said = datasheet.differences(page.read_text(), text)
+        if said:
+            print(f"ondel datasheet: {page} differs from the page built from {arguments.source or arguments.signoff_run}:",
+                  file=sys.stderr)
+            for line in said[:20]:
+                print(f"  {line}", file=sys.stderr)
+            return 1
+        print(f"{page} holds every figure of the page built from {arguments.source or arguments.signoff_run}")
+        return 0
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    page.write_text(text)
+    for picture in sorted(Path(found).glob(f"{arguments.block}_*.png")):
+        shutil.copy(picture, arguments.out / picture.name)
+    print(f"wrote {page}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ondel", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -338,6 +376,18 @@ def main(argv: list[str] | None = None) -> int:
     cross.add_argument("--doc", type=Path, default=Path("doc/crossings.rst"), help="the report, its PNG beside it")
     cross.add_argument("--jobs", type=_count, default=2, help="workers, each running one ngspice process (default 2)")
     cross.set_defaults(run=_crossings)
+
+    sheet = commands.add_parser("datasheet", help="a block's datasheet from a sign-off run and our design benches")
+    sheet.add_argument("block", help="sensor_buffer or classab_buffer")
+    sheet.add_argument("--run", dest="signoff_run", type=Path, default=Path("build/signoff/sensor_buffer"),
+                       help="the sign-off run's folder")
+    sheet.add_argument("--from", dest="source", type=Path, metavar="FOLDER",
+                       help="build the page from collected figures (values.csv, figures.csv, provenance.txt) without running")
+    sheet.add_argument("--tables", type=Path, default=Path("build/char"))
+    sheet.add_argument("--work", type=Path, help="folder of the collected figures and runs (default: build/datasheet/BLOCK)")
+    sheet.add_argument("--out", type=Path, default=Path("doc/datasheet"), help="folder of the page and its pictures")
+    sheet.add_argument("--check", action="store_true", help="compare with the page in --out and write nothing there")
+    sheet.set_defaults(run=_datasheet)
 
     wires = commands.add_parser("wiring", help="capacitance on each net of a netlist that Magic extracted, to ground and to other nets")
     wires.add_argument("netlist", type=Path)

@@ -165,6 +165,18 @@ the start-up branch out of the topology and must fail `spec:startup`. mim_shorte
 plates with a via stack in the drawer, and fails the LVS of the primitive MiM cells and, as
 mim_shorted_block, of sensor_buffer.
 
+## Datasheets
+
+The datasheets are `doc/datasheet/sensor_buffer.rst` and `doc/datasheet/classab_buffer.rst`, with
+their pictures beside them. `make datasheet` writes them from the last sign-off run
+(`build/signoff/sensor_buffer`) through `ondel datasheet BLOCK`. That command also runs our own design
+benches (the Bode, step, start-up and noise curves, the input range, the offset's mean and the
+conventional design) and keeps every figure it collects in `build/datasheet/BLOCK/figures.csv`, so
+`ondel datasheet BLOCK --from FOLDER` builds the same page from the collected files alone.
+`tests/fixtures/datasheet/` holds those files from the run that made the committed pages, and a test
+builds each page from them. `make test` builds both pages again from the run that CI has just made
+and fails if any figure differs from the committed page (`make datasheet-check`).
+
 ## The class-AB variant
 
 `classab_buffer` is the rail-to-rail class-AB buffer, shipped as a netlist with its corner benches
