@@ -6,6 +6,8 @@ VENV := build/venv
 ONDEL := PYTHONPATH=src $(VENV)/bin/python -m ondel
 PYTEST := PYTHONPATH=src $(VENV)/bin/python -m pytest -p no:cacheprovider
 JOBS ?= 2
+# The conventional design is sized again from its committed targets; make designs CONVENTIONAL_FROM= runs its whole search
+CONVENTIONAL_FROM ?= --from designs/sensor_buffer_conventional/sizing.toml
 
 .PHONY: all venv primitives characterise method sizing buffer designs figures resistor-tc crossings test pytest check-method signoff clean
 
@@ -37,15 +39,18 @@ method: sizing
 # The buffer's schematic, from the sizing just made
 buffer: sizing
 	$(ONDEL) build build/sensor_buffer --out build/sensor_buffer
+	$(ONDEL) size specs/sensor_buffer.toml --conventional --tables build/char $(CONVENTIONAL_FROM) --out build/sensor_buffer_conventional
+	$(ONDEL) build build/sensor_buffer_conventional --out build/sensor_buffer_conventional
 	$(ONDEL) build tests/cases/sizing_small.toml --name buffer_small --out build/buffer_small
 	$(ONDEL) size specs/classab_buffer.toml --tables build/char --out build/classab_buffer
 	$(ONDEL) build build/classab_buffer --out build/classab_buffer
 
 # Refresh the committed views after a change to their generators
 designs: primitives buffer
-	mkdir -p designs/primitives designs/sensor_buffer designs/classab_buffer
+	mkdir -p designs/primitives designs/sensor_buffer designs/sensor_buffer_conventional designs/classab_buffer
 	cp build/primitives/*.spice designs/primitives/
 	cp build/sensor_buffer/method.toml build/sensor_buffer/sizing.toml build/sensor_buffer/sensor_buffer.spice build/sensor_buffer/sensor_buffer.lef designs/sensor_buffer/
+	cp build/sensor_buffer_conventional/sizing.toml build/sensor_buffer_conventional/sensor_buffer_conventional.spice designs/sensor_buffer_conventional/
 	cp build/classab_buffer/sizing.toml build/classab_buffer/classab_buffer.spice designs/classab_buffer/
 
 # Figures of the design notes, from the committed method file and the buffer's layout

@@ -56,8 +56,8 @@ def _size(arguments: argparse.Namespace) -> int:
     if topology == "classab":
         from ondel import classab
 
-        if arguments.least or arguments.search_from:
-            print("ondel size: --from and --least apply to the miller topology only", file=sys.stderr)
+        if arguments.least or arguments.search_from or arguments.conventional:
+            print("ondel size: --from, --least and --conventional apply to the miller topology only", file=sys.stderr)
             return 1
         try:
             specification = classab.load_spec(arguments.spec)
@@ -72,25 +72,35 @@ def _size(arguments: argparse.Namespace) -> int:
     if arguments.least and not arguments.search_from:
         print("ondel size: --least needs --from, the sizing whose least sizing is written", file=sys.stderr)
         return 1
+    if arguments.least and arguments.conventional:
+        print("ondel size: --least does not go with --conventional, whose design is written for comparison only",
+              file=sys.stderr)
+        return 1
+    held = size.CONVENTIONAL_X if arguments.conventional else None
     try:
         specification = spec.load(arguments.spec)
+        if arguments.conventional:
+            specification = search.conventional(specification)
         out = arguments.out or Path("designs") / specification.block
         if arguments.search_from:
             result = None
-            sized = search.size_from(specification, arguments.tables, arguments.search_from, least=arguments.least)
+            sized = search.size_from(specification, arguments.tables, arguments.search_from, least=arguments.least,
+                                     x=held)
         else:
             result = size.size(specification, arguments.tables)
             lengths = (result["lengths"]["chosen"]["stage1_um"], result["lengths"]["chosen"]["stage2_um"])
             runs = (arguments.out or Path("build") / specification.block) / "acceptance"
             bench = resistor_tc.acceptance_bench(specification, arguments.tables, runs)
-            sized = search.size_block(specification, arguments.tables, lengths, bench=bench)
+            sized = search.size_block(specification, arguments.tables, lengths, bench=bench, x=held)
     except (spec.SpecError, size.SizeError, written.SizingError, CharacteriseError) as error:
         print(f"ondel size: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
     sizing_file = out / "sizing.toml"
-    sizing_file.write_text(written.render(sized, specification, str(arguments.spec), str(arguments.tables)))
-    if result is None:
+    command = f"{arguments.spec} --conventional" if arguments.conventional else str(arguments.spec)
+    sizing_file.write_text(written.render(sized, specification, command, str(arguments.tables)))
+    # The method file of the optimum already holds the conventional point at every corner
+    if result is None or arguments.conventional:
         print(f"wrote {sizing_file}")
         return 0
     method_file = size.write(result, specification, str(arguments.spec), str(arguments.tables), out / "method.toml")
@@ -289,6 +299,9 @@ def main(argv: list[str] | None = None) -> int:
                       help="skip the search and size again at the targets of a written sizing.toml (writes no method.toml)")
     size.add_argument("--least", action="store_true",
                       help="with --from, write the least sizing that the file records instead of the shipped one")
+    size.add_argument("--conventional", action="store_true",
+                      help="hold x = I_2/I_1 at 5 through the search and write the design as BLOCK_conventional, "
+                      "for comparison (writes no method.toml)")
     size.set_defaults(run=_size)
 
     plot = commands.add_parser("plot", help="Gamma, omega_T and V-hat of both stages, with the optima of a method file")

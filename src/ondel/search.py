@@ -33,6 +33,7 @@ class Targets:
     slew: float | None       # V/s at the nominal point, or no slew constraint
     x_min: float = method.Limits.x_min
     settled: bool = False    # the margin knobs were chosen by the ladder, which leaves the margins where they fall
+    x: float | None = None   # I_2/I_1 held here instead of chosen, as in the conventional design
 
 
 @dataclass
@@ -105,7 +106,7 @@ def attempt(context: Context, targets: Targets, headroom: bool = False) -> Attem
     spec = context.spec
     goal = method.Target(gbw=targets.gbw, cl=spec.cload, pm_deg=targets.pm_deg, f=spec.feedback)
     optimum = method.minimise(*context.stages.curves, goal, objective="exact", weights=(2.0, 1.0),
-                              limits=_limits(spec, targets), mirror=context.stages.mirror)
+                              limits=_limits(spec, targets), mirror=context.stages.mirror, x=targets.x)
     design = search_design(context, optimum, targets.gbw)
     return Attempt(targets, optimum, design, predict_both(design, context, headroom))
 
@@ -168,12 +169,14 @@ def _bisect(meets: Callable[[float], bool], low: float, high: float, steps: int,
     return high
 
 
-def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[float, float]:
+def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[float, float, bool]:
     """The Eq. 7 margin and the floor under x of the least-current sizing whose worst predicted margin,
-    at the largest and at the lightest load, reaches floor.
+    at the largest and at the lightest load, reaches floor, and whether it does.
 
     Each Eq. 7 margin of a ladder gets the least floor under x (so under g_m2) that lifts the
     lightest load's margin to floor; the cheapest pair whose largest load also keeps floor wins.
+    Where x is held there is no floor to move, and where no rung reaches floor we keep the rung
+    with the most margin, so that the held-x design is still written with the row missed.
     """
     def tried(changed: Targets) -> Attempt | None:
         try:
@@ -185,11 +188,17 @@ def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[f
         return found is not None and found.worst("phase_margin_deg_min_load")[0] >= floor
 
     best: tuple[float, float, float] | None = None
+    closest: tuple[float, float] | None = None
     for pm_deg in EQ7_LADDER:
         free = replace(targets, pm_deg=pm_deg, x_min=method.Limits.x_min)
         found = tried(free)
         x_min = method.Limits.x_min
-        if found is not None and not light(found):
+        if found is not None:
+            margin = _margin(found)
+            margin = -math.inf if math.isnan(margin) else margin
+            if closest is None or margin > closest[0]:
+                closest = (margin, pm_deg)
+        if found is not None and not light(found) and targets.x is None:
             low = found.optimum.x
             if not light(tried(replace(free, x_min=X_MAX))):
                 continue
@@ -199,10 +208,22 @@ def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[f
             continue
         if best is None or found.optimum.cost < best[0]:
             best = (found.optimum.cost, pm_deg, x_min)
-    if best is None:
-        raise SizingError(f"phase_margin: no Eq. 7 margin up to {EQ7_LADDER[-1]:g} degrees with any x up to "
-                          f"{X_MAX:g} keeps every grid point at {floor:g} degrees at both loads")
-    return best[1], best[2]
+    if best is not None:
+        return best[1], best[2], True
+    if targets.x is not None:
+        if closest is None:
+            raise SizingError(f"phase_margin: the method finds no sizing at any Eq. 7 margin up to "
+                              f"{EQ7_LADDER[-1]:g} degrees with x held at {targets.x:g}")
+        return closest[1], method.Limits.x_min, False
+    raise SizingError(f"phase_margin: no Eq. 7 margin up to {EQ7_LADDER[-1]:g} degrees with any x up to "
+                      f"{X_MAX:g} keeps every grid point at {floor:g} degrees at both loads")
+
+
+def first_targets(spec: Spec, x: float | None = None) -> Targets:
+    """Where the search starts: the specification's GBW and Eq. 7 margin, and the V_GS1 that leaves
+    the tail its floor at the lowest supply."""
+    return Targets(2 * math.pi * spec.design.gbw_hz, spec.design.phase_margin_deg,
+                   spec.vdd_min / 2 - spec.design.tail_vds_min_v, None, x=x)
 
 
 def settle(context: Context, slew: float | None, report: Callable[[str], None] = lambda line: None,
@@ -215,24 +236,23 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
     floor_pm = spec.design.phase_margin_worst_deg
     floor_tail = spec.design.tail_vds_min_v
     start_vgs1 = spec.vdd_min / 2 - floor_tail
-    if start is None:
-        targets = Targets(2 * math.pi * spec.design.gbw_hz, spec.design.phase_margin_deg, start_vgs1, slew)
-    else:
-        targets = replace(start, slew=slew)
+    targets = replace(start or first_targets(spec), slew=slew)
     cold_slow = is_cold_slow(spec)
     said: list[str] = []
+    short = False
     for _ in range(MAX_SETTLE):
         found = _try(context, targets)
         ugf, _ = found.worst("ugf_mhz")
         tail, _ = found.worst("tail_vds_v", where=cold_slow)
         margin = _margin(found)
         vgs1_bound = "vgs1_max" in found.optimum.binding
+        split = f"x >= {targets.x_min:.3g}" if targets.x is None else f"x = {targets.x:g}"
         report(f"size: settle GBW {targets.gbw / 2 / math.pi * 1e-6:.2f} MHz, V_GS1 <= {targets.vgs1_max:.3f} V, "
-               f"Eq. 7 {targets.pm_deg:.2f} deg, x >= {targets.x_min:.3g}: crossover {ugf:.2f} MHz, margin {margin:.1f} deg, tail {tail:.3f} V, "
+               f"Eq. 7 {targets.pm_deg:.2f} deg, {split}: crossover {ugf:.2f} MHz, margin {margin:.1f} deg, tail {tail:.3f} V, "
                f"{found.optimum.cost * 1e6:.1f} uA, binds {', '.join(found.optimum.binding)}")
         ugf_ok = floor_ugf <= ugf <= floor_ugf * CROSSOVER_BAND
         tail_ok = tail >= floor_tail and (tail <= floor_tail + TAIL_BAND or not vgs1_bound)
-        margin_ok = margin >= floor_pm and (margin <= floor_pm + MARGIN_BAND or targets.settled)
+        margin_ok = (margin >= floor_pm or short) and (margin <= floor_pm + MARGIN_BAND or targets.settled)
         if ugf_ok and tail_ok and margin_ok:
             return found
         said = []
@@ -244,8 +264,9 @@ def settle(context: Context, slew: float | None, report: Callable[[str], None] =
             targets.vgs1_max = min(start_vgs1, targets.vgs1_max + tail - floor_tail - TAIL_BAND / 2)
         if ugf_ok and tail_ok:
             said.append(f"phase margin {margin:.1f} degrees against {floor_pm:g}")
-            targets.pm_deg, targets.x_min = _margin_targets(context, targets, floor_pm)
+            targets.pm_deg, targets.x_min, reached = _margin_targets(context, targets, floor_pm)
             targets.settled = True
+            short = not reached
     raise SizingError(f"the search did not settle in {MAX_SETTLE} steps: {'; '.join(said)}")
 
 
@@ -326,7 +347,10 @@ def _hold_supply(spec: Spec, found: Attempt, reserves: Reserves, report: Callabl
     supply, where = found.worst_prediction("supply_current_ua", pick=max)
     cap = reserves.supply_cap(spec) * 1e6
     report(f"size: the least sizing draws {supply:.1f} uA at worst ({where.where}), the cap is {cap:.1f} uA")
-    if supply > cap:
+    if supply > cap and found.targets.x is not None:
+        report(f"size: warning: with x held at {found.targets.x:g} the least sizing is above the cap; "
+               f"it is kept, and the supply row shows as missed")
+    elif supply > cap:
         ugf, slow = found.worst_prediction("ugf_mhz")
         raise SizingError(
             f"supply_current and crossover: the least sizing that holds the crossover at {ugf:.2f} MHz "
@@ -337,16 +361,17 @@ def _hold_supply(spec: Spec, found: Attempt, reserves: Reserves, report: Callabl
 
 
 def least_sizing(context: Context, report: Callable[[str], None] = print,
-                 bench: Bench | None = None) -> tuple[Attempt, Reserves, list[Check]]:
+                 bench: Bench | None = None, x: float | None = None) -> tuple[Attempt, Reserves, list[Check]]:
     """The least sizing that meets every binding row at every point, card and flat, with the reserves
-    that the card bench at the slowest and hottest points asks for."""
+    that the card bench at the slowest and hottest points asks for; with x held where it is given."""
     spec = context.spec
     reserves = Reserves.of(spec)
     found: list[Check] = []
     every: list[Check] = []
     least = None
+    start = None if x is None else first_targets(spec, x)
     for number in range(1, ACCEPT_TRIES + 1):
-        least = settle(context, None, report, reserves, start=least.targets if least else None)
+        least = settle(context, None, report, reserves, start=least.targets if least else start)
         _hold_supply(spec, least, reserves, report)
         if bench is None:
             return least, reserves, []
@@ -431,10 +456,11 @@ def stretch(context: Context, least: Attempt, reserves: Reserves, report: Callab
     return meeting or fitting, high
 
 
-def search(context: Context, report: Callable[[str], None] = print, bench: Bench | None = None) -> dict:
+def search(context: Context, report: Callable[[str], None] = print, bench: Bench | None = None,
+           x: float | None = None) -> dict:
     """The least sizing that meets every binding row with its reserves, then the stretch rows that
-    the specification buys with what the supply row leaves."""
-    least, reserves, accepted = least_sizing(context, report, bench)
+    the specification buys with what the supply row leaves; with x held where it is given."""
+    least, reserves, accepted = least_sizing(context, report, bench, x)
     shipped, high = stretch(context, least, reserves, report)
     return {"least": least, "found": shipped, "reserves": reserves, "checks": accepted,
             "searched": {"searched_up_to_v_per_us": high * 1e-6}}
@@ -519,10 +545,10 @@ def summary(spec: Spec, context: Context, design: Design, predictions: list[Pred
 
 
 def size_block(spec: Spec, tables: Path, lengths: tuple[float, float], report: Callable[[str], None] = print,
-               bench: Bench | None = None) -> dict:
+               bench: Bench | None = None, x: float | None = None) -> dict:
     """Search, then write the devices once from the search's optimum, and predict the written design."""
     context = Context(spec, tables, lengths)
-    return finish(spec, context, search(context, report, bench), report)
+    return finish(spec, context, search(context, report, bench, x), report)
 
 
 def finish(spec: Spec, context: Context, searched: dict, report: Callable[[str], None] = print) -> dict:
@@ -537,7 +563,10 @@ def finish(spec: Spec, context: Context, searched: dict, report: Callable[[str],
         state = "binds" if row.binding else ("met" if row.met else "MISSED")
         report(f"size: {row.name:22s} {row.value:9.4g} {row.unit:4s} against {row.limit:.4g} ({row.sense}) at {row.at}: {state}")
     missed = [row for row in rows if not row.met and row.name not in STRETCH]
-    if missed:
+    if missed and found.targets.x is not None:
+        report(f"size: warning: with x held at {found.targets.x:g} the written sizing misses "
+               + ", ".join(row.name for row in missed))
+    elif missed:
         report("size: warning: the written sizing misses " + ", ".join(row.name for row in missed)
                + "; its devices differ from the search's")
     least_design = devices_from_optimum(least.optimum, spec, context.nominal, lengths, least.targets.gbw)
@@ -577,10 +606,25 @@ def _targets(table: dict, path: tuple[str, ...], written: Path) -> Targets:
                    slew=slew, x_min=values["x_min"])
 
 
+def conventional(spec: Spec) -> Spec:
+    """The specification under the block name of its conventional design."""
+    return replace(spec, block=f"{spec.block}_conventional")
+
+
+def held_x(table: dict, written: Path) -> float | None:
+    """The x that a written sizing held through its search, or None where x was free."""
+    if "conventional_x" not in table:
+        return None
+    value = _number(table, "conventional_x", str(written))
+    if not value > 0:
+        raise SizingError(f"{written}: conventional_x = {value!r} is not a positive number")
+    return value
+
+
 def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[str], None] = print,
-              least: bool = False) -> dict:
+              least: bool = False, x: float | None = None) -> dict:
     """The sizing again from the search targets, reserves and bench checks of a written sizing.toml,
-    without the search and without ngspice."""
+    without the search and without ngspice; x is the x that the file must hold, or None for x free."""
     import tomllib
 
     written = Path(written)
@@ -588,8 +632,15 @@ def size_from(spec: Spec, tables: Path, written: str | Path, report: Callable[[s
         table = tomllib.loads(written.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{written}: not a sizing to size from ({type(error).__name__}: {error})") from None
-    targets = _targets(table, ("search", "exact"), written)
-    least_targets = _targets(table, ("least", "exact"), written)
+    held = held_x(table, written)
+    if held != x:
+        if x is None:
+            raise SizingError(f"{written}: holds x at {held:g} (a conventional sizing), but a sizing with x free was asked for")
+        if held is None:
+            raise SizingError(f"{written}: has no conventional_x, so it is not a sizing with x held at {x:g}")
+        raise SizingError(f"{written}: holds x at {held:g}, not at {x:g}")
+    targets = replace(_targets(table, ("search", "exact"), written), x=held)
+    least_targets = replace(_targets(table, ("least", "exact"), written), x=held)
     searched = {"searched_up_to_v_per_us": _number(_section(table, ("search", "exact"), written),
                                                    "slew_searched_up_to_v_per_us", f"{written} [search.exact]")}
     try:

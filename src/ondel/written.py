@@ -267,11 +267,15 @@ def render(result: dict, spec: Spec, spec_path: str, tables: str) -> str:
     design: Design = result["design"]
     optimum = found.optimum
     rows = result["constraints"]
+    held = found.targets.x
     lines = [
         f"# Written by `ondel size {spec_path}` from the tables in {tables}; do not edit.",
         "# Predictions carry the resistor model card's temperature coefficients, which ngspice does not apply.",
+        *([f"# The conventional design: x = I_2/I_1 held at {held:g} through the same search, for comparison "
+           "with the optimum."] if held is not None else []),
         f'block = "{spec.block}"',
         f'topology = "{spec.topology}"',
+        *([f"conventional_x = {float(held)!r}"] if held is not None else []),
         f"binding = {_toml_value([row.name for row in rows if row.binding])}",
         f"missed = {_toml_value([row.name for row in rows if not row.met])}",
     ]
