@@ -126,7 +126,7 @@ def test_worst_of_an_upper_bound_is_the_greatest(numbers, expected):
     assert datasheet.worst(HIGH, values_of("supply_current", numbers)).value == expected
 
 
-@pytest.mark.parametrize("numbers, expected", [([0.75, 1.3], 1.3), ([1.3, 0.75], 1.3), ([0.65, 1.3], 0.65)])
+@pytest.mark.parametrize("numbers, expected", [([0.75, 1.38], 1.38), ([1.38, 0.75], 1.38), ([0.72, 1.3], 0.72), ([0.65, 1.3], 0.65)])
 def test_worst_of_two_bounds_is_the_nearest_either_side(numbers, expected):
     assert datasheet.worst(BOTH, values_of("classab_iq_spread", numbers)).value == expected
 

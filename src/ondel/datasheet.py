@@ -537,7 +537,7 @@ def collect(run: str | Path, block_name: str, out: str | Path, tables: str | Pat
             say(f"datasheet: {kind} curve at tt")
     plot_curves(curves, out, block.name)
 
-    for extra in extras:
+    for extra in extras or EXTRAS[block.name]:
         figures += extra(run=run, block=block, netlist=netlist, out=out, tables=tables, say=say)
 
     write_figures(out / "figures.csv", figures)
@@ -702,7 +702,8 @@ def page(block_name: str, folder: str | Path, extra_sections: list[Callable[...,
     """The page from a folder of collected figures."""
     folder = Path(folder)
     provenance = read_text(folder / "provenance.txt", DatasheetError)
-    return render(block_name, folder / "values.csv", folder / "figures.csv", provenance, extra_sections)
+    return render(block_name, folder / "values.csv", folder / "figures.csv", provenance,
+                  extra_sections or SECTIONS[block_of(block_name).name])
 
 
 # Sections from our own design benches
@@ -722,11 +723,17 @@ def input_range_section(block: Block, values: list[Value], figures: dict[tuple[s
     lines = ["The input common-mode range is where a unity-gain follower into 5 pF stays within 10 mV of its input, "
              "from a sweep of the input at each corner's own temperature and supply. No row gates it.", ""]
     lines += table(["corner", "lowest input (V)", "highest input (V)", "range (V)"], body)
-    lines += [f"At {point}, the slow, cold, low-supply point, the sweep gives "
-              f"{figure(figures, 'icmr_cold_low_v', point).value:.3f} V to "
-              f"{figure(figures, 'icmr_cold_high_v', point).value:.3f} V. From the operating point, the tail leaves "
-              f"saturation below {figure(figures, 'icmr_hand_low_v', point).value:.3f} V and the input pair above "
-              f"{figure(figures, 'icmr_hand_high_v', point).value:.3f} V.", ""]
+    cold_low, cold_high = figure(figures, "icmr_cold_low_v", point).value, figure(figures, "icmr_cold_high_v", point).value
+    hand_low, hand_high = figure(figures, "icmr_hand_low_v", point).value, figure(figures, "icmr_hand_high_v", point).value
+    lines += ["A low end of 0 V means that the error stays within 10 mV down to ground.", "",
+              f"At {point}, the slow, cold, low-supply point, the sweep of the schematic gives {cold_low:.3f} V to "
+              f"{cold_high:.3f} V. From the operating point by hand, the tail M5 leaves saturation below {hand_low:.3f} V "
+              f"and the input pair above {hand_high:.3f} V. The sweep reaches {1000 * (hand_low - cold_low):.0f} mV "
+              f"lower and {1000 * (cold_high - hand_high):.0f} mV higher than the hand ends, because the pair runs in weak "
+              f"inversion and keeps its gain while the tail current falls to picoamps at the low end, and while M1 runs "
+              f"below its saturation edge at the high end. Those ends are DC figures whose currents settle in milliseconds, so for signals the hand range "
+              f"({hand_low:.3f} V to {hand_high:.3f} V) is the one to use. The two comparisons are listed as "
+              f"misses (``ondel:miss:icmr_low_hand`` and ``ondel:miss:icmr_high_hand``).", ""]
     return heading("Input common-mode range") + lines
 
 
@@ -738,8 +745,8 @@ def offset_section(block: Block, values: list[Value], figures: dict[tuple[str, s
         raise DatasheetError("figures.csv must hold the offset's sign check at one sample")
     seed = seeds[0]
     lines = [f"Over the 30 mismatch samples of sign-off's offset row at tt, the input offset (out - inp in unity "
-             f"gain) has a mean of {mean:+.3f} mV and a sigma of {sigma:.3f} mV. The mean is the design's systematic "
-             f"offset, and the sigma is the row's figure.", "",
+             f"gain) has a mean of {mean:+.3f} mV and a sigma of {sigma:.3f} mV, the row's figure. The mean's standard "
+             f"error is {sigma / math.sqrt(30):.2f} mV, so 30 samples resolve no systematic offset.", "",
              f"On {seed}, the unity-gain bench reads {figure(figures, 'offset_bench_mv', seed).value:+.3f} mV and the "
              f"open-loop input that centres the output is {figure(figures, 'offset_open_mv', seed).value:+.3f} mV, "
              f"so the two methods agree in sign.", ""]
@@ -792,3 +799,45 @@ def conventional_figures(block: Block, tables: Path, out: Path, say: Callable[[s
                 found.append(Figure(f"margin_{place}_{kind}_deg", where, named["phase_margin_deg"], "deg"))
     say(f"datasheet: conventional design at {result['supply_ratio_tt']:.3f} times the optimum's current at tt")
     return found
+
+
+def range_figures(block: Block, netlist: Path, out: Path, say: Callable[[str], None] = print, **_) -> list[Figure]:
+    """The input range at every corner point on the run's netlist, and at the cold point by the sweep and by hand
+    on the schematic, whose device names the hand value reads."""
+    from ondel import figures as own
+
+    schematic = ROOT / "designs" / block.name / f"{block.name}.spice"
+    try:
+        ranges = own.input_ranges(netlist, out / "runs" / "input_range", own.SIGNOFF_POINTS)
+        cold = own.input_range(schematic, out / "runs" / "input_range_cold", own.COLD_POINT)
+        hand = own.hand_range(schematic, out / "runs" / "input_range_hand", own.COLD_POINT)
+    except own.FigureError as error:
+        raise DatasheetError(f"input range: {error}") from None
+    found = []
+    for item in ranges:
+        found += [Figure("icmr_low_v", item.point.corner, item.low, "V"), Figure("icmr_high_v", item.point.corner, item.high, "V")]
+    where = f"{own.COLD_POINT.process}, {own.COLD_POINT.passives} passives, {own.COLD_POINT.temp:g} C, {own.COLD_POINT.vdd:g} V"
+    found += [Figure("icmr_cold_low_v", where, cold.low, "V"), Figure("icmr_cold_high_v", where, cold.high, "V"),
+              Figure("icmr_hand_low_v", where, hand.low, "V"), Figure("icmr_hand_high_v", where, hand.high, "V")]
+    say(f"datasheet: input range at {len(ranges) + 1} points")
+    return found
+
+
+def offset_figures(run: Path, block: Block, out: Path, say: Callable[[str], None] = print, **_) -> list[Figure]:
+    """The mean and sigma of sign-off's offset samples, and the sign check on one sample of the schematic."""
+    from ondel import figures as own
+
+    schematic = ROOT / "designs" / block.name / f"{block.name}.spice"
+    try:
+        statistics = own.offset_statistics(run)
+        check = own.sign_check(schematic, out / "runs" / "offset_sign")
+    except own.FigureError as error:
+        raise DatasheetError(f"offset: {error}") from None
+    where = f"mismatch sample {check.seed}"
+    say(f"datasheet: offset mean {statistics.mean_mv:+.4f} mV over {len(statistics.samples)} samples")
+    return [Figure("offset_mean_mv", "tt", statistics.mean_mv, "mV"), Figure("offset_sigma_mv", "tt", statistics.sigma_mv, "mV"),
+            Figure("offset_bench_mv", where, check.closed_mv, "mV"), Figure("offset_open_mv", where, check.open_mv, "mV")]
+
+
+EXTRAS = {"sensor_buffer": (range_figures, offset_figures, conventional_figures), "classab_buffer": ()}
+SECTIONS = {"sensor_buffer": (input_range_section, offset_section, conventional_section), "classab_buffer": ()}

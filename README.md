@@ -165,6 +165,14 @@ the start-up branch out of the topology and must fail `spec:startup`. mim_shorte
 plates with a via stack in the drawer, and fails the LVS of the primitive MiM cells and, as
 mim_shorted_block, of sensor_buffer.
 
+## The conventional design
+
+`ondel size specs/sensor_buffer.toml --conventional` runs the same search with x = I_2/I_1 held at 5,
+the conventional choice, and writes it as `sensor_buffer_conventional`
+(`designs/sensor_buffer_conventional/`). It is a comparison for the datasheet and gates nothing.
+`make buffer` writes it again from its committed targets with `--from`, and `make designs
+CONVENTIONAL_FROM=` runs its whole search.
+
 ## Datasheets
 
 The datasheets are `doc/datasheet/sensor_buffer.rst` and `doc/datasheet/classab_buffer.rst`, with
