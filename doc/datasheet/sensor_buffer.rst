@@ -404,7 +404,7 @@ A conventional design with I_2 = 5 x I_1, sized by the same search to the same s
      - 16.20
      - 70.99
 
-At tt the conventional design draws 1.01 times the optimum's current.
+At tt the conventional design draws 1.013 times the optimum's current. The two are this close because the optimum's own x is already 4.92: the margin at 1 pF puts a floor under x, and the slew bought in the stretch step raised it further.
 
 Layout
 ------

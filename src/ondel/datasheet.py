@@ -773,7 +773,10 @@ def conventional_section(block: Block, values: list[Value], figures: dict[tuple[
     lines += table(["design", "x = I_2/I_1", "supply at tt (uA), predicted / simulated",
                     "supply at its worst point (uA), predicted / simulated", "crossover at tt (MHz)",
                     "margin at tt (deg)"], body)
-    lines += [f"At tt the conventional design draws {ratio:.2f} times the optimum's current.", ""]
+    optimum_x = figure(figures, "x", "optimum").value
+    lines += [f"At tt the conventional design draws {ratio:.3f} times the optimum's current. The two are this close "
+              f"because the optimum's own x is already {optimum_x:.2f}: the margin at 1 pF puts a floor under x, and "
+              f"the slew bought in the stretch step raised it further.", ""]
     return heading("Conventional design") + lines
 
 
