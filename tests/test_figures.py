@@ -145,7 +145,7 @@ def test_no_ranges_fail():
         figures.binding_ends([])
 
 
-# The ends by hand
+# The ends from the operating point
 
 def device(vgs: float, saturation: float, current: float = 5e-6) -> Bias:
     """A device whose 2*I_D/g_m is saturation."""

@@ -368,7 +368,7 @@ The input common-mode range is where a unity-gain follower into 5 pF stays withi
 
 A low end of 0 V means that the error stays within 10 mV down to ground.
 
-At ss, high passives, -40 C, 1.62 V, the slow, cold, low-supply point, the sweep of the schematic gives 0.148 V to 1.050 V. From the operating point by hand, the tail M5 leaves saturation below 0.651 V and the input pair above 0.963 V. The sweep reaches 503 mV lower and 87 mV higher than the hand ends, because the pair runs in weak inversion and keeps its gain while the tail current falls to picoamps at the low end, and while M1 runs below its saturation edge at the high end. Those ends are DC figures whose currents settle in milliseconds, so for signals the hand range (0.651 V to 0.963 V) is the one to use. The two comparisons are listed as misses (``ondel:miss:icmr_low_hand`` and ``ondel:miss:icmr_high_hand``).
+At ss, high passives, -40 C, 1.62 V, the slow, cold, low-supply point, the sweep of the schematic gives 0.148 V to 1.050 V. The operating point's saturation edges put the tail M5 out of saturation below 0.651 V and the input pair above 0.963 V. The sweep reaches 503 mV lower and 87 mV higher than those edges, because the pair runs in weak inversion and keeps its gain while the tail current falls to picoamps at the low end, and while M1 runs below its saturation edge at the high end. Those ends are DC figures whose currents settle in milliseconds, so for signals the range between the saturation edges (0.651 V to 0.963 V) is the one to use. The two comparisons are listed as misses (``ondel:miss:icmr_low_hand`` and ``ondel:miss:icmr_high_hand``).
 
 Input offset
 ------------

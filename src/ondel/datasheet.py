@@ -727,12 +727,13 @@ def input_range_section(block: Block, values: list[Value], figures: dict[tuple[s
     hand_low, hand_high = figure(figures, "icmr_hand_low_v", point).value, figure(figures, "icmr_hand_high_v", point).value
     lines += ["A low end of 0 V means that the error stays within 10 mV down to ground.", "",
               f"At {point}, the slow, cold, low-supply point, the sweep of the schematic gives {cold_low:.3f} V to "
-              f"{cold_high:.3f} V. From the operating point by hand, the tail M5 leaves saturation below {hand_low:.3f} V "
-              f"and the input pair above {hand_high:.3f} V. The sweep reaches {1000 * (hand_low - cold_low):.0f} mV "
-              f"lower and {1000 * (cold_high - hand_high):.0f} mV higher than the hand ends, because the pair runs in weak "
+              f"{cold_high:.3f} V. The operating point's saturation edges put the tail M5 out of saturation below "
+              f"{hand_low:.3f} V and the input pair above {hand_high:.3f} V. The sweep reaches "
+              f"{1000 * (hand_low - cold_low):.0f} mV lower and {1000 * (cold_high - hand_high):.0f} mV higher than those "
+              f"edges, because the pair runs in weak "
               f"inversion and keeps its gain while the tail current falls to picoamps at the low end, and while M1 runs "
-              f"below its saturation edge at the high end. Those ends are DC figures whose currents settle in milliseconds, so for signals the hand range "
-              f"({hand_low:.3f} V to {hand_high:.3f} V) is the one to use. The two comparisons are listed as "
+              f"below its saturation edge at the high end. Those ends are DC figures whose currents settle in milliseconds, so for signals the range between the "
+              f"saturation edges ({hand_low:.3f} V to {hand_high:.3f} V) is the one to use. The two comparisons are listed as "
               f"misses (``ondel:miss:icmr_low_hand`` and ``ondel:miss:icmr_high_hand``).", ""]
     return heading("Input common-mode range") + lines
 
@@ -805,8 +806,8 @@ def conventional_figures(block: Block, tables: Path, out: Path, say: Callable[[s
 
 
 def range_figures(block: Block, netlist: Path, out: Path, say: Callable[[str], None] = print, **_) -> list[Figure]:
-    """The input range at every corner point on the run's netlist, and at the cold point by the sweep and by hand
-    on the schematic, whose device names the hand value reads."""
+    """The input range at every corner point on the run's netlist, and at the cold point by the sweep and from the
+    saturation edges of the schematic's operating point, whose device names that calculation reads."""
     from ondel import figures as own
 
     schematic = ROOT / "designs" / block.name / f"{block.name}.spice"

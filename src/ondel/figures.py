@@ -39,7 +39,7 @@ COLD_POINT = loop.Point("ss_hh", "ss", "high", -40.0, 1.62)
 DATASHEET_POINTS = (*SIGNOFF_POINTS, COLD_POINT)
 
 # A factor of 2 in a saturation voltage moves its end by that voltage, which is at least 4 U_T (80 mV
-# at -40 C), and swapped ends are each the range's width apart (0.31 V by hand at the cold point).
+# at -40 C), and swapped ends are each the range's width apart (0.31 V between the saturation edges at the cold point).
 # 40 mV catches both.
 END_BOUND_V = 0.040
 
@@ -124,7 +124,7 @@ def binding_ends(ranges: list[Range]) -> tuple[Range, Range]:
     return low, high
 
 
-# The range's ends by hand
+# The range's ends from the operating point
 
 @dataclass(frozen=True)
 class HandRange:
