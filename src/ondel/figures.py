@@ -3,8 +3,6 @@ each with a second method."""
 
 from __future__ import annotations
 
-import csv
-import io
 import math
 import re
 import statistics
@@ -219,20 +217,18 @@ def sample_offset(log_path: Path) -> float:
 
 def signoff_sigma(run_folder: str | Path) -> float:
     """The offset_sigma figure of a sign-off run's values.csv."""
+    from ondel import datasheet
+
     path = Path(run_folder) / "spec" / "values.csv"
-    rows = list(csv.DictReader(io.StringIO(read_text(path, FigureError))))
-    if not rows or not {"row", "value"} <= set(rows[0]):
-        raise FigureError(f"{path}: no row and value columns")
-    found = [row["value"] for row in rows if row["row"] == SIGMA_ROW]
+    try:
+        corners = datasheet.corners_of(datasheet.block_of("sensor_buffer"))
+        values = datasheet.read_values(path, datasheet.read_rows(), corners)
+    except datasheet.DatasheetError as error:
+        raise FigureError(str(error)) from None
+    found = [value.value for value in values if value.row == SIGMA_ROW]
     if len(found) != 1:
         raise FigureError(f"{path}: {len(found)} {SIGMA_ROW} rows, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise FigureError(f"{path}: {SIGMA_ROW} value {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{path}: {SIGMA_ROW} value {found[0]!r} is not finite")
-    return value
+    return found[0]
 
 
 def offset_statistics(run_folder: str | Path, samples: int = SAMPLES) -> OffsetStatistics:
