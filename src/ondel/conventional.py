@@ -116,10 +116,6 @@ def _simulate(deck: Path, netlist: Path, point: loop.Point, folder: Path, where:
     return checked(found, where)
 
 
-def _tag(point: loop.Point) -> str:
-    return f"{point.corner}_{point.temp:g}C_{point.vdd:g}V".replace("-", "m").replace(".", "p")
-
-
 def compare(optimum_dir: str | Path, conventional_dir: str | Path, tables: str | Path, folder: str | Path, spec: Spec,
             places: tuple[str, ...] = PLACES) -> dict:
     """Supply current, crossover and 5 pF margin of both designs at tt (27 C, nominal supply) and at each
@@ -149,7 +145,7 @@ def compare(optimum_dir: str | Path, conventional_dir: str | Path, tables: str |
             where = f"{role} at {prediction.point.name}"
             entry[place] = {"point": prediction.point.name,
                             "predicted": checked(prediction.figures, f"{where}, predicted")}
-            runs[(role, place)] = (deck, netlist, prediction.point, folder / role / _tag(prediction.point), where)
+            runs[(role, place)] = (deck, netlist, prediction.point, folder / role / resistor_tc.tag(prediction.point), where)
         result[role] = entry
 
     # Two ngspice processes at a time, every failure named

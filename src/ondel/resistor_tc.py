@@ -353,7 +353,7 @@ def _describe(figures: dict[str, float]) -> str:
             f"margin {figures['phase_margin_deg']:.1f} deg, supply {figures['supply_current_ua']:.1f} uA")
 
 
-def _tag(point: loop.Point) -> str:
+def tag(point: loop.Point) -> str:
     return f"{point.corner}_{point.temp:g}C_{point.vdd:g}V".replace("-", "m").replace(".", "p")
 
 
@@ -396,7 +396,7 @@ def run(design: str | Path, tables: str | Path, out: str | Path, specification: 
         except bench.BenchError as error:
             raise ResistorTcError(f"{where}: {error}") from None
         start = time.monotonic()
-        figures = simulate(text, out / "runs" / f"{_tag(point)}_{kind}", where, timeout)
+        figures = simulate(text, out / "runs" / f"{tag(point)}_{kind}", where, timeout)
         say(f"{where}: {_describe(figures)} ({time.monotonic() - start:.1f} s)")
         return figures
 
@@ -450,7 +450,7 @@ def card_runs(netlist: str | Path, block: str, tables: str | Path, out: str | Pa
                                     passives=point.passives, vdd=point.vdd, temp=point.temp, params={"cload": CLOAD})
         except bench.BenchError as error:
             raise ResistorTcError(f"{where}: {error}") from None
-        figures = simulate(rendered, out / "runs" / f"{_tag(point)}_card", where, timeout)
+        figures = simulate(rendered, out / "runs" / f"{tag(point)}_card", where, timeout)
         say(f"size: card bench at {point.name}: {_describe(figures)}")
         return figures
 
