@@ -334,3 +334,9 @@ review of the sizer's order of work. The last column names our runs, all of 2026
        missed or not.
      - ``tests/test_classab_sizer.py`` refuses a GBW of 3000 MHz at the bracket, and the sizing of
        ``make buffer`` prints each budget row with its worst point.
+   * - U6
+     - The datasheets called PSRR, CMRR and three class-AB rows met from the corner points alone,
+       and the crossover met on the flat resistor.
+     - medium
+     - Each verdict names where it holds, and the listed miss.
+     - ``tests/test_datasheet.py``

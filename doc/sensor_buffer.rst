@@ -766,14 +766,17 @@ The figures at 10 kHz and 1 MHz, and the total noise, are read from the same run
      - 96.4, 24.5
      - 25.0
 
-All four rows are met at every corner. The worst figures are 65.79 dB of PSRR (row: 60 dB) and
-70.56 dB of CMRR (row: 70 dB), both at ss_ll (-40 C, 1.62 V), and 107.3 and 29.97 nV/rtHz of noise
-(rows: 300 and 50 nV/rtHz) at ss_hh (125 C, 1.62 V). The CMRR has only 0.56 dB of room at ss_ll.
-There the input pair's gate-source voltage at the cold, slow corner leaves 0.23 V across the tail
-M5 and 0.23 V across M1, against 0.36 and 0.39 V at tt, so M5's output conductance rises by 40% and
-the pair's by 30%, and the common-mode gain with them. Both rejections are nominal figures. The
-bench runs without mismatch, so the CMRR of a sample, which mismatch of the pair and the mirror sets
-in silicon, will be lower. That is not measured here.
+All four rows are met at the seven corners, each at its own temperature and supply, which is where
+sign-off runs them. Inside the operating conditions PSRR and CMRR both miss at sf, -40 C and 1.62 V.
+The operating point there leaves M1 and M2 less V_DS than at ss_ll, so their output conductance, and
+with it the common-mode and supply gains, is higher. At the corners the worst figures are 65.79 dB
+of PSRR (row: 60 dB) and 70.56 dB of CMRR (row: 70 dB), both at ss_ll (-40 C, 1.62 V), and 107.3 and
+29.97 nV/rtHz of noise (rows: 300 and 50 nV/rtHz) at ss_hh (125 C, 1.62 V). The CMRR has only
+0.56 dB of room at ss_ll. There the input pair's gate-source voltage at the cold, slow corner leaves
+0.23 V across the tail M5 and 0.23 V across M1, against 0.36 and 0.39 V at tt, so M5's output
+conductance rises by 40% and the pair's by 30%, and the common-mode gain with them. Both rejections
+are nominal figures. The bench runs without mismatch, so the CMRR of a sample, which mismatch of the
+pair and the mirror sets in silicon, will be lower. That is not measured here.
 
 The DC rejection swings from 65.8 to 91.7 dB between corners, while the figure at 10 kHz stays
 within 62.3 to 65.7 dB. We have not traced the cause of that swing.

@@ -144,3 +144,64 @@ def test_margin_just_past_each_limit():
 def test_worst_of_no_values_fails():
     with pytest.raises(DatasheetError, match="no value of row ugf"):
         datasheet.worst(LOW, [])
+
+
+# Verdicts that hold only where sign-off runs a row, and rows with no figure
+
+CAVEAT = datasheet.Caveat("ugf", "met on the flat resistor", "``ugf`` reads {worst} at {at} in sign-off only.")
+
+
+def verdict_and_misses(lines: list[str], row: str) -> tuple[str, list[str]]:
+    start = lines.index(f"   * - {row}")
+    verdict = lines[start + 7].removeprefix("     - ")
+    return verdict, [line for line in lines if line.startswith("* ")]
+
+
+def test_a_caveat_on_a_met_row_gives_its_verdict_and_line():
+    lines = datasheet.performance([LOW], values_of("ugf", [12.0, 11.0]), {}, (CAVEAT,))
+    verdict, misses = verdict_and_misses(lines, "ugf")
+    assert verdict == "met on the flat resistor"
+    assert misses == ["* ``ugf`` reads 11 MHz at c1 in sign-off only."]
+
+
+def test_a_caveat_on_a_missed_row_keeps_the_miss():
+    lines = datasheet.performance([LOW], values_of("ugf", [9.0, 11.0]), {}, (CAVEAT,))
+    verdict, misses = verdict_and_misses(lines, "ugf")
+    assert verdict == "missed"
+    assert len(misses) == 2 and "misses at 1 of 2 points" in misses[0] and "9 MHz at c0" in misses[1]
+
+
+def test_a_caveat_on_a_row_not_on_the_page_fails():
+    with pytest.raises(DatasheetError, match="a caveat on 'ugf', which is not a row of this page"):
+        datasheet.performance([HIGH], values_of("supply_current", [80.0]), {}, (CAVEAT,))
+
+
+def test_a_caveat_on_a_row_without_a_signoff_figure_fails():
+    logged = {("logged_ugf", "tt"): datasheet.Figure("logged_ugf", "tt", 11.0, "MHz")}
+    with pytest.raises(DatasheetError, match="no figure from sign-off to qualify"):
+        datasheet.performance([LOW], [], logged, (CAVEAT,))
+
+
+def test_a_row_without_a_figure_names_its_open_item(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open\nsensor_buffer:spec:ugf  not met yet: no loop bench\n")
+    lines = datasheet.performance([LOW], [], {}, pending=pending)
+    verdict, misses = verdict_and_misses(lines, "ugf")
+    assert verdict == "not measured"
+    assert misses == ['* ``ugf`` has no figure, and its sign-off item is open in signoff/pending ("not met yet: no loop bench").']
+
+
+def test_a_row_without_a_figure_or_an_open_item_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("sensor_buffer:spec:supply_current  not met yet\n")
+    with pytest.raises(DatasheetError, match="row ugf has no value in the run, none in its bench logs and no open item"):
+        datasheet.performance([LOW], [], {}, pending=pending)
+
+
+def test_a_pending_row_without_a_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("sensor_buffer:spec:ugf\n")
+    with pytest.raises(DatasheetError, match=r"pending:1: a row without a reason"):
+        datasheet.read_pending(pending)
+    with pytest.raises(DatasheetError):
+        datasheet.read_pending(tmp_path / "absent")

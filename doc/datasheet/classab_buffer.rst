@@ -78,7 +78,7 @@ Every row of the specification at its worst point over the corners, temperatures
      - ff_hh
      - 0.6279 MHz
      - schematic
-     - met
+     - met at the seven corner points only (stretch)
    * - classab_phase_margin (stretch)
      - class-AB: phase margin, 5 pF load
      - at least 55 deg
@@ -86,7 +86,7 @@ Every row of the specification at its worst point over the corners, temperatures
      - ss_ll
      - 1.909 deg
      - schematic
-     - met
+     - met at the seven corner points only (stretch)
    * - classab_supply_current (stretch)
      - class-AB: supply current, bias included
      - at most 100 uA
@@ -94,7 +94,7 @@ Every row of the specification at its worst point over the corners, temperatures
      - ff_ll
      - 5.383 uA
      - schematic
-     - met
+     - met at the seven corner points only (stretch)
    * - classab_swing (stretch)
      - class-AB: output swing at 1% gain loss, 10 kOhm load
      - at least 1.4 V
@@ -119,13 +119,25 @@ Every row of the specification at its worst point over the corners, temperatures
      - -7.615 %
      - schematic
      - missed (stretch)
+   * - classab_startup (stretch)
+     - class-AB: output settled after the supply ramp
+     - at most 20 us
+     - no figure
+     -
+     -
+     -
+     - not measured
 
 Rows that miss (a stretch row gates no release):
 
 * ``classab_dc_gain`` misses at 1 of 7 points, worst 51.19 dB at ff_hh against at least 60 dB.
+* ``classab_ugf`` is met at the seven corner points, each at its own temperature and supply. Across the supply and temperature range the crossover falls below 10 MHz at sf, -40 C, 1.62 V.
+* ``classab_phase_margin`` is met at the seven corner points, each at its own temperature and supply. Across the supply and temperature range the margin falls below 55 deg at ss_ll, 125 C, 1.62 V.
+* ``classab_supply_current`` is met at the seven corner points, each at its own temperature and supply. Across the supply and temperature range it passes 100 uA at 125 C, at tt (1.8 V) as well as at ff_ll (1.98 V), because the current of the beta multiplier, which the tail, the folded sources and the sinks copy, rises with temperature.
 * ``classab_swing`` misses at 1 of 7 points, worst 0.081 V at ff_hh against at least 1.4 V.
 * ``classab_iq_spread`` misses at 1 of 7 points, worst 0.6183 at ss_ll against 0.7 to 1.4.
 * ``classab_gm_spread`` misses at 1 of 7 points, worst 22.61 % at ff_hh against at most 15 %.
+* ``classab_startup`` has no figure, and its sign-off item is open in signoff/pending ("not met yet: the class-AB start-up bench (ab_startup) is not built").
 
 Predicted against simulated
 ---------------------------

@@ -80,7 +80,7 @@ Every row of the specification at its worst point over the corners, temperatures
      - ss_hh (-40 C, 1.62 V, 5pF)
      - 1.312 MHz
      - extracted layout
-     - met
+     - met on the flat resistor, missed on the card resistor (listed miss)
    * - phase_margin
      - phase margin of the loop gain, 5 pF load
      - at least 55 deg
@@ -136,7 +136,7 @@ Every row of the specification at its worst point over the corners, temperatures
      - ss_ll
      - 5.785 dB
      - extracted layout
-     - met
+     - met at the seven corners, missed at sf, -40 C, 1.62 V (stretch)
    * - cmrr (stretch)
      - DC common-mode rejection
      - at least 70 dB
@@ -144,7 +144,7 @@ Every row of the specification at its worst point over the corners, temperatures
      - ss_ll
      - 0.5648 dB
      - extracted layout
-     - met
+     - met at the seven corners, missed at sf, -40 C, 1.62 V (stretch)
    * - noise_1khz (stretch)
      - input-referred noise at 1 kHz
      - at most 300 nV/rtHz
@@ -180,6 +180,9 @@ Every row of the specification at its worst point over the corners, temperatures
 
 Rows that miss (a stretch row gates no release):
 
+* ``ugf`` is met in sign-off, whose ngspice runs the resistor flat over temperature, with 11.31 MHz at ss_hh (-40 C, 1.62 V, 5pF). On the resistor card's temperature coefficient, which silicon is expected to follow, the extracted layout crosses at 9.995 MHz at ss_hh, -40 C, 1.62 V, under at least 10 MHz (the run of 2026-12-25 in "Resistor temperature coefficient" of "The sensor buffer"). It is listed as ``ondel:miss:extracted_card_crossover``.
+* ``psrr`` is met at the seven corners, each at its own temperature and supply, which is where sign-off runs it. Inside the operating conditions it misses at sf, -40 C, 1.62 V.
+* ``cmrr`` is met at the seven corners, each at its own temperature and supply, which is where sign-off runs it. Inside the operating conditions it misses at sf, -40 C, 1.62 V.
 * ``phase_margin_no_load`` misses at 2 of 7 points, worst 48.05 deg at ff_hh (0.2pF) against at least 55 deg.
 * ``slew`` has no figure from sign-off, which measured it at 6 of the 7 corners; of those, the worst is 3.455 V/us at ff_ll.
 

@@ -24,6 +24,7 @@ from ondel.files import read_text
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "sensor_buffer.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 HEADING = ["row", "where", "value", "unit", "netlist"]
 FIGURE_HEADING = ["name", "where", "value", "unit"]
 PROVENANCE = "Written by"
@@ -85,6 +86,28 @@ def read_rows(path: str | Path = LIMITS) -> list[Row]:
 def rows_of(rows: list[Row], block: str) -> list[Row]:
     """The rows that a block's page reports: those of its cell, and its area."""
     return [row for row in rows if row.cell == block or row.figure == f"{block}.area_um2"]
+
+
+def read_pending(path: str | Path = PENDING) -> dict[str, str]:
+    """signoff/pending as key and reason; a row without a reason fails by its line."""
+    path = Path(path)
+    found = {}
+    for number, line in enumerate(read_text(path, DatasheetError).splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) != 2:
+            raise DatasheetError(f"{path}:{number}: a row without a reason: {line.strip()!r}")
+        found[fields[0]] = fields[1].strip()
+    return found
+
+
+def open_item(pending: dict[str, str], row: str) -> str | None:
+    """The reason of sign-off's open item for a row, on the layout or on the schematic."""
+    for key in (f"sensor_buffer:spec:{row}", f"sensor_buffer:spec:{row}/schematic"):
+        if key in pending:
+            return pending[key]
+    return None
 
 
 # Sign-off's values
@@ -228,7 +251,7 @@ def table(header: list[str], lines: list[list[str]]) -> list[str]:
     out = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header, *lines]:
         out.append(f"   * - {cells[0]}")
-        out += [f"     - {cell}" for cell in cells[1:]]
+        out += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return out + [""]
 
 
@@ -384,6 +407,15 @@ def plot_curves(curves: dict[str, object], out: Path, block: str) -> list[Path]:
 # The blocks
 
 @dataclass(frozen=True)
+class Caveat:
+    """A row whose sign-off verdict holds only where sign-off runs it, with the verdict and the line under the
+    misses that the page gives instead. The line may name sign-off's worst figure as {worst} and its point as {at}."""
+    row: str
+    verdict: str
+    miss: str
+
+
+@dataclass(frozen=True)
 class Block:
     name: str
     spec: Path
@@ -392,6 +424,7 @@ class Block:
     summary: str
     ports: tuple[tuple[str, str, str], ...]
     conditions: tuple[tuple[str, str], ...]
+    caveats: tuple[Caveat, ...] = ()
 
 
 PORTS = (
@@ -412,6 +445,18 @@ BLOCKS = {
         (("supply", "1.62 V to 1.98 V"), ("temperature", "-40 C to 125 C"), ("load", "1 pF to 5 pF to ground"),
          ("input common mode", "half the supply in every row"),
          ("corners", "tt, ss and ff with their resistor and MiM extremes (ss_hh, ff_ll, ss_ll, ff_hh), sf and fs")),
+        (Caveat("ugf", "met on the flat resistor, missed on the card resistor (listed miss)",
+                "``ugf`` is met in sign-off, whose ngspice runs the resistor flat over temperature, with {worst} at {at}. "
+                "On the resistor card's temperature coefficient, which silicon is expected to follow, the extracted "
+                "layout crosses at 9.995 MHz at ss_hh, -40 C, 1.62 V, under at least 10 MHz (the run of 2026-12-25 in "
+                "\"Resistor temperature coefficient\" of \"The sensor buffer\"). It is listed as "
+                "``ondel:miss:extracted_card_crossover``."),
+         Caveat("psrr", "met at the seven corners, missed at sf, -40 C, 1.62 V (stretch)",
+                "``psrr`` is met at the seven corners, each at its own temperature and supply, which is where sign-off "
+                "runs it. Inside the operating conditions it misses at sf, -40 C, 1.62 V."),
+         Caveat("cmrr", "met at the seven corners, missed at sf, -40 C, 1.62 V (stretch)",
+                "``cmrr`` is met at the seven corners, each at its own temperature and supply, which is where sign-off "
+                "runs it. Inside the operating conditions it misses at sf, -40 C, 1.62 V.")),
     ),
     "classab_buffer": Block(
         "classab_buffer", ROOT / "specs" / "classab_buffer.toml", "The class-AB buffer", False,
@@ -421,6 +466,17 @@ BLOCKS = {
         PORTS,
         (("supply", "1.62 V to 1.98 V"), ("temperature", "-40 C to 125 C"), ("load", "5 pF, and 10 kOhm for the swing"),
          ("corners", "the seven sign-off corners, each at its own temperature and supply")),
+        (Caveat("classab_ugf", "met at the seven corner points only (stretch)",
+                "``classab_ugf`` is met at the seven corner points, each at its own temperature and supply. Across "
+                "the supply and temperature range the crossover falls below 10 MHz at sf, -40 C, 1.62 V."),
+         Caveat("classab_phase_margin", "met at the seven corner points only (stretch)",
+                "``classab_phase_margin`` is met at the seven corner points, each at its own temperature and supply. "
+                "Across the supply and temperature range the margin falls below 55 deg at ss_ll, 125 C, 1.62 V."),
+         Caveat("classab_supply_current", "met at the seven corner points only (stretch)",
+                "``classab_supply_current`` is met at the seven corner points, each at its own temperature and "
+                "supply. Across the supply and temperature range it passes 100 uA at 125 C, at tt (1.8 V) as well as "
+                "at ff_ll (1.98 V), because the current of the beta multiplier, which the tail, the folded sources "
+                "and the sinks copy, rises with temperature.")),
     ),
 }
 
@@ -557,16 +613,32 @@ def _verdict(row: Row, value: float) -> str:
     return "missed (stretch)" if row.stretch else "missed"
 
 
-def performance(rows: list[Row], values: list[Value], figures: dict[tuple[str, str], Figure]) -> list[str]:
+def performance(rows: list[Row], values: list[Value], figures: dict[tuple[str, str], Figure],
+                caveats: tuple[Caveat, ...] = (), pending: str | Path = PENDING) -> list[str]:
     lines = []
     body = []
     misses = []
+    known = {row.name for row in rows}
+    for caveat in caveats:
+        if caveat.row not in known:
+            raise DatasheetError(f"a caveat on {caveat.row!r}, which is not a row of this page")
+    caveat_of = {caveat.row: caveat for caveat in caveats}
     for row in sorted(rows, key=lambda row: row.stretch):
         mine = points_of(values, row.name)
         if not mine:
             logged_values = [value for (name, _), value in figures.items() if name == f"logged_{row.name}"]
+            reason = None if logged_values else open_item(read_pending(pending), row.name)
+            if not logged_values and reason is None:
+                raise DatasheetError(f"row {row.name} has no value in the run, none in its bench logs and no "
+                                     f"open item in {pending}")
+            if row.name in caveat_of:
+                raise DatasheetError(f"a caveat on {row.name}, which has no figure from sign-off to qualify")
             if not logged_values:
-                raise DatasheetError(f"row {row.name} has no value in the run and none in its bench logs")
+                body.append([row.name + (" (stretch)" if row.stretch else ""), row.about, row.limit_text(),
+                             "no figure", "", "", "", "not measured"])
+                misses.append(f"``{row.name}`` has no figure, and its sign-off item is open in signoff/pending "
+                              f"(\"{reason}\").")
+                continue
             chosen = min(logged_values, key=lambda value: margin(row, value.value))
             count = len(logged_values)
             body.append([row.name + (" (stretch)" if row.stretch else ""), row.about, row.limit_text(),
@@ -576,15 +648,20 @@ def performance(rows: list[Row], values: list[Value], figures: dict[tuple[str, s
                           f"of those, the worst is {_number(chosen.value, row.unit)} at {chosen.where}.")
             continue
         chosen = worst(row, mine)
+        verdict = _verdict(row, chosen.value)
+        caveat = caveat_of.get(row.name)
+        if caveat and verdict == "met":
+            verdict = caveat.verdict
         body.append([row.name + (" (stretch)" if row.stretch else ""), row.about, row.limit_text(),
                      _number(chosen.value, row.unit), chosen.where or "the layout",
                      _number(margin(row, chosen.value), row.unit),
-                     "extracted layout" if chosen.netlist == "layout" else chosen.netlist,
-                     _verdict(row, chosen.value)])
+                     "extracted layout" if chosen.netlist == "layout" else chosen.netlist, verdict])
         if margin(row, chosen.value) < 0:
             outside = sum(1 for value in mine if margin(row, value.value) < 0)
             misses.append(f"``{row.name}`` misses at {outside} of {len(mine)} points, worst "
                           f"{_number(chosen.value, row.unit)} at {chosen.where} against {row.limit_text()}.")
+        if caveat:
+            misses.append(caveat.miss.format(worst=_number(chosen.value, row.unit), at=chosen.where))
     lines += table(["row", "what", "limit", "worst", "at", "margin", "netlist", "verdict"], body)
     if misses:
         lines += ["Rows that miss (a stretch row gates no release):", ""]
@@ -674,7 +751,7 @@ def render(block_name: str, values_path: str | Path, figures_path: str | Path, p
     lines += heading("Performance")
     lines += [f"Every row of the specification at its worst point over the corners, temperatures, supplies and "
               f"loads that the row names. \"{block.notes}\" gives the design and the cause of each miss.", ""]
-    lines += performance(rows, values, figures)
+    lines += performance(rows, values, figures, block.caveats)
     lines += heading("Predicted against simulated")
     if block.laid_out:
         lines += predictions(values, figures, corners)
