@@ -184,6 +184,44 @@ def test_supply_just_under_the_cap_is_sized(buffer, monkeypatch):
     assert rows == []
 
 
+# The floor under x
+
+def light_load_stand_in(free_x: float, threshold: float = 4.7237911961):
+    """An optimiser whose free x is free_x, and whose lightest load reaches 60 degrees once the floor
+    under x passes threshold."""
+    def stand_in(context, targets, headroom=False):
+        x = max(targets.x_min, free_x)
+        light = 60.0 if targets.x_min >= threshold else 50.0
+        optimum = dataclasses.make_dataclass("Optimum", ["x", "cost"])(x, 1e-6 * (40.0 + x + targets.pm_deg))
+        predictions = [Prediction(NOMINAL, {"phase_margin_deg": 62.0, "phase_margin_deg_min_load": light}, [], True)]
+        return Attempt(targets, optimum, None, predictions)
+    return stand_in
+
+
+def floors_under_x(buffer, monkeypatch, free_xs: list[float]) -> list[float]:
+    floors = []
+    for free_x in free_xs:
+        monkeypatch.setattr(search, "attempt", light_load_stand_in(free_x))
+        pm_deg, x_min, reached = search._margin_targets(Context(buffer), Targets(1e8, 80.0, 0.6, None), 58.0)
+        assert reached and pm_deg == search.EQ7_LADDER[0]
+        floors.append(x_min)
+    return floors
+
+
+def test_the_floor_under_x_is_on_its_grid_whatever_the_optimiser_last_bits(buffer, monkeypatch):
+    floors = floors_under_x(buffer, monkeypatch, [3.1234 + 3e-9, 3.1234 - 7e-9])
+    assert floors[0] == floors[1]
+    assert floors[0] >= 4.7237911961
+    assert floors[0] == round(round(floors[0] / search.X_GRID) * search.X_GRID, 6)
+
+
+@pytest.mark.xfail(strict=True, reason="ondel:miss:x_floor_grid_line: where the optimiser's free x lies within its "
+                   "last bits of a grid line, the bisection starts from different grid points on different hosts")
+def test_the_floor_under_x_is_the_same_when_the_free_x_sits_on_a_grid_line(buffer, monkeypatch):
+    floors = floors_under_x(buffer, monkeypatch, [3.1 + 3e-9, 3.1 - 7e-9])
+    assert floors[0] == floors[1]
+
+
 # The stretch step
 
 def stretch_settle(spec, slew_per_knob: float, supply_per_knob: float):

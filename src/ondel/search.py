@@ -22,6 +22,7 @@ MARGIN_BAND = 1.0           # degrees above the predicted-margin floor
 EQ7_LADDER = (60.0, 64.0, 68.0, 72.0, 75.0, 78.0, 80.0, 82.0, 84.0, 86.0)   # Eq. 7 margins tried
 X_MAX = 20.0                # the highest floor under x tried where the lightest load needs more g_m2
 X_STEPS = 7
+X_GRID = 1e-3               # the floor under x and its bisection's start lie on this grid
 TAIL_BAND = 0.005           # V above the tail's floor
 
 
@@ -199,10 +200,13 @@ def _margin_targets(context: Context, targets: Targets, floor: float) -> tuple[f
             if closest is None or margin > closest[0]:
                 closest = (margin, pm_deg)
         if found is not None and not light(found) and targets.x is None:
-            low = found.optimum.x
+            # The optimiser's x differs in its last bits between hosts, so the bisection starts from it
+            # snapped down to the grid and its result is snapped up, to keep the written floor byte-identical.
+            low = round(math.floor(found.optimum.x / X_GRID + 1e-9) * X_GRID, 6)
             if not light(tried(replace(free, x_min=X_MAX))):
                 continue
             x_min = _bisect(lambda value: light(tried(replace(free, x_min=value))), low, X_MAX, X_STEPS, geometric=True)
+            x_min = min(X_MAX, round(math.ceil(x_min / X_GRID - 1e-9) * X_GRID, 6))
             found = tried(replace(free, x_min=x_min))
         if found is None or found.worst("phase_margin_deg")[0] < floor or not light(found):
             continue
