@@ -182,26 +182,29 @@ def test_a_caveat_on_a_row_without_a_signoff_figure_fails():
         datasheet.performance([LOW], [], logged, (CAVEAT,))
 
 
-def test_a_row_without_a_figure_names_its_open_item(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("# open\nsensor_buffer:spec:ugf  not met yet: no loop bench\n")
-    lines = datasheet.performance([LOW], [], {}, pending=pending)
+def test_a_row_whose_bench_is_not_built_is_not_measured(tmp_path):
+    config = tmp_path / "signoff.toml"
+    config.write_text('[[bench]]\nname = "ab_loop"\n')
+    lines = datasheet.performance([LOW], [], {}, config=config)
     verdict, misses = verdict_and_misses(lines, "ugf")
     assert verdict == "not measured"
-    assert misses == ['* ``ugf`` has no figure, and its sign-off item is open in signoff/pending ("not met yet: no loop bench").']
+    assert misses == ["* ``ugf`` has no figure, because sign-off has no bench named loop yet."]
 
 
-def test_a_row_without_a_figure_or_an_open_item_fails(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("sensor_buffer:spec:supply_current  not met yet\n")
-    with pytest.raises(DatasheetError, match="row ugf has no value in the run, none in its bench logs and no open item"):
-        datasheet.performance([LOW], [], {}, pending=pending)
+def test_a_row_whose_bench_is_built_but_has_no_figure_fails(tmp_path):
+    config = tmp_path / "signoff.toml"
+    config.write_text('[[bench]]\nname = "loop"\n')
+    with pytest.raises(DatasheetError, match="row ugf has no value in the run and none in its bench logs"):
+        datasheet.performance([LOW], [], {}, config=config)
 
 
-def test_a_pending_row_without_a_reason_fails(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("sensor_buffer:spec:ugf\n")
-    with pytest.raises(DatasheetError, match=r"pending:1: a row without a reason"):
-        datasheet.read_pending(pending)
+def test_a_configuration_without_benches_fails(tmp_path):
+    config = tmp_path / "signoff.toml"
+    config.write_text('include = "limits.toml"\n')
+    with pytest.raises(DatasheetError, match="no \\[\\[bench\\]\\] entries"):
+        datasheet.configured_benches(config)
+    config.write_text("[[bench]\nname = 'loop'\n")
     with pytest.raises(DatasheetError):
-        datasheet.read_pending(tmp_path / "absent")
+        datasheet.configured_benches(config)
+    with pytest.raises(DatasheetError):
+        datasheet.configured_benches(tmp_path / "absent.toml")

@@ -137,7 +137,7 @@ Rows that miss (a stretch row gates no release):
 * ``classab_swing`` misses at 1 of 7 points, worst 0.081 V at ff_hh against at least 1.4 V.
 * ``classab_iq_spread`` misses at 1 of 7 points, worst 0.6183 at ss_ll against 0.7 to 1.4.
 * ``classab_gm_spread`` misses at 1 of 7 points, worst 22.61 % at ff_hh against at most 15 %.
-* ``classab_startup`` has no figure, and its sign-off item is open in signoff/pending ("not met yet: the class-AB start-up bench (ab_startup) is not built").
+* ``classab_startup`` has no figure, because sign-off has no bench named ab_startup yet.
 
 Predicted against simulated
 ---------------------------

@@ -24,7 +24,7 @@ from ondel.files import read_text
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "sensor_buffer.limits.toml"
-PENDING = ROOT / "signoff" / "pending"
+CONFIG = ROOT / "signoff" / "sensor_buffer.toml"
 HEADING = ["row", "where", "value", "unit", "netlist"]
 FIGURE_HEADING = ["name", "where", "value", "unit"]
 PROVENANCE = "Written by"
@@ -88,26 +88,17 @@ def rows_of(rows: list[Row], block: str) -> list[Row]:
     return [row for row in rows if row.cell == block or row.figure == f"{block}.area_um2"]
 
 
-def read_pending(path: str | Path = PENDING) -> dict[str, str]:
-    """signoff/pending as key and reason; a row without a reason fails by its line."""
+def configured_benches(path: str | Path = CONFIG) -> set[str]:
+    """The names of the [[bench]] entries of the sign-off configuration."""
     path = Path(path)
-    found = {}
-    for number, line in enumerate(read_text(path, DatasheetError).splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split(None, 1)
-        if len(fields) != 2:
-            raise DatasheetError(f"{path}:{number}: a row without a reason: {line.strip()!r}")
-        found[fields[0]] = fields[1].strip()
-    return found
-
-
-def open_item(pending: dict[str, str], row: str) -> str | None:
-    """The reason of sign-off's open item for a row, on the layout or on the schematic."""
-    for key in (f"sensor_buffer:spec:{row}", f"sensor_buffer:spec:{row}/schematic"):
-        if key in pending:
-            return pending[key]
-    return None
+    try:
+        document = tomllib.loads(read_text(path, DatasheetError))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    names = {entry.get("name") for entry in document.get("bench", []) if isinstance(entry, dict)}
+    if not names or not all(isinstance(name, str) for name in names):
+        raise DatasheetError(f"{path}: no [[bench]] entries, or one without a name")
+    return names
 
 
 # Sign-off's values
@@ -614,7 +605,7 @@ def _verdict(row: Row, value: float) -> str:
 
 
 def performance(rows: list[Row], values: list[Value], figures: dict[tuple[str, str], Figure],
-                caveats: tuple[Caveat, ...] = (), pending: str | Path = PENDING) -> list[str]:
+                caveats: tuple[Caveat, ...] = (), config: str | Path = CONFIG) -> list[str]:
     lines = []
     body = []
     misses = []
@@ -627,17 +618,16 @@ def performance(rows: list[Row], values: list[Value], figures: dict[tuple[str, s
         mine = points_of(values, row.name)
         if not mine:
             logged_values = [value for (name, _), value in figures.items() if name == f"logged_{row.name}"]
-            reason = None if logged_values else open_item(read_pending(pending), row.name)
-            if not logged_values and reason is None:
-                raise DatasheetError(f"row {row.name} has no value in the run, none in its bench logs and no "
-                                     f"open item in {pending}")
+            bench_name = row.figure.split(".", 1)[0]
+            unbuilt = not logged_values and bench_name not in configured_benches(config)
+            if not logged_values and not unbuilt:
+                raise DatasheetError(f"row {row.name} has no value in the run and none in its bench logs")
             if row.name in caveat_of:
                 raise DatasheetError(f"a caveat on {row.name}, which has no figure from sign-off to qualify")
-            if not logged_values:
+            if unbuilt:
                 body.append([row.name + (" (stretch)" if row.stretch else ""), row.about, row.limit_text(),
                              "no figure", "", "", "", "not measured"])
-                misses.append(f"``{row.name}`` has no figure, and its sign-off item is open in signoff/pending "
-                              f"(\"{reason}\").")
+                misses.append(f"``{row.name}`` has no figure, because sign-off has no bench named {bench_name} yet.")
                 continue
             chosen = min(logged_values, key=lambda value: margin(row, value.value))
             count = len(logged_values)

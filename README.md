@@ -188,8 +188,8 @@ and fails if any figure differs from the committed page (`make datasheet-check`)
 A verdict is sign-off's, at the worst point of the conditions that the row names. Where that claims
 more than holds, because sign-off runs a row at the seven corners only or on the flat resistor, the
 block's caveats in `src/ondel/datasheet.py` give the verdict and say under "Rows that miss" where the
-row fails. A row without a figure is printed as not measured only while its sign-off item is open in
-`signoff/pending`; otherwise the page is not built.
+row fails. A row without a figure is printed as not measured only while sign-off has no bench of that
+name (the class-AB start-up row, for now); otherwise the page is not built.
 
 ## The class-AB variant
 
