@@ -57,13 +57,17 @@ class Row:
         return f"at most {self.high:g}{unit}"
 
 
+def read_toml(path: Path) -> dict:
+    try:
+        return tomllib.loads(read_text(path, DatasheetError))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def read_rows(path: str | Path = LIMITS) -> list[Row]:
     """Every [[spec]] row of the limits file, with its bounds."""
     path = Path(path)
-    try:
-        document = tomllib.loads(read_text(path, DatasheetError))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    document = read_toml(path)
     rows = []
     for entry in document.get("spec", []):
         name = entry.get("name")
@@ -91,10 +95,7 @@ def rows_of(rows: list[Row], block: str) -> list[Row]:
 def configured_benches(path: str | Path = CONFIG) -> set[str]:
     """The names of the [[bench]] entries of the sign-off configuration."""
     path = Path(path)
-    try:
-        document = tomllib.loads(read_text(path, DatasheetError))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    document = read_toml(path)
     names = {entry.get("name") for entry in document.get("bench", []) if isinstance(entry, dict)}
     if not names or not all(isinstance(name, str) for name in names):
         raise DatasheetError(f"{path}: no [[bench]] entries, or one without a name")
